@@ -13,7 +13,8 @@ sim: | build
 	signoff sim signoff/pll.toml loop --corner tt | tee build/sim_loop.log
 
 results:
-	$(PYTHON) doc/results.py build/signoff > doc/results.md
+	$(PYTHON) doc/results.py signoff/pll.limits.toml $(SIM).ring/spec/values.csv $(SIM).loop/spec/values.csv > build/results_tt.md
+	cat build/results_tt.md
 
 plots:
 	$(PYTHON) doc/plots.py --ring $(SIM).ring/spec/ring/tt --loop $(SIM).loop/spec/loop/tt --out doc

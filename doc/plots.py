@@ -1,0 +1,61 @@
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plot  # noqa: E402
+import numpy  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure import waveform  # noqa: E402
+
+
+def tuning_curves(folder, out):
+    table = folder / "ring_table.csv"
+    rows = list(csv.DictReader(table.open()))
+    if not rows:
+        raise SystemExit(f"{table}: no rows")
+    figure, axes = plot.subplots(figsize=(5.5, 3.8), dpi=100)
+    for band in sorted({int(row["band"]) for row in rows}):
+        points = sorted((float(row["vctrl"]), float(row["f_mhz"])) for row in rows if int(row["band"]) == band)
+        axes.plot(*zip(*points), marker=".", label=f"band {band}")
+    axes.axvspan(0.45, 1.35, color="0.92", zorder=0)
+    axes.axhline(600, color="0.5", linewidth=0.8, linestyle="--")
+    axes.axhline(1200, color="0.5", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("Vctrl (V)")
+    axes.set_ylabel("ring frequency (MHz)")
+    axes.set_title("Ring tuning curves, schematic, tt", fontsize=10)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out / "tuning_curves.png")
+
+
+def lock_transient(folder, out):
+    data = waveform.load(folder / "loop.dat")
+    errors = numpy.loadtxt(folder / "phase_errors.csv", delimiter=",", skiprows=1, ndmin=2)
+    figure, (upper, lower) = plot.subplots(2, 1, sharex=True, figsize=(5.5, 4.2), dpi=100)
+    upper.plot(data["time"] * 1e6, data["v(vctrl)"], linewidth=0.6)
+    upper.set_ylabel("Vctrl (V)")
+    upper.set_title("Lock at N = 16, 1200 MHz, schematic, tt", fontsize=10)
+    lower.plot(errors[:, 0] * 1e6, errors[:, 1] * 1e12, marker=".", linewidth=0.8)
+    lower.axhline(0, color="0.5", linewidth=0.8)
+    lower.set_ylabel("phase error (ps)")
+    lower.set_xlabel("time (us)")
+    figure.tight_layout()
+    figure.savefig(out / "lock_transient.png")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--ring", type=Path, required=True)
+    parser.add_argument("--loop", type=Path, required=True)
+    parser.add_argument("--out", type=Path, required=True)
+    arguments = parser.parse_args()
+    tuning_curves(arguments.ring, arguments.out)
+    lock_transient(arguments.loop, arguments.out)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,52 @@
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ["tt", "ss", "ff"]
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}")
+    return " and ".join(parts)
+
+
+def holds(row, value):
+    return row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
+
+
+def main():
+    if len(sys.argv) < 3:
+        raise SystemExit("usage: results.py LIMITS_TOML VALUES_CSV [VALUES_CSV ...]")
+    limits_path, *value_paths = map(Path, sys.argv[1:])
+    rows = tomllib.loads(limits_path.read_text())["spec"]
+    values = {}
+    for path in value_paths:
+        with path.open() as handle:
+            for record in csv.DictReader(handle):
+                values.setdefault(record["row"], {})[record["where"]] = (float(record["value"]), record["netlist"])
+
+    print("| Row | Limit | Unit | tt | ss | ff | Source | Status |")
+    print("|---|---|---|---|---|---|---|---|")
+    for row in rows:
+        measured = values.get(row["name"], {})
+        cells = [f"{measured[corner][0]:g}" if corner in measured else "" for corner in CORNERS]
+        sources = sorted({source for _, source in measured.values()})
+        if not measured:
+            status = "not measured"
+        elif all(holds(row, value) for value, _ in measured.values()):
+            status = "met"
+        else:
+            status = "missed"
+        if row.get("stretch"):
+            status += " (stretch)"
+        print(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | "
+              + " | ".join(cells) + f" | {', '.join(sources)} | {status} |")
+
+
+if __name__ == "__main__":
+    main()
