@@ -67,7 +67,7 @@ def oscillator_deck(vdd, band_list, vctrl_list, stop):
         "xpll vdd 0 ref_in bias_en en rn pin mon_en band0 band1 band2 m0 m1 m2"
         " trim0 trim1 trim2 clk_out fb mon vctrl pll",
         "cload clk_out 0 0.5p",
-        ".ic v(xpll.ring_out)=0",
+        ".ic v(xpll.xring.n1)=0",
         f".tran {1 / (50 * 2.5e9):.4g} {stop:.4g}",
         ".control",
         "set num_threads=1",
@@ -115,7 +115,7 @@ def loop_deck(vdd, band, vctrl_start, ref_delay, stop, name):
         "xpll vdd 0 ref_in bias_en en rn pin mon_en band0 band1 band2 m0 m1 m2"
         " trim0 trim1 trim2 clk_out fb mon vctrl pll",
         "cload clk_out 0 0.5p",
-        f".ic v(vctrl)={vctrl_start:.4f} v(xpll.xfilter.z)={vctrl_start:.4f} v(xpll.ring_out)=0",
+        f".ic v(vctrl)={vctrl_start:.4f} v(xpll.xfilter.z)={vctrl_start:.4f} v(xpll.xring.n1)=0",
         f".tran {1 / (50 * F_TARGET):.4g} {stop:.4g} 0 {1 / (50 * F_TARGET):.4g}",
         ".control",
         "set num_threads=1",
