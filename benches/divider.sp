@@ -14,10 +14,10 @@ vob vob 0 {vdd}
 vload vload 0 {vdd}
 vref vref 0 {vdd}
 
-* ring output, stand-in for the ring's output inverter
+* ring output, the ring's own output inverter size
 vclk clk 0 pulse(0 {vdd} 0 {edge} {edge} {0.5/fin - edge} {1/fin})
-xdrv_p ring clk vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdrv_n ring clk 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrv_p ring clk vdrv vdrv sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdrv_n ring clk 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 cw_ring ring 0 15f ; wire load estimate
 
 * controls from the logic, through its output resistance
@@ -64,17 +64,17 @@ echo "i_pre_off_ua = $&i_pre_off_ua"
 
 * top of the ring's range at this corner, keyed by supply
 set ftop = 2.2e9
-set fsweep = ( 2530e6 2910e6 3350e6 3850e6 4430e6 5090e6 5860e6 )
+set fsweep = ( 2530e6 2910e6 3350e6 3850e6 4430e6 )
 if vsup < 1.75
   set ftop = 1.8e9
-  set fsweep = ( 2070e6 2380e6 2740e6 3150e6 3620e6 4170e6 4790e6 )
+  set fsweep = ( 2070e6 2380e6 2740e6 3150e6 3620e6 )
 end
 if vsup > 1.85
   set ftop = 2.8e9
-  set fsweep = ( 3220e6 3700e6 4260e6 4900e6 5630e6 6480e6 7450e6 )
+  set fsweep = ( 3220e6 3700e6 4260e6 4900e6 5630e6 )
 end
 
-* runs at 1200 MHz, at 100 MHz and at the top, then up in steps of 15 %
+* runs at 1200 MHz, at 100 MHz and at the top, then up in steps of 15 %, at most to twice the top
 set run = 0
 set f_max_div = 0
 set f_max_pre = 0
@@ -183,10 +183,9 @@ foreach f 1200e6 100e6 $ftop $fsweep
       set div_ok_top = "$&okd"
       set pre_ok_top = "$&okp"
     end
+    * the sweep ends where the divider fails, which keeps the bench within its time
     if $div_open eq 0
-      if $pre_open eq 0
-        break
-      end
+      break
     end
   end
 

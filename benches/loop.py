@@ -89,7 +89,7 @@ def measure_oscillator(folder, vdd, band_list, vctrl_list):
     for band in band_list:
         for vctrl in vctrl_list:
             data = waveform.load(folder / f"osc_b{band}_v{round(vctrl * 1000):04d}.dat")
-            table[band, vctrl] = frequency.frequency(data["time"], data["v(xpll.ring_out)"], vdd / 2, skip=4)
+            table[band, vctrl] = frequency.frequency(data["time"], data["v(xpll.ring_out)"], vdd / 2, skip=3)
     return table
 
 
@@ -146,11 +146,11 @@ def main():
     threshold = vdd / 2
 
     mid = 0.9
-    run_deck(oscillator_deck(vdd, range(8), [mid], 30e-9), folder, "oscillator_bands")
+    run_deck(oscillator_deck(vdd, range(8), [mid], 25e-9), folder, "oscillator_bands")
     table = measure_oscillator(folder, vdd, range(8), [mid])
     band, guess = pick_band(table, mid)
     points = [round(guess - 0.05, 3), round(guess + 0.05, 3)]
-    run_deck(oscillator_deck(vdd, [band], points, 30e-9), folder, "oscillator_gain")
+    run_deck(oscillator_deck(vdd, [band], points, 25e-9), folder, "oscillator_gain")
     table.update(measure_oscillator(folder, vdd, [band], points))
     f_low, f_high = table[band, points[0]], table[band, points[1]]
     kv = (f_high - f_low) / (points[1] - points[0])

@@ -38,21 +38,47 @@ rpre_en vdd pre_en 5k
 xpre vdd 0 out pre_en pre_out prescaler
 cpre pre_out 0 5f
 
+* wires between the blocks
+cw_out out 0 15f ; wire load estimate
+cw_ring_pbias ring_pbias 0 10f ; wire load estimate
+cw_ring_nbias ring_nbias 0 10f ; wire load estimate
+cw_itune itune 0 5f ; wire load estimate
+cw_tail_nbias tail_nbias 0 10f ; wire load estimate
+
 * the ring would sit at its metastable point without a kick
 .ic v(xring.n1)=0
 
 .options method=trap
 .control
 op
-let vs = v(vdd)
-let i_bias_ua = -i(vbias_i)*1e6
-let i_vtoi_ua = -i(vvtoi_i)*1e6
+let vsup = v(vdd)
+let i_bias_ua = i(vbias_i)*1e6
+let i_vtoi_ua = i(vvtoi_i)*1e6
 print i_bias_ua i_vtoi_ua
-destroy all
 
-* step and window from a rough band plan: 1.65 ghz at band 0, mid-rail,
-* c rising 0.47 c0 a band, f about i^0.7; 1.3x margin on the step for ff,
-* 0.7x on the window for ss
+* values kept across runs live in the constants plot and are set by element
+setplot const
+let vs = op1.vsup
+destroy op1
+
+* window and step follow the expected period; slot k holds vctrl = 0.15 k,
+* ratio is f(vctrl)/f(0.9 v), guessed here and then taken from the last band
+let ratio = vector(11)
+let ratio[0] = 0.3
+let ratio[2] = 0.5
+let ratio[3] = 0.68
+let ratio[4] = 0.79
+let ratio[5] = 0.9
+let ratio[6] = 1
+let ratio[7] = 1.09
+let ratio[8] = 1.17
+let ratio[9] = 1.25
+let ratio[10] = 1.33
+let fmid = vector(2)
+let f0 = vector(2)
+let fmid[0] = 1.65e9
+let f0[0] = 1.65e9
+
 foreach b 0 1 2 3 4 5 6 7
   let bit0 = $b - 2*floor($b/2)
   let bit1 = floor($b/2) - 2*floor($b/4)
@@ -60,27 +86,71 @@ foreach b 0 1 2 3 4 5 6 7
   alter vb0 dc = bit0*vs
   alter vb1 dc = bit1*vs
   alter vb2 dc = bit2*vs
-  foreach mv 0000 0300 0450 0600 0750 0900 1050 1200 1350 1500
+
+  * band c grows by about 0.47 c0 a step; 0.9 v goes first and sets the band
+  let fmid[0] = f0[0]/(1 + 0.47*$b)
+  foreach mv 0900 0000 0300 0450 0600 0750 1050 1200 1350 1500
     let vc = $mv/1000
+    let slot = $mv/150
     alter vvc dc = vc
-    let fest = 1.65e9/(1 + 0.47*$b) * ((vc + 0.3)/1.2)^0.7
-    let cycles = 16
-    if ($mv = 0 | $mv = 1500)
-      let cycles = 90
+    let fest = fmid[0]*ratio[slot]
+    let fast = 1.05*fest
+    let slow = 0.95*fest
+    if $b = 0
+      let fast = 1.15*fest
+      let slow = 0.85*fest
+      if $mv = 900
+        let fast = 1.4*fest
+        let slow = 0.75*fest
+      end
     end
-    let tmax = 1/(65*fest)
-    let tstart = 8/(0.7*fest)
-    let tstop = tstart + cycles/(0.7*fest)
-    tran $&tmax $&tstop $&tstart $&tmax
+    if $b > 0
+      if $mv = 900
+        let fast = 1.12*fest
+        let slow = 0.85*fest
+      end
+    end
+
+    * 15 cycles for frequency, of which the reader skips the first two; the
+    * two ends only count edges, so they take 30 points a cycle and hold fb's
+    * start-up edge and five more at 16 cycles apart
+    let cycles = 15
+    let points = 48
+    if ($mv = 0 | $mv = 1500)
+      let cycles = 85
+      let points = 30
+    end
+    let tmax = 1/(points*fast)
+    let tstop = cycles/slow
+    tran $&tmax $&tstop 0 $&tmax
     set wr_singlescale
     set wr_vecnames
     wrdata ring_b{$b}_v{$mv}.dat v(out) v(fb)
+
+    * measured frequency for the next windows
+    let th = vs/2
+    let ta = 0
+    let tb = 0
+    meas tran ta when v(out)=$&th rise=2 > /dev/null
+    meas tran tb when v(out)=$&th rise=12 > /dev/null
+    if tb > ta
+      let fnow = 10/(tb - ta)
+      if $mv = 900
+        let fmid[0] = fnow
+        if $b = 0
+          let f0[0] = fnow
+        end
+      end
+      let ratio[slot] = fnow/fmid[0]
+    end
     if ($b = 0 & $mv = 900)
-      meas tran i_ring_avg avg i(vring_i) from=$&tstart to=$&tstop
-      let i_ring_ma = -i_ring_avg*1e3
+      let tfrom = 3/fmid[0]
+      meas tran i_ring_avg avg i(vring_i) from=$&tfrom to=$&tstop > /dev/null
+      let i_ring_ma = i_ring_avg*1e3
       print i_ring_ma
     end
-    destroy all
+    destroy $curplot
+    setplot const
   end
 end
 .endc

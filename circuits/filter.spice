@@ -1,9 +1,9 @@
 .subckt filter vctrl vss
 
-* zero resistor, 15.65 um of 0.69 um poly
+* zero resistor
 xrz vctrl z vss sky130_fd_pr__res_high_po w=0.69 l=15.65 ; 7.9 kohm with heads
 
-* integrating capacitor, sixteen 30 um squares
+* integrating capacitor
 xcz z vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=16 ; 29 pf
 
 * ripple capacitor
