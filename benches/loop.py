@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.spice import run_deck, source_lines  # noqa: E402
-from measure import counts, frequency, phase, power, spur, waveform  # noqa: E402
+from measure import bands, counts, frequency, phase, power, spur, waveform  # noqa: E402
 
 F_REF = 75e6
 N = 16
@@ -17,6 +17,7 @@ F_TARGET = F_REF * N
 M_CODE = N // 2 - 1
 TRIM_CODE = 4
 PRESET_OFFSET_V = 0.02
+OFFSET_V = 0.3
 PHASE_OFFSET_S = 1.5e-9
 RELEASE_S = 5e-9
 STOP_S = 1.2e-6
@@ -130,17 +131,6 @@ def loop_deck(vdd, band, vctrl_start, ref_delay, stop, name):
     return "\n".join(lines) + "\n"
 
 
-def pick_band(table, vctrl):
-    # the band whose lock point lies nearest mid-rail, as the search would land
-    best = None
-    for band in range(8):
-        f_mid = table[band, vctrl]
-        needed = (F_TARGET / f_mid) * (vctrl + 0.68) - 0.68
-        if best is None or abs(needed - 0.9) < abs(best[1] - 0.9):
-            best = (band, needed)
-    return best
-
-
 def main():
     folder, vdd = environment()
     threshold = vdd / 2
@@ -148,15 +138,15 @@ def main():
     mid = 0.9
     run_deck(oscillator_deck(vdd, range(8), [mid], 25e-9), folder, "oscillator_bands")
     table = measure_oscillator(folder, vdd, range(8), [mid])
-    band, guess = pick_band(table, mid)
+    band = bands.nearest_band({band: table[band, mid] for band in range(8)}, F_TARGET)
+
+    # first guess from I_ring = (Vctrl + I_x R_v)/R_v, then a line through two points
+    guess = F_TARGET / table[band, mid] * (mid + OFFSET_V) - OFFSET_V
     points = [round(guess - 0.05, 3), round(guess + 0.05, 3)]
     run_deck(oscillator_deck(vdd, [band], points, 25e-9), folder, "oscillator_gain")
     table.update(measure_oscillator(folder, vdd, [band], points))
-    f_low, f_high = table[band, points[0]], table[band, points[1]]
-    kv = (f_high - f_low) / (points[1] - points[0])
-    if kv <= 0:
-        sys.exit(f"loop: oscillator gain is not positive in band {band} ({kv:.4g} Hz/V)")
-    vctrl_lock = points[0] + (F_TARGET - f_low) / kv
+    vctrl_lock, kv = bands.lock_point(points[0], table[band, points[0]],
+                                      points[1], table[band, points[1]], F_TARGET)
 
     vctrl_start = vctrl_lock + PRESET_OFFSET_V
     run_deck(loop_deck(vdd, band, vctrl_start, 1.0, 40e-9, "loop_start"), folder, "loop_start")

@@ -30,8 +30,8 @@ def main():
             for record in csv.DictReader(handle):
                 values.setdefault(record["row"], {})[record["where"]] = (float(record["value"]), record["netlist"])
 
-    print("| Row | Limit | Unit | tt | ss | ff | Source | Status |")
-    print("|---|---|---|---|---|---|---|---|")
+    print("| Row | Limit | Unit | tt | ss | ff | Bench | Source | Status |")
+    print("|---|---|---|---|---|---|---|---|---|")
     for row in rows:
         measured = values.get(row["name"], {})
         cells = [f"{measured[corner][0]:g}" if corner in measured else "" for corner in CORNERS]
@@ -45,7 +45,7 @@ def main():
         if row.get("stretch"):
             status += " (stretch)"
         print(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | "
-              + " | ".join(cells) + f" | {', '.join(sources)} | {status} |")
+              + " | ".join(cells) + f" | {row['figure'].split('.')[0]} | {', '.join(sources)} | {status} |")
 
 
 if __name__ == "__main__":

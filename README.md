@@ -12,7 +12,42 @@ A type-II charge-pump PLL for the transmit side of a die-to-die link, designed a
 
 ## Results
 
-RESULTS
+The table holds every row of the specification from one run of `signoff run signoff/pll.toml`, made by `.ci/run` on a clean clone of this revision with the schematic netlists and estimated wire loads. `doc/results.py` generates it from the run's `spec/values.csv`. The Bench column names the bench in that run. Rows marked "not measured" belong to parts not built yet (the loop model, the logic and its flow, the duty-cycle bench) and are listed in `signoff/pending`.
+
+| Row | Limit | Unit | tt | ss | ff | Bench | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| range_low | ≤ 600 | MHz | 252.9 | 194.379 | 349.156 | ring | schematic | met |
+| range_high | ≥ 1200 | MHz | 2151.55 | 1718.22 | 2895.77 | ring | schematic | met |
+| band_overlap | ≥ 10 | % | 50.5924 | 50.8279 | 57.0377 | ring | schematic | met |
+| loop_bw | ≥ 2.5 and ≤ 6 | MHz |  |  |  | model |  | not measured |
+| peaking | ≤ 2 | dB |  |  |  | model |  | not measured |
+| jitter | ≤ 12 | ps |  |  |  | model |  | not measured |
+| jitter_stretch | ≤ 9 | ps |  |  |  | model |  | not measured (stretch) |
+| lock_time | ≤ 16 | us |  |  |  | model |  | not measured |
+| settling_formula | ≥ 0.5 and ≤ 2 |  |  |  |  | model |  | not measured |
+| lock_typical | ≤ 300 | ps | 14.4 |  |  | loop | schematic | met |
+| lock_corners | ≤ 300 | ps | 14.4 | 4.6 | 19.9 | loop | schematic | met |
+| lock_settled | ≤ 50 | ps | 2 | 7.3 | 0.1 | loop | schematic | met |
+| loop_start | ≥ 1000 | ps | 1656.3 | 1680.9 | 1637.1 | loop | schematic | met |
+| model_agreement | ≤ 20 | % |  |  |  | loop |  | not measured |
+| ref_spur | ≤ -35 | dBc |  | -56.8 |  | loop | schematic | met |
+| power | ≤ 15 | mW | 6.386 |  |  | loop | schematic | met |
+| duty_cycle | ≥ 48 and ≤ 52 | % |  |  |  | duty |  | not measured (stretch) |
+| logic_checks | ≤ 0 |  |  |  |  | logic |  | not measured |
+| calibration_fail_case | ≥ 1 |  |  |  |  | logic |  | not measured |
+| monitor_count | ≤ 1 | counts |  |  |  | logic |  | not measured |
+| loss_of_lock | ≤ 2 | us |  |  |  | logic |  | not measured |
+| reset_unknowns | ≤ 0 |  |  |  |  | logic |  | not measured |
+| route_violations | ≤ 0 |  |  |  |  | flow |  | not measured |
+| setup_slack_slow | ≥ 0 | ns |  |  |  | flow |  | not measured |
+| hold_slack_slow | ≥ 0 | ns |  |  |  | flow |  | not measured |
+| setup_slack_fast | ≥ 0 | ns |  |  |  | flow |  | not measured |
+| hold_slack_fast | ≥ 0 | ns |  |  |  | flow |  | not measured |
+| flow_derate | ≥ 5 | % |  |  |  | flow |  | not measured |
+
+The loop bench starts the whole transistor PLL at N = 16 from the band that a search would pick, with Vctrl 20 mV from lock and about 1.65 ns of phase error, and runs it for 1.2 us. It measures the oscillator gain on the ring of the same netlist first, because benches share no results. The monitor count is taken over 16 locked reference cycles and reads 16 at every corner. The model, the logic, its flow and the drawn ring are not built yet, and their rows stand in `signoff/pending` with the reason.
+
+Further documents: `doc/datasheet.md` (pins, blocks and performance), `doc/design_review.rst` (the review of the plan and what covers each finding), and `doc/failures.md` (design failures met, and where the circuits moved the plan).
 
 ## Use
 
@@ -21,7 +56,7 @@ RESULTS
 | `make` | runs the `ring` and `loop` benches at tt through `signoff sim`, then writes the tt results table and the plots in `doc/` |
 | `make test` | runs the unit tests of the measurement scripts, then `signoff run` on every configuration in `signoff/`, and fails on SIGNOFF FAIL or ERROR |
 
-CI runs `.ci/run`, which installs what the project uses and calls `make test`. CI_TIME
+CI runs `.ci/run`, which installs what the project uses and calls `make test`. On this machine, with 8 cores, `make test` took 789 s (13 minutes) in the run that made the table above; the ring and loop benches run their three corners in parallel. The benches hold about 80 minutes of single-core CPU in all, so a 2-core machine needs about 40 to 45 minutes, which was not measured.
 
 ## Tools
 

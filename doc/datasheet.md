@@ -25,7 +25,7 @@ Every figure below names the run that made it and whether it comes from the mode
 
 ## Blocks
 
-Currents are at tt and mid-rail, from the block benches named in the last column (schematic with estimated wire loads).
+Currents are at tt and mid-rail, from `signoff sim signoff/pll.toml BENCH --corner tt` runs of the block benches named in the last column, on the schematic with estimated wire loads.
 
 | Block | Design | Current (tt) | Bench |
 |---|---|---|---|
@@ -42,4 +42,32 @@ Currents are at tt and mid-rail, from the block benches named in the last column
 
 ## Performance
 
-PERFORMANCE
+The figures below come from the CI run of `signoff run signoff/pll.toml` whose table of rows is in the README, on the schematic with estimated wire loads. The `loop` bench picks the band that puts the lock point nearest mid-rail, measures Kv on the ring of the same netlist, presets Vctrl 20 mV above lock, and starts with the reference about 1.65 ns behind the feedback edge.
+
+| Loop at N = 16, 1200 MHz | tt | ss | ff |
+|---|---|---|---|
+| band | 1 | 1 | 2 |
+| Vctrl at lock (V) | 0.845 | 1.124 | 0.842 |
+| Kv at lock (MHz/V) | 917 | 638 | 1007 |
+| initial phase error (ps) | 1656 | 1681 | 1637 |
+| largest phase error, last 20 reference cycles (ps) | 14.4 | 4.6 | 19.9 |
+| drift of the phase error across those cycles (ps) | 2.0 | 7.3 | 0.1 |
+| Vctrl ripple at 75 MHz, locked (mV) | 0.107 | 0.340 | 0.064 |
+| reference spur from that ripple and Kv (dBc) | -63.7 | -56.8 | -67.3 |
+| supply power, locked, clk_out into 0.5 pF (mW) | 6.39 | 5.94 | 7.62 |
+| prescaled count over 16 locked reference cycles (expected 16) | 16 | 16 | 16 |
+
+The phase errors are those of a noiseless transient, so they hold no random jitter. The spur is taken from the Vctrl ripple of that run as 20·log10(Kv·A/(2 f_ref)).
+
+| Ring, Vctrl 0.45 to 1.35 V | tt | ss | ff |
+|---|---|---|---|
+| lowest frequency, band 7 (MHz) | 252.9 | 194.4 | 349.2 |
+| highest frequency, band 0 (MHz) | 2151.5 | 1718.2 | 2895.8 |
+| least overlap of adjacent bands (% of the narrower) | 50.6 | 50.8 | 57.0 |
+| fb divides by 16 at Vctrl = 0 and 1.5 V, every band | yes | yes | yes |
+
+Kv at 0.9 V at tt, from the same `ring` run, falls from 1043 MHz/V in band 0 to 295 MHz/V in band 7. The tuning curves at tt are in `doc/tuning_curves.png` and the lock transient at tt in `doc/lock_transient.png`, both drawn by `doc/plots.py` from the run folders of the CI run.
+
+## Temperature
+
+A band chosen at one temperature extreme must hold lock at the other without a new search. I_x comes from a supply divider across resistors of R_v's kind, so I_x·R_v does not follow temperature. In ngspice runs of the bias, V-to-I and ring schematics with a 30 fF stand-in load, made outside the sign-off configuration and not kept in the repository, I_ring at fixed Vctrl moved by -7 % from -40 to 125 C at every process, and the ring frequency at fixed Vctrl by -7 % to +12 %. The largest shift of the locked Vctrl is about 0.17 V (ss, band 7). With the search landing up to half a band step from mid-rail, the locked Vctrl stays within about 0.45 to 1.37 V, inside the 0 to 1.5 V span over which the ring is monotonic. The model case that searches at one extreme and holds lock at the other is not built yet.
