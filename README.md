@@ -12,7 +12,7 @@ A type-II charge-pump PLL for the transmit side of a die-to-die link, designed a
 
 ## Results
 
-The table holds every row of the specification from one run of `signoff run signoff/pll.toml`, made by `.ci/run` on a clean clone of this revision with the schematic netlists and estimated wire loads. `doc/results.py` generates it from the run's `spec/values.csv`. The Bench column names the bench in that run. Rows marked "not measured" belong to parts not built yet (the loop model, the logic and its flow, the duty-cycle bench) and are listed in `signoff/pending`.
+The table holds every row of the specification from one run of `signoff run signoff/pll.toml`, made by `.ci/run` on a clean clone with the circuits and benches of this revision, on the schematic netlists and estimated wire loads. `doc/results.py` generates it from the run's `spec/values.csv`. The Bench column names the bench in that run. Rows marked "not measured" belong to parts not built yet (the loop model, the logic and its flow, the duty-cycle bench) and are listed in `signoff/pending`.
 
 | Row | Limit | Unit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -26,11 +26,11 @@ The table holds every row of the specification from one run of `signoff run sign
 | lock_time | ≤ 16 | us |  |  |  | model |  | not measured |
 | settling_formula | ≥ 0.5 and ≤ 2 |  |  |  |  | model |  | not measured |
 | lock_typical | ≤ 300 | ps | 14.4 |  |  | loop | schematic | met |
-| lock_corners | ≤ 300 | ps | 14.4 | 4.6 | 19.9 | loop | schematic | met |
-| lock_settled | ≤ 50 | ps | 2 | 7.3 | 0.1 | loop | schematic | met |
+| lock_corners | ≤ 300 | ps | 14.4 | 4.8 | 19.9 | loop | schematic | met |
+| lock_settled | ≤ 50 | ps | 2 | 6.9 | 0.1 | loop | schematic | met |
 | loop_start | ≥ 1000 | ps | 1656.3 | 1680.9 | 1637.1 | loop | schematic | met |
 | model_agreement | ≤ 20 | % |  |  |  | loop |  | not measured |
-| ref_spur | ≤ -35 | dBc |  | -56.8 |  | loop | schematic | met |
+| ref_spur | ≤ -35 | dBc |  | -56.7 |  | loop | schematic | met |
 | power | ≤ 15 | mW | 6.386 |  |  | loop | schematic | met |
 | duty_cycle | ≥ 48 and ≤ 52 | % |  |  |  | duty |  | not measured (stretch) |
 | logic_checks | ≤ 0 |  |  |  |  | logic |  | not measured |
@@ -56,7 +56,7 @@ Further documents: `doc/datasheet.md` (pins, blocks and performance), `doc/desig
 | `make` | runs the `ring` and `loop` benches at tt through `signoff sim`, then writes the tt results table and the plots in `doc/` |
 | `make test` | runs the unit tests of the measurement scripts, then `signoff run` on every configuration in `signoff/`, and fails on SIGNOFF FAIL or ERROR |
 
-CI runs `.ci/run`, which installs what the project uses and calls `make test`. On this machine, with 8 cores, `make test` took 789 s (13 minutes) in the run that made the table above; the ring and loop benches run their three corners in parallel. The benches hold about 80 minutes of single-core CPU in all, so a 2-core machine needs about 40 to 45 minutes, which was not measured.
+CI runs `.ci/run`, which installs what the project uses and calls `make test`. On this machine, with 8 cores, `make test` took 820 s (14 minutes) in the run that made the table above; the ring and loop benches run their three corners in parallel. The benches hold about 80 minutes of single-core CPU in all, so a 2-core machine needs about 40 to 45 minutes, which was not measured.
 
 ## Tools
 

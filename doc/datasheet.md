@@ -47,13 +47,13 @@ The figures below come from the CI run of `signoff run signoff/pll.toml` whose t
 | Loop at N = 16, 1200 MHz | tt | ss | ff |
 |---|---|---|---|
 | band | 1 | 1 | 2 |
-| Vctrl at lock (V) | 0.845 | 1.124 | 0.842 |
-| Kv at lock (MHz/V) | 917 | 638 | 1007 |
+| Vctrl at lock (V) | 0.845 | 1.123 | 0.842 |
+| Kv at lock (MHz/V) | 912 | 655 | 1006 |
 | initial phase error (ps) | 1656 | 1681 | 1637 |
-| largest phase error, last 20 reference cycles (ps) | 14.4 | 4.6 | 19.9 |
-| drift of the phase error across those cycles (ps) | 2.0 | 7.3 | 0.1 |
-| Vctrl ripple at 75 MHz, locked (mV) | 0.107 | 0.340 | 0.064 |
-| reference spur from that ripple and Kv (dBc) | -63.7 | -56.8 | -67.3 |
+| largest phase error, last 20 reference cycles (ps) | 14.4 | 4.8 | 19.9 |
+| drift of the phase error across those cycles (ps) | 2.0 | 6.9 | 0.1 |
+| Vctrl ripple at 75 MHz, locked (mV) | 0.107 | 0.333 | 0.064 |
+| reference spur from that ripple and Kv (dBc) | -63.8 | -56.7 | -67.3 |
 | supply power, locked, clk_out into 0.5 pF (mW) | 6.39 | 5.94 | 7.62 |
 | prescaled count over 16 locked reference cycles (expected 16) | 16 | 16 | 16 |
 
