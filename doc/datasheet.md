@@ -30,9 +30,9 @@ Currents are at tt and mid-rail, from `signoff sim signoff/pll.toml BENCH --corn
 | Block | Design | Current (tt) | Bench |
 |---|---|---|---|
 | `refbuf` | two inverters | 2 uA at 75 MHz | `pfd` |
-| `pfd` | two `dffr`, NAND reset through one inverter and a NOR with the enable; reset overlap 369 ps (tt), 477 ps (ss), 284 ps (ff) | 23.5 uA | `pfd` |
-| `pump` | cascoded NMOS banks copied from `itune`, cascoded PMOS mirror for UP, current steering, unity-gain buffer of an n-input and a p-input amplifier in parallel; UP and DN within 1.9 % over 0.45 to 1.35 V at every corner; output range 0.20 to 1.63 V (tt) | 145 uA | `pump` |
-| `filter` | R_Z 7.9 kohm (res_high_po), C_Z 29.5 pF and C_I 0.45 pF (cap_mim_m3_1) | none | own AC run |
+| `pfd` | two `dffr`, NAND reset through one inverter and a NOR with the enable; reset overlap 369 ps (tt), 477 ps (ss), 284 ps (ff) in the `pfd` bench at each corner | 23.5 uA | `pfd` |
+| `pump` | cascoded NMOS banks copied from `itune`, cascoded PMOS mirror for UP, current steering, unity-gain buffer of an n-input and a p-input amplifier in parallel; UP and DN within 1.9 % over 0.45 to 1.35 V in the `pump` bench at tt, ss and ff; output range 0.20 to 1.63 V (tt) | 145 uA | `pump` |
+| `filter` | R_Z 7.9 kohm (res_high_po), C_Z 29.5 pF and C_I 0.45 pF (cap_mim_m3_1) | none | ngspice AC run of the filter schematic at tt, outside the sign-off configuration |
 | `vtoi` | low-threshold NMOS pair driving a PMOS pass device onto R_v = 4.2 kohm, and I_x = (VDD/2)/(3 R_v) from a resistor divider; ring bias at 3/8 of I_ring, itune at I_ring/8 | 556 uA | `ring` |
 | `ring` | three current-starved stages, starving devices at L = 0.3 um, binary MIM bank of 52 fF units on each node, buffered output | 1.15 mA | `ring` |
 | `tspc2`, `counter` | TSPC divide-by-2, then a static divide-by-(m+1) from `dffr` | 147 uA at 1200 MHz in | `divider` |
