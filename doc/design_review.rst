@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan and worked concrete cases through it by arithmetic. A second reading of the plan and the specification added three cases (R2-1 to R2-3), with no simulation behind them. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the table names that part, and the case stands in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan and worked concrete cases through it by arithmetic. A second reading of the plan and the specification added three cases (R2-1 to R2-3), with no simulation behind them. The first transistor loop was then read as a design review, with its netlists, benches, plots and clean-clone CI run, which gave five more cases (RV-1 to RV-5). Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the table names that part, and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,28 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - high
      - I_x is taken from a supply divider across a resistor of R_v's type (res_high_po), so I_x R_v tracks the supply and not the temperature.
      - ``vtoi`` schematic. A ring fit at -40 and 125 C for each process, a search at one end in the model and a check of Vctrl at the other (model, not built yet).
+   * - RV-1
+     - At N = 16 the measured gains put the -3 dB bandwidth near 3.1 (ss) to 4.2 (ff) MHz and the peaking at up to 1.9 dB at ff once the phase detector's sampling is counted, within 0.1 dB of the limit. The ring's frequency goes as about I^0.7, so I_CP Kv/N is about three quarters of the plan's figure.
+     - medium
+     - R_Z and C_I are retuned from the fitted sampled loop model (C_Z stays) so that the bandwidth lies within 3.2 to 5 MHz and the peaking under 1.5 dB at every N, in the band the search picks, at every corner. The lock, spur and power rows are then rerun.
+     - ``loop_bw`` and ``peaking`` at every corner (``model`` bench), and the ``loop`` bench's lock, spur and power rows.
+   * - RV-2
+     - The ring bench printed whether fb divides at Vctrl = 0 V and at the pump's upper limit, and the loop bench printed the prescaled count over 16 locked cycles, but no row judged either.
+     - medium
+     - Rows of the project's own configuration at every corner.
+     - ``fb_divides_low``, ``fb_divides_high`` (``ring``) and ``monitor_locked`` (``loop``).
+   * - RV-3
+     - The pump, phase-detector and divider benches were listed but no row used them, so they could drift from the circuits unseen.
+     - low
+     - The ``model`` bench runs these decks through the corner's header and netlist for its fit, and the bench entries that no row used were dropped.
+     - The model rows at every corner, and ``fit_current`` and ``divider_ratios``.
+   * - RV-4
+     - The model bench, the comparison in the loop bench, the logic bench and the faults add CPU time, and a later machine may have only two cores.
+     - medium
+     - The benches stay within about 150 core-minutes, each fault is aimed at a short bench, and ``.ci/run`` prints the CPU time of ``make test``.
+     - The CI times in the README.
+   * - RV-5
+     - The ring bench at ss transistors with res and cap low, -40 C and 1.71 V hung at band 0 and Vctrl = 0.75 V, where the operating point failed and the transient operating point did not finish in 17 minutes.
+     - medium
+     - Found and mended at the cause, see the crossings table in the datasheet.
+     - The crossings table.
