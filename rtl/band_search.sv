@@ -1,0 +1,104 @@
+module band_search (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       active,
+  input  logic [4:0] ratio,
+  output logic       measure,
+  input  logic       measure_done,
+  input  logic [9:0] measure_count,
+  output logic [2:0] band,
+  output logic       done,
+  output logic       fail
+);
+  typedef enum logic [1:0] {IDLE, START, WAIT, FINISH} state_t;
+  state_t state;
+  logic [1:0] step;
+  logic [2:0] code;
+  logic [9:0] slower_count;
+  logic slower_valid;
+  logic [9:0] target;
+
+  assign target = {3'd0, ratio, 2'd0};
+
+  // trial code of each window
+  logic [2:0] trial;
+
+  always_comb
+    case (step)
+      2'd0: trial = code | 3'b100;
+      2'd1: trial = code | 3'b010;
+      2'd2: trial = code | 3'b001;
+      default: trial = code;
+    endcase
+
+  // closer of final and next slower band
+  logic [10:0] error_code, error_slower;
+  logic pick_slower;
+  logic [2:0] chosen;
+  logic [9:0] chosen_count;
+  logic beyond_end, too_far;
+
+  always_comb begin
+    error_code = measure_count >= target ? {1'b0, measure_count - target} : {1'b0, target - measure_count};
+    error_slower = slower_count >= target ? {1'b0, slower_count - target} : {1'b0, target - slower_count};
+    pick_slower = slower_valid && error_slower < error_code;
+    chosen = pick_slower ? code + 3'd1 : code;
+    chosen_count = pick_slower ? slower_count : measure_count;
+    beyond_end = (chosen == 3'd0 && chosen_count < target) || (chosen == 3'd7 && chosen_count > target);
+    too_far = 20 * (pick_slower ? error_slower : error_code) > 3 * {1'b0, target};
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state <= IDLE;
+      step <= '0;
+      code <= '0;
+      slower_count <= '0;
+      slower_valid <= 1'b0;
+      measure <= 1'b0;
+      band <= 3'd3;
+      done <= 1'b0;
+      fail <= 1'b0;
+    end else begin
+      measure <= 1'b0;
+      if (!active) begin
+        state <= IDLE;
+        done <= 1'b0;
+      end else
+        case (state)
+          IDLE: begin
+            state <= START;
+            step <= '0;
+            code <= '0;
+            slower_valid <= 1'b0;
+            done <= 1'b0;
+            fail <= 1'b0;
+          end
+          START: begin
+            band <= trial;
+            measure <= 1'b1;
+            state <= WAIT;
+          end
+          WAIT:
+            if (measure_done) begin
+              if (step != 2'd3) begin
+                // at or above the target: keep
+                if (measure_count >= target)
+                  code <= trial;
+                else begin
+                  slower_count <= measure_count;
+                  slower_valid <= 1'b1;
+                end
+                step <= step + 2'd1;
+                state <= START;
+              end else begin
+                band <= chosen;
+                fail <= beyond_end && too_far;
+                done <= 1'b1;
+                state <= FINISH;
+              end
+            end
+          default: ;
+        endcase
+    end
+endmodule

@@ -1,0 +1,137 @@
+from pathlib import Path
+
+import pytest
+
+from benches.logic import (BenchError, calibration_set, closest_bands, end_band_set, override_set, parse, reachable,
+                           search_counts, summary, synthesis_cells)
+
+CASES = Path(__file__).parent / "cases"
+
+
+def ring_values(mid_rail_hz):
+    # three grid points, each band a factor 0.8 slower than the one before
+    values = {"vco_points": 3, "vco_v_0": 0.0, "vco_v_1": 0.9, "vco_v_2": 1.6, "vmid_v": 0.9}
+    for band in range(8):
+        mid = mid_rail_hz * 0.8 ** band
+        values[f"vco_f_{band}_0"] = 0.5 * mid
+        values[f"vco_f_{band}_1"] = mid
+        values[f"vco_f_{band}_2"] = 1.4 * mid
+    return values
+
+
+def test_search_counts_at_mid_rail():
+    counts = search_counts(ring_values(1.2e9))
+    assert counts[0] == pytest.approx(64.0)
+    assert counts[1] == pytest.approx(51.2)
+    assert counts[7] == pytest.approx(64.0 * 0.8 ** 7)
+
+
+def test_search_counts_interpolate_off_grid():
+    values = ring_values(1.2e9)
+    values["vmid_v"] = 0.45
+    assert search_counts(values)[0] == pytest.approx(48.0)
+
+
+def test_search_counts_reject_a_descending_grid():
+    values = ring_values(1.2e9)
+    values["vco_v_2"] = 0.5
+    with pytest.raises(BenchError, match="ascending"):
+        search_counts(values)
+
+
+def test_closest_bands():
+    assert closest_bands([64.0, 51.2, 41.0, 32.8], 52) == (1, 1)
+    assert closest_bands([64.0, 51.2, 41.0, 32.8], 46) == (1, 2)
+    assert closest_bands([32.8, 41.0, 51.2, 64.0], 52) == (2, 2)
+    assert closest_bands([70.0, 60.0, 50.0], 20) == (2, 2)
+
+
+def test_reachable_at_fifteen_percent():
+    assert reachable([36.7], 32)
+    assert not reachable([36.9], 32)
+    assert not reachable([36.9, 27.1], 32)
+    assert reachable([27.3, 40.0], 32)
+    assert reachable([40.0, 27.3], 32)
+
+
+def test_calibration_set_misses_every_band():
+    values = ring_values(1.2e9)
+    counts = search_counts(calibration_set(values, 16))
+    assert max(counts) == pytest.approx(48.0)
+    assert not reachable(counts, 64)
+    assert values["vco_f_0_1"] == 1.2e9
+
+
+def test_end_band_set_puts_one_end_band_nearest():
+    counts = search_counts(end_band_set(ring_values(1.2e9), 8, 7, 1.0875))
+    assert counts[7] == pytest.approx(34.8)
+    assert closest_bands(counts, 32) == (7, 7)
+    counts = search_counts(end_band_set(ring_values(1.2e9), 16, 0, 0.9))
+    assert counts[0] == pytest.approx(57.6)
+    with pytest.raises(BenchError, match="not the only closest"):
+        end_band_set(ring_values(1.2e9), 16, 3, 1.3)
+
+
+def test_override_set_tops_out_under_the_target():
+    values = override_set(ring_values(1.2e9), 16, 1)
+    assert values["vco_f_1_2"] == pytest.approx(0.975 * 1.2e9)
+    assert values["vco_f_0_2"] == pytest.approx(0.975 * 1.2e9 / 0.8)
+
+
+def test_parse_counts_checks_and_figures():
+    checks, figures = parse((CASES / "logic_lock_good.log").read_text(), "lock")
+    assert [ok for ok, _ in checks] == [True, True, False]
+    assert figures == {"lock_time_us": [8.16567], "band": [1.0], "monitor_error_counts": [6.0]}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("logic_lock_no_end.log", "did not finish"),
+    ("logic_lock_miscounted.log", "counted 0"),
+    ("logic_lock_garbled.log", "not a number"),
+    ("logic_lock_nan.log", "not finite"),
+    ("logic_lock_timeout.log", "TIMEOUT"),
+    ("logic_lock_vvp_error.log", "VVP ERROR"),
+    ("logic_lock_bad_check.log", "unparsed"),
+])
+def test_parse_rejects_broken_runs(name, message):
+    with pytest.raises(BenchError, match=message):
+        parse((CASES / name).read_text(), "lock")
+
+
+def test_parse_rejects_empty_output():
+    with pytest.raises(BenchError, match="did not finish"):
+        parse("", "lock")
+
+
+def test_synthesis_cells():
+    assert synthesis_cells((CASES / "logic_yosys_clean.log").read_text()) == (1813, 0)
+    assert synthesis_cells((CASES / "logic_yosys_latch.log").read_text()) == (822, 4)
+    with pytest.raises(BenchError, match="no cell count"):
+        synthesis_cells((CASES / "logic_yosys_no_stat.log").read_text())
+
+
+def result(figures, failed=0):
+    return [(True, "CHECK pass")] * 2 + [(False, "CHECK fail")] * failed, figures
+
+
+def test_summary_takes_the_worst_case_in_either_order():
+    for errors, stops in (((0, 1, 0, 0, 0), [0.2, 0.9]), ((0, 0, 0, 0, 1), [0.9, 0.2])):
+        results = {f"lock_tt_n{n}": result({"monitor_error_counts": [error], "lock_time_us": [7.0 + n / 100]})
+                   for n, error in zip((8, 10, 12, 14, 16), errors)}
+        results["stop"] = result({"lol_flag_us": stops, "relock_us": stops[::-1]}, failed=1)
+        results["calibration"] = result({"calfail_flagged": [1.0]})
+        results["registers"] = result({"reset_unknown_outputs": [0.0]})
+        figures = summary(results, 900)
+        assert figures["lol_flag_us"] == 0.9
+        assert figures["relock_us"] == 0.9
+        assert figures["monitor_error_counts"] == 1
+        assert figures["failures"] == 1
+        assert figures["checks"] == 2 * 8 + 1
+        assert figures["lock_time_n16_us"] == pytest.approx(7.16)
+        assert figures["lock_time_n8_us"] == pytest.approx(7.08)
+        assert figures["yosys_cells"] == 900
+
+
+def test_summary_leaves_out_a_monitor_figure_with_a_ratio_missing():
+    results = {f"lock_tt_n{n}": result({"monitor_error_counts": [0.0]}) for n in (8, 10, 12, 14)}
+    assert "monitor_error_counts" not in summary(results, 900)
