@@ -1,13 +1,13 @@
 .subckt filter vctrl vss
 
 * zero resistor
-xrz vctrl z vss sky130_fd_pr__res_high_po w=0.69 l=15.65 ; 7.9 kohm with heads
+xrz vctrl z vss sky130_fd_pr__res_high_po w=0.69 l=18 ; 9.0 kohm with heads, with r_v sets 3.4 to 4.8 mhz of bandwidth at every corner and n
 
 * integrating capacitor
-xcz z vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=16 ; 29 pf
+xcz z vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=16 ; 29 pf, zero near f_u/5
 
 * ripple capacitor
-xci vctrl vss sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85 ; 0.45 pf
+xci vctrl vss sky130_fd_pr__cap_mim_m3_1 w=13.45 l=13.45 ; 0.37 pf, pole near 17 f_u, peaking at most 1.35 db
 
 cw_z z vss 10f ; wire load estimate
 .ends filter
