@@ -27,12 +27,22 @@ xrx1 y y1 vss sky130_fd_pr__res_high_po w=1.41 l=17.03 ; three r_v units, i_x = 
 xrx2 y1 y2 vss sky130_fd_pr__res_high_po w=1.41 l=17.03 ; r_v unit
 xrx3 y2 vss vss sky130_fd_pr__res_high_po w=1.41 l=17.03 ; r_v unit
 
-* ring bias, 3/8 of i_ring
-xpac ring_nbias ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 ; 3 of xpa's 8
-xpbc ring_nbias gb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 ; 3 of xpb's 8
-xdn ring_nbias ring_nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit of the ring's starving nmos
-xnc ring_pbias ring_nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to xdn
-xdp ring_pbias ring_pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit of the ring's starving pmos, pole near 100 mhz at ff and 0.45 v
+* ring bias
+* the nmos and pmos references get separate paths from ga and gb, so the flicker
+* of one reference is not copied into the other half of the ring; ga carries four
+* copy units, as many as the amplifier's loop allows at vctrl = 0.45 v
+xpac nfold ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 ; 2 of xpa's 8
+xpbc nfold gb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 ; 2 of xpb's 8
+xnr nfold nfold vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.75 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 ; lvt for a quarter of the flicker, w/l holds nfold near ring_nbias
+xnm psource nfold vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.75 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=12 ; 6 x xnr, gain here keeps psource fast
+xpr psource psource vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=12 ; l = 1 halves the drain-voltage error against xpn
+xpn ring_nbias psource vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=1 ad=2.204 as=2.204 pd=15.78 ps=15.78 m=24 ; 2 x xpr less 5 %, for the drain-voltage offsets along the path
+xdn ring_nbias ring_nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 ; 8 units of the ring's starving nmos at its current density
+xpad nsink ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 ; 2 of xpa's 8
+xpbd nsink gb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 ; 2 of xpb's 8
+xdr nsink nsink vss vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.75 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 m=2 ; lvt for low flicker, wide for a low vdsat in xnc
+xnc ring_pbias nsink vss vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=0.75 ad=0.5771 as=0.5771 pd=4.56 ps=4.56 m=6 ; 2.65 x xdr keeps the pmos current the tuning curves were set with, near the edge of saturation above vctrl = 1.35 v
+xdp ring_pbias ring_pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 ; 2 units of the ring's starving pmos at its current density
 
 * pump tuning current, i_ring/8
 xpat itune ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1 of xpa's 8, saturated down to itune = 1.5 v
@@ -50,4 +60,7 @@ cw_gb gb vss 5f ; wire load estimate
 cw_y y vss 2f ; wire load estimate
 cw_y1 y1 vss 1f ; wire load estimate
 cw_y2 y2 vss 1f ; wire load estimate
+cw_nfold nfold vss 3f ; wire load estimate
+cw_psource psource vss 6f ; wire load estimate, across the xpr and xpn array
+cw_nsink nsink vss 3f ; wire load estimate
 .ends vtoi
