@@ -16,6 +16,8 @@ BOLTZMANN = 1.380649e-23
 KICKS = 24
 KICK_SPACING = 2
 KICK_START = 8
+GOLDEN_FRACTION = (3 - math.sqrt(5)) / 2
+LARGEST_PHASE_GAP = 0.15
 KICK_CHARGE = 2e-15
 KICK_WIDTH = 8e-12
 KICK_EDGE = 2e-12
@@ -94,6 +96,13 @@ def isf_from_edges(base_edges, kicked_edges, kick_times, node_rises, charge, per
         previous = after
     order = numpy.argsort(phases)
     return numpy.array(phases)[order], numpy.array(isf)[order]
+
+
+def check_coverage(phases):
+    phases = numpy.sort(numpy.asarray(phases, dtype=float) % 1.0)
+    gaps = numpy.diff(numpy.concatenate([phases, [phases[0] + 1]]))
+    if gaps.max() > LARGEST_PHASE_GAP:
+        raise ValueError(f"the kicks leave {gaps.max():.2f} of the cycle unsampled")
 
 
 def periodic_resample(phases, values, grid):
@@ -203,8 +212,9 @@ cw_vctrl vctrl 0 20f
 
 
 def kick_times(period, start=KICK_START, spacing=KICK_SPACING, kicks=KICKS):
-    # one kick every few cycles, each a 1/kicks cycle later in phase than the last
-    return numpy.array([(start + index * (spacing + 1.0 / kicks)) * period for index in range(kicks)])
+    # phase steps of the golden fraction rather than 1/kicks: a ring a few per cent off the
+    # nominal period then still spreads the kicks over the whole cycle
+    return numpy.array([(start + index * (spacing + GOLDEN_FRACTION)) * period for index in range(kicks)])
 
 
 def isf_deck(header, netlist, vdd, vctrl, band, period, kicks):
@@ -440,6 +450,7 @@ def estimate(folder, header, netlist, vdd, params, simulate=True):
         raise ValueError(f"ring runs at {f_ring / 1e6:.0f} MHz at the lock point of the parameter set")
     rises = rising_edges(t, waves["v(xbase.xring.n1)"], vdd / 2)
     isf_phases, isf = isf_from_edges(base, kicked, kicks + KICK_WIDTH / 2, rises, KICK_CHARGE, measured)
+    check_coverage(isf_phases)
 
     # node voltages at the noise phases, over one cycle before the first kick
     reference = rises[rises < kicks[0] - measured][-1]

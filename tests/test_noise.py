@@ -146,8 +146,14 @@ def test_edge_jitter_from_node_charge_noise():
 def test_kicks_walk_through_the_cycle():
     kicks = noise.kick_times(PERIOD)
     assert kicks.size == noise.KICKS
-    steps = numpy.diff((kicks / PERIOD) % 1.0) % 1.0
-    assert steps == pytest.approx(numpy.full(kicks.size - 1, 1 / noise.KICKS), abs=1e-9)
+    noise.check_coverage(kicks / PERIOD)
+    # a ring 1.1 % slow or fast still has every part of its cycle kicked
+    for scale in (1.011, 1 / 1.011):
+        noise.check_coverage(kicks / (PERIOD * scale))
+    # steps of 1/24 cycle on top of two whole cycles cover only half the cycle at 1.1 % off
+    even = numpy.arange(24) * (2 + 1 / 24)
+    with pytest.raises(ValueError, match="unsampled"):
+        noise.check_coverage(even / 1.011)
 
 
 def test_noise_summary_by_device():
