@@ -46,7 +46,9 @@ cw_itune itune 0 5f ; wire load estimate
 cw_tail_nbias tail_nbias 0 10f ; wire load estimate
 
 * the ring would sit at its metastable point without a kick
-.ic v(xring.n1)=0
+* the kick starts out low, so the tspc stages begin in precharge. with their clock held
+* high their evaluate nodes rest on gmin at ss and -40 c, and the operating point failed there
+.ic v(xring.n1)={vdd}
 
 .options method=trap
 .control

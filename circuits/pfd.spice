@@ -11,8 +11,8 @@ xboth_n1 both_n qup both_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 xboth_n2 both_x qdn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; stacked pair
 
 * reset delay and enable
-xboth_i both both_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sole added delay, the flops' own reset path sets the rest
-xboth_j both both_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; sole added delay
+xboth_i both both_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; sole added delay, the flops' own reset path sets the rest; twice minimum keeps the overlap under 500 ps at ss and -40 c
+xboth_j both both_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; twice xboth_i
 xdis_n dis en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static
 xdis_p dis en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static
 xrst_p1 rst_n both rst_x vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; stacked, releases the reset

@@ -236,7 +236,7 @@ def isf_deck(header, netlist, vdd, vctrl, band, period, kicks):
               # both copies carry the same pulse source, so both see the same breakpoints
               "ibase 0 xbase.xring.n1 pwl(" + " ".join(points).replace(f" {current:.6e}", " 0") + ")",
               "ikick 0 xkick.xring.n1 pwl(" + " ".join(points) + ")",
-              ".ic v(xbase.xring.n1)=0 v(xkick.xring.n1)=0",
+              ".ic v(xbase.xring.n1)={vdd} v(xkick.xring.n1)={vdd}",
               ".options method=trap",
               ".control", "set num_threads=1",
               "save v(out_base) v(out_kick) v(xbase.xring.n1) v(xbase.xring.n2) v(xbase.xring.n3)"
