@@ -78,17 +78,73 @@ The first ring bench timed out at 15 minutes, at about 5.5 ms a time step with s
 
 `destroy all` also removed the vectors that held the results, so they live in the constants plot. `<` and `>` inside `let` are read as redirection, so `lt` and `gt` are used. `.meas` results of the DC plot are not visible after a transient, so they are named with the `dc1.` prefix. Unredirected `meas` lines were taken as figures by the sign-off tool, so they go to `/dev/null`. Values set with `let` before a `tran` are gone after it, so they are kept with `set`.
 
+## Jitter estimate over its limit, from the V-to-I's ring bias
+
+The first jitter estimate at 1200 MHz (model/noise.py, schematic, band 1) gave 16.0 ps at ss, 18.8 ps at tt and 17.7 ps at ff against 12 ps, with 15.7, 18.5 and 17.5 ps of it from the V-to-I. The ring's own share was 2.5 to 2.9 ps. The ring-bias reference xdn was one unit of the ring's starving NMOS, so its flicker noise reached all 36 starving units fully correlated, and it also set the PMOS reference through xnc, so the same noise entered both halves of the ring in phase. The ring bias now has separate chains from ga and gb to an NMOS reference of eight starving units and a PMOS reference of two, with the current gain in low-threshold mirrors, which have about a quarter of the standard devices' flicker at the same size and current. The V-to-I share fell to 6.2 ps at ss, 6.7 ps at tt and 6.1 ps at ff in the same estimate, and the V-to-I now draws 1.94 mA at tt instead of 0.56 mA.
+
+## V-to-I pole halved by the first noise fix
+
+The first fix copied four times the current straight from ga. It met the noise aim but halved the V-to-I pole at Vctrl = 0.45 V (120 to 55 MHz at tt), because each copy unit loads the amplifier's output. A larger amplifier tail won back only 10 %. ga now carries four copy units, three before, and the current gain comes after them.
+
+## Ring current off by 15 % at the ends of the tuning range
+
+The first low-threshold mirror chain set the ring's NMOS current 15 % high at 0.45 V and right at 1.35 V at ss, because each mirror's diode voltage rises with current while its copy's drain voltage falls. A PMOS mirror of L = 1 um halved the slope, and width trims of 5 % (xpn) and 12 % (xnc) took out the offset. The ring frequency now stays within -1.6 to +1.9 % of the earlier bias at tt and ss, and within +4.0 % at ff.
+
+## Impulse-sensitivity kicks covered half the cycle
+
+The ring share of the jitter estimate at ss fell from 2.9 to 1.9 ps with the new bias, which its devices could not explain. The ring ran at 1187 MHz at the parameter set's lock point, and the 24 kicks stepped by 1/24 of the nominal 1200 MHz period on top of two whole cycles, so the 1 % error cancelled most of each step and the kicks covered half of the cycle. The kicks now step by the golden fraction of a cycle, which spreads them over the cycle for any ring a few per cent off, and the estimate fails when a tenth or more of the cycle is left unsampled.
+
+## Impulse-sensitivity transient over its CPU allowance
+
+The first transient of the kicked and unkicked ring, as two decks at 200 points a cycle, took over 4 minutes of one core. The two copies now share one deck and so one time grid, which lets 100 points a cycle agree with the finer run within about 2 %, and the kicks come two cycles apart, since the edge shift settles within one. The estimate takes 45 to 70 s of one core a corner.
+
+## Noise run aborted without a plot
+
+An ngspice `.noise` whose input source has no AC value aborts without a plot, and the next `setplot noise1` fails. Every noise input source carries `ac 1`, and the run fails on "aborted" in its log.
+
+## Bandwidth and peaking margin of the first loop
+
+In the sampled loop model, the first filter (R_Z 7.9 kohm, C_I 0.45 pF) gave 2.92 (ss) to 3.98 (ff) MHz and up to 1.67 dB of peaking on sets built from the first loop bench's figures, because the ring's frequency goes as about I^0.7 and f_u came out at three quarters of the plan's figure. R_Z is now 9.0 kohm and C_I 0.37 pF. The review's estimate of 9.5 kohm would have put ff near 5 MHz once the fitted set's V-to-I pole of 160 MHz was used. The exact sampled model also gives less bandwidth and peaking than a continuous loop with half a reference period of delay (3.98 MHz and 1.65 dB against 4.40 MHz and 1.94 dB at ff before the retune), because the pump delivers charge impulses rather than a held value.
+
+## Ring bench hung at ss, res and cap low, -40 C
+
+At ss transistors with res and cap low, -40 C and 1.71 V, the ring bench's transient operating point at Vctrl = 0.75 V in band 0 failed every stepping method and ran for 17 minutes. No block has a second operating point there. The bench's kick, `.ic v(xring.n1)=0`, left the ring output high at the operating point, and with their clock held high the evaluate nodes of the TSPC divide-by-2 and the prescaler stages have no DC path. At ss and -40 C an off NMOS leaks about 3e-17 A, five decades under the current of gmin, so those nodes sat on gmin at levels that were neither 0 nor 1 (qb near 0.44 V, y near 0.82 V). The kick now starts n1 at VDD, so the ring output starts low and the TSPC stages start in precharge. The same case then passed in 5 s, the ring bench at tt, ss and ff moved by 0.2 % at most, and the case stays as the `ss_rc_low_cold` corner of the crossings configuration. The jitter estimate's ring transient hung the same way at ss and -40 C and now starts the same way.
+
+## Phase-detector overlap over its budget at ss and -40 C
+
+In the crossings, the `pfd` bench measured a reset overlap of 506.4 ps at ss and -40 C, over the spur budget's 500 ps, although the pump mismatch there was only 0.79 %. The reset path's inverter (xboth_i, xboth_j) is now twice minimum width, which gives 483 ps there and 273 ps at ff with res and cap high.
+
+## Lock detector case that did not drop lock
+
+A logic-bench case meant to drive the lock detector's drift path changed N from 16 to 12 while locked and expected lock to drop. The phase-frequency detector pulled the loop to the new ratio within a window, so the running fb-minus-reference count moved by less than 2 and lock rightly held. The case now forces band 7 while locked, which the loop cannot follow, and checks that lock drops with the watchdog's live flag clear and that the loop relocks once the override is cleared.
+
+## Icarus ran the wrong case of the logic bench
+
+The testbench chose its case with a `case` statement on a string plusarg. Icarus 13 compiled it but ran the first item whatever the string, with a `%cmp/u operand width mismatch` error at run time. The case is chosen by an if-else chain on string equality, and the bench script fails a run on any run-time error line.
+
+## Unknown logic after reset in the lock bench
+
+The first lock bench left the control logic unknown after reset, because `rst_n` took its low value in its declaration, which gives no negedge, so every flop with an asynchronous reset kept X. The bench declares `rst_n` unknown and drives it low at time zero. The logic bench counts lock drops only after lock has risen once, because the lock pin's change from unknown to 0 at reset counted as a falling edge.
+
+## Model filter too slow while Vctrl was pinned
+
+Holding Vctrl at vmid through the buffer at a 100 ps refresh cost 1.3 s of CPU per simulated microsecond, and a longer step made the explicit update unstable, because the buffer's 1 kohm switch on C_I gives a 0.45 ns time constant. The pump model now hands the filter a current and a conductance, and the filter solves the two-node network exactly. A lock from reset at N = 16 fell from 10.5 s to 2.4 s of CPU. The ring model plans rising edges only, which halved its work, and the step bench prints edge times to 1e-10 relative rather than 1 ps.
+
+## Watchdog flagged loss of lock at the top of band 0
+
+With 8 fb cycles allowed between edges of the divide-by-4 reference toggle, which come every 26.7 ns, fb above 300 MHz flags a loss while the reference runs. Band 0 drives fb to 350 MHz at ff at the pump's limit. The watchdog now allows 16 fb cycles, and loss of lock is flagged 0.34 us after the reference stops in the logic bench.
+
 # Where the circuits moved the plan
 
 | Plan figure | Circuit | Reason and action |
 |---|---|---|
 | I_x = 0.68 V/R_v, each band 1.8 to 1 | I_x = 0.3 V/R_v, bands 1.78 to 2.04 to 1 at tt | A current-starved ring runs as about I^0.7, so 0.68 V gave only 1.45 to 1 and the band plan could not close. The wider span also holds lock over temperature with more margin. |
-| f_u = 2.8 MHz in every band | about 2.1 to 2.7 MHz | Kv/f at 0.9 V is 0.60/V in band 0 and 0.75/V in band 7, so I_CP·Kv/N still follows neither Vctrl nor N but moves with band. The loop model will confirm the bandwidth row before R_Z is retuned. |
+| f_u = 2.8 MHz in every band, R_Z 7.9 kohm, C_I 0.45 pF | R_Z 9.0 kohm, C_I 0.37 pF | Kv/f at 0.9 V is 0.60/V in band 0 and 0.75/V in band 7, so I_CP·Kv/N follows neither Vctrl nor N but moves with band, and f_u came out at about three quarters of the plan's figure. R_Z and C_I were retuned from the sampled loop model for margin on bandwidth and peaking. |
 | I_CP = 47 uA at mid-rail | 37.5 uA (itune) at tt | With I_x at 0.3 V/R_v the tuning current at 0.9 V is lower. The pump copies itune within 96 to 106 % over the corners. |
-| PFD reset overlap 150 ps (ff) to 500 ps (ss) | 284 ps (ff), 369 ps (tt), 477 ps (ss), 507 ps at ss and -40 C | The flip-flop's reset-to-output time sets most of it. The spur budget's 500 ps holds at the ss corner and is just exceeded at slow and cold. |
-| Vctrl pinned to mid-rail within the 0.9 us bias phase | 1.1 to 2.0 us to settle within 10 mV | The pump buffer's 40 uA slews R_Z·C_Z. The BIAS phase of the sequencer must allow 2 us. |
-| fb at 300 MHz and the prescaled clock at 150 MHz while unlocked | 350 MHz and 175 MHz | Band 0 reaches 2.8 GHz at ff at the pump's limit (3.1 GHz at 1.5 V). The logic's constraints use the higher figures. |
-| Ring drift about 9 % over temperature | -7 % to +12 % at fixed Vctrl | The worst locked Vctrl after a search at one extreme reaches about 0.45 to 1.37 V, inside the 0 to 1.5 V range in which the ring stays monotonic. The model case that searches at one extreme and holds at the other is listed as pending. |
+| PFD reset overlap 150 ps (ff) to 500 ps (ss) | 273 ps (ff, res and cap high) to 483 ps (ss, -40 C) in the crossings | The flip-flop's reset-to-output time sets most of it. The reset inverter was doubled so that slow and cold stays inside the spur budget's 500 ps. |
+| BIAS phase of 64 reference cycles (0.9 us) | 160 cycles (2.13 us) | The pump buffer's 40 uA slews R_Z·C_Z, and Vctrl takes 1.1 to 2.0 us to settle within 10 mV of vmid (2.08 us at ss and -40 C in the crossings). |
+| fb at 300 MHz and the prescaled clock at 150 MHz while unlocked, watchdog limit of 8 fb cycles | 350 MHz and 175 MHz, watchdog limit of 16 fb cycles | Band 0 reaches 2.8 GHz at ff at the pump's limit (3.1 GHz at 1.5 V). The logic's constraints use the higher figures, and 8 fb cycles at 350 MHz are shorter than the reference toggle's 26.7 ns. |
+| Ring drift about 9 % over temperature | -7 % to +12 % at fixed Vctrl | The `temperature` bench searches at one extreme and ramps the fitted tables to the other at every process, both ways, and the loop holds lock with no new search. |
 | Dividers 300 uA, prescaler 200 uA, outbuf 1.6 mA | 146 uA, 73 uA, 1.49 mA at tt | Smaller than planned, so power is lower. |
-| V-to-I 450 uA | 556 uA at tt | The I_x branch and its amplifier add to the plan's figure. |
+| V-to-I 450 uA, 0.8 mW | 1.94 mA at tt, about 3.5 mW | The I_x branch and its amplifier add to the plan's figure, and the ring bias now runs through low-flicker mirror chains at a lower ratio into the ring, which brought the V-to-I's jitter share from 18.5 to 6.7 ps at tt. |
 | Ring bench 3 minutes of CPU | 10.5 to 14 minutes a corner | Eighty transients with the real loads. CI still finishes within its aim, because the corners run in parallel. |
