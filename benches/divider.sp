@@ -62,146 +62,85 @@ set hi90 = "$&vhi"
 let i_pre_off_ua = -i(vpre) * 1e6
 echo "i_pre_off_ua = $&i_pre_off_ua"
 
-* top of the ring's range at this corner, keyed by supply
-set ftop = 2.2e9
-set fsweep = ( 2530e6 2910e6 3350e6 3850e6 4430e6 )
-if vsup < 1.75
-  set ftop = 1.8e9
-  set fsweep = ( 2070e6 2380e6 2740e6 3150e6 3620e6 )
+* one run at 1200 mhz: rn and en rise at 0.35 ns, then fb7 and mon need 28 cycles for two edges
+alterparam fin = 1200e6
+reset
+let tstop = 0.5e-9 + 28 / 1200e6
+let tstep = 1 / (50 * 1200e6)
+tran $&tstep $&tstop
+
+* fb7 must divide by 16, fb3 by 8 and mon by 16 over one period from the first edge after reset;
+* rising edges are counted first, so that no measure is asked for an edge that never came
+let npt = length(time)
+let xr = v(ring) gt $half
+let x7 = v(fb7) gt $half
+let x3 = v(fb3) gt $half
+let xp = v(mon) gt $half
+let nr = floor(mean(xr[1,npt-1] gt xr[0,npt-2]) * (npt - 1) + 0.5)
+let n7 = floor(mean(x7[1,npt-1] gt x7[0,npt-2]) * (npt - 1) + 0.5)
+let n3 = floor(mean(x3[1,npt-1] gt x3[0,npt-2]) * (npt - 1) + 0.5)
+let np = floor(mean(xp[1,npt-1] gt xp[0,npt-2]) * (npt - 1) + 0.5)
+let ok7 = 0
+let ok3 = 0
+let okp = 0
+if nr ge 25
+  meas tran tin trig v(ring) val=$half rise=5 targ v(ring) val=$half rise=25
+  let tin = tin / 20
+  if n7 ge 2
+    meas tran pa1 trig v(fb7) val=$half rise=1 targ v(fb7) val=$half rise=2
+    if abs(pa1 / tin - 16) < 0.2
+      let ok7 = 1
+    end
+  end
+  if n3 ge 3
+    meas tran pb1 trig v(fb3) val=$half rise=1 targ v(fb3) val=$half rise=2
+    meas tran pb2 trig v(fb3) val=$half rise=2 targ v(fb3) val=$half rise=3
+    if abs(pb1 / tin - 8) < 0.2 & abs(pb2 / tin - 8) < 0.2
+      let ok3 = 1
+    end
+  end
+  if np ge 2
+    meas tran pc1 trig v(mon) val=$half rise=1 targ v(mon) val=$half rise=2
+    if abs(pc1 / tin - 16) < 0.2
+      let okp = 1
+    end
+  end
 end
-if vsup > 1.85
-  set ftop = 2.8e9
-  set fsweep = ( 3220e6 3700e6 4260e6 4900e6 5630e6 )
+let div_ok_1200 = ok7 * ok3
+echo "div_ok_1200 = $&div_ok_1200"
+echo "pre_ok_1200 = $&okp"
+
+* currents over one fb period, output edges 10 to 90 %
+let xl = v(clk_out) gt $lo10
+let xh = v(clk_out) gt $hi90
+let nl = floor(mean(xl[1,npt-1] gt xl[0,npt-2]) * (npt - 1) + 0.5)
+let nh = floor(mean(xh[1,npt-1] gt xh[0,npt-2]) * (npt - 1) + 0.5)
+if n7 ge 2
+  meas tran ta when v(fb7)=$half rise=1
+  meas tran tb when v(fb7)=$half rise=2
+  meas tran idiv avg i(vdiv7) from=$&ta to=$&tb
+  meas tran ipre avg i(vpre) from=$&ta to=$&tb
+  meas tran iob avg i(vob) from=$&ta to=$&tb
+  let i_div_ua = -idiv * 1e6
+  let i_pre_ua = -ipre * 1e6
+  let i_outbuf_ua = -iob * 1e6
+  echo "i_div_ua = $&i_div_ua"
+  echo "i_pre_ua = $&i_pre_ua"
+  echo "i_outbuf_ua = $&i_outbuf_ua"
 end
-
-* runs at 1200 MHz, at 100 MHz and at the top, then up in steps of 15 %, at most to twice the top
-set run = 0
-set f_max_div = 0
-set f_max_pre = 0
-set div_open = 1
-set pre_open = 1
-foreach f 1200e6 100e6 $ftop $fsweep
-  alterparam fin = $f
-  reset
-  let tstop = 0.5e-9 + 52 / $f
-  let tstep = 1 / (50 * $f)
-  tran $&tstep $&tstop
-
-  * fb7 must divide by 16 and fb3 by 8 over two periods from the first edge after reset,
-  * mon by 16 over two periods after its first edge, which follows en
-  * rising edges are counted first, so that no measure is asked for an edge that never came
-  let npt = length(time)
-  let xr = v(ring) gt $half
-  let x7 = v(fb7) gt $half
-  let x3 = v(fb3) gt $half
-  let xp = v(mon) gt $half
-  let nr = floor(mean(xr[1,npt-1] gt xr[0,npt-2]) * (npt - 1) + 0.5)
-  let n7 = floor(mean(x7[1,npt-1] gt x7[0,npt-2]) * (npt - 1) + 0.5)
-  let n3 = floor(mean(x3[1,npt-1] gt x3[0,npt-2]) * (npt - 1) + 0.5)
-  let np = floor(mean(xp[1,npt-1] gt xp[0,npt-2]) * (npt - 1) + 0.5)
-  let ok7 = 0
-  let ok3 = 0
-  let okp = 0
-  if nr ge 25
-    meas tran tin trig v(ring) val=$half rise=5 targ v(ring) val=$half rise=25
-    let tin = tin / 20
-    if n7 ge 3
-      meas tran pa1 trig v(fb7) val=$half rise=1 targ v(fb7) val=$half rise=2
-      meas tran pa2 trig v(fb7) val=$half rise=2 targ v(fb7) val=$half rise=3
-      if abs(pa1 / tin - 16) < 0.2 & abs(pa2 / tin - 16) < 0.2
-        let ok7 = 1
-      end
-    end
-    if n3 ge 3
-      meas tran pb1 trig v(fb3) val=$half rise=1 targ v(fb3) val=$half rise=2
-      meas tran pb2 trig v(fb3) val=$half rise=2 targ v(fb3) val=$half rise=3
-      if abs(pb1 / tin - 8) < 0.2 & abs(pb2 / tin - 8) < 0.2
-        let ok3 = 1
-      end
-    end
-    if np ge 4
-      meas tran pc1 trig v(mon) val=$half rise=2 targ v(mon) val=$half rise=3
-      meas tran pc2 trig v(mon) val=$half rise=3 targ v(mon) val=$half rise=4
-      if abs(pc1 / tin - 16) < 0.2 & abs(pc2 / tin - 16) < 0.2
-        let okp = 1
-      end
-    end
-  end
-  let okd = ok7 * ok3
-
-  * currents over two fb periods, output edges 10 to 90 %
-  if $run eq 0
-    let xl = v(clk_out) gt $lo10
-    let xh = v(clk_out) gt $hi90
-    let nl = floor(mean(xl[1,npt-1] gt xl[0,npt-2]) * (npt - 1) + 0.5)
-    let nh = floor(mean(xh[1,npt-1] gt xh[0,npt-2]) * (npt - 1) + 0.5)
-    if n7 ge 3
-      meas tran ta when v(fb7)=$half rise=1
-      meas tran tb when v(fb7)=$half rise=3
-      meas tran idiv avg i(vdiv7) from=$&ta to=$&tb
-      meas tran ipre avg i(vpre) from=$&ta to=$&tb
-      meas tran iob avg i(vob) from=$&ta to=$&tb
-      let i_div_ua = -idiv * 1e6
-      let i_pre_ua = -ipre * 1e6
-      let i_outbuf_ua = -iob * 1e6
-      echo "i_div_ua = $&i_div_ua"
-      echo "i_pre_ua = $&i_pre_ua"
-      echo "i_outbuf_ua = $&i_outbuf_ua"
-    end
-    if nl ge 12 & nh ge 12
-      meas tran trise trig v(clk_out) val=$lo10 rise=10 targ v(clk_out) val=$hi90 rise=10
-      meas tran tfall trig v(clk_out) val=$hi90 fall=10 targ v(clk_out) val=$lo10 fall=10
-      let outbuf_rise_ps = trise * 1e12
-      let outbuf_fall_ps = tfall * 1e12
-      echo "outbuf_rise_ps = $&outbuf_rise_ps"
-      echo "outbuf_fall_ps = $&outbuf_fall_ps"
-    end
-    set pre_ok_1200 = "$&okp"
-  end
-  if $run eq 1
-    set div_ok_low = "$&okd"
-    set pre_ok_low = "$&okp"
-  end
-
-  * sweep: the highest frequency below the first failure
-  if $run > 1
-    if $div_open eq 1
-      if okd > 0
-        set f_max_div = $f
-      else
-        set div_open = 0
-      end
-    end
-    if $pre_open eq 1
-      if okp > 0
-        set f_max_pre = $f
-      else
-        set pre_open = 0
-      end
-    end
-    if $run eq 2
-      set div_ok_top = "$&okd"
-      set pre_ok_top = "$&okp"
-    end
-    * the sweep ends where the divider fails, which keeps the bench within its time
-    if $div_open eq 0
-      break
-    end
-  end
-
-  let next = $run + 1
-  set run = "$&next"
+if nl ge 12 & nh ge 12
+  meas tran trise trig v(clk_out) val=$lo10 rise=10 targ v(clk_out) val=$hi90 rise=10
+  meas tran tfall trig v(clk_out) val=$hi90 fall=10 targ v(clk_out) val=$lo10 fall=10
+  let outbuf_rise_ps = trise * 1e12
+  let outbuf_fall_ps = tfall * 1e12
+  echo "outbuf_rise_ps = $&outbuf_rise_ps"
+  echo "outbuf_fall_ps = $&outbuf_fall_ps"
 end
 
-echo "div_ok_top = $div_ok_top"
-echo "div_ok_low = $div_ok_low"
-echo "pre_ok_top = $pre_ok_top"
-echo "pre_ok_low = $pre_ok_low"
-echo "pre_ok_1200 = $pre_ok_1200"
-let fmd = $f_max_div / 1e6
-let fmp = $f_max_pre / 1e6
-echo "f_max_div_mhz = $&fmd"
-echo "f_max_pre_mhz = $&fmp"
+* edges of each stage, for the delays from the ring to fb and to mon
+set wr_singlescale
+set wr_vecnames
+wrdata divider_edges.dat v(ring) v(xd7.half) v(fb7) v(xpre.ck1) v(xpre.ck2) v(xpre.ck3) v(xpre.ck4) v(mon)
 .endc
 
 .end

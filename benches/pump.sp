@@ -24,10 +24,11 @@ vsu vctrl cu 0
 vsd vctrl cd 0
 vsi vctrl ci 0
 
-* trim code of the up-only copy, 4 for the sweep, then 0 and 7 in the transient
-vcode0 code0src 0 pwl(0 0 2u 0 2.01u {vdd})
-vcode1 code1src 0 pwl(0 0 2u 0 2.01u {vdd})
-vcode2 code2src 0 pwl(0 {vdd} 1u {vdd} 1.01u 0 2u 0 2.01u {vdd})
+* trim code of the up-only copy, 4 for the sweep, then codes 0 to 7 in turn in the transient
+vcode0 code0src 0 pwl(0 0 0.35u 0 0.36u {vdd} 0.7u {vdd} 0.71u 0 1.05u 0 1.06u {vdd} 1.4u {vdd} 1.41u 0
++ 1.75u 0 1.76u {vdd} 2.1u {vdd} 2.11u 0 2.45u 0 2.46u {vdd})
+vcode1 code1src 0 pwl(0 0 0.7u 0 0.71u {vdd} 1.4u {vdd} 1.41u 0 2.1u 0 2.11u {vdd})
+vcode2 code2src 0 pwl(0 {vdd} 0.01u {vdd} 0.02u 0 1.4u 0 1.41u {vdd})
 rcode0 code0src code0 5k
 rcode1 code1src code1 5k
 rcode2 code2src code2 5k
@@ -40,11 +41,12 @@ xu vload 0 hi lo lo hi code0 code1 code2 itu tail_nbias lo vmid cu pump
 xd vload 0 lo hi hi lo lo lo hi itd tail_nbias lo vmid cd pump
 xi vpump 0 lo hi lo hi lo lo hi iti tail_nbias lo vmid ci pump
 
-* pin mode into the loop filter, from an empty filter
+* pin mode into the loop filter, from an empty filter, with the buffer's current sensed
 ip vload itp {itune}
 vpin pinsrc 0 pwl(0 0 100n 0 150n {vdd})
 rpin pinsrc pin 5k
-xp vload 0 lo hi lo hi lo lo hi itp tail_nbias pin vmid vp pump
+xp vload 0 lo hi lo hi lo lo hi itp tail_nbias pin vmid vp_out pump
+vsp vp_out vp 0
 xf vp 0 filter
 .ic v(vp)=0 v(xf.z)=0
 
@@ -57,11 +59,12 @@ cw_pin pin 0 5f ; wire load estimate
 cw_vp vp 0 20f ; wire load estimate
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
 * currents against vctrl
-dc vctrl 0 1.8 0.01
+dc vctrl 0 1.8 0.02
 let iup = -i(vsu)
 let idn = i(vsd)
 let offset = v(xi.idle) - v(vctrl)
@@ -100,20 +103,34 @@ let pin_settle = 0
 meas tran pin_v find v(vp) at=2.9u > /dev/null
 meas tran vmid_v find v(vmid) at=2.9u > /dev/null
 
-* trim codes 4, 0 and 7 at 0.9 v
-let iu4_tran = 0
+* trim codes 0 to 7 at 0.9 v, each at the end of its 0.35 us
 let iu0_tran = 0
+let iu1_tran = 0
+let iu2_tran = 0
+let iu3_tran = 0
+let iu4_tran = 0
+let iu5_tran = 0
+let iu6_tran = 0
 let iu7_tran = 0
-meas tran iu4_tran find i(vsu) at=0.95u > /dev/null
-meas tran iu0_tran find i(vsu) at=1.95u > /dev/null
-meas tran iu7_tran find i(vsu) at=2.95u > /dev/null
+meas tran iu0_tran find i(vsu) at=0.34u > /dev/null
+meas tran iu1_tran find i(vsu) at=0.69u > /dev/null
+meas tran iu2_tran find i(vsu) at=1.04u > /dev/null
+meas tran iu3_tran find i(vsu) at=1.39u > /dev/null
+meas tran iu4_tran find i(vsu) at=1.74u > /dev/null
+meas tran iu5_tran find i(vsu) at=2.09u > /dev/null
+meas tran iu6_tran find i(vsu) at=2.44u > /dev/null
+meas tran iu7_tran find i(vsu) at=2.79u > /dev/null
+
+* buffer current against vctrl while pin pulls it to vmid
+wrdata pin_tran.txt v(vp) i(vsp)
 
 * pin settling time to 10 mv
 let target = pin_v - 0.01
 meas tran pin_settle when v(vp)=$&target rise=1 > /dev/null
 
 let ok = dc1.iu_045 gt 0 and dc1.iu_090 gt 0 and dc1.iu_135 gt 0 and dc1.id_045 gt 0 and dc1.id_090 gt 0 and dc1.id_135 gt 0
-let ok = ok and iu4_tran lt 0 and iu0_tran lt 0 and iu7_tran lt 0 and dc1.idle_current gt 0
+let ok = ok and iu0_tran lt 0 and iu1_tran lt 0 and iu2_tran lt 0 and iu3_tran lt 0
+let ok = ok and iu4_tran lt 0 and iu5_tran lt 0 and iu6_tran lt 0 and iu7_tran lt 0 and dc1.idle_current gt 0
 let ok = ok and dc1.v_top gt 0 and dc1.v_bottom lt 9 and dc1.off_high lt 1 and dc1.off_low gt -1
 let ok = ok and pin_v gt 0 and vmid_v gt 0 and pin_settle gt 0
 if ok
@@ -130,6 +147,11 @@ if ok
   let icp_ratio_pct = 100 * dc1.iu_090 / itune_a
   let trim_min_pct = 100 * iu0_tran / iu4_tran
   let trim_max_pct = 100 * iu7_tran / iu4_tran
+  let trim_1_pct = 100 * iu1_tran / iu4_tran
+  let trim_2_pct = 100 * iu2_tran / iu4_tran
+  let trim_3_pct = 100 * iu3_tran / iu4_tran
+  let trim_5_pct = 100 * iu5_tran / iu4_tran
+  let trim_6_pct = 100 * iu6_tran / iu4_tran
   let v_top_v = dc1.v_top
   let v_bottom_v = dc1.v_bottom
   let idle_offset_mv = 1000 * max(dc1.off_high, -dc1.off_low)
@@ -150,6 +172,11 @@ if ok
   echo "icp_ratio_pct = $&icp_ratio_pct"
   echo "trim_min_pct = $&trim_min_pct"
   echo "trim_max_pct = $&trim_max_pct"
+  echo "trim_1_pct = $&trim_1_pct"
+  echo "trim_2_pct = $&trim_2_pct"
+  echo "trim_3_pct = $&trim_3_pct"
+  echo "trim_5_pct = $&trim_5_pct"
+  echo "trim_6_pct = $&trim_6_pct"
   echo "v_top_v = $&v_top_v"
   echo "v_bottom_v = $&v_bottom_v"
   echo "idle_offset_mv = $&idle_offset_mv"

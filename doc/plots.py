@@ -10,6 +10,10 @@ import numpy  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import waveform  # noqa: E402
+from model.noise import LABELS  # noqa: E402
+
+
+LOCKED_STATE = 5
 
 
 def tuning_curves(folder, out):
@@ -47,14 +51,56 @@ def lock_transient(folder, out):
     figure.savefig(out / "lock_transient.png")
 
 
+def lock_from_reset(folder, out):
+    trace = numpy.genfromtxt(folder / "lock_trace.csv", delimiter=",", names=True)
+    if trace.size == 0:
+        raise SystemExit(f"{folder / 'lock_trace.csv'}: no rows")
+    time_us = trace["time_s"] * 1e6
+    figure, (band, vctrl, state) = plot.subplots(3, 1, sharex=True, figsize=(5.5, 5.0), dpi=100)
+    band.step(time_us, trace["band"], where="post", linewidth=0.9)
+    band.set_ylabel("band code")
+    band.set_title("Model from reset release, N = 16, 1200 MHz, tt", fontsize=10)
+    vctrl.plot(time_us, trace["vctrl"], linewidth=0.8)
+    vctrl.set_ylabel("Vctrl (V)")
+    state.step(time_us, (trace["state"] == LOCKED_STATE).astype(int), where="post", linewidth=0.9)
+    state.set_ylabel("lock")
+    state.set_yticks([0, 1])
+    state.set_xlabel("time from reset release (us)")
+    figure.tight_layout()
+    figure.savefig(out / "lock_from_reset.png")
+
+
+def phase_noise(folder, out):
+    path = folder / "phase_noise.csv"
+    table = numpy.genfromtxt(path, delimiter=",", names=True, comments="#")
+    if table.size == 0:
+        raise SystemExit(f"{path}: no rows")
+    figure, axes = plot.subplots(figsize=(6.0, 4.0), dpi=100)
+    offsets = table["offset_hz"]
+    for name in table.dtype.names[1:]:
+        style = {"color": "k", "linewidth": 1.8} if name == "total" else {"linewidth": 0.9}
+        axes.semilogx(offsets, table[name], label=LABELS.get(name, name), **style)
+    axes.axvspan(100e3, 37.5e6, color="0.94", zorder=0)
+    axes.set_xlabel("offset from 1200 MHz (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.set_title("Phase noise by source, estimate, schematic, ss", fontsize=10)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "phase_noise.png")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--ring", type=Path, required=True)
     parser.add_argument("--loop", type=Path, required=True)
+    parser.add_argument("--model", type=Path, required=True)
+    parser.add_argument("--noise", type=Path, required=True)
     parser.add_argument("--out", type=Path, required=True)
     arguments = parser.parse_args()
     tuning_curves(arguments.ring, arguments.out)
     lock_transient(arguments.loop, arguments.out)
+    lock_from_reset(arguments.model, arguments.out)
+    phase_noise(arguments.noise, arguments.out)
 
 
 if __name__ == "__main__":

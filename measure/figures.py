@@ -1,0 +1,29 @@
+import math
+import re
+
+LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def parse_figures(text):
+    # "name = number" lines as ngspice echoes them; a name given twice keeps its last value
+    figures = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            continue
+        figures[match[1]] = value
+    return figures
+
+
+def pick(figures, names, source="log"):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ValueError(f"{source}: no figure {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(figures[name])]
+    if bad:
+        raise ValueError(f"{source}: figure {', '.join(bad)} is not finite")
+    return {name: figures[name] for name in names}

@@ -1,0 +1,72 @@
+import math
+
+import numpy
+
+from .waveform import check_number
+
+
+def settled_frequency(edges, skip, settle_s, periods):
+    """Frequency over a whole number of periods from the first edge past both skip edges and settle_s.
+
+    None when the run ends too early; an even number of periods cancels the small alternation
+    that the divide-by-2 load puts on successive periods.
+    """
+    edges = numpy.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not numpy.all(numpy.isfinite(edges)) or numpy.any(numpy.diff(edges) <= 0):
+        raise ValueError("edges must be strictly increasing finite times")
+    if isinstance(periods, bool) or not isinstance(periods, int) or periods < 1:
+        raise ValueError(f"periods must be a whole number of at least 1, not {periods!r}")
+    first = max(skip, int(numpy.searchsorted(edges, settle_s)))
+    if edges.size < first + periods + 1:
+        return None
+    return periods / (edges[first + periods] - edges[first])
+
+
+def lock_point(grid, curve, target):
+    # control voltage where a band's piecewise-linear table reaches the target, and its slope there
+    grid = numpy.asarray(grid, dtype=float)
+    curve = numpy.asarray(curve, dtype=float)
+    target = check_number(target, "target frequency", positive=True)
+    if grid.ndim != 1 or grid.shape != curve.shape or grid.size < 2:
+        raise ValueError("grid and curve must be equal-length lists of two or more points")
+    if not (numpy.all(numpy.isfinite(grid)) and numpy.all(numpy.isfinite(curve))):
+        raise ValueError("table holds a non-finite value")
+    if numpy.any(numpy.diff(grid) <= 0) or numpy.any(numpy.diff(curve) <= 0):
+        raise ValueError("table must rise with the control voltage")
+    if not curve[0] <= target <= curve[-1]:
+        raise ValueError(f"target {target:.6g} Hz lies outside the band's {curve[0]:.6g}..{curve[-1]:.6g} Hz")
+    index = min(int(numpy.searchsorted(curve, target, side="right")), curve.size - 1)
+    index = max(index, 1)
+    slope = (curve[index] - curve[index - 1]) / (grid[index] - grid[index - 1])
+    return float(grid[index - 1] + (target - curve[index - 1]) / slope), float(slope)
+
+
+def settle_ratio(settling_s, error_hz, tolerance_hz, zeta, omega_n):
+    # settling time over ln(df/f_err)/(zeta omega_n)
+    settling_s = check_number(settling_s, "settling time")
+    error_hz = check_number(error_hz, "frequency error at close", positive=True)
+    tolerance_hz = check_number(tolerance_hz, "frequency tolerance", positive=True)
+    zeta = check_number(zeta, "damping", positive=True)
+    omega_n = check_number(omega_n, "natural frequency", positive=True)
+    if settling_s < 0:
+        raise ValueError(f"settling time is negative: {settling_s}")
+    if error_hz <= tolerance_hz:
+        raise ValueError("the loop closed within the tolerance, so the formula has no settling to predict")
+    return settling_s / (math.log(error_hz / tolerance_hz) / (zeta * omega_n))
+
+
+def trajectory_error_pct(transistor, model):
+    # largest difference of two phase-error trajectories, edge by edge, over the initial error
+    transistor = numpy.asarray(transistor, dtype=float)
+    model = numpy.asarray(model, dtype=float)
+    for name, errors in (("transistor", transistor), ("model", model)):
+        if errors.ndim != 1 or errors.size < 2:
+            raise ValueError(f"{name} trajectory needs two or more edges")
+        if not numpy.all(numpy.isfinite(errors)):
+            raise ValueError(f"{name} trajectory holds a non-finite value")
+    if transistor[0] == 0:
+        raise ValueError("initial phase error is zero")
+    count = min(transistor.size, model.size)
+    if count < 0.9 * transistor.size:
+        raise ValueError(f"model gives {model.size} reference edges against {transistor.size}")
+    return float(100 * numpy.max(numpy.abs(model[:count] - transistor[:count])) / abs(transistor[0]))

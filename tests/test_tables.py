@@ -1,0 +1,88 @@
+import math
+
+import numpy
+import pytest
+
+from measure.tables import lock_point, settle_ratio, settled_frequency, trajectory_error_pct
+
+GRID = numpy.array([0.0, 0.45, 0.7, 0.9, 1.1, 1.35, 1.6])
+CURVE = 1e9 * numpy.array([0.5, 0.9, 1.1, 1.25, 1.38, 1.52, 1.63])
+
+
+def test_lock_point_inside_a_segment():
+    vctrl, kv = lock_point(GRID, CURVE, 1.2e9)
+    assert kv == pytest.approx(0.15e9 / 0.2)
+    assert vctrl == pytest.approx(0.7 + 0.1e9 / kv)
+    vctrl, kv = lock_point(GRID, CURVE, 0.6e9)
+    assert kv == pytest.approx(0.4e9 / 0.45)
+    assert vctrl == pytest.approx(0.1e9 / kv)
+
+
+def test_lock_point_at_the_top_point():
+    vctrl, kv = lock_point(GRID, CURVE, 1.63e9)
+    assert vctrl == pytest.approx(1.6)
+    assert kv == pytest.approx(0.11e9 / 0.25)
+
+
+def test_lock_point_rejects_unreachable_or_bad_tables():
+    with pytest.raises(ValueError, match="outside the band"):
+        lock_point(GRID, CURVE, 1.7e9)
+    with pytest.raises(ValueError, match="rise"):
+        lock_point(GRID, CURVE[::-1], 1.2e9)
+    with pytest.raises(ValueError, match="equal-length"):
+        lock_point(GRID[:-1], CURVE, 1.2e9)
+    with pytest.raises(ValueError, match="non-finite"):
+        lock_point(GRID, numpy.where(GRID > 1, numpy.nan, CURVE), 1.2e9)
+
+
+def test_settle_ratio_of_known_loop():
+    zeta, omega_n = 1.0, 2 * math.pi * 2e6
+    predicted = math.log(30e6 / 1.2e6) / (zeta * omega_n)
+    assert settle_ratio(1.3 * predicted, 30e6, 1.2e6, zeta, omega_n) == pytest.approx(1.3)
+    assert settle_ratio(predicted, 30e6, 1.2e6, 0.5, omega_n) == pytest.approx(0.5)
+
+
+def test_settle_ratio_rejects_bad_input():
+    with pytest.raises(ValueError, match="within the tolerance"):
+        settle_ratio(1e-6, 1e6, 1.2e6, 1.0, 1e7)
+    with pytest.raises(ValueError, match="negative"):
+        settle_ratio(-1e-6, 30e6, 1.2e6, 1.0, 1e7)
+    with pytest.raises(ValueError, match="damping"):
+        settle_ratio(1e-6, 30e6, 1.2e6, 0.0, 1e7)
+
+
+def test_trajectory_error_is_largest_gap_over_initial_error():
+    transistor = numpy.concatenate(([-1.5, -1.0, -0.6, -0.3, -0.1], numpy.zeros(10))) * 1e-9
+    model = transistor + numpy.concatenate(([0, 0.05, -0.12, 0.03], numpy.full(11, 0.01))) * 1e-9
+    assert trajectory_error_pct(transistor, model) == pytest.approx(8)
+    assert trajectory_error_pct(model, transistor) == pytest.approx(8)
+    assert trajectory_error_pct(transistor, model[:-1]) == pytest.approx(8)
+
+
+def test_trajectory_error_rejects_short_or_garbled_runs():
+    transistor = numpy.linspace(-1.5e-9, 0, 20)
+    with pytest.raises(ValueError, match="model gives 5"):
+        trajectory_error_pct(transistor, transistor[:5])
+    with pytest.raises(ValueError, match="non-finite"):
+        trajectory_error_pct(transistor, numpy.where(transistor > -1e-9, numpy.nan, transistor))
+    with pytest.raises(ValueError, match="initial phase error is zero"):
+        trajectory_error_pct(numpy.zeros(20), transistor)
+
+
+def test_settled_frequency_skips_edges_and_time():
+    edges = numpy.arange(40) / 1e9
+    edges[:6] += numpy.linspace(-0.3e-9, 0, 6)
+    assert settled_frequency(edges, 3, 5e-9, 4) == pytest.approx(1e9)
+    assert settled_frequency(edges, 3, 0.0, 4) != pytest.approx(1e9)
+    slow = numpy.arange(10) / 1e8
+    assert settled_frequency(slow, 3, 5e-9, 4) == pytest.approx(1e8)
+
+
+def test_settled_frequency_needs_the_whole_window():
+    edges = numpy.arange(9) / 1e9
+    assert settled_frequency(edges, 3, 5e-9, 4) is None
+    assert settled_frequency(numpy.arange(10) / 1e9, 3, 5e-9, 4) == pytest.approx(1e9)
+    with pytest.raises(ValueError, match="strictly increasing"):
+        settled_frequency(edges[::-1], 3, 5e-9, 4)
+    with pytest.raises(ValueError, match="periods"):
+        settled_frequency(edges, 3, 5e-9, 0)
