@@ -3,21 +3,28 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/pll.sim
+CORNERS := tt ss ff
+BENCHES := ring model loop logic temperature
 
-.PHONY: all sim results plots test unit signoff clean
+.PHONY: all sim results plots test unit signoff fit crossings clean
 
 all: sim results plots
 
 sim: | build
-	signoff sim signoff/pll.toml ring --corner tt | tee build/sim_ring.log
-	signoff sim signoff/pll.toml loop --corner tt | tee build/sim_loop.log
+	for bench in $(BENCHES); do \
+	    signoff sim signoff/pll.toml $$bench --corner tt | tee build/sim_$$bench.log; \
+	done
 
 results:
-	$(PYTHON) doc/results.py signoff/pll.limits.toml $(SIM).ring/spec/values.csv $(SIM).loop/spec/values.csv > build/results_tt.md
+	$(PYTHON) doc/results.py signoff/pll.limits.toml signoff/pll.toml $(foreach bench,$(BENCHES),$(SIM).$(bench)/spec/values.csv) \
+	    > build/results_tt.md
 	cat build/results_tt.md
 
+# RUN names a folder of bench runs, such as that of a whole signoff run; the phase noise is drawn at ss
+RUN ?= $(SIM)
 plots:
-	$(PYTHON) doc/plots.py --ring $(SIM).ring/spec/ring/tt --loop $(SIM).loop/spec/loop/tt --out doc
+	$(PYTHON) doc/plots.py --ring $(RUN).ring/spec/ring/tt --loop $(RUN).loop/spec/loop/tt \
+	    --model $(RUN).model/spec/model/tt --noise $(RUN).model/spec/model/ss --out doc
 
 test: unit signoff
 
@@ -35,6 +42,30 @@ signoff:
 	        *) echo "$$config: $$verdict"; exit 1 ;; \
 	    esac; \
 	done
+
+# the committed parameter sets, from model bench runs at each corner and at both temperature ends.
+# ss already runs at 125 C and ff at -40 C, so those runs give ss_hot and ff_cold too. A run misses
+# its drift row while a set is stale, so its exit status is no verdict here, and model/fit.py fails
+# when a run left no measurements
+FITS := tt:tt: ss:ss: ff:ff: tt:tt_cold:-40 tt:tt_hot:125 ss:ss_cold:-40 ff:ff_hot:125
+
+fit: | build
+	for run in $(FITS); do \
+	    IFS=: read -r corner name temp <<< "$$run"; \
+	    signoff sim signoff/pll.toml model --corner $$corner $${temp:+--at temp=$$temp} \
+	        --out build/fit/$$name > build/fit_$$name.log 2>&1 & \
+	done; wait
+	for run in $(FITS); do \
+	    IFS=: read -r corner name temp <<< "$$run"; \
+	    folder=build/fit/$$name/spec/model/$$corner$${temp:+_temp_$$temp.0}; \
+	    $(PYTHON) model/fit.py $$folder/measurements.json model/params/$$name.txt; \
+	done
+	$(PYTHON) model/fit.py build/fit/ss/spec/model/ss/measurements.json model/params/ss_hot.txt
+	$(PYTHON) model/fit.py build/fit/ff/spec/model/ff/measurements.json model/params/ff_cold.txt
+
+# each block's shortest bench at the crossing corners, outside CI
+crossings: | build
+	signoff sim crossings/crossings.toml ring pump pfd divider -j 3 --out build/signoff/crossings | tee build/crossings.log
 
 clean:
 	rm -rf build

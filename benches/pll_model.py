@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches.spice import (CPU_SECONDS, corner_includes, parent_includes, plain_deck,  # noqa: E402
                            run_deck, run_decks, source_lines)
-from measure import bands, counts, delay, drift, figures, phase, power, settle, spur, tables  # noqa: E402
+from measure import counts, delay, drift, figures, phase, power, settle, spur, tables  # noqa: E402
 from measure import waveform  # noqa: E402
 from model import fit, params  # noqa: E402
 
@@ -431,32 +431,36 @@ def loop_model_figures(env, measured):
     folder = env["folder"]
     params_path = folder / "params.txt"
     loop = required_module("loop")
-    if loop is not None:
-        bw_hz, peaking_db = loop.bandwidth_peaking(params.read(params_path))
-        results["bw_mhz"] = bw_hz / 1e6
-        results["peaking_db"] = peaking_db
-    noise = required_module("noise")
-    if noise is not None:
-        noise_folder = folder / "noise"
-        noise_folder.mkdir(exist_ok=True)
-        estimate = noise.estimate(noise_folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                  env["vdd"], params.read(params_path))
-        results["rj_ps"] = estimate["rj_ps"]["total"]
+    bw_hz, peaking_db = loop.bandwidth_peaking(params.read(params_path))
+    results["bw_mhz"] = bw_hz / 1e6
+    results["peaking_db"] = peaking_db
 
-        # the ring's jitter joins the parameter set before the model runs from reset
-        measured["ring_jitter_s"] = float(estimate["ring_jitter_s"])
-        (folder / "measurements.json").write_text(json.dumps(measured, indent=1))
-        params.write(params_path, fit.fit(measured), fit.title(measured))
+    noise = required_module("noise")
+    noise_folder = folder / "noise"
+    noise_folder.mkdir(exist_ok=True)
+    estimate = noise.estimate(noise_folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                              env["vdd"], params.read(params_path))
+    results["rj_ps"] = estimate["rj_ps"]["total"]
+    noise.write_table(estimate, folder / "phase_noise.csv")
+
+    # the ring's jitter joins the parameter set before the model runs from reset
+    measured["ring_jitter_s"] = float(estimate["ring_jitter_s"])
+    (folder / "measurements.json").write_text(json.dumps(measured, indent=1))
+    params.write(params_path, fit.fit(measured), fit.title(measured))
+
     run_sv = required_module("run_sv")
-    if run_sv is not None:
-        sv_folder = folder / "lock_from_reset"
-        sv_folder.mkdir(exist_ok=True)
-        lock = run_sv.lock_from_reset(str(params_path), N_LOOP, str(sv_folder))
-        if lock["lock_s"] is None:
-            raise BenchError("the model did not lock from reset at N = 16")
-        results["lock_us"] = (lock["lock_s"] - lock["release_s"]) * 1e6
-        if loop is not None:
-            results["settle_ratio"] = settle_ratio(lock, params.read(params_path), loop)
+    sv_folder = folder / "lock_from_reset"
+    sv_folder.mkdir(exist_ok=True)
+    lock = run_sv.lock_from_reset(str(params_path), N_LOOP, str(sv_folder))
+    if lock["lock_s"] is None:
+        raise BenchError("the model did not lock from reset at N = 16")
+    results["lock_us"] = (lock["lock_s"] - lock["release_s"]) * 1e6
+    trace = lock["trace"]
+    numpy.savetxt(folder / "lock_trace.csv",
+                  numpy.column_stack([numpy.asarray(trace["time_s"]) - lock["release_s"], trace["vctrl"],
+                                      trace["ring_hz"], trace["state"], trace["band"]]),
+                  delimiter=",", header="time_s,vctrl,ring_hz,state,band", comments="", fmt="%.9g")
+    results["settle_ratio"] = settle_ratio(lock, params.read(params_path), loop)
     return results
 
 
@@ -473,26 +477,12 @@ def settle_ratio(lock, values, loop):
     return tables.settle_ratio(settling, abs(f_close - target), 1e-3 * target, zeta, omega_n)
 
 
-def lock_point(values, band, target):
-    grid = numpy.array(params.table(values, "vco_v", values["vco_points"]))
-    curve = numpy.array(params.table(values, f"vco_f_{band}", values["vco_points"]))
-    return tables.lock_point(grid, curve, target)
-
-
-def choose_band(values, env_params):
+def choose_band(env_params):
     loop = required_module("loop")
-    if loop is not None:
-        loaded = params.read(env_params)
-        band = int(loop.search_band(loaded, N_LOOP))
-        point = loop.operating_point(loaded, N_LOOP, band)
-        return band, float(point["vctrl"]), float(point["kv_hz_per_v"]), "model/loop.py"
-    grid = numpy.array(params.table(values, "vco_v", values["vco_points"]))
-    vmid = values["vmid_v"]
-    middle = {band: float(numpy.interp(vmid, grid, params.table(values, f"vco_f_{band}", len(grid))))
-              for band in BANDS}
-    band = bands.nearest_band(middle, F_REF * N_LOOP)
-    vctrl, kv = lock_point(values, band, F_REF * N_LOOP)
-    return band, vctrl, kv, "the fitted table"
+    loaded = params.read(env_params)
+    band = int(loop.search_band(loaded, N_LOOP))
+    point = loop.operating_point(loaded, N_LOOP, band)
+    return band, float(point["vctrl"]), float(point["kv_hz_per_v"]), "model/loop.py"
 
 
 # transistor loop
@@ -540,7 +530,7 @@ def loop_deck(vdd, band, vctrl_start, ref_delay, stop, name):
 def transistor_loop(env, values):
     folder, vdd = env["folder"], env["vdd"]
     threshold = vdd / 2
-    band, vctrl_lock, kv, source = choose_band(values, folder / "params.txt")
+    band, vctrl_lock, kv, source = choose_band(folder / "params.txt")
     print(f"band {band}, lock at {vctrl_lock:.4f} V and Kv {kv / 1e6:.1f} MHz/V from {source}",
           file=sys.stderr)
 
@@ -584,8 +574,6 @@ def transistor_loop(env, values):
 
 def model_comparison(env, preset):
     run_sv = required_module("run_sv")
-    if run_sv is None:
-        return {}
     folder = env["folder"] / "step_response"
     folder.mkdir(exist_ok=True)
     params_path = str(env["folder"] / "params.txt")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan and worked concrete cases through it by arithmetic. A second reading of the plan and the specification added three cases (R2-1 to R2-3), with no simulation behind them. The first transistor loop was then read as a design review, with its netlists, benches, plots and clean-clone CI run, which gave five more cases (RV-1 to RV-5). Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the table names that part, and the case stands in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan and worked concrete cases through it by arithmetic. A second reading of the plan and the specification added three cases (R2-1 to R2-3), with no simulation behind them. The first transistor loop was then read as a design review, with its netlists, benches, plots and clean-clone CI run, which gave five more cases (RV-1 to RV-5). Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -16,32 +16,32 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - ff, N = 8: band 7 at mid-rail ran at 652 MHz, so no band bracketed the target and the search gave up, although band 7 reaches 600 MHz near 0.7 V.
      - high
      - The search ends on the closest band and keeps an end band whose count is within 15 % of the target. The band plan spans 1.6 GHz (band 0) to 0.45 GHz (band 7) at mid-rail.
-     - Ring bench at every corner (band plan). Band search in the logic bench at ff N = 8 and ss N = 16, and ``calibration_fail_case`` (logic, not built yet).
+     - Ring bench at every corner (band plan). Band search in the ``logic`` bench at ff N = 8 and ss N = 16, where the fitted sets land between bands, and on two scaled sets whose target only an end band reaches within 15 %. ``calibration_fail_case``.
    * - DR-2
      - Damping followed R_Z C_Z, which moves from 0.74 to 1.35 over the corners, so peaking failed at ff and the settling formula at ss.
      - high
      - The pump current is mirrored from the V-to-I tuning current (I_CP = I_ring/8), so bandwidth and damping follow neither N, band nor Vctrl. Zero at f_u/4, C_I = C_Z/64, V-to-I pole above 30 f_u.
-     - ``loop_bw``, ``peaking`` and ``settling_formula`` (model, not built yet). The tracking itself runs in the ``loop`` bench, where the pump takes its current from the V-to-I.
+     - ``loop_bw``, ``peaking`` and ``settling_formula`` at every corner (``model`` bench). The tracking itself runs in the ``loop`` bench, where the pump takes its current from the V-to-I.
    * - DR-3
      - The -3 dB bandwidth was 4.9 MHz rather than 4.0 MHz and passed 6 MHz low in the band at ff.
      - high
      - f_u from the formula is sized at 2.8 MHz for a 3.8 MHz bandwidth, and the pump tracking removes the spread across the band.
-     - ``loop_bw`` at every N and corner, with a known-answer test of the loop model (model, not built yet).
+     - ``loop_bw`` at every N and corner (``model`` bench), and the loop model's known-answer test against a second-order case.
    * - DR-4
      - The loss-of-lock status could not set while the reference was stopped, because its synchroniser ran on the reference.
      - high
      - The flag is held in the fb domain and drives the ``lol`` pin and status bit with no reference-clocked stage, and it gates ``lock``.
-     - ``loss_of_lock`` and a logic-bench case that reads status during the stop (logic, not built yet).
+     - ``loss_of_lock`` and the ``logic`` bench's case that reads status during the stop.
    * - DR-5
      - Recovery from a reference dropout could loop between SEARCH and CLOSE on a stale flag.
      - high
      - The watchdog is held with the divider, and lol is ignored for 16 cycles after CLOSE. See also R2-1.
-     - Logic-bench case with a 5 us reference stop (logic, not built yet).
+     - The ``logic`` bench's case with a 5 us reference stop.
    * - DR-6
      - A reference dropout during SEARCH chose a wrong band, and WAIT_LOCK never ended.
      - medium
      - A window restarts when the reference goes missing, and WAIT_LOCK times out after 256 cycles into a new search.
-     - Logic-bench case with the stop inside the first window (logic, not built yet).
+     - The ``logic`` bench's case with the stop inside the first search window.
    * - DR-7
      - No bench covered the Vctrl extremes that loss of lock and the dividers rely on.
      - medium
@@ -51,12 +51,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - A 256-cycle window and a count of 256 did not fit 8-bit registers.
      - medium
      - The window is a power-of-two code from 64 to 512 and the count has 10 bits over two addresses.
-     - ``monitor_count`` at N = 16 (logic, not built yet).
+     - ``monitor_count`` at every N (``logic`` bench).
    * - DR-9
      - The ring's share of the jitter budget did not follow from its own phase-noise target.
      - medium to high
      - The ring is budgeted at -93 dBc/Hz at 1 MHz (thermal part, ss) with the flicker corner under 2 MHz, at about 1.2 mA of ring current, with starving devices at twice minimum length.
-     - ``jitter`` at ss and the plot of phase noise by source (model, not built yet).
+     - ``jitter`` at ss (``model`` bench) and the plot of phase noise by source. The first estimate found the V-to-I's ring bias, not the ring, over its share, see the design failures.
    * - DR-10
      - CI would take 50 to 68 minutes on two cores.
      - medium
@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - After a search at -40 C the loop could not follow the ring's drift to 125 C.
      - high
      - Each band spans 1.8 to 1 over 0.45 to 1.35 V (R_v = 4.2 kohm, I_x = 0.68 V/R_v), free in loop dynamics because the pump tracks the tuning current.
-     - Ring bench (band span). A model case that locks cold and ramps hot, and the reverse (model, not built yet).
+     - Ring bench (band span). The ``temperature`` bench, which locks cold and ramps hot, and the reverse, at every process.
    * - DR-12
      - The bias block and the ring used the same names for different biases, so a netlist wired by name ran the ring on a fixed bias.
      - medium
@@ -76,17 +76,17 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - After a reference dropout the sticky loss-of-lock flag, still set from the old event when lol stops being ignored, sends the sequencer back to SEARCH without end. Each search pulls the forwarded clock off frequency.
      - high
      - The watchdog keeps two flags. A live flag, cleared whenever the watchdog is held, drives the sequencer and gates lock. The sticky copy drives only the ``lol`` pin and the status bit, and a register write clears it.
-     - Logic-bench case: lock, stop the reference for 1 us, restore it, and relock with no register write (logic, not built yet).
+     - The ``logic`` bench's case that locks, stops the reference for 1 us, restores it and relocks with no register write.
    * - R2-2
      - With a steady frequency error of up to 6 % (ss, N = 16, band 1 forced, pump at its limit) each 32-cycle window reads 31 or 32, so lock is declared while the loop slips a cycle every 48 reference cycles.
      - high
      - The lock detector keeps a running fb-minus-reference count across windows. Lock is declared when that difference moves by at most 1 over four windows, and loss once it has moved by more than 2 since lock.
-     - Logic-bench case with a band forced too low to reach the target (logic, not built yet).
+     - The ``logic`` bench's case with a band forced too low to reach the target, and its lock-detector cases with steady errors of up to 6 %.
    * - R2-3
      - I_x had no defined reference. Taken from a beta multiplier it would rise with temperature and move the locked Vctrl by about 0.37 V over -40 to 125 C, over twice the planned drift.
      - high
      - I_x is taken from a supply divider across a resistor of R_v's type (res_high_po), so I_x R_v tracks the supply and not the temperature.
-     - ``vtoi`` schematic. A ring fit at -40 and 125 C for each process, a search at one end in the model and a check of Vctrl at the other (model, not built yet).
+     - ``vtoi`` schematic, and the ``temperature`` bench on ring fits at -40 and 125 C for each process.
    * - RV-1
      - At N = 16 the measured gains put the -3 dB bandwidth near 3.1 (ss) to 4.2 (ff) MHz and the peaking at up to 1.9 dB at ff once the phase detector's sampling is counted, within 0.1 dB of the limit. The ring's frequency goes as about I^0.7, so I_CP Kv/N is about three quarters of the plan's figure.
      - medium
@@ -110,5 +110,5 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
    * - RV-5
      - The ring bench at ss transistors with res and cap low, -40 C and 1.71 V hung at band 0 and Vctrl = 0.75 V, where the operating point failed and the transient operating point did not finish in 17 minutes.
      - medium
-     - Found and mended at the cause, see the crossings table in the datasheet.
+     - The bench's kick left the ring output high, so the TSPC stages' evaluate nodes had no DC path and sat on gmin at ss and -40 C. The kick now starts the ring output low. The case is a corner of the crossings configuration.
      - The crossings table.

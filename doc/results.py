@@ -20,10 +20,16 @@ def holds(row, value):
 
 
 def main():
-    if len(sys.argv) < 3:
-        raise SystemExit("usage: results.py LIMITS_TOML VALUES_CSV [VALUES_CSV ...]")
-    limits_path, *value_paths = map(Path, sys.argv[1:])
-    rows = tomllib.loads(limits_path.read_text())["spec"]
+    paths = list(map(Path, sys.argv[1:]))
+    limit_paths = [path for path in paths if path.suffix == ".toml"]
+    value_paths = [path for path in paths if path.suffix != ".toml"]
+    if not limit_paths or not value_paths:
+        raise SystemExit("usage: results.py LIMITS_TOML [CONFIG_TOML ...] VALUES_CSV [VALUES_CSV ...]")
+    rows = []
+    for path in limit_paths:
+        rows += tomllib.loads(path.read_text()).get("spec", [])
+    if not rows:
+        raise SystemExit("results.py: no [[spec]] rows in " + ", ".join(map(str, limit_paths)))
     values = {}
     for path in value_paths:
         with path.open() as handle:

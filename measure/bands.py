@@ -68,27 +68,3 @@ def kv_mhz_per_v(vctrl, f_hz, at=0.9, span=0.16):
             f"{numpy.count_nonzero(near)} point(s) within {span} V of {at} V, need two distinct")
     slope = numpy.polyfit(vctrl[near], f_hz[near], 1)[0]
     return slope / 1e6
-
-
-def nearest_band(f_mid_hz, target_hz):
-    # the band whose mid-rail frequency is nearest the target, as the count search picks it
-    target_hz = check_number(target_hz, "target frequency", positive=True)
-    if not f_mid_hz:
-        raise ValueError("no band frequencies")
-    for band, f_hz in f_mid_hz.items():
-        check_number(f_hz, f"band {band} frequency", positive=True)
-    return min(sorted(f_mid_hz), key=lambda band: abs(f_mid_hz[band] - target_hz))
-
-
-def lock_point(v_low, f_low_hz, v_high, f_high_hz, target_hz):
-    # straight line through two points of one band: control voltage at the target, and Kv
-    v_low, v_high = check_number(v_low, "v_low"), check_number(v_high, "v_high")
-    f_low_hz = check_number(f_low_hz, "f_low", positive=True)
-    f_high_hz = check_number(f_high_hz, "f_high", positive=True)
-    target_hz = check_number(target_hz, "target frequency", positive=True)
-    if v_high <= v_low:
-        raise ValueError(f"v_high {v_high} is not above v_low {v_low}")
-    kv = (f_high_hz - f_low_hz) / (v_high - v_low)
-    if kv <= 0:
-        raise ValueError(f"oscillator gain is not positive ({kv:.6g} Hz/V)")
-    return v_low + (target_hz - f_low_hz) / kv, kv

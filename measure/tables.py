@@ -22,25 +22,6 @@ def settled_frequency(edges, skip, settle_s, periods):
     return periods / (edges[first + periods] - edges[first])
 
 
-def lock_point(grid, curve, target):
-    # control voltage where a band's piecewise-linear table reaches the target, and its slope there
-    grid = numpy.asarray(grid, dtype=float)
-    curve = numpy.asarray(curve, dtype=float)
-    target = check_number(target, "target frequency", positive=True)
-    if grid.ndim != 1 or grid.shape != curve.shape or grid.size < 2:
-        raise ValueError("grid and curve must be equal-length lists of two or more points")
-    if not (numpy.all(numpy.isfinite(grid)) and numpy.all(numpy.isfinite(curve))):
-        raise ValueError("table holds a non-finite value")
-    if numpy.any(numpy.diff(grid) <= 0) or numpy.any(numpy.diff(curve) <= 0):
-        raise ValueError("table must rise with the control voltage")
-    if not curve[0] <= target <= curve[-1]:
-        raise ValueError(f"target {target:.6g} Hz lies outside the band's {curve[0]:.6g}..{curve[-1]:.6g} Hz")
-    index = min(int(numpy.searchsorted(curve, target, side="right")), curve.size - 1)
-    index = max(index, 1)
-    slope = (curve[index] - curve[index - 1]) / (grid[index] - grid[index - 1])
-    return float(grid[index - 1] + (target - curve[index - 1]) / slope), float(slope)
-
-
 def settle_ratio(settling_s, error_hz, tolerance_hz, zeta, omega_n):
     # settling time over ln(df/f_err)/(zeta omega_n)
     settling_s = check_number(settling_s, "settling time")

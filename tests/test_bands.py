@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from measure.bands import band_figures, kv_mhz_per_v, lock_point, nearest_band
+from measure.bands import band_figures, kv_mhz_per_v
 
 VCTRL = numpy.array([0.0, 0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35, 1.5])
 
@@ -83,37 +83,3 @@ def test_kv_needs_two_points():
         kv_mhz_per_v(vctrl, numpy.where(vctrl > 1, numpy.inf, f_hz))
     with pytest.raises(ValueError, match="span"):
         kv_mhz_per_v(vctrl, f_hz, span=0)
-
-
-def test_nearest_band_above_and_below():
-    assert nearest_band({0: 1734e6, 1: 1250e6, 2: 931e6}, 1200e6) == 1
-    assert nearest_band({0: 1500e6, 1: 1060e6, 2: 800e6}, 1200e6) == 1
-    assert nearest_band({0: 1300e6, 1: 1060e6}, 1200e6) == 0
-    assert nearest_band({4: 1060e6, 5: 1300e6}, 1200e6) == 5
-
-
-def test_nearest_band_rejects_bad_input():
-    with pytest.raises(ValueError):
-        nearest_band({}, 1200e6)
-    with pytest.raises(ValueError):
-        nearest_band({0: float("nan"), 1: 1e9}, 1200e6)
-    with pytest.raises(ValueError):
-        nearest_band({0: 1e9}, -1)
-
-
-def test_lock_point_between_and_beyond_points():
-    vctrl, kv = lock_point(0.8, 1100e6, 0.9, 1180e6, 1200e6)
-    assert kv == pytest.approx(800e6)
-    assert vctrl == pytest.approx(0.925)
-    vctrl, kv = lock_point(1.0, 1150e6, 1.2, 1250e6, 1200e6)
-    assert kv == pytest.approx(500e6)
-    assert vctrl == pytest.approx(1.1)
-
-
-def test_lock_point_rejects_falling_gain_and_swapped_points():
-    with pytest.raises(ValueError):
-        lock_point(0.8, 1200e6, 0.9, 1100e6, 1200e6)
-    with pytest.raises(ValueError):
-        lock_point(0.9, 1100e6, 0.8, 1180e6, 1200e6)
-    with pytest.raises(ValueError):
-        lock_point(0.8, "garbled", 0.9, 1180e6, 1200e6)

@@ -3,36 +3,10 @@ import math
 import numpy
 import pytest
 
-from measure.tables import lock_point, settle_ratio, settled_frequency, trajectory_error_pct
+from measure.tables import settle_ratio, settled_frequency, trajectory_error_pct
 
 GRID = numpy.array([0.0, 0.45, 0.7, 0.9, 1.1, 1.35, 1.6])
 CURVE = 1e9 * numpy.array([0.5, 0.9, 1.1, 1.25, 1.38, 1.52, 1.63])
-
-
-def test_lock_point_inside_a_segment():
-    vctrl, kv = lock_point(GRID, CURVE, 1.2e9)
-    assert kv == pytest.approx(0.15e9 / 0.2)
-    assert vctrl == pytest.approx(0.7 + 0.1e9 / kv)
-    vctrl, kv = lock_point(GRID, CURVE, 0.6e9)
-    assert kv == pytest.approx(0.4e9 / 0.45)
-    assert vctrl == pytest.approx(0.1e9 / kv)
-
-
-def test_lock_point_at_the_top_point():
-    vctrl, kv = lock_point(GRID, CURVE, 1.63e9)
-    assert vctrl == pytest.approx(1.6)
-    assert kv == pytest.approx(0.11e9 / 0.25)
-
-
-def test_lock_point_rejects_unreachable_or_bad_tables():
-    with pytest.raises(ValueError, match="outside the band"):
-        lock_point(GRID, CURVE, 1.7e9)
-    with pytest.raises(ValueError, match="rise"):
-        lock_point(GRID, CURVE[::-1], 1.2e9)
-    with pytest.raises(ValueError, match="equal-length"):
-        lock_point(GRID[:-1], CURVE, 1.2e9)
-    with pytest.raises(ValueError, match="non-finite"):
-        lock_point(GRID, numpy.where(GRID > 1, numpy.nan, CURVE), 1.2e9)
 
 
 def test_settle_ratio_of_known_loop():
