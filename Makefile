@@ -8,7 +8,7 @@ BENCHES := ring model loop logic temperature
 
 .PHONY: all sim results plots test unit signoff fit crossings clean
 
-all: sim results plots
+all: sim results
 
 sim: | build
 	for bench in $(BENCHES); do \
@@ -20,11 +20,11 @@ results:
 	    > build/results_tt.md
 	cat build/results_tt.md
 
-# RUN names a folder of bench runs, such as that of a whole signoff run; the phase noise is drawn at ss
-RUN ?= $(SIM)
+# from the run folders of the last signoff run; the phase noise is drawn at ss
+RUN ?= build/signoff/pll/spec
 plots:
-	$(PYTHON) doc/plots.py --ring $(RUN).ring/spec/ring/tt --loop $(RUN).loop/spec/loop/tt \
-	    --model $(RUN).model/spec/model/tt --noise $(RUN).model/spec/model/ss --out doc
+	$(PYTHON) doc/plots.py --ring $(RUN)/ring/tt --loop $(RUN)/loop/tt --model $(RUN)/model/tt --noise $(RUN)/model/ss --out doc
+	$(PYTHON) doc/jitter.py tt=$(RUN)/model/tt/phase_noise.csv ss=$(RUN)/model/ss/phase_noise.csv ff=$(RUN)/model/ff/phase_noise.csv
 
 test: unit signoff
 

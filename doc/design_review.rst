@@ -90,7 +90,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
    * - RV-1
      - At N = 16 the measured gains put the -3 dB bandwidth near 3.1 (ss) to 4.2 (ff) MHz and the peaking at up to 1.9 dB at ff once the phase detector's sampling is counted, within 0.1 dB of the limit. The ring's frequency goes as about I^0.7, so I_CP Kv/N is about three quarters of the plan's figure.
      - medium
-     - R_Z and C_I are retuned from the fitted sampled loop model (C_Z stays) so that the bandwidth lies within 3.2 to 5 MHz and the peaking under 1.5 dB at every N, in the band the search picks, at every corner. The lock, spur and power rows are then rerun.
+     - R_Z is 9.8 kohm and C_I 0.37 pF, from the fitted sampled loop model, so that the bandwidth lies within 3.3 to 4.8 MHz and the peaking under 1.4 dB at every N, in the band the search picks, at every corner. C_Z went from 29 to 25 pF as well, because the larger R_Z overdamped the loop at ss and its settling ratio reached 1.96 against the limit of 2. The lock, spur and power rows were rerun on transistors.
      - ``loop_bw`` and ``peaking`` at every corner (``model`` bench), and the ``loop`` bench's lock, spur and power rows.
    * - RV-2
      - The ring bench printed whether fb divides at Vctrl = 0 V and at the pump's upper limit, and the loop bench printed the prescaled count over 16 locked cycles, but no row judged either.

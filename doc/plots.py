@@ -13,7 +13,7 @@ from measure import waveform  # noqa: E402
 from model.noise import LABELS  # noqa: E402
 
 
-LOCKED_STATE = 5
+STATES = ["RESET", "BIAS", "SEARCH", "CLOSE", "WAIT_LOCK", "LOCKED"]
 
 
 def tuning_curves(folder, out):
@@ -56,15 +56,19 @@ def lock_from_reset(folder, out):
     if trace.size == 0:
         raise SystemExit(f"{folder / 'lock_trace.csv'}: no rows")
     time_us = trace["time_s"] * 1e6
-    figure, (band, vctrl, state) = plot.subplots(3, 1, sharex=True, figsize=(5.5, 5.0), dpi=100)
+    figure, (band, vctrl, state) = plot.subplots(3, 1, sharex=True, figsize=(5.5, 5.4), dpi=100)
     band.step(time_us, trace["band"], where="post", linewidth=0.9)
     band.set_ylabel("band code")
     band.set_title("Model from reset release, N = 16, 1200 MHz, tt", fontsize=10)
     vctrl.plot(time_us, trace["vctrl"], linewidth=0.8)
     vctrl.set_ylabel("Vctrl (V)")
-    state.step(time_us, (trace["state"] == LOCKED_STATE).astype(int), where="post", linewidth=0.9)
-    state.set_ylabel("lock")
-    state.set_yticks([0, 1])
+    state.step(time_us, trace["state"], where="post", linewidth=0.9)
+    state.set_yticks(range(len(STATES)), STATES, fontsize=7)
+    state.set_ylim(-0.5, len(STATES) - 0.5)
+    state.set_ylabel("sequencer")
+    # the run stops when lock is declared, so the trace ends there
+    state.axvline(time_us[-1], color="0.4", linewidth=0.8, linestyle="--")
+    state.annotate("lock", (time_us[-1], len(STATES) - 1), xytext=(-24, -2), textcoords="offset points", fontsize=8)
     state.set_xlabel("time from reset release (us)")
     figure.tight_layout()
     figure.savefig(out / "lock_from_reset.png")
@@ -72,7 +76,7 @@ def lock_from_reset(folder, out):
 
 def phase_noise(folder, out):
     path = folder / "phase_noise.csv"
-    table = numpy.genfromtxt(path, delimiter=",", names=True, comments="#")
+    table = numpy.genfromtxt(path, delimiter=",", names=True, skip_header=1)
     if table.size == 0:
         raise SystemExit(f"{path}: no rows")
     figure, axes = plot.subplots(figsize=(6.0, 4.0), dpi=100)

@@ -5,6 +5,11 @@ from pathlib import Path
 
 CORNERS = ["tt", "ss", "ff"]
 
+# what each bench's figures come from; the netlists are the schematic's until a block is drawn
+SOURCES = {"ring": "schematic", "loop": "schematic", "model": "model fitted to the schematic",
+           "logic": "model", "temperature": "model"}
+FIGURE_SOURCES = {"model.rj_ps": "estimate from the schematic", "loop.model_error_pct": "model and schematic"}
+
 
 def limit_text(row):
     parts = []
@@ -41,7 +46,11 @@ def main():
     for row in rows:
         measured = values.get(row["name"], {})
         cells = [f"{measured[corner][0]:g}" if corner in measured else "" for corner in CORNERS]
-        sources = sorted({source for _, source in measured.values()})
+        bench = row["figure"].split(".")[0]
+        source = FIGURE_SOURCES.get(row["figure"], SOURCES.get(bench, "")) if measured else ""
+        netlists = {netlist for _, netlist in measured.values()}
+        if netlists - {"schematic", "configured"}:
+            raise SystemExit(f"{row['name']}: netlist {sorted(netlists)} is neither schematic nor configured")
         if not measured:
             status = "not measured"
         elif all(holds(row, value) for value, _ in measured.values()):
@@ -51,7 +60,7 @@ def main():
         if row.get("stretch"):
             status += " (stretch)"
         print(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | "
-              + " | ".join(cells) + f" | {row['figure'].split('.')[0]} | {', '.join(sources)} | {status} |")
+              + " | ".join(cells) + f" | {bench} | {source} | {status} |")
 
 
 if __name__ == "__main__":

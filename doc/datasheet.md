@@ -1,73 +1,244 @@
 # Forwarded-clock PLL datasheet
 
-The PLL multiplies a 75 MHz reference by N = 8, 10, 12, 14 or 16 and forwards a 600 to 1200 MHz clock. It is a type-II charge-pump loop with a three-stage current-starved ring on SKY130 at 1.8 V. The pump current is an eighth of the ring's tuning current, taken by a mirror from the V-to-I converter, so that I_CP·K_v/N = g_vi·f_ref/8 holds in every band and at every N, and the unity-gain frequency f_u = R_Z·g_vi·f_ref/(16π) depends only on the ratio R_Z/R_v of two resistors of one kind.
+The PLL multiplies a 75 MHz reference by N = 8, 10, 12, 14 or 16 and forwards a 600 to 1200 MHz clock. It is a type-II charge-pump loop with a three-stage current-starved ring on SKY130 at 1.8 V, brought up from reset by its own control logic. The pump current is an eighth of the ring's tuning current, taken by a mirror from the V-to-I converter, so that I_CP·K_v/N follows neither N nor Vctrl, and the unity-gain frequency depends mainly on the ratio R_Z/R_v of two resistors of one kind. An eight-band capacitor bank sets the range, and a monitor that counts the prescaled output picks the band at start-up and lets the chip test its own clock.
 
-Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every transistor figure is from the schematic with estimated wire loads.
+Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every transistor figure is from the schematic with estimated wire loads. Unless stated otherwise, the figures come from the clean-clone CI run of this revision (`signoff run signoff/pll.toml`, made by `.ci/run`), whose bench folders are named in each table.
 
 ## Pins
 
-| Pin | Direction | Function |
-|---|---|---|
-| `ref_in` | input | 75 MHz reference |
-| `clk_out` | output | forwarded clock, drives 0.5 pF |
-| `fb` | output | divided feedback clock, f_out/N |
-| `mon` | output | monitor clock, f_out/16, for the self-test counter |
-| `vctrl` | analog | control voltage, on the loop filter |
-| `bias_en` | input | enables the bias generator |
-| `en` | input | enables the phase detector; low holds UP and DN low |
-| `rn` | input | active-low reset of the feedback counter |
-| `pin` | input | holds Vctrl at mid-supply for the band search |
-| `mon_en` | input | enables the monitor prescaler |
-| `band[2:0]` | input | ring band, 0 the fastest |
-| `m[2:0]` | input | counter ratio m+1, so N = 2(m+1), for m = 3 to 7 |
-| `trim[2:0]` | input | pump current, 60 % (code 0) to 130 % (code 7) of I_ring/8, reset code 4 (100 %) |
-| `vdd`, `vss` | supply | 1.8 V ± 5 % |
+The PLL is two parts: the analog macro `pll` (circuits/pll.spice) and the control logic `pll_ctrl` (rtl/pll_ctrl.sv), which drives the macro's control pins. The logic is clocked by the reference, with its own synchronised domains on fb and on the prescaled clock.
+
+| Pin | Part | Direction | Function |
+|---|---|---|---|
+| `ref_in` | both | input | 75 MHz reference (the logic's `ref_clk`) |
+| `clk_out` | pll | output | forwarded clock, drives 0.5 pF |
+| `fb` | pll to logic | output | divided feedback clock, f_out/N |
+| `mon` | pll to logic | output | prescaled clock, f_out/16, for the band search and the self-test |
+| `vctrl` | pll | analog | control voltage, on the loop filter |
+| `bias_en` | logic to pll | input | enables the bias generator |
+| `en` | logic to pll | input | enables the phase detector; low holds UP and DN low |
+| `rn` | logic to pll | input | active-low reset of the feedback counter, released on a reference edge |
+| `pin` | logic to pll | input | holds Vctrl at vmid through the pump's buffer |
+| `mon_en` | logic to pll | input | enables the monitor prescaler |
+| `band[2:0]` | logic to pll | input | ring band, 0 the fastest |
+| `m[2:0]` | logic to pll | input | counter ratio m+1, so N = 2(m+1) |
+| `trim[2:0]` | logic to pll | input | pump current, 60 % (code 0) to 130 % (code 7) of I_ring/8 |
+| `rst_n` | logic | input | asynchronous reset, active low; the start-up sequence begins when it is released |
+| `addr[2:0]`, `wdata[7:0]`, `we` | logic | input | register write port, sampled on the rising edge of the reference |
+| `rdata[7:0]` | logic | output | register read data, combinational from `addr` |
+| `lock` | logic | output | loop locked; gated by the watchdog's live flag with no reference-clocked stage |
+| `lol` | logic | output | sticky loss of lock, from the fb domain; set until written clear |
+| `vdd`, `vss` | both | supply | 1.8 V ± 5 % |
+
+## Registers
+
+| Address | Name | Bits | Reset | Access |
+|---|---|---|---|---|
+| 0 | ratio | [4:0] N: 8, 10, 12, 14 or 16 | 16 | read and write |
+| 1 | band | [2:0] override band, [3] override enable | 0 | read and write |
+| 2 | trim | [2:0] pump trim code | 4 | read and write |
+| 3 | window | [1:0] self-test window of 64·2^code reference cycles | 2 (256 cycles) | read and write |
+| 4 | control | [0] restart the start-up sequence, [1] start a self-test, [2] clear the sticky loss-of-lock flags; each bit is a strobe | 0 | write |
+| 5 | status | [0] lock, [1] lol, [2] cal_fail, [3] self-test done, [4] self-test pass, [7:5] sequencer state | 0 | read |
+| 6 | count low | read: measured count [7:0]; write: expected count [7:0] | expected 0 | read and write |
+| 7 | count high | read: measured count [9:8] in [1:0]; write: expected count [9:8] in [1:0] | expected 1 (256) | read and write |
+
+Sequencer states in status[7:5]: RESET 0, BIAS 1, SEARCH 2, CLOSE 3, WAIT_LOCK 4, LOCKED 5, FAIL 6. With the override enabled, BIAS goes straight to CLOSE in the override band.
+
+## Start-up
+
+| State | Pins | Length | Ends when |
+|---|---|---|---|
+| RESET | all low | one cycle after `rst_n` rises | always |
+| BIAS | `bias_en`, `pin`, `mon_en` high; divider and watchdog held | 160 reference cycles (2.13 us) | the pump's buffer has settled Vctrl to vmid |
+| SEARCH | `pin` and `mon_en` high; divider held | four windows of 64 counted cycles, each after a 4-cycle guard | the band is chosen, or CAL_FAIL |
+| CLOSE | `pin` low, `en` and `rn` high on a reference edge | one cycle | always |
+| WAIT_LOCK | `en`, `rn` high | until the lock detector agrees, or 256 cycles | lock; a timeout returns to BIAS, and the third sets CAL_FAIL |
+| LOCKED | `en`, `rn` high | until loss of lock | a live watchdog flag or a detector loss returns to BIAS |
+| FAIL | `bias_en` and `pin` high, pump and divider off | until a restart or reset | a restart |
+
+The band search is a binary search on the monitor count over 64 reference cycles, with the target 4N (band 0 is the fastest), followed by a window on the next slower band; the closer of the two is kept. An end band is kept when its count lies within 15 % of the target, and beyond that CAL_FAIL is set and lock is never declared. A reference cycle that sees more than 3 monitor edges shows a gap in the reference, and the window starts again.
+
+The lock detector keeps a running count of fb edges less reference edges. Lock is declared when that difference moves by at most 1 over four windows of 32 cycles, and lost once it has moved by more than 2 since lock. The watchdog runs on fb while the divider runs. It flags a loss of lock after 16 fb cycles with no edge of a divide-by-4 reference toggle. Its live flag gates `lock` at once and sends the sequencer back to BIAS once the reference returns; lol is ignored for 16 cycles after CLOSE. Its sticky copy drives `lol` and status bit 1 until a write to control bit 2, so a dropout is still visible after the loop has locked again.
+
+## Self-test
+
+A write of control bit 1 starts a self-test. The monitor counts prescaled edges over the window (256 reference cycles at reset), which reads 16·N in lock, and compares the count with the expected value of registers 6 and 7. Status bit 3 rises when the count is done and bit 4 when it lies within one count of the expected value. The count reads back from registers 6 and 7.
 
 ## Blocks
 
-Currents are at tt and mid-rail, from `signoff sim signoff/pll.toml BENCH --corner tt` runs of the block benches named in the last column, on the schematic with estimated wire loads.
-
-| Block | Design | Current (tt) | Bench |
-|---|---|---|---|
-| `refbuf` | two inverters | 2 uA at 75 MHz | `pfd` |
-| `pfd` | two `dffr`, NAND reset through one inverter and a NOR with the enable; reset overlap 369 ps (tt), 477 ps (ss), 284 ps (ff) in the `pfd` bench at each corner | 23.5 uA | `pfd` |
-| `pump` | cascoded NMOS banks copied from `itune`, cascoded PMOS mirror for UP, current steering, unity-gain buffer of an n-input and a p-input amplifier in parallel; UP and DN within 1.9 % over 0.45 to 1.35 V in the `pump` bench at tt, ss and ff; output range 0.20 to 1.63 V (tt) | 145 uA | `pump` |
-| `filter` | R_Z 7.9 kohm (res_high_po), C_Z 29.5 pF and C_I 0.45 pF (cap_mim_m3_1) | none | ngspice AC run of the filter schematic at tt, outside the sign-off configuration |
-| `vtoi` | low-threshold NMOS pair driving a PMOS pass device onto R_v = 4.2 kohm, and I_x = (VDD/2)/(3 R_v) from a resistor divider; ring bias at 3/8 of I_ring, itune at I_ring/8 | 556 uA | `ring` |
-| `ring` | three current-starved stages, starving devices at L = 0.3 um, binary MIM bank of 52 fF units on each node, buffered output | 1.15 mA | `ring` |
-| `tspc2`, `counter` | TSPC divide-by-2, then a static divide-by-(m+1) from `dffr` | 147 uA at 1200 MHz in | `divider` |
-| `prescaler` | four TSPC divide-by-2 stages, gated by `mon_en` | 73 uA at 1200 MHz in | `divider` |
-| `outbuf` | tapered inverter chain into 0.5 pF, 137 ps rise and 112 ps fall | 1.49 mA at 1200 MHz | `divider` |
-| `bias` | beta multiplier with start-up, 10 uA tail units, vmid from a resistor divider | 69 uA | `ring` |
+| Block | Design | Figures and their runs |
+|---|---|---|
+| `refbuf` | two inverters | 2 uA at 75 MHz (`pfd` deck of the model bench) |
+| `pfd` | two `dffr`, NAND reset through one inverter and a NOR with the enable | reset overlap 356 ps (tt), 462 ps (ss), 273 ps (ff), from the model bench's fit at each corner; 483 ps at ss and -40 C in the crossings |
+| `pump` | cascoded NMOS banks copied from `itune`, cascoded PMOS mirror for UP, current steering, unity-gain buffer holding the idle branch at Vctrl | I_UP/itune 1.001, 1.060, 0.963 and I_DN/itune 0.978, 0.979, 0.957 at Vctrl 1.05 V (tt, ss, ff); output range 0.20 to 1.63 V at tt (model bench's fit) |
+| `filter` | R_Z (res_high_po) in series with C_Z, shunted by C_I (cap_mim_m3_1) | R_Z 9.80, 11.63, 8.27 kohm; C_Z 24.8, 27.9, 22.0 pF; C_I 0.371, 0.419, 0.325 pF (tt, ss, ff, AC run of the model bench) |
+| `vtoi` | low-threshold NMOS pair driving a PMOS pass device onto R_v = 4.2 kohm, I_x = (VDD/2)/(3 R_v) from a resistor divider; ring bias through separate low-flicker mirror chains into an NMOS reference of eight starving units and a PMOS reference of two; itune = I_ring/8 | 1.94, 1.60, 2.37 mA at Vctrl = 0.9 V; pole from Vctrl to ring current 334, 238, 455 MHz (tt, ss, ff; `ring` bench and model bench) |
+| `ring` | three current-starved stages, starving devices at L = 0.3 um, binary MIM bank of 52 fF units on each node, buffered output | 1.15, 0.93, 1.52 mA (tt, ss, ff, `ring` bench at 0.9 V in band 0) |
+| `tspc2`, `counter` | TSPC divide-by-2, then a static divide-by-(m+1) from `dffr` | ring edge to fb 508, 663, 401 ps (tt, ss, ff, model bench) |
+| `prescaler` | four TSPC divide-by-2 stages, gated by `mon_en` | divides 1200 MHz by 16 at every corner and crossing |
+| `outbuf` | tapered inverter chain into 0.5 pF | 114 to 171 ps rise into 0.5 pF over the crossings |
+| `bias` | beta multiplier with start-up, 10 uA tail units, vmid from a resistor divider | 69, 68, 73 uA (tt, ss, ff, `ring` bench); currents within 5 % 26, 31, 22 ns after `bias_en` (model bench) |
 
 ## Performance
 
-The figures below come from the CI run of `signoff run signoff/pll.toml` whose table of rows is in the README, on the schematic with estimated wire loads. The `loop` bench picks the band that puts the lock point nearest mid-rail, measures Kv on the ring of the same netlist, presets Vctrl 20 mV above lock, and starts with the reference about 1.65 ns behind the feedback edge.
+The table holds every row of the specification and the project's own rows from the CI run, with the bench that printed each figure. Model figures come from the real-number models and the sampled loop model, with parameters fitted at the same corner from block simulations of the schematic. The jitter is an estimate from `.noise` runs and the ring's impulse sensitivity, since ngspice has no periodic noise analysis.
 
-| Loop at N = 16, 1200 MHz | tt | ss | ff |
+| Row | Limit | Unit | tt | ss | ff | Bench | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| range_low | ≤ 600 | MHz | 254.479 | 193.528 | 357.098 | ring | schematic | met |
+| range_high | ≥ 1200 | MHz | 2132.67 | 1699.92 | 2881.02 | ring | schematic | met |
+| band_overlap | ≥ 10 | % | 47.0899 | 47.8773 | 52.7177 | ring | schematic | met |
+| loop_bw | ≥ 2.5 and ≤ 6 | MHz | 4.44025 | 3.29782 | 4.82711 | model | model fitted to the schematic | met |
+| peaking | ≤ 2 | dB | 1.17373 | 1.1148 | 1.37061 | model | model fitted to the schematic | met |
+| jitter | ≤ 12 | ps |  | 9.20485 |  | model | estimate from the schematic | met |
+| jitter_stretch | ≤ 9 | ps |  | 9.20485 |  | model | estimate from the schematic | missed (stretch) |
+| lock_time | ≤ 16 | us | 8.16667 | 8.16667 | 8.16667 | model | model fitted to the schematic | met |
+| settling_formula | ≥ 0.5 and ≤ 2 |  | 1.56668 | 1.68356 | 1.22206 | model | model fitted to the schematic | met |
+| lock_typical | ≤ 300 | ps | 15.201 |  |  | loop | schematic | met |
+| lock_corners | ≤ 300 | ps | 15.201 | 14.097 | 20.3385 | loop | schematic | met |
+| lock_settled | ≤ 50 | ps | 3.21679 | 8.83412 | 0.406283 | loop | schematic | met |
+| loop_start | ≥ 1000 | ps | 1656.34 | 1680.93 | 1637.14 | loop | schematic | met |
+| model_agreement | ≤ 20 | % | 3.28422 | 4.45927 | 1.65983 | loop | model and schematic | met |
+| ref_spur | ≤ -35 | dBc |  | -54.4294 |  | loop | schematic | met |
+| power | ≤ 15 | mW | 8.75695 |  |  | loop | schematic | met |
+| duty_cycle | ≥ 48 and ≤ 52 | % |  |  |  | duty |  | not measured (stretch) |
+| logic_checks | ≤ 0 |  | 0 |  |  | logic | model | met |
+| calibration_fail_case | ≥ 1 |  | 1 |  |  | logic | model | met |
+| monitor_count | ≤ 1 | counts | 0 |  |  | logic | model | met |
+| loss_of_lock | ≤ 2 | us | 0.368279 |  |  | logic | model | met |
+| reset_unknowns | ≤ 0 |  | 0 |  |  | logic | model | met |
+| route_violations | ≤ 0 |  |  |  |  | flow |  | not measured |
+| setup_slack_slow | ≥ 0 | ns |  |  |  | flow |  | not measured |
+| hold_slack_slow | ≥ 0 | ns |  |  |  | flow |  | not measured |
+| setup_slack_fast | ≥ 0 | ns |  |  |  | flow |  | not measured |
+| hold_slack_fast | ≥ 0 | ns |  |  |  | flow |  | not measured |
+| flow_derate | ≥ 5 | % |  |  |  | flow |  | not measured |
+| fb_divides_low | ≥ 1 |  | 1 | 1 | 1 | ring | schematic | met |
+| fb_divides_high | ≥ 1 |  | 1 | 1 | 1 | ring | schematic | met |
+| monitor_locked | ≥ 15 and ≤ 17 |  | 16 | 16 | 16 | loop | schematic | met |
+| fit_current | ≤ 1 | % | 0.0118329 | 0.0553934 | 0.0142285 | model | model fitted to the schematic | met |
+| divider_ratios | ≤ 0 |  | 0 | 0 | 0 | model | model fitted to the schematic | met |
+| temperature_low | ≥ 0.45 | V | 0.6472 |  |  | temperature | model | met |
+| temperature_high | ≤ 1.35 | V | 0.9165 |  |  | temperature | model | met |
+| temperature_no_search | ≤ 0 |  | 0 |  |  | temperature | model | met |
+
+### Loop on transistors
+
+The `loop` bench starts the whole transistor PLL at N = 16 in the band that the band search picks on the fitted model, with Vctrl 20 mV above the lock point and about 1.65 ns of phase error, and runs it for 1.2 us. The model bench's fit of the same netlist gives the band, the lock point and Kv.
+
+| Loop at N = 16, 1200 MHz (`loop` bench) | tt | ss | ff |
 |---|---|---|---|
-| band | 1 | 1 | 2 |
-| Vctrl at lock (V) | 0.845 | 1.123 | 0.842 |
-| Kv at lock (MHz/V) | 912 | 655 | 1006 |
+| band | 1 | 0 | 2 |
+| Vctrl at lock (V) | 0.847 | 0.646 | 0.830 |
+| Kv at lock (MHz/V) | 876 | 866 | 963 |
 | initial phase error (ps) | 1656 | 1681 | 1637 |
-| largest phase error, last 20 reference cycles (ps) | 14.4 | 4.8 | 19.9 |
-| drift of the phase error across those cycles (ps) | 2.0 | 6.9 | 0.1 |
-| Vctrl ripple at 75 MHz, locked (mV) | 0.107 | 0.333 | 0.064 |
-| reference spur from that ripple and Kv (dBc) | -63.8 | -56.7 | -67.3 |
-| supply power, locked, clk_out into 0.5 pF (mW) | 6.39 | 5.94 | 7.62 |
-| prescaled count over 16 locked reference cycles (expected 16) | 16 | 16 | 16 |
+| largest phase error, last 20 reference cycles (ps) | 15.2 | 14.1 | 20.3 |
+| drift of the phase error across those cycles (ps) | 3.2 | 8.8 | 0.4 |
+| largest model-to-transistor difference of the phase error, share of the initial error (%) | 3.3 | 4.5 | 1.7 |
+| Vctrl ripple at 75 MHz, locked (mV) | 0.147 | 0.329 | 0.073 |
+| reference spur from that ripple and Kv (dBc) | -61.3 | -54.4 | -66.6 |
+| supply power, locked, clk_out into 0.5 pF (mW) | 8.76 | 6.61 | 10.60 |
+| prescaled count over 16 locked reference cycles | 16 | 16 | 16 |
 
-The phase errors are those of a noiseless transient, so they hold no random jitter. The spur is taken from the Vctrl ripple of that run as 20·log10(Kv·A/(2 f_ref)).
+The phase errors are those of a noiseless transient, so they hold no random jitter. The transistor loop settles to a static offset of 10 to 20 ps, which the model does not show, because the parameter set has no term for the switch charge of the pump.
 
-| Ring, Vctrl 0.45 to 1.35 V | tt | ss | ff |
+### Loop dynamics and start-up (model)
+
+| `model` bench | tt | ss | ff |
 |---|---|---|---|
-| lowest frequency, band 7 (MHz) | 252.9 | 194.4 | 349.2 |
-| highest frequency, band 0 (MHz) | 2151.5 | 1718.2 | 2895.8 |
-| least overlap of adjacent bands (% of the narrower) | 50.6 | 50.8 | 57.0 |
-| fb divides by 16 at Vctrl = 0 and 1.5 V, every band | yes | yes | yes |
+| -3 dB bandwidth, the N of 8 to 16 nearest a limit (MHz) | 4.44 | 3.30 | 4.83 |
+| peaking, worst N (dB) | 1.17 | 1.11 | 1.37 |
+| lock from reset release at N = 16, band search included (us) | 8.17 | 8.17 | 8.17 |
+| settling time over ln(Δf/f_err)/(ζω_n) | 1.57 | 1.68 | 1.22 |
+| fit against the committed parameter set (%) | 0.012 | 0.055 | 0.014 |
+| N of 8 to 16 at which fb does not divide by N | 0 | 0 | 0 |
 
-Kv at 0.9 V at tt, from the same `ring` run, falls from 1043 MHz/V in band 0 to 295 MHz/V in band 7. The tuning curves at tt are in `doc/tuning_curves.png` and the lock transient at tt in `doc/lock_transient.png`, both drawn by `doc/plots.py` from the run folders of the CI run.
+Lock takes 2.13 us of BIAS, four search windows of about 0.9 us and about 2.2 us from CLOSE to the lock detector's fourth agreeing window. The plot `doc/lock_from_reset.png` shows the band code, Vctrl and the sequencer state of the tt run.
 
-## Temperature
+### Random jitter (estimate)
 
-A band chosen at one temperature extreme must hold lock at the other without a new search. I_x comes from a supply divider across resistors of R_v's kind, so I_x·R_v does not follow temperature. In ngspice runs of the bias, V-to-I and ring schematics with a 30 fF stand-in load, made outside the sign-off configuration and not kept in the repository, I_ring at fixed Vctrl moved by -7 % from -40 to 125 C at every process, and the ring frequency at fixed Vctrl by -7 % to +12 %. The largest shift of the locked Vctrl is about 0.17 V (ss, band 7). With the search landing up to half a band step from mid-rail, the locked Vctrl stays within about 0.45 to 1.37 V, inside the 0 to 1.5 V span over which the ring is monotonic. The model case that searches at one extreme and holds lock at the other is not built yet.
+Integrated from 100 kHz to 37.5 MHz at 1200 MHz, N = 16, in the band the search picks, by source (ps rms). `doc/jitter.py` integrates each column of the phase-noise table that the `model` bench writes at each corner.
+
+| Source | tt | ss | ff |
+|---|---|---|---|
+| ring | 2.66 | 3.41 | 2.33 |
+| V-to-I | 6.22 | 8.32 | 5.59 |
+| bias | 0.24 | 0.25 | 0.22 |
+| pump | 0.97 | 1.32 | 0.79 |
+| R_Z | 1.05 | 1.46 | 0.90 |
+| PFD and dividers | 0.06 | 0.07 | 0.05 |
+| total | 6.92 | 9.20 | 6.18 |
+
+The V-to-I's ring bias dominates. Its reference devices set the current of every starving device of the ring together, so their flicker noise is not averaged the way the ring's own is. At ss the search picks band 0, where the lock point sits at 0.65 V and the V-to-I's share is larger. The plot `doc/phase_noise.png` shows the phase noise by source at ss.
+
+### Logic (`logic` bench, model)
+
+The logic bench runs the RTL in Icarus around the block models with the committed parameter sets, in 134 self-checking checks, and synthesises the top with Yosys (1828 generic cells, no latch). Cold start locks at every N in 8.17 us at tt, with bands 4, 3, 2, 2 and 1 for N = 8 to 16. At ff the search picks band 6 at N = 8 and at ss band 0 at N = 16. Two scaled sets on which only an end band reaches the target within 15 % lock in bands 7 and 0. A set that no band reaches sets CAL_FAIL and never declares lock. A stopped reference raises `lol` after 0.37 us, with status readable during the stop, and after 1 us and 5 us stops the loop relocks within 7.8 us of the reference's return with no register write. The self-test reads 16·N exactly at every N.
+
+### Temperature (`temperature` bench, model)
+
+The model searches with the parameter set fitted at one temperature extreme, locks at N = 16, and ramps the ring and V-to-I tables to the set fitted at the other extreme while holding lock. Over every process and both directions the locked Vctrl stays within 0.647 to 0.917 V, and the loop neither searches again nor loses lock. At ff the ring's frequency at fixed Vctrl moves by under 0.5 % over the range, so Vctrl moves by 3 mV.
+
+## Crossings
+
+Each block's shortest bench was run once at the crossing corners, outside CI, with `signoff sim crossings/crossings.toml BENCH --corner X` on the schematic with estimated wire loads. The pump and phase-detector figures come from runs of this revision's circuits and decks. The ring and divider figures come from runs made before the filter's last change and the phase detector's reset inverter, which neither of those benches contains, with the V-to-I's present ring bias.
+
+| Corner | Process | Resistors and capacitors | Supply | Temperature |
+|---|---|---|---|---|
+| `ss_cold` | ss | high | 1.71 V | -40 C |
+| `ff_hot` | ff | low | 1.71 V | 125 C |
+| `ss_rc_low` | ss | low | 1.71 V | 125 C |
+| `ff_rc_high` | ff | high | 1.89 V | -40 C |
+| `ss_rc_low_cold` | ss | low | 1.71 V | -40 C |
+
+| ring | limit | ss_cold | ff_hot | ss_rc_low | ff_rc_high | ss_rc_low_cold |
+|---|---|---|---|---|---|---|
+| lowest frequency, band 7, 0.45 V (MHz) | at most 600 | 166 (holds) | 354.5 (holds) | 306.1 (holds) | 219.4 (holds) | 265.2 (holds) |
+| highest frequency, band 0, 1.35 V (MHz) | at least 1200 | 1642 (holds) | 2362 (holds) | 1840 (holds) | 2506 (holds) | 1796 (holds) |
+| least overlap of adjacent bands (%) | at least 10 | 44.03 (holds) | 53.32 (holds) | 47.72 (holds) | 41.8 (holds) | 46.76 (holds) |
+| fb divides by 16 at 0 V, every band | at least 1 | 1 (holds) | 1 (holds) | 1 (holds) | 1 (holds) | 1 (holds) |
+| fb divides by 16 at 1.5 V, every band | at least 1 | 1 (holds) | 1 (holds) | 1 (holds) | 1 (holds) | 1 (holds) |
+| band 0 at 0.9 V (MHz) |  | 1308 | 1983 | 1593 | 1936 | 1517 |
+| Kv, band 0 at 0.9 V (MHz/V) |  | 854 | 942.1 | 669.4 | 1275 | 791.3 |
+| ring current, band 0 at 0.9 V (mA) |  | 0.8166 | 1.38 | 1.062 | 1.28 | 0.9541 |
+| V-to-I current at 0.9 V (uA) |  | 1683 | 2126 | 2078 | 1823 | 2186 |
+| bias current (uA) |  | 48.93 | 98.61 | 105.1 | 50.2 | 71.92 |
+
+| pump | limit | ss_cold | ff_hot | ss_rc_low | ff_rc_high | ss_rc_low_cold |
+|---|---|---|---|---|---|---|
+| largest UP to DN mismatch, 0.45 to 1.35 V (%) | at most 10 | 0.80 (holds) | 2.05 (holds) | 1.91 (holds) | 0.48 (holds) | 0.80 (holds) |
+| output range, bottom (V) | at most 0.45 | 0.169 (holds) | 0.260 (holds) | 0.275 (holds) | 0.160 (holds) | 0.169 (holds) |
+| output range, top (V) | at least 1.35 | 1.552 (holds) | 1.515 (holds) | 1.506 (holds) | 1.746 (holds) | 1.552 (holds) |
+| pin settling to 10 mV of vmid (ns) | at most 2133 | 1966 (holds) | 1149 (holds) | 1261 (holds) | 1424 (holds) | 1577 (holds) |
+| I_UP over itune at 0.9 V (%) |  | 88.6 | 112.8 | 105.9 | 96.3 | 88.6 |
+| trim code 0 (%) |  | 60.4 | 60.4 | 60.3 | 60.5 | 60.4 |
+| trim code 7 (%) |  | 129.4 | 129.5 | 129.6 | 129.3 | 129.4 |
+| idle branch offset, 0.45 to 1.35 V (mV) |  | 21.2 | 47.2 | 35.5 | 22.1 | 21.2 |
+
+| pfd | limit | ss_cold | ff_hot | ss_rc_low | ff_rc_high | ss_rc_low_cold |
+|---|---|---|---|---|---|---|
+| reset overlap (ps) | 150 to 500 | 482.9 (holds) | 334.6 (holds) | 462.0 (holds) | 273.4 (holds) | 482.9 (holds) |
+| reference edge to UP (ps) |  | 307.6 | 223.4 | 316.9 | 183.7 | 307.6 |
+| static phase offset (ps) |  | -31.5 | -36.8 | -33.3 | -38.5 | -31.5 |
+
+| divider | limit | ss_cold | ff_hot | ss_rc_low | ff_rc_high | ss_rc_low_cold |
+|---|---|---|---|---|---|---|
+| fb divides 1200 MHz by 16 and by 8 | at least 1 | 1 (holds) | 1 (holds) | 1 (holds) | 1 (holds) | 1 (holds) |
+| prescaler divides 1200 MHz by 16 | at least 1 | 1 (holds) | 1 (holds) | 1 (holds) | 1 (holds) | 1 (holds) |
+| divider current at 1200 MHz (uA) |  | 134.2 | 152.7 | 144 | 151.6 | 134.2 |
+| clk_out rise into 0.5 pF (ps) |  | 171.1 | 134.9 | 165.3 | 113.7 | 171.1 |
+
+
+Every block holds what its design needs at every crossing. The pin settling at ss and -40 C, 1.97 us, leaves 170 ns of the BIAS phase before the bias start-up's 30 ns, and the pump's UP current ranges over 88.6 to 112.8 % of itune across the crossings, against 96 to 106 % at the CI corners.
+
+## Plots
+
+| Plot | Content | Run |
+|---|---|---|
+| `doc/tuning_curves.png` | ring frequency against Vctrl in every band, tt | `ring` bench, schematic |
+| `doc/lock_transient.png` | Vctrl and phase error of the transistor loop, tt | `loop` bench, schematic |
+| `doc/lock_from_reset.png` | band code, Vctrl and sequencer state from reset release, tt | `model` bench, model |
+| `doc/phase_noise.png` | phase noise by source at 1200 MHz, ss | `model` bench, estimate |
+
+`doc/plots.py` draws them from the run folders of the CI run.
