@@ -52,6 +52,14 @@ class BenchError(RuntimeError):
     pass
 
 
+class DivideError(BenchError):
+    # the dividers miscount, so no delay, fit or model figure can follow, but the count of
+    # failed ratios is itself the measurement that the divider row judges
+    def __init__(self, failures, message):
+        super().__init__(message)
+        self.failures = failures
+
+
 def environment():
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER",
              "SIGNOFF_TEMP"]
@@ -120,8 +128,9 @@ def pfd_measurements(log):
 
 def divider_measurements(folder, log, vdd):
     found = block_figures(log, ["div_ok_1200", "pre_ok_1200"], "divider bench")
-    if found["div_ok_1200"] != 1 or found["pre_ok_1200"] != 1:
-        raise BenchError("divider bench: fb or mon does not divide at 1200 MHz")
+    failures = int(found["div_ok_1200"] != 1) + int(found["pre_ok_1200"] != 1)
+    if failures:
+        raise DivideError(failures, "divider bench: fb or mon does not divide at 1200 MHz")
     data = waveform.load(folder / "divider_edges.dat")
     edges = {name: waveform.rising_edges(data["time"], data[name], vdd / 2) for name in
              ("v(ring)", "v(xd7.half)", "v(fb7)", "v(xpre.ck1)", "v(xpre.ck2)", "v(xpre.ck3)",
@@ -621,6 +630,12 @@ def main():
         else:
             results, preset = transistor_loop(env, values)
             results.update(model_comparison(env, preset))
+    except DivideError as error:
+        print(f"pll_model {bench}: {error}; no other figure can be measured", file=sys.stderr)
+        if bench != "model":
+            return 1
+        print_figures({"divide_errors": error.failures})
+        return 0
     except (RuntimeError, OSError, KeyError, ValueError) as error:
         print(f"pll_model {bench}: {error}", file=sys.stderr)
         return 1
