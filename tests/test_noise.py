@@ -157,7 +157,7 @@ def test_kicks_walk_through_the_cycle():
 
 
 def test_noise_summary_by_device():
-    devices = noise.device_spectra(noise.read_raw(CASES / "noise_good.raw"))
+    devices = noise.device_spectra(noise.read_raw(CASES / "noise_good.txt"))
     assert sorted(devices) == ["m.xa.m1", "r1"]
     assert devices["m.xa.m1"]["flicker"] == pytest.approx([4e-20, 4e-23, 4e-26])
     assert devices["r1"]["total"] == pytest.approx([2e-23] * 3)
@@ -169,13 +169,13 @@ def test_noise_summary_by_device():
 
 def test_bad_noise_files_fail():
     with pytest.raises(ValueError, match="do not add up"):
-        noise.device_spectra(noise.read_raw(CASES / "noise_unbalanced.raw"))
+        noise.device_spectra(noise.read_raw(CASES / "noise_unbalanced.txt"))
     with pytest.raises(ValueError, match="unreadable"):
-        noise.read_raw(CASES / "noise_garbled.raw")
+        noise.read_raw(CASES / "noise_garbled.txt")
     with pytest.raises(ValueError, match="values for"):
-        noise.read_raw(CASES / "noise_short.raw")
+        noise.read_raw(CASES / "noise_short.txt")
     with pytest.raises(FileNotFoundError):
-        noise.read_raw(CASES / "noise_absent.raw")
+        noise.read_raw(CASES / "noise_absent.txt")
 
 
 def test_estimate_fails_without_its_decks(tmp_path):
