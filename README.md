@@ -13,7 +13,7 @@ A type-II charge-pump PLL for the transmit side of a die-to-die link, designed a
 
 ## Results
 
-The table holds every row of the specification, and the project's own rows after it, from one run of `signoff run signoff/pll.toml`, made by `.ci/run` on a clean clone of this revision, on the schematic netlists with estimated wire loads. `doc/results.py` generates it from the run's `spec/values.csv`. The Bench column names the bench in that run, and the Source column says whether a figure comes from the transistors of the schematic, from the models fitted to the schematic at the same corner, or from the jitter estimate. The run ended SIGNOFF OPEN, with the three planted faults caught. Rows marked "not measured" belong to parts not built yet (the logic's flow through OpenROAD and the duty-cycle bench), and they stand in `signoff/pending` with the stretch row that is missed.
+The table holds every row of the specification, and the project's own rows after it, from one run of `signoff run signoff/pll.toml`, made by `.ci/run` on a clean clone of this revision, on the schematic netlists with estimated wire loads. `doc/results.py` generates it from the run's `spec/values.csv`. The Bench column names the bench in that run, and the Source column says whether a figure comes from the transistors of the schematic, from the models fitted to the schematic at the same corner, or from the jitter estimate. The run ended SIGNOFF OPEN, with the three planted faults caught (a patch to R_Z's width fails `loop_bw`, one to the counter's load fails `divider_ratios`, and one to the lock detector fails `logic_checks`). Rows marked "not measured" belong to parts not built yet (the logic's flow through OpenROAD and the duty-cycle bench), and they stand in `signoff/pending` with the stretch row that is missed.
 
 | Row | Limit | Unit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -58,7 +58,7 @@ The `loop` bench starts the whole transistor PLL at N = 16 in the band that the 
 
 Further documents: `doc/datasheet.md` (pins, registers, start-up, blocks and performance at every corner, crossings), `doc/design_review.rst` (the reviews of the plan and of the first loop, and what covers each finding), and `doc/failures.md` (design failures met, and where the circuits moved the plan).
 
-CITIME
+On this machine, with 8 cores, `make test` took 1859 s (31 minutes) in that run, and the processes it ran used 147.5 core-minutes, as `.ci/run` prints. The three corners of each bench run in parallel, and the faults rerun only the model and logic benches. A 2-core machine would need about 75 to 85 minutes, which was not measured.
 
 ## Use
 
