@@ -6,11 +6,20 @@ SIM := build/signoff/pll.sim
 CORNERS := tt ss ff
 BENCHES := ring model loop logic temperature
 
-.PHONY: all sim results plots test unit signoff fit crossings clean
+.PHONY: all layout sim results plots test unit signoff fit crossings clean
 
 all: sim results
 
-sim: | build
+# klayout's python module lives with the kit's tools
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
+layout: build/layout/ring.gds
+
+build/layout/ring.gds: layout/ring.py | build
+	mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/ring.py $@
+
+sim: layout | build
 	for bench in $(BENCHES); do \
 	    signoff sim signoff/pll.toml $$bench --corner tt | tee build/sim_$$bench.log; \
 	done
@@ -26,7 +35,7 @@ plots:
 	$(PYTHON) doc/plots.py --ring $(RUN)/ring/tt --loop $(RUN)/loop/tt --model $(RUN)/model/tt --noise $(RUN)/model/ss --out doc
 	$(PYTHON) doc/jitter.py tt=$(RUN)/model/tt/phase_noise.csv ss=$(RUN)/model/ss/phase_noise.csv ff=$(RUN)/model/ff/phase_noise.csv
 
-test: unit signoff
+test: layout unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -49,7 +58,7 @@ signoff:
 # when a run left no measurements
 FITS := tt:tt: ss:ss: ff:ff: tt:tt_cold:-40 tt:tt_hot:125 ss:ss_cold:-40 ff:ff_hot:125
 
-fit: | build
+fit: layout | build
 	for run in $(FITS); do \
 	    IFS=: read -r corner name temp <<< "$$run"; \
 	    signoff sim signoff/pll.toml model --corner $$corner $${temp:+--at temp=$$temp} \

@@ -42,25 +42,4 @@ xsw32 b32 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 p
 xbp3 out n3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drives outbuf, divider and prescaler
 xbn3 out n3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; half of xbp3
 
-* wire loads
-cw_n1 n1 vss 10f ; wire load estimate
-cw_pv1 pv1 vss 3f ; wire load estimate
-cw_nv1 nv1 vss 3f ; wire load estimate
-cw_b10 b10 vss 1f ; wire load estimate, bottom plate over substrate
-cw_b11 b11 vss 2f ; wire load estimate
-cw_b12 b12 vss 4f ; wire load estimate
-cw_n2 n2 vss 10f ; wire load estimate
-cw_pv2 pv2 vss 3f ; wire load estimate
-cw_nv2 nv2 vss 3f ; wire load estimate
-cw_b20 b20 vss 1f ; wire load estimate
-cw_b21 b21 vss 2f ; wire load estimate
-cw_b22 b22 vss 4f ; wire load estimate
-cw_n3 n3 vss 10f ; wire load estimate
-cw_pv3 pv3 vss 3f ; wire load estimate
-cw_nv3 nv3 vss 3f ; wire load estimate
-cw_b30 b30 vss 1f ; wire load estimate
-cw_b31 b31 vss 2f ; wire load estimate
-cw_b32 b32 vss 4f ; wire load estimate
-cw_d1 d1 vss 1f ; wire load estimate
-cw_d2 d2 vss 1f ; wire load estimate
 .ends ring
