@@ -31,7 +31,8 @@ results:
 
 # from the run folders of the last signoff run; the phase noise is drawn at ss
 RUN ?= build/signoff/pll/spec
-plots:
+plots: layout
+	$(KLAYOUT_PYTHON) doc/layout_plot.py build/layout/ring.gds doc/ring_layout.png
 	$(PYTHON) doc/plots.py --ring $(RUN)/ring/tt --loop $(RUN)/loop/tt --model $(RUN)/model/tt --noise $(RUN)/model/ss --out doc
 	$(PYTHON) doc/jitter.py tt=$(RUN)/model/tt/phase_noise.csv ss=$(RUN)/model/ss/phase_noise.csv ff=$(RUN)/model/ff/phase_noise.csv
 
@@ -73,7 +74,7 @@ fit: layout | build
 	$(PYTHON) model/fit.py build/fit/ff/spec/model/ff/measurements.json model/params/ff_cold.txt
 
 # each block's shortest bench at the crossing corners, outside CI
-crossings: | build
+crossings: layout | build
 	signoff sim crossings/crossings.toml ring pump pfd divider -j 3 --out build/signoff/crossings | tee build/crossings.log
 
 clean:

@@ -5,7 +5,7 @@ xps1 pv1 ring_pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd
 xpi1 n1 n3 pv1 vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 ; wide, so the starving pair sets the edge
 xni1 n1 n3 nv1 vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; half of xpi1
 xns1 nv1 ring_nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12 ; 12 x the vtoi unit
-xc10 n1 b10 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; c_u = 52 ff, band 7 near 0.39 ghz at tt
+xc10 n1 b10 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; c_u = 52 ff, band 7 near 0.35 ghz at tt once extracted
 xc11 n1 b11 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=2
 xc12 n1 b12 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=4
 xsw10 b10 band0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; w=1.5 a unit: off junctions slow band 0 (w=2 cost 2.4 %), and r_on c_u stays near 16 ps against 100 ps edges

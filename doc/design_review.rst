@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan and worked concrete cases through it by arithmetic. A second reading of the plan and the specification added three cases (R2-1 to R2-3), with no simulation behind them. The first transistor loop was then read as a design review, with its netlists, benches, plots and clean-clone CI run, which gave five more cases (RV-1 to RV-5). Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan and worked concrete cases through it by arithmetic. A second reading of the plan and the specification added three cases (R2-1 to R2-3), with no simulation behind them. The first transistor loop was then read as a design review, with its netlists, benches, plots and clean-clone CI run, which gave five more cases (RV-1 to RV-5). The drawn ring's first extraction gave three more (LY-1 to LY-3). Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,18 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - medium
      - The bench's kick left the ring output high, so the TSPC stages' evaluate nodes had no DC path and sat on gmin at ss and -40 C. The kick now starts the ring output low. The case is a corner of the crossings configuration.
      - The crossings table.
+   * - LY-1
+     - The first drawing ran the three node tracks side by side, and each stage's input line beside its node line. Adjacent nodes, which swing in opposite directions, shared up to 10 fF, n2 twice as much as n1 and n3, and band 0 at Vctrl = 1.35 V reached only 1278 MHz at ss against 1200 MHz.
+     - medium
+     - Each node track lies between two quiet lines, and the band lines run between the input and node lines. The coupling between nodes is 1.3 to 1.9 fF for each pair, and band 0 reaches 1331 MHz at ss.
+     - ``ring_top`` at every corner (``signoff/ring.toml``, extracted), and the extracted netlist's node capacitances.
+   * - LY-2
+     - Magic extracts the perimeter of each MIM unit as wiring from its top plate to its bottom plate, about 3 fF a unit, so each node carries 23 fF to its bottom plates that the schematic's 10 fF estimate left out. The extracted ring runs at 0.66 of the bare schematic in band 0 at tt.
+     - medium
+     - The band plan and the loop were judged again on the extracted ring, and the model refitted to it (see the design failures).
+     - ``range_low``, ``range_high`` and ``band_overlap`` (``ring`` bench), the model rows and the ``loop`` bench, all on the extracted ring at every corner.
+   * - LY-3
+     - The kit's MIM rules keep unrelated met3 1.34 um from a MIM unit (Magic) and bottom plates 1.2 um apart (KLayout), so a via stack or a neighbour's plate tab beside a bank costs over a micrometre on each side.
+     - low
+     - The node's via stack up to the top plate sits in the bank's eighth slot, every plate is tabbed to its band line on the same side, and the columns are 14.7 um apart, which holds the tabs 1.37 um from the next column's units.
+     - DRC in KLayout and Magic (``signoff/ring.toml``).

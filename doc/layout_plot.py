@@ -19,7 +19,7 @@ def main():
                                        "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(target, 1100, 720)
+    view.save_image(target, 960, 600)
 
 
 if __name__ == "__main__":

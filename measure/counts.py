@@ -11,7 +11,11 @@ def count_rising(t, v, threshold, t_start, t_stop):
 
 
 def cycles_between(input_edges, output_edges):
-    # input edges in each output period [out_k, out_k+1), the ratio a divider ran at
+    # input periods in each output period, the ratio a divider ran at. Each output
+    # period is divided by the input's median period inside it and rounded, since a
+    # divider's delay can sit within a picosecond of a whole input period, where
+    # counting input edges between output edges would move a count from one period
+    # to the next whenever the delay shifts a little (the first period after reset)
     input_edges = numpy.asarray(input_edges, dtype=float)
     output_edges = numpy.asarray(output_edges, dtype=float)
     for name, edges in (("input", input_edges), ("output", output_edges)):
@@ -19,7 +23,11 @@ def cycles_between(input_edges, output_edges):
             raise ValueError(f"{name} edges must be a list of finite times")
         if numpy.any(numpy.diff(edges) <= 0):
             raise ValueError(f"{name} edges are not strictly increasing")
-    if output_edges.size < 2:
-        return []
-    positions = numpy.searchsorted(input_edges, output_edges, side="left")
-    return [int(count) for count in numpy.diff(positions)]
+    ratios = []
+    for start, stop in zip(output_edges[:-1], output_edges[1:]):
+        inside = input_edges[(input_edges >= start) & (input_edges <= stop)]
+        if inside.size < 2:
+            raise ValueError(f"fewer than two input edges between output edges at {start:.4g} and {stop:.4g} s")
+        period = float(numpy.median(numpy.diff(inside)))
+        ratios.append(int(round((stop - start) / period)))
+    return ratios

@@ -16,6 +16,28 @@ def test_a_dropped_edge_shows():
     assert cycles_between(RING, fb) == [8, 8, 8, 16] + [8] * 7
 
 
+def test_a_delay_of_one_input_period_keeps_the_count():
+    # fb's delay within 0.3 ps of one ring period, and 5.6 ps longer on the first edge
+    delay = 1 / 2.4e9 - 0.3e-12
+    fb = RING[3::8] + delay
+    fb[0] += 5.6e-12
+    assert cycles_between(RING, fb) == [8] * 12
+    fb[0] -= 11.2e-12
+    assert cycles_between(RING, fb) == [8] * 12
+
+
+def test_unequal_ratios_in_both_orders():
+    fb = numpy.concatenate([RING[3:40:12], RING[47::8]]) + 0.2e-9
+    assert cycles_between(RING, fb) == [12, 12, 12] + [8] * 7
+    fb = numpy.concatenate([RING[3:40:8], RING[47::12]]) + 0.2e-9
+    assert cycles_between(RING, fb) == [8] * 4 + [12] * 5
+
+
+def test_too_few_input_edges_fail():
+    with pytest.raises(ValueError, match="fewer than two input edges"):
+        cycles_between(RING[:10], [5e-9, 40e-9])
+
+
 def test_too_few_output_edges_give_no_count():
     assert cycles_between(RING, RING[5:6]) == []
     assert cycles_between(RING, []) == []

@@ -80,6 +80,22 @@ A write of control bit 1 starts a self-test. The monitor counts prescaled edges 
 | `outbuf` | tapered inverter chain into 0.5 pF | 114 to 171 ps rise into 0.5 pF over the crossings |
 | `bias` | beta multiplier with start-up, 10 uA tail units, vmid from a resistor divider | 69, 68, 73 uA (tt, ss, ff, `ring` bench); currents within 5 % 26, 31, 22 ns after `bias_en` (model bench) |
 
+## Layout
+
+The ring is the drawn block. `layout/ring.py` writes it with klayout.db into `build/layout/ring.gds` (`make layout`), and `doc/layout_plot.py` draws `doc/ring_layout.png` from that file. The three stages are identical columns 14.7 um apart. Each column stacks, from the bottom, its band switches, the vss rail, the NMOS starving and input devices, the node's met1 comb, the PMOS input and starving devices and the vdd rail, with the dummy or output inverter at its right. The column's bank of seven 5 × 5 um MIM units lies over the devices: four units on band 2's plate, two on band 1's and one on band 0's, with met4 as the common top plate. The node reaches its top plate through a via stack in the bank's eighth slot. The three node tracks, the band lines and `ring_nbias` run along the bottom edge, with each node track between two quiet lines, and `ring_pbias` runs along the top edge. The starving devices are drawn as 12 fingers of 4 um (PMOS) and 2 um (NMOS), the input devices as 8 fingers of 3.5 um and 1.75 um, and each band switch as one finger of 1.5 um per unit.
+
+| Figure | Value | Run |
+|---|---|---|
+| area | 1197 um² (43.9 × 27.3 um) | `signoff run signoff/ring.toml`, LVS |
+| wiring capacitance, all nets | 353 fF | same run, Magic extraction, capacitance only |
+| wiring capacitance of each ring node | 54 fF, of which 23 fF to the node's own bottom plates | extracted netlist of that run |
+| coupling between two ring nodes | 1.3 to 1.9 fF | extracted netlist of that run |
+| DRC | no violation in the kit's KLayout deck and in Magic's full rules | same run |
+| LVS | 36 merged devices and 8 ports match | same run |
+| band 0 at Vctrl = 1.35 V (`ring_top`) | 1670, 1331, 2157 MHz (tt, ss, ff) | `ring_alone` bench of that run, extracted |
+
+The 23 fF to the bottom plates is the perimeter of the MIM units, which Magic extracts as wiring beside the device. The schematic had estimated 10 fF for each node's wiring, and the extracted ring runs at 0.66 of the bare schematic in band 0 at tt, 0.78 of the schematic with the old estimate.
+
 ## Performance
 
 The table holds every row of the specification and the project's own rows from the CI run, with the bench that printed each figure. Model figures come from the real-number models and the sampled loop model, with parameters fitted at the same corner from block simulations of the schematic. The jitter is an estimate from `.noise` runs and the ring's impulse sensitivity, since ngspice has no periodic noise analysis.
@@ -240,5 +256,6 @@ Every block holds what its design needs at every crossing. The pin settling at s
 | `doc/lock_transient.png` | Vctrl and phase error of the transistor loop, tt | `loop` bench, schematic |
 | `doc/lock_from_reset.png` | band code, Vctrl and sequencer state from reset release, tt | `model` bench, model |
 | `doc/phase_noise.png` | phase noise by source at 1200 MHz, ss | `model` bench, estimate |
+| `doc/ring_layout.png` | the drawn ring | `layout/ring.py`, drawn by `doc/layout_plot.py` |
 
-`doc/plots.py` draws them from the run folders of the CI run.
+`doc/plots.py` draws the first four from the run folders of the CI run (`make plots`), which also redraws the layout.

@@ -158,6 +158,18 @@ Holding Vctrl at vmid through the buffer at a 100 ps refresh cost 1.3 s of CPU p
 
 With 8 fb cycles allowed between edges of the divide-by-4 reference toggle, which come every 26.7 ns, fb above 300 MHz flags a loss while the reference runs. Band 0 drives fb to 350 MHz at ff at the pump's limit. The watchdog now allows 16 fb cycles, and loss of lock is flagged 0.34 us after the reference stops in the logic bench.
 
+## Ring nodes coupled in the first drawing
+
+The first layout ran the three node tracks side by side under the stages at 0.3 um spacing, and each stage's input line beside its own node line in the left margin. Magic put 6.9 fF between adjacent node tracks and 3.5 fF between the input and node lines, so every node carried up to 10 fF between ring nodes, which swing in opposite directions, and n2 carried twice what n1 and n3 did. Band 0 at Vctrl = 1.35 V ran at 1278 MHz at ss (`ring_alone`, extracted), 6.5 % above its 1200 MHz limit. Each node track now lies between two quiet lines (the band lines and ring_nbias), and the band lines run between the input and node lines. The coupling between nodes fell to 1.3 to 1.9 fF, equal for the three pairs within 0.6 fF, and band 0 reached 1331 MHz at ss and 1670 MHz at tt.
+
+## Extracted ring slower than its wire-load estimate
+
+The schematic carried 10 fF of estimated wire on each ring node. Magic gives about 54 fF per node, of which 23 fF lies between each top plate and its bottom plates: the perimeter of the 7 MIM units that Magic extracts as wiring next to the device. With the wire loads removed from the schematic, the bare ring runs at 2534 MHz in band 0 at 1.35 V and tt, and the extracted ring at 1670 MHz (0.66 of it). Against the old schematic with estimated loads, the extracted ring is 22 % slower at the top of band 0 at tt (2133 to 1670 MHz) and band 0's gain falls from 989 to 816 MHz/V (ring bench at tt). The band plan still closes, since range_high, range_low and band_overlap hold on the extracted ring at every corner (ring bench), and the model was refitted to the extracted ring (`make fit`).
+
+## Divider ratio miscounted when fb's delay matched a ring period
+
+The model bench's refit at tt and 125 C reported fb dividing by 7, 8, 8 at N = 8 (and likewise at N = 12 and 16) in band 0 at 1.6 V. The fb edges came 8 ring periods apart within 6 ps, but fb's delay from its ring edge was within 0.3 ps of one ring period, and the first edge after reset came 5.6 ps later than the rest. Counting ring edges between fb edges moved one count from the first period into the run-up. The ratio is now each fb period over the median ring period inside it, rounded, which reads 8, 8, 8 on the same run, and the known-answer tests hold a case with the delay one period long.
+
 # Where the circuits moved the plan
 
 | Plan figure | Circuit | Reason and action |
