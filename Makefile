@@ -10,8 +10,7 @@ BENCHES := ring model loop logic temperature
 
 all: sim results
 
-# klayout's python module lives with the kit's tools
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+KLAYOUT_PYTHON ?= $(PYTHON)
 
 layout: build/layout/ring.gds
 

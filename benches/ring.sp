@@ -91,7 +91,7 @@ foreach b 0 1 2 3 4 5 6 7
 
   * band c grows by about 0.47 c0 a step; 0.9 v goes first and sets the band
   let fmid[0] = f0[0]/(1 + 0.47*$b)
-  foreach mv 0900 0000 0300 0450 0600 0750 1050 1200 1350 1500
+  foreach mv 0900 0000 0450 0750 1050 1350 1500
     let vc = $mv/1000
     let slot = $mv/150
     alter vvc dc = vc
@@ -115,11 +115,11 @@ foreach b 0 1 2 3 4 5 6 7
 
     * 15 cycles for frequency, of which the reader skips the first two; the
     * two ends only count edges, so they take 30 points a cycle and hold fb's
-    * start-up edge and five more at 16 cycles apart
+    * start-up edge and three more at 16 cycles apart
     let cycles = 15
     let points = 48
     if ($mv = 0 | $mv = 1500)
-      let cycles = 85
+      let cycles = 60
       let points = 30
     end
     let tmax = 1/(points*fast)

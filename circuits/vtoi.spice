@@ -36,17 +36,17 @@ xpbc nfold gb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=1
 xnr nfold nfold vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.75 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 ; lvt for a quarter of the flicker, w/l holds nfold near ring_nbias
 xnm psource nfold vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.75 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=12 ; 6 x xnr, gain here keeps psource fast
 xpr psource psource vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=12 ; l = 1 halves the drain-voltage error against xpn
-xpn ring_nbias psource vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=1 ad=2.204 as=2.204 pd=15.78 ps=15.78 m=24 ; 2 x xpr less 5 %, for the drain-voltage offsets along the path
+xpn ring_nbias psource vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=1 ad=2.204 as=2.204 pd=15.78 ps=15.78 m=28 ; 7/3 x xpr less 5 %, so the extracted ring reaches 1200 mhz in band 0 at mid-rail within the search's 15 % at ss and -40 c
 xdn ring_nbias ring_nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 ; 8 units of the ring's starving nmos at its current density
 xpad nsink ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 ; 2 of xpa's 8
 xpbd nsink gb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 ; 2 of xpb's 8
 xdr nsink nsink vss vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.75 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 m=2 ; lvt for low flicker, wide for a low vdsat in xnc
-xnc ring_pbias nsink vss vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=0.75 ad=0.5771 as=0.5771 pd=4.56 ps=4.56 m=6 ; 2.65 x xdr keeps the pmos current the tuning curves were set with, near the edge of saturation above vctrl = 1.35 v
+xnc ring_pbias nsink vss vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=0.75 ad=0.5771 as=0.5771 pd=4.56 ps=4.56 m=7 ; 3.1 x xdr, the pmos current in step with xpn's, near the edge of saturation above vctrl = 1.35 v
 xdp ring_pbias ring_pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 ; 2 units of the ring's starving pmos at its current density
 
 * pump tuning current, i_ring/8
-xpat itune ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1 of xpa's 8, saturated down to itune = 1.5 v
-xpbt itune gb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1 of xpb's 8
+xpat itune ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.33 l=0.5 ad=2.706 as=2.706 pd=19.24 ps=19.24 ; 7/48 of xpa, an eighth of the ring current, saturated down to itune = 1.5 v
+xpbt itune gb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.33 l=0.5 ad=2.706 as=2.706 pd=19.24 ps=19.24 ; 7/48 of xpb
 
 * wire loads
 cw_tn tn vss 1f ; wire load estimate

@@ -5,10 +5,12 @@ from pathlib import Path
 
 CORNERS = ["tt", "ss", "ff"]
 
-# what each bench's figures come from; the netlists are the schematic's until a block is drawn
-SOURCES = {"ring": "schematic", "loop": "schematic", "model": "model fitted to the schematic",
-           "logic": "model", "temperature": "model"}
-FIGURE_SOURCES = {"model.rj_ps": "estimate from the schematic", "loop.model_error_pct": "model and schematic"}
+# what each bench's figures come from: the ring is drawn and extracted, the other blocks are schematics
+SOURCES = {"ring": "extracted ring, schematic V-to-I and bias", "loop": "extracted ring, other blocks' schematics",
+           "model": "model fitted to the extracted ring and the schematics", "logic": "model",
+           "temperature": "model", "ring_alone": "extracted ring"}
+FIGURE_SOURCES = {"model.rj_ps": "estimate from the extracted ring and the schematics",
+                  "loop.model_error_pct": "model and transistors with the extracted ring"}
 
 
 def limit_text(row):
@@ -49,8 +51,8 @@ def main():
         bench = row["figure"].split(".")[0]
         source = FIGURE_SOURCES.get(row["figure"], SOURCES.get(bench, "")) if measured else ""
         netlists = {netlist for _, netlist in measured.values()}
-        if netlists - {"schematic", "configured"}:
-            raise SystemExit(f"{row['name']}: netlist {sorted(netlists)} is neither schematic nor configured")
+        if netlists - {"schematic", "configured", "layout"}:
+            raise SystemExit(f"{row['name']}: netlist {sorted(netlists)} is not schematic, configured or layout")
         if not measured:
             status = "not measured"
         elif all(holds(row, value) for value, _ in measured.values()):

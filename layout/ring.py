@@ -1,10 +1,9 @@
 """Layout of the banded ring (circuits/ring.spice) for SKY130, written as GDS.
 
-usage: ring.py OUT.gds [--png OUT.png]
+usage: ring.py OUT.gds
 """
 
 import argparse
-import math
 
 import klayout.db as db
 
@@ -51,13 +50,14 @@ VDD_Y = (26.2, 26.8)
 PBIAS_Y = 27.3
 COMB_H = 0.34
 
-# left margin lines, met2
-# the band lines sit between the input and the node, so the two nodes do not couple
+# left margin lines on met2; the band lines sit between the input and the node,
+# so that the two nodes do not couple
 LINE_X = {"in": 0.3, "b2": 0.8, "b1": 1.3, "b0": 1.8, "node": 2.3}
 LINE_W = 0.2
 DEVICE_X = 3.3
 
-# capacitor bank, met3 bottom plates under met4 top plates
+# capacitor bank, met3 bottom plates under met4 top plates. plates stay 1.2 um
+# apart, and no other met3 comes within 1.34 um of a unit, which sets the pitch
 CAP = 5.0
 CAPM_GAP = 0.84
 PLATE_RIM = 0.14
@@ -179,7 +179,7 @@ def comb(cell, strips, y, extend_left=None, extend_right=None):
     cell.rect(MET1, left, y, right, y + COMB_H)
 
 
-def taps(cell, kind, x1, x2, y):
+def taps(cell, x1, x2, y):
     """A tap row under a rail: 0.41 um of tap with contacts every 0.5 um."""
     cell.rect(TAP, x1, y, x2, y + 0.41)
     count = int((x2 - x1 - 0.4) / 0.5) + 1
@@ -319,8 +319,8 @@ def ring(layout):
     cell.rect(NSDM, -0.2, VSS_Y[1] + 0.05, right, NODE_Y)
     cell.rect(PSDM, -0.2, NODE_Y, right, VDD_Y[0])
     cell.rect(NSDM, -0.2, VDD_Y[0], right, NWELL_Y[1] - 0.1)
-    taps(cell, "p", 0.0, right - 0.2, VSS_Y[0] + 0.095)
-    taps(cell, "n", 0.0, right - 0.2, VDD_Y[0] + 0.15)
+    taps(cell, 0.0, right - 0.2, VSS_Y[0] + 0.095)
+    taps(cell, 0.0, right - 0.2, VDD_Y[0] + 0.15)
 
     nodes = ["n1", "n2", "n3"]
     for index in range(3):

@@ -67,6 +67,20 @@ def time_density(dbc, f_carrier=F_OUT):
     return 2 * 10 ** (numpy.asarray(dbc) / 10) / (2 * math.pi * f_carrier) ** 2
 
 
+def paired_edges(base_edges, kicked_edges, start, stop, period):
+    # the two copies' edges inside (start, stop - period/2). A kick delays the kicked
+    # copy by up to a few picoseconds, so an edge of the unkicked copy just before
+    # the end of the run may have no partner yet, and is left out of both
+    base_edges = numpy.asarray(base_edges, dtype=float)
+    kicked_edges = numpy.asarray(kicked_edges, dtype=float)
+    end = stop - period / 2
+    base = base_edges[(base_edges > start) & (base_edges < end)]
+    kicked = kicked_edges[(kicked_edges > start) & (kicked_edges < end)]
+    if base.size != kicked.size:
+        raise ValueError(f"kicked copy gave {kicked.size} edges, unkicked {base.size}")
+    return base, kicked
+
+
 def isf_from_edges(base_edges, kicked_edges, kick_times, node_rises, charge, period):
     # edge shift after each kick, less the shift before it, per unit charge
     base_edges = numpy.asarray(base_edges, dtype=float)
@@ -441,9 +455,7 @@ def estimate(folder, header, netlist, vdd, params, simulate=True):
     t = waves["time"]
     base = rising_edges(t, waves["v(out_base)"], vdd / 2)
     kicked = rising_edges(t, waves["v(out_kick)"], vdd / 2)
-    base, kicked = base[base > 4 * period], kicked[kicked > 4 * period]
-    if base.size != kicked.size:
-        raise ValueError(f"kicked copy gave {kicked.size} edges, unkicked {base.size}")
+    base, kicked = paired_edges(base, kicked, 4 * period, float(t[-1]), period)
     measured = float(numpy.mean(numpy.diff(base[base < kicks[0]][-4:])))
     f_ring = 1 / measured
     if abs(f_ring / F_OUT - 1) > 0.1:

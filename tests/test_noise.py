@@ -105,6 +105,19 @@ def test_isf_rejects_bad_edges():
         noise.isf_from_edges(base, base, kicks, base, 0.0, PERIOD)
 
 
+def test_edges_paired_inside_the_run():
+    base = 1e-9 + numpy.arange(20) * PERIOD
+    kicked = base + 1.5e-12
+    stop = base[-1] + 0.5e-12
+    pair_base, pair_kicked = noise.paired_edges(base, kicked[:-1], 4 * PERIOD, stop, PERIOD)
+    assert pair_base.size == pair_kicked.size == 16
+    assert pair_base[0] == base[3] and pair_kicked[-1] == kicked[18]
+    with pytest.raises(ValueError, match="kicked copy gave 15 edges, unkicked 16"):
+        noise.paired_edges(base, numpy.delete(kicked, 10), 4 * PERIOD, stop, PERIOD)
+    with pytest.raises(ValueError, match="kicked copy gave 17 edges, unkicked 16"):
+        noise.paired_edges(base[:-1], numpy.insert(kicked[:-1], 10, kicked[9] + PERIOD / 2), 4 * PERIOD, stop, PERIOD)
+
+
 def test_loop_shaping_of_oscillator_and_reference_noise():
     model = textbook_loop()
     zeta, omega = model.natural()

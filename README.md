@@ -65,22 +65,24 @@ On this machine, with 8 cores, `make test` took 1859 s (31 minutes) in that run,
 | Command | What it does |
 |---|---|
 | `make` | runs the `ring`, `model`, `loop`, `logic` and `temperature` benches at tt through `signoff sim`, then writes the tt results table |
-| `make test` | runs the unit tests of the measurement scripts and models, then `signoff run` on every configuration in `signoff/`, and fails on SIGNOFF FAIL or ERROR |
+| `make layout` | writes the drawn ring's GDS, `build/layout/ring.gds`, from `layout/ring.py` |
+| `make test` | draws the ring, runs the unit tests of the measurement scripts and models, then `signoff run` on every configuration in `signoff/` (`pll.toml` for the PLL, `ring.toml` for the drawn ring), and fails on SIGNOFF FAIL or ERROR |
 | `make fit` | regenerates the committed parameter sets in `model/params/` from model-bench runs at tt, ss and ff and at -40 and 125 C; run it after any circuit change, because the `fit_current` row fails on a stale set |
 | `make crossings` | runs each block's shortest bench at the crossing corners of `crossings/crossings.toml`, outside CI (about 30 minutes on 3 cores) |
-| `make plots` | draws the plots in `doc/` and prints the jitter by source from the run folders of the last `signoff run` (or of `RUN=...`) |
+| `make plots` | draws the plots in `doc/` and prints the jitter by source from the run folders of the last `signoff run` (or of `RUN=...`), and draws the layout |
 
 CI runs `.ci/run`, which installs what the project uses, calls `make test`, and prints the wall time, the CPU time of `make test` and the pending list.
 
 ## Tools
 
-The project needs ngspice (45), Icarus Verilog (13), Yosys with `read_slang`, GNU Make, Python 3 with numpy, scipy, matplotlib and pytest (installed by `.ci/run` into `.venv`), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool of this workplace. `signoff run` judges every row of the specification at the tt, ss and ff corners and ends with a verdict line. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that every row that failed is listed in `signoff/pending`, which CI prints.
+The project needs ngspice (45), Icarus Verilog (13), Yosys with `read_slang`, GNU Make, Python 3 with numpy, scipy, matplotlib, pytest and klayout (installed by `.ci/run` into `.venv`, klayout for the layout script and its plot), Magic and Netgen (which `signoff` runs for DRC, LVS and extraction), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool of this workplace. `signoff run` judges every row of the specification at the tt, ss and ff corners and ends with a verdict line. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that every row that failed is listed in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE subcircuits on sky130_fd_pr devices; `pfd`, `divider` and `pll` are the parents |
+| `layout/` | the klayout.db script that draws the ring |
 | `rtl/` | the control logic in synthesisable SystemVerilog, one module a file, with the top `pll_ctrl` |
 | `model/` | real-number SystemVerilog models of the analog blocks, the parameter reader and the fit, the sampled loop model (`loop.py`), the jitter estimate (`noise.py`) and the committed parameter sets |
 | `benches/` | ngspice decks, the model and loop bench script (`pll_model.py`), the logic and temperature benches and their testbenches; `benches/behavioural/` holds the behavioural loop that was closed first |

@@ -2,7 +2,7 @@
 
 The PLL multiplies a 75 MHz reference by N = 8, 10, 12, 14 or 16 and forwards a 600 to 1200 MHz clock. It is a type-II charge-pump loop with a three-stage current-starved ring on SKY130 at 1.8 V, brought up from reset by its own control logic. The pump current is an eighth of the ring's tuning current, taken by a mirror from the V-to-I converter, so that I_CP·K_v/N follows neither N nor Vctrl, and the unity-gain frequency depends mainly on the ratio R_Z/R_v of two resistors of one kind. An eight-band capacitor bank sets the range, and a monitor that counts the prescaled output picks the band at start-up and lets the chip test its own clock.
 
-Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every transistor figure is from the schematic with estimated wire loads. Unless stated otherwise, the figures come from the clean-clone CI run of this revision (`signoff run signoff/pll.toml`, made by `.ci/run`), whose bench folders are named in each table.
+Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. The ring is drawn, and every transistor run of the PLL simulates its extracted netlist (Magic, capacitance only) with the schematics of the other blocks and their estimated wire loads. The model is fitted to those same netlists. Unless stated otherwise, the figures come from the clean-clone CI run of this revision (`signoff run signoff/pll.toml`, made by `.ci/run`), whose bench folders are named in each table.
 
 ## Pins
 
@@ -252,10 +252,10 @@ Every block holds what its design needs at every crossing. The pin settling at s
 
 | Plot | Content | Run |
 |---|---|---|
-| `doc/tuning_curves.png` | ring frequency against Vctrl in every band, tt | `ring` bench, schematic |
-| `doc/lock_transient.png` | Vctrl and phase error of the transistor loop, tt | `loop` bench, schematic |
+| `doc/tuning_curves.png` | ring frequency against Vctrl in every band, tt | `ring` bench, extracted ring |
+| `doc/lock_transient.png` | Vctrl and phase error of the transistor loop, tt | `loop` bench, extracted ring and schematics |
 | `doc/lock_from_reset.png` | band code, Vctrl and sequencer state from reset release, tt | `model` bench, model |
-| `doc/phase_noise.png` | phase noise by source at 1200 MHz, ss | `model` bench, estimate |
+| `doc/phase_noise.png` | phase noise by source at 1200 MHz, ss | `model` bench, estimate on the extracted ring and schematics |
 | `doc/ring_layout.png` | the drawn ring | `layout/ring.py`, drawn by `doc/layout_plot.py` |
 
 `doc/plots.py` draws the first four from the run folders of the CI run (`make plots`), which also redraws the layout.

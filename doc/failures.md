@@ -170,6 +170,14 @@ The schematic carried 10 fF of estimated wire on each ring node. Magic gives abo
 
 The model bench's refit at tt and 125 C reported fb dividing by 7, 8, 8 at N = 8 (and likewise at N = 12 and 16) in band 0 at 1.6 V. The fb edges came 8 ring periods apart within 6 ps, but fb's delay from its ring edge was within 0.3 ps of one ring period, and the first edge after reset came 5.6 ps later than the rest. Counting ring edges between fb edges moved one count from the first period into the run-up. The ratio is now each fb period over the median ring period inside it, rounded, which reads 8, 8, 8 on the same run, and the known-answer tests hold a case with the delay one period long.
 
+## Band search failed at ss and -40 C on the extracted ring
+
+The first clean-clone run on the extracted ring failed the `temperature` bench, because the model never closed the loop with the set fitted at ss and -40 C. Band 0 ran at about 1004 MHz with Vctrl pinned at mid-rail (0.855 V), 16 % below 1200 MHz, outside the 15 % within which the search keeps an end band, so the search gave up. The extracted ring is slowest at ss and -40 C, not at the hot ss corner of CI. The V-to-I's ring-bias mirrors now carry 7/6 of their former current (xpn 28 units instead of 24, xnc 7 instead of 6), and the two itune devices are 7/6 wider, so that the pump current stays an eighth of the ring current. With the mirrors changed and itune not, the model bench's bandwidth fell from 3.08 to 2.96 MHz at ss and from 4.38 to 3.66 MHz at tt, so itune followed. Band 0 at mid-rail now runs at 1107 MHz at ss and -40 C (7.8 % below the target), and `ring_top` went from 1331 to 1407 MHz at ss and from 1670 to 1784 MHz at tt (`ring_alone`, extracted).
+
+## Ring bench over its time-out at ff
+
+The extracted ring has about 360 more capacitors than the schematic, and the ring bench took 20.5 minutes at tt alone against 15 before. In the clean-clone run its ff corner had not finished after 30 minutes under the load of the other benches. The bench now sweeps 7 Vctrl points a band instead of 10 (the 0.3, 0.6 and 1.2 V points only drew the tuning curves), and its two end runs hold fb's start-up edge and three more periods (60 ring cycles instead of 85). Its time-out is 40 minutes.
+
 # Where the circuits moved the plan
 
 | Plan figure | Circuit | Reason and action |
