@@ -178,6 +178,18 @@ The first clean-clone run on the extracted ring failed the `temperature` bench, 
 
 The extracted ring has about 360 more capacitors than the schematic, and the ring bench took 20.5 minutes at tt alone against 15 before. In the clean-clone run its ff corner had not finished after 30 minutes under the load of the other benches. The bench now sweeps 7 Vctrl points a band instead of 10 (the 0.3, 0.6 and 1.2 V points only drew the tuning curves), and its two end runs hold fb's start-up edge and three more periods (60 ring cycles instead of 85). Its time-out is 40 minutes.
 
+## Model bench over its time-out on the extracted ring
+
+In the second clean-clone run the model bench had not finished after 20 minutes at any corner. Its block measurements took 16.5 minutes under the load of the other benches, against 6 minutes alone, and the impulse-sensitivity run of two extracted rings was cut off. The model bench's time-out is now 40 minutes, the loop bench's 60 and the ring bench's 60, which leaves room for a loaded machine. The CPU time is what the two-core budget counts, and it did not change.
+
+## Output duty cycle below 48 % at clk_out
+
+The `duty` bench (extracted ring in band 1 at 1.03 V, tt, 20 mismatch samples) gave 47.2 % on average at clk_out (45.7 to 48.6 %), with the ring's own output at 50.5 %. The outbuf's stages rise later than they fall, by 14.6, 2.0 and 6.3 ps from its first stage to its last, which delays clk_out's rising edge by 18.9 ps, 2.3 % of the period. In scratch copies of the nominal deck, a first-stage pull-up of 2.6 um instead of 2 um gave 50.0 % for 5 uW more. The row is a stretch row and the circuit is unchanged so far. A continuous corrector (a 1 us RC of clk_out against VDD/2, a 20 uA amplifier and a starved leg beside the first stage) was estimated by hand at about 0.08 mW and under 0.05 ps of added jitter, limited to about 0.14 % by the amplifier's offset.
+
+## Gate-level reset test
+
+The logic bench now maps the logic to sky130hd cells with Yosys and runs the register and reset case on that netlist in Icarus with the kit's cell models. Yosys reported undriven outputs until the Liberty was read with `read_liberty -lib` before synthesis, so that the cells' pin directions were known. With the cell models' 1 ns clock-to-output, flops switched exactly when the testbench sampled, and eight checks read old values; a 100 ps unit delay removes the tie. A planted netlist with the reset taken off a state flop gave 21 unknown output bits, and one with the reset taken off a band register gave none, because that register loads a known value on the first reference edge during reset.
+
 # Where the circuits moved the plan
 
 | Plan figure | Circuit | Reason and action |
