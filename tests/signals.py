@@ -1,4 +1,11 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def jittered_grid(t_stop, step, seed=1, jitter=0.4):
@@ -20,3 +27,18 @@ def write_wrdata(path, columns):
     table = numpy.column_stack([columns[name] for name in names])
     header = "".join(f"{name:<20}" for name in names)
     numpy.savetxt(path, table, fmt="%.12e", delimiter="  ", header=header, comments="")
+
+
+def run_post(module, folder, *options, env=None):
+    # a post script as signoff runs it, with the caller's SIGNOFF_ variables only
+    environment = {key: value for key, value in os.environ.items()
+                   if not key.startswith("SIGNOFF_")}
+    environment.update(env or {})
+    result = subprocess.run(
+        [sys.executable, "-m", module, *options] + ([] if env else ["--dir", str(folder)]),
+        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures, result.stderr

@@ -1,14 +1,11 @@
-import os
 import pathlib
 import shutil
-import subprocess
-import sys
 
 import numpy
 import pytest
 
 from measure.duty import duty_cycle
-from signals import jittered_grid, write_wrdata
+from signals import jittered_grid, run_post, write_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -79,17 +76,7 @@ def test_short_or_garbled_waveform_fails():
 
 
 def run_duty(folder, *options, env=None):
-    environment = {key: value for key, value in os.environ.items()
-                   if not key.startswith("SIGNOFF_")}
-    environment.update(env or {})
-    result = subprocess.run(
-        [sys.executable, "-m", "measure.duty", *options] + ([] if env else ["--dir", str(folder)]),
-        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stderr
+    return run_post("measure.duty", folder, *options, env=env)
 
 
 def write_run(folder, out=0.51, clk_out=0.47):

@@ -1,14 +1,11 @@
 import csv
-import os
 import pathlib
 import shutil
-import subprocess
-import sys
 
 import numpy
 import pytest
 
-from signals import jittered_grid, square, write_wrdata
+from signals import jittered_grid, run_post, square, write_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -36,17 +33,7 @@ def write_sweep(folder):
 
 
 def run_ring(folder, *options, env=None):
-    environment = {key: value for key, value in os.environ.items()
-                   if not key.startswith("SIGNOFF_")}
-    environment.update(env or {})
-    result = subprocess.run(
-        [sys.executable, "-m", "measure.ring", *options] + ([] if env else ["--dir", str(folder)]),
-        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stderr
+    return run_post("measure.ring", folder, *options, env=env)
 
 
 @pytest.fixture(scope="module")

@@ -1,0 +1,14 @@
+# one corner in a session of its own: the routed netlist, the flow's extracted parasitics and the constraints with the tree built
+read_liberty $::env(CORNER_LIBERTY)
+read_verilog $::env(FLOW_RESULTS)/6_final.v
+link_design pll_ctrl
+read_spef $::env(FLOW_RESULTS)/6_final.spef
+set ::clock_tree_built 1
+read_sdc $::env(PLL_CTRL_SDC)
+
+puts "liberty [file tail $::env(CORNER_LIBERTY)]"
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
+report_checks -path_delay max -format end -group_path_count 3
+report_checks -path_delay min -format end -group_path_count 3
+write_sdc -no_timestamp $::env(CORNER_SDC)
