@@ -2,7 +2,7 @@
 
 The PLL multiplies a 75 MHz reference by N = 8, 10, 12, 14 or 16 and forwards a 600 to 1200 MHz clock. It is a type-II charge-pump loop with a three-stage current-starved ring on SKY130 at 1.8 V, brought up from reset by its own control logic. The pump current is an eighth of the ring's tuning current, taken by a mirror from the V-to-I converter, so that I_CP·K_v/N follows neither N nor Vctrl, and the unity-gain frequency depends mainly on the ratio R_Z/R_v of two resistors of one kind. An eight-band capacitor bank sets the range, and a monitor that counts the prescaled output picks the band at start-up and lets the chip test its own clock.
 
-Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. The ring is drawn, and every transistor run of the PLL simulates its extracted netlist (Magic, capacitance only) with the schematics of the other blocks and their estimated wire loads. The model is fitted to those same netlists. Unless stated otherwise, the figures come from the clean-clone CI run of this revision (`signoff run signoff/pll.toml`, made by `.ci/run`), whose bench folders are named in each table.
+Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. The ring is drawn, and every transistor run of the PLL simulates its extracted netlist (Magic, capacitance only) with the schematics of the other blocks and their estimated wire loads. The model is fitted to those same netlists. Unless stated otherwise, the figures come from the spec check of a clean-clone run of `signoff run signoff/pll.toml` on this revision's circuits, benches and parameter sets, made by `.ci/run`, whose bench folders are named in each table. That run reached no verdict, because a gate-level reset test then in the logic bench hung, so the logic figures come from a `signoff sim` of the `logic` bench and the drawn ring's from `signoff run signoff/ring.toml` (SIGNOFF PASS).
 
 ## Pins
 
@@ -73,8 +73,8 @@ A write of control bit 1 starts a self-test. The monitor counts prescaled edges 
 | `pfd` | two `dffr`, NAND reset through one inverter and a NOR with the enable | reset overlap 356 ps (tt), 462 ps (ss), 273 ps (ff), from the model bench's fit at each corner; 483 ps at ss and -40 C in the crossings |
 | `pump` | cascoded NMOS banks copied from `itune`, cascoded PMOS mirror for UP, current steering, unity-gain buffer holding the idle branch at Vctrl | I_UP/itune 1.001, 1.060, 0.963 and I_DN/itune 0.978, 0.979, 0.957 at Vctrl 1.05 V (tt, ss, ff); output range 0.20 to 1.63 V at tt (model bench's fit) |
 | `filter` | R_Z (res_high_po) in series with C_Z, shunted by C_I (cap_mim_m3_1) | R_Z 9.80, 11.63, 8.27 kohm; C_Z 24.8, 27.9, 22.0 pF; C_I 0.371, 0.419, 0.325 pF (tt, ss, ff, AC run of the model bench) |
-| `vtoi` | low-threshold NMOS pair driving a PMOS pass device onto R_v = 4.2 kohm, I_x = (VDD/2)/(3 R_v) from a resistor divider; ring bias through separate low-flicker mirror chains into an NMOS reference of eight starving units and a PMOS reference of two; itune = I_ring/8 | 1.94, 1.60, 2.37 mA at Vctrl = 0.9 V; pole from Vctrl to ring current 334, 238, 455 MHz (tt, ss, ff; `ring` bench and model bench) |
-| `ring` | three current-starved stages, starving devices at L = 0.3 um, binary MIM bank of 52 fF units on each node, buffered output | 1.15, 0.93, 1.52 mA (tt, ss, ff, `ring` bench at 0.9 V in band 0) |
+| `vtoi` | low-threshold NMOS pair driving a PMOS pass device onto R_v = 4.2 kohm, I_x = (VDD/2)/(3 R_v) from a resistor divider; ring bias through separate low-flicker mirror chains into an NMOS reference of eight starving units and a PMOS reference of two; itune = I_ring/8 | 2.11, 1.74, 2.58 mA at Vctrl = 0.9 V; pole from Vctrl to ring current 273, 202, 365 MHz (tt, ss, ff; `ring` bench and model bench, with the extracted ring as its load) |
+| `ring` | three current-starved stages, starving devices at L = 0.3 um, binary MIM bank of 52 fF units on each node, buffered output; drawn (see Layout) | 1.23, 0.97, 1.60 mA (tt, ss, ff, `ring` bench at 0.9 V in band 0, extracted) |
 | `tspc2`, `counter` | TSPC divide-by-2, then a static divide-by-(m+1) from `dffr` | ring edge to fb 508, 663, 401 ps (tt, ss, ff, model bench) |
 | `prescaler` | four TSPC divide-by-2 stages, gated by `mon_en` | divides 1200 MHz by 16 at every corner and crossing |
 | `outbuf` | tapered inverter chain into 0.5 pF | 114 to 171 ps rise into 0.5 pF over the crossings |
@@ -92,37 +92,37 @@ The ring is the drawn block. `layout/ring.py` writes it with klayout.db into `bu
 | coupling between two ring nodes | 1.3 to 1.9 fF | extracted netlist of that run |
 | DRC | no violation in the kit's KLayout deck and in Magic's full rules | same run |
 | LVS | 36 merged devices and 8 ports match | same run |
-| band 0 at Vctrl = 1.35 V (`ring_top`) | 1670, 1331, 2157 MHz (tt, ss, ff) | `ring_alone` bench of that run, extracted |
+| band 0 at Vctrl = 1.35 V (`ring_top`) | 1784, 1407, 2329 MHz (tt, ss, ff) | `ring_alone` bench of that run, extracted |
 
-The 23 fF to the bottom plates is the perimeter of the MIM units, which Magic extracts as wiring beside the device. The schematic had estimated 10 fF for each node's wiring, and the extracted ring runs at 0.66 of the bare schematic in band 0 at tt, 0.78 of the schematic with the old estimate.
+The 23 fF to the bottom plates is the perimeter of the MIM units, which Magic extracts as wiring beside the device. The schematic had estimated 10 fF for each node's wiring. With the V-to-I as it was then, the extracted ring ran at 1670 MHz in band 0 at 1.35 V and tt, against 2534 MHz for the bare schematic and 2133 MHz for the schematic with the old estimate (`ring_alone` and `ring` benches), and the V-to-I's ring bias was raised by 7/6 to restore the band plan at ss and -40 C (design failures).
 
 ## Performance
 
-The table holds every row of the specification and the project's own rows from the CI run, with the bench that printed each figure. Model figures come from the real-number models and the sampled loop model, with parameters fitted at the same corner from block simulations of the schematic. The jitter is an estimate from `.noise` runs and the ring's impulse sensitivity, since ngspice has no periodic noise analysis.
+The table holds every row of the specification and the project's own rows from the runs named above, with the bench that printed each figure. The duty cycle spans 45.7 to 48.6 % over its 20 mismatch samples. Model figures come from the real-number models and the sampled loop model, with parameters fitted at the same corner from block simulations of the extracted ring and the other blocks' schematics. The jitter is an estimate from `.noise` runs and the ring's impulse sensitivity, since ngspice has no periodic noise analysis.
 
 | Row | Limit | Unit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| range_low | ≤ 600 | MHz | 254.479 | 193.528 | 357.098 | ring | schematic | met |
-| range_high | ≥ 1200 | MHz | 2132.67 | 1699.92 | 2881.02 | ring | schematic | met |
-| band_overlap | ≥ 10 | % | 47.0899 | 47.8773 | 52.7177 | ring | schematic | met |
-| loop_bw | ≥ 2.5 and ≤ 6 | MHz | 4.44025 | 3.29782 | 4.82711 | model | model fitted to the schematic | met |
-| peaking | ≤ 2 | dB | 1.17373 | 1.1148 | 1.37061 | model | model fitted to the schematic | met |
-| jitter | ≤ 12 | ps |  | 9.20485 |  | model | estimate from the schematic | met |
-| jitter_stretch | ≤ 9 | ps |  | 9.20485 |  | model | estimate from the schematic | missed (stretch) |
-| lock_time | ≤ 16 | us | 8.16667 | 8.16667 | 8.16667 | model | model fitted to the schematic | met |
-| settling_formula | ≥ 0.5 and ≤ 2 |  | 1.56668 | 1.68356 | 1.22206 | model | model fitted to the schematic | met |
-| lock_typical | ≤ 300 | ps | 15.201 |  |  | loop | schematic | met |
-| lock_corners | ≤ 300 | ps | 15.201 | 14.097 | 20.3385 | loop | schematic | met |
-| lock_settled | ≤ 50 | ps | 3.21679 | 8.83412 | 0.406283 | loop | schematic | met |
-| loop_start | ≥ 1000 | ps | 1656.34 | 1680.93 | 1637.14 | loop | schematic | met |
-| model_agreement | ≤ 20 | % | 3.28422 | 4.45927 | 1.65983 | loop | model and schematic | met |
-| ref_spur | ≤ -35 | dBc |  | -54.4294 |  | loop | schematic | met |
-| power | ≤ 15 | mW | 8.75695 |  |  | loop | schematic | met |
-| duty_cycle | ≥ 48 and ≤ 52 | % |  |  |  | duty |  | not measured (stretch) |
+| range_low | ≤ 600 | MHz | 261.897 | 201.19 | 359.353 | ring | extracted ring, schematic V-to-I and bias | met |
+| range_high | ≥ 1200 | MHz | 1785.28 | 1407.85 | 2332.36 | ring | extracted ring, schematic V-to-I and bias | met |
+| band_overlap | ≥ 10 | % | 52.5057 | 50.3527 | 58.2259 | ring | extracted ring, schematic V-to-I and bias | met |
+| loop_bw | ≥ 2.5 and ≤ 6 | MHz | 4.66538 | 4.77383 | 5.12426 | model | model fitted to the extracted ring and the schematics | met |
+| peaking | ≤ 2 | dB | 1.15384 | 1.08495 | 1.33534 | model | model fitted to the extracted ring and the schematics | met |
+| jitter | ≤ 12 | ps |  | 5.83019 |  | model | estimate from the extracted ring and the schematics | met |
+| jitter_stretch | ≤ 9 | ps |  | 5.83019 |  | model | estimate from the extracted ring and the schematics | met (stretch) |
+| lock_time | ≤ 16 | us | 8.16667 | 8.16667 | 8.16667 | model | model fitted to the extracted ring and the schematics | met |
+| settling_formula | ≥ 0.5 and ≤ 2 |  | 1.26393 | 1.81913 | 0.63027 | model | model fitted to the extracted ring and the schematics | met |
+| lock_typical | ≤ 300 | ps | 15.5485 |  |  | loop | extracted ring, other blocks' schematics | met |
+| lock_corners | ≤ 300 | ps | 15.5485 | 2.6724 | 22.6629 | loop | extracted ring, other blocks' schematics | met |
+| lock_settled | ≤ 50 | ps | 1.04744 | 4.50442 | 0.0243657 | loop | extracted ring, other blocks' schematics | met |
+| loop_start | ≥ 1000 | ps | 1656.33 | 1680.94 | 1637.09 | loop | extracted ring, other blocks' schematics | met |
+| model_agreement | ≤ 20 | % | 2.46031 | 7.98077 | 4.22004 | loop | model and transistors with the extracted ring | met |
+| ref_spur | ≤ -35 | dBc |  | -59.7497 |  | loop | extracted ring, other blocks' schematics | met |
+| power | ≤ 15 | mW | 10.1276 |  |  | loop | extracted ring, other blocks' schematics | met |
+| duty_cycle | ≥ 48 and ≤ 52 | % |  |  |  | duty |  | missed (stretch) |
 | logic_checks | ≤ 0 |  | 0 |  |  | logic | model | met |
 | calibration_fail_case | ≥ 1 |  | 1 |  |  | logic | model | met |
 | monitor_count | ≤ 1 | counts | 0 |  |  | logic | model | met |
-| loss_of_lock | ≤ 2 | us | 0.368279 |  |  | logic | model | met |
+| loss_of_lock | ≤ 2 | us | 0.358045 |  |  | logic | model | met |
 | reset_unknowns | ≤ 0 |  | 0 |  |  | logic | model | met |
 | route_violations | ≤ 0 |  |  |  |  | flow |  | not measured |
 | setup_slack_slow | ≥ 0 | ns |  |  |  | flow |  | not measured |
@@ -130,13 +130,14 @@ The table holds every row of the specification and the project's own rows from t
 | setup_slack_fast | ≥ 0 | ns |  |  |  | flow |  | not measured |
 | hold_slack_fast | ≥ 0 | ns |  |  |  | flow |  | not measured |
 | flow_derate | ≥ 5 | % |  |  |  | flow |  | not measured |
-| fb_divides_low | ≥ 1 |  | 1 | 1 | 1 | ring | schematic | met |
-| fb_divides_high | ≥ 1 |  | 1 | 1 | 1 | ring | schematic | met |
-| monitor_locked | ≥ 15 and ≤ 17 |  | 16 | 16 | 16 | loop | schematic | met |
-| fit_current | ≤ 1 | % | 0.0118329 | 0.0553934 | 0.0142285 | model | model fitted to the schematic | met |
-| divider_ratios | ≤ 0 |  | 0 | 0 | 0 | model | model fitted to the schematic | met |
-| temperature_low | ≥ 0.45 | V | 0.6472 |  |  | temperature | model | met |
-| temperature_high | ≤ 1.35 | V | 0.9165 |  |  | temperature | model | met |
+| ring_top | ≥ 1200 | MHz | 1784.23 | 1407 | 2329.43 | ring_alone | extracted ring | met |
+| fb_divides_low | ≥ 1 |  | 1 | 1 | 1 | ring | extracted ring, schematic V-to-I and bias | met |
+| fb_divides_high | ≥ 1 |  | 1 | 1 | 1 | ring | extracted ring, schematic V-to-I and bias | met |
+| monitor_locked | ≥ 15 and ≤ 17 |  | 16 | 16 | 16 | loop | extracted ring, other blocks' schematics | met |
+| fit_current | ≤ 1 | % | 0.0477648 | 0.0458883 | 0.0541629 | model | model fitted to the extracted ring and the schematics | met |
+| divider_ratios | ≤ 0 |  | 0 | 0 | 0 | model | model fitted to the extracted ring and the schematics | met |
+| temperature_low | ≥ 0.45 | V | 0.9272 |  |  | temperature | model | met |
+| temperature_high | ≤ 1.35 | V | 1.0875 |  |  | temperature | model | met |
 | temperature_no_search | ≤ 0 |  | 0 |  |  | temperature | model | met |
 
 ### Loop on transistors
@@ -146,28 +147,28 @@ The `loop` bench starts the whole transistor PLL at N = 16 in the band that the 
 | Loop at N = 16, 1200 MHz (`loop` bench) | tt | ss | ff |
 |---|---|---|---|
 | band | 1 | 0 | 2 |
-| Vctrl at lock (V) | 0.847 | 0.646 | 0.830 |
-| Kv at lock (MHz/V) | 876 | 866 | 963 |
+| Vctrl at lock (V) | 1.032 | 0.920 | 0.987 |
+| Kv at lock (MHz/V) | 641 | 572 | 761 |
 | initial phase error (ps) | 1656 | 1681 | 1637 |
-| largest phase error, last 20 reference cycles (ps) | 15.2 | 14.1 | 20.3 |
-| drift of the phase error across those cycles (ps) | 3.2 | 8.8 | 0.4 |
-| largest model-to-transistor difference of the phase error, share of the initial error (%) | 3.3 | 4.5 | 1.7 |
-| Vctrl ripple at 75 MHz, locked (mV) | 0.147 | 0.329 | 0.073 |
-| reference spur from that ripple and Kv (dBc) | -61.3 | -54.4 | -66.6 |
-| supply power, locked, clk_out into 0.5 pF (mW) | 8.76 | 6.61 | 10.60 |
+| largest phase error, last 20 reference cycles (ps) | 15.5 | 2.7 | 22.7 |
+| drift of the phase error across those cycles (ps) | 1.0 | 4.5 | 0.02 |
+| largest model-to-transistor difference of the phase error, share of the initial error (%) | 2.5 | 8.0 | 4.2 |
+| Vctrl ripple at 75 MHz, locked (mV) | 0.106 | 0.270 | 0.101 |
+| reference spur from that ripple and Kv (dBc) | -66.9 | -59.7 | -65.8 |
+| supply power, locked, clk_out into 0.5 pF (mW) | 10.13 | 7.88 | 12.20 |
 | prescaled count over 16 locked reference cycles | 16 | 16 | 16 |
 
-The phase errors are those of a noiseless transient, so they hold no random jitter. The transistor loop settles to a static offset of 10 to 20 ps, which the model does not show, because the parameter set has no term for the switch charge of the pump.
+The phase errors are those of a noiseless transient, so they hold no random jitter. The transistor loop settles to a static offset of up to 23 ps, which the model does not show, because the parameter set has no term for the switch charge of the pump.
 
 ### Loop dynamics and start-up (model)
 
 | `model` bench | tt | ss | ff |
 |---|---|---|---|
-| -3 dB bandwidth, the N of 8 to 16 nearest a limit (MHz) | 4.44 | 3.30 | 4.83 |
-| peaking, worst N (dB) | 1.17 | 1.11 | 1.37 |
+| -3 dB bandwidth, the N of 8 to 16 nearest a limit (MHz) | 4.67 | 4.77 | 5.12 |
+| peaking, worst N (dB) | 1.15 | 1.08 | 1.34 |
 | lock from reset release at N = 16, band search included (us) | 8.17 | 8.17 | 8.17 |
-| settling time over ln(Δf/f_err)/(ζω_n) | 1.57 | 1.68 | 1.22 |
-| fit against the committed parameter set (%) | 0.012 | 0.055 | 0.014 |
+| settling time over ln(Δf/f_err)/(ζω_n) | 1.26 | 1.82 | 0.63 |
+| fit against the committed parameter set (%) | 0.048 | 0.046 | 0.054 |
 | N of 8 to 16 at which fb does not divide by N | 0 | 0 | 0 |
 
 Lock takes 2.13 us of BIAS, four search windows of about 0.9 us and about 2.2 us from CLOSE to the lock detector's fourth agreeing window. The plot `doc/lock_from_reset.png` shows the band code, Vctrl and the sequencer state of the tt run.
@@ -178,23 +179,23 @@ Integrated from 100 kHz to 37.5 MHz at 1200 MHz, N = 16, in the band the search 
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| ring | 2.66 | 3.41 | 2.33 |
-| V-to-I | 6.22 | 8.32 | 5.59 |
-| bias | 0.24 | 0.25 | 0.22 |
-| pump | 0.97 | 1.32 | 0.79 |
-| R_Z | 1.05 | 1.46 | 0.90 |
-| PFD and dividers | 0.06 | 0.07 | 0.05 |
-| total | 6.92 | 9.20 | 6.18 |
+| ring | 1.80 | 2.06 | 1.40 |
+| V-to-I | 4.37 | 5.27 | 4.09 |
+| bias | 0.18 | 0.23 | 0.17 |
+| pump | 0.80 | 1.02 | 0.68 |
+| R_Z | 0.76 | 0.95 | 0.68 |
+| PFD and dividers | 0.06 | 0.07 | 0.06 |
+| total | 4.86 | 5.83 | 4.43 |
 
-The V-to-I's ring bias dominates. Its reference devices set the current of every starving device of the ring together, so their flicker noise is not averaged the way the ring's own is. At ss the search picks band 0, where the lock point sits at 0.65 V and the V-to-I's share is larger. The plot `doc/phase_noise.png` shows the phase noise by source at ss.
+The V-to-I's ring bias dominates. Its reference devices set the current of every starving device of the ring together, so their flicker noise is not averaged the way the ring's own is. On the extracted ring the search picks band 0 at ss with the lock point at 0.92 V. The schematic with estimated wire loads locked at 0.65 V there and gave 9.20 ps in all, 8.32 ps of it from the V-to-I. The plot `doc/phase_noise.png` shows the phase noise by source at ss.
 
 ### Logic (`logic` bench, model)
 
-The logic bench runs the RTL in Icarus around the block models with the committed parameter sets, in 134 self-checking checks, and synthesises the top with Yosys (1828 generic cells, no latch). Cold start locks at every N in 8.17 us at tt, with bands 4, 3, 2, 2 and 1 for N = 8 to 16. At ff the search picks band 6 at N = 8 and at ss band 0 at N = 16. Two scaled sets on which only an end band reaches the target within 15 % lock in bands 7 and 0. A set that no band reaches sets CAL_FAIL and never declares lock. A stopped reference raises `lol` after 0.37 us, with status readable during the stop, and after 1 us and 5 us stops the loop relocks within 7.8 us of the reference's return with no register write. The self-test reads 16·N exactly at every N.
+The logic bench runs the RTL in Icarus around the block models with the committed parameter sets, in 134 self-checking checks, and synthesises the top with Yosys (1828 generic cells, no latch). Cold start locks at every N in 8.17 us at tt, with bands 4, 3, 2, 1 and 1 for N = 8 to 16 on the committed tt set (`logic` bench). At ff the search picks band 6 at N = 8 and at ss band 0 at N = 16. Two scaled sets on which only an end band reaches the target within 15 % lock in bands 7 and 0. A set that no band reaches sets CAL_FAIL and never declares lock. A stopped reference raises `lol` after 0.36 us, with status readable during the stop, and after 1 us and 5 us stops the loop relocks within 7.8 us of the reference's return with no register write. The self-test reads 16·N exactly at every N.
 
 ### Temperature (`temperature` bench, model)
 
-The model searches with the parameter set fitted at one temperature extreme, locks at N = 16, and ramps the ring and V-to-I tables to the set fitted at the other extreme while holding lock. Over every process and both directions the locked Vctrl stays within 0.647 to 0.917 V, and the loop neither searches again nor loses lock. At ff the ring's frequency at fixed Vctrl moves by under 0.5 % over the range, so Vctrl moves by 3 mV.
+The model searches with the parameter set fitted at one temperature extreme, locks at N = 16, and ramps the ring and V-to-I tables to the set fitted at the other extreme while holding lock. Over every process and both directions the locked Vctrl stays within 0.927 to 1.088 V, and the loop neither searches again nor loses lock. At ff Vctrl moves by 11 mV over the range, at tt by 100 mV.
 
 ## Crossings
 

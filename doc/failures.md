@@ -186,9 +186,13 @@ In the second clean-clone run the model bench had not finished after 20 minutes 
 
 The `duty` bench (extracted ring in band 1 at 1.03 V, tt, 20 mismatch samples) gave 47.2 % on average at clk_out (45.7 to 48.6 %), with the ring's own output at 50.5 %. The outbuf's stages rise later than they fall, by 14.6, 2.0 and 6.3 ps from its first stage to its last, which delays clk_out's rising edge by 18.9 ps, 2.3 % of the period. In scratch copies of the nominal deck, a first-stage pull-up of 2.6 um instead of 2 um gave 50.0 % for 5 uW more. The row is a stretch row and the circuit is unchanged so far. A continuous corrector (a 1 us RC of clk_out against VDD/2, a 20 uA amplifier and a starved leg beside the first stage) was estimated by hand at about 0.08 mW and under 0.05 ps of added jitter, limited to about 0.14 % by the amplifier's offset.
 
-## Gate-level reset test
+## Gate-level reset test hung under signoff
 
-The logic bench now maps the logic to sky130hd cells with Yosys and runs the register and reset case on that netlist in Icarus with the kit's cell models. Yosys reported undriven outputs until the Liberty was read with `read_liberty -lib` before synthesis, so that the cells' pin directions were known. With the cell models' 1 ns clock-to-output, flops switched exactly when the testbench sampled, and eight checks read old values; a 100 ps unit delay removes the tie. A planted netlist with the reset taken off a state flop gave 21 unknown output bits, and one with the reset taken off a band register gave none, because that register loads a known value on the first reference edge during reset.
+A first gate-level reset test mapped the logic to sky130hd cells with Yosys (Liberty read with `read_liberty -lib` first, `synth`, `dfflibmap`, `abc -liberty`) and ran the register and reset case on that netlist in Icarus with the kit's cell models and a 100 ps clock-to-output. Run by hand it passed in about 6 s of CPU, with no unknown output after reset, and a planted netlist with the reset taken off a state flop gave 21 unknown bits. In the third clean-clone run, under `signoff run`, the same Yosys script hung at the ABC pass inside `synth`, in the bench and again in the logic fault's copy: Yosys waited on ABC's output while ABC waited for its next command. The script, run by hand with the same environment, finished in 4 s every time. The test was taken out of the bench until the hang is understood, so the reset test runs on the RTL only, as before.
+
+## Logic misses the slow corner in the stock flow
+
+The first run of `flow/run.sh` (stock OpenROAD flow, sky130hd, slow corner ss at -40 C, 5 % derate) ended at -17.1 ns of setup slack on the reference clock, from the lock detector's Gray count to its drift, and -1.93 ns on fb at its 10-bit count. The platform's adder map turns every adder and comparator into a ripple chain of full-adder cells, at 0.9 to 1.1 ns a bit at ss and -40 C. With the map left empty, ABC maps the arithmetic, and the routed netlist misses by 2.80 ns on the band search's final choice (two absolute differences and their comparison in one reference cycle), by 2.33 ns on the lock detector's window arithmetic, and by 0.26 ns on the fb count at 350 MHz. At ss and 100 C the worst slack is -0.74 ns. Sizing across footprints, the slow Liberty for ABC and a tighter ABC period changed nothing. Not fixed yet: each reference path needs a register stage, and the fb count a faster carry. Routing, hold and the fast corner are clean (0 violations, +0.02 ns hold at ss, +1.86 and +0.05 ns at ff).
 
 # Where the circuits moved the plan
 
