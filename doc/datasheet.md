@@ -70,14 +70,14 @@ A write of control bit 1 starts a self-test. The monitor counts prescaled edges 
 | Block | Design | Figures and their runs |
 |---|---|---|
 | `refbuf` | two inverters | 2 uA at 75 MHz (`pfd` deck of the model bench) |
-| `pfd` | two `dffr`, NAND reset through one inverter and a NOR with the enable | reset overlap 356 ps (tt), 462 ps (ss), 273 ps (ff), from the model bench's fit at each corner; 483 ps at ss and -40 C in the crossings |
+| `pfd` | two `dffr`, NAND reset through one inverter and a NOR with the enable | reset overlap 356 ps (tt), 462 ps (ss), 273 ps (ff), from the model bench's fit at each corner (schematic); 483 ps at ss and -40 C in the crossings |
 | `pump` | cascoded NMOS banks copied from `itune`, cascoded PMOS mirror for UP, current steering, unity-gain buffer holding the idle branch at Vctrl | I_UP/itune 1.001, 1.060, 0.963 and I_DN/itune 0.978, 0.979, 0.957 at Vctrl 1.05 V (tt, ss, ff); output range 0.20 to 1.63 V at tt (model bench's fit) |
 | `filter` | R_Z (res_high_po) in series with C_Z, shunted by C_I (cap_mim_m3_1) | R_Z 9.80, 11.63, 8.27 kohm; C_Z 24.8, 27.9, 22.0 pF; C_I 0.371, 0.419, 0.325 pF (tt, ss, ff, AC run of the model bench) |
 | `vtoi` | low-threshold NMOS pair driving a PMOS pass device onto R_v = 4.2 kohm, I_x = (VDD/2)/(3 R_v) from a resistor divider; ring bias through separate low-flicker mirror chains into an NMOS reference of eight starving units and a PMOS reference of two; itune = I_ring/8 | 2.11, 1.74, 2.58 mA at Vctrl = 0.9 V; pole from Vctrl to ring current 273, 202, 365 MHz (tt, ss, ff; `ring` bench and model bench, with the extracted ring as its load) |
 | `ring` | three current-starved stages, starving devices at L = 0.3 um, binary MIM bank of 52 fF units on each node, buffered output; drawn (see Layout) | 1.23, 0.97, 1.60 mA (tt, ss, ff, `ring` bench at 0.9 V in band 0, extracted) |
-| `tspc2`, `counter` | TSPC divide-by-2, then a static divide-by-(m+1) from `dffr` | ring edge to fb 508, 663, 401 ps (tt, ss, ff, model bench) |
+| `tspc2`, `counter` | TSPC divide-by-2, then a static divide-by-(m+1) from `dffr` | ring edge to fb 508, 663, 401 ps (tt, ss, ff, model bench, schematic) |
 | `prescaler` | four TSPC divide-by-2 stages, gated by `mon_en` | divides 1200 MHz by 16 at every corner and crossing |
-| `outbuf` | tapered inverter chain into 0.5 pF | 114 to 171 ps rise into 0.5 pF over the crossings |
+| `outbuf` | tapered inverter chain into 0.5 pF | 114 to 171 ps rise into 0.5 pF over the crossings (schematic) |
 | `bias` | beta multiplier with start-up, 10 uA tail units, vmid from a resistor divider | 69, 68, 73 uA (tt, ss, ff, `ring` bench); currents within 5 % 26, 31, 22 ns after `bias_en` (model bench) |
 
 ## Layout
@@ -199,7 +199,7 @@ The model searches with the parameter set fitted at one temperature extreme, loc
 
 ## Crossings
 
-Each block's shortest bench was run once at the crossing corners, outside CI, with `signoff sim crossings/crossings.toml BENCH --corner X` on the schematic with estimated wire loads. The pump and phase-detector figures come from runs of this revision's circuits and decks. The ring and divider figures come from runs made before the filter's last change and the phase detector's reset inverter, which neither of those benches contains, with the V-to-I's present ring bias.
+Each block's shortest bench was run once at the crossing corners, outside CI, with `signoff sim crossings/crossings.toml BENCH --corner X` on the schematic with estimated wire loads. The pump and phase-detector figures come from runs of this revision's circuits and decks. The ring and divider figures come from runs made before the ring was drawn, on its schematic with estimated wire loads and before the V-to-I's ring bias was raised by 7/6. They were not rerun on the extracted ring, so they show the crossings' spread, not this revision's frequencies.
 
 | Corner | Process | Resistors and capacitors | Supply | Temperature |
 |---|---|---|---|---|

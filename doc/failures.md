@@ -194,6 +194,10 @@ A first gate-level reset test mapped the logic to sky130hd cells with Yosys (Lib
 
 The first run of `flow/run.sh` (stock OpenROAD flow, sky130hd, slow corner ss at -40 C, 5 % derate) ended at -17.1 ns of setup slack on the reference clock, from the lock detector's Gray count to its drift, and -1.93 ns on fb at its 10-bit count. The platform's adder map turns every adder and comparator into a ripple chain of full-adder cells, at 0.9 to 1.1 ns a bit at ss and -40 C. With the map left empty, ABC maps the arithmetic, and the routed netlist misses by 2.80 ns on the band search's final choice (two absolute differences and their comparison in one reference cycle), by 2.33 ns on the lock detector's window arithmetic, and by 0.26 ns on the fb count at 350 MHz. At ss and 100 C the worst slack is -0.74 ns. Sizing across footprints, the slow Liberty for ABC and a tighter ABC period changed nothing. Not fixed yet: each reference path needs a register stage, and the fb count a faster carry. Routing, hold and the fast corner are clean (0 violations, +0.02 ns hold at ss, +1.86 and +0.05 ns at ff).
 
+## Impulse-sensitivity run lost its last edge at ff
+
+The first refit at ff on the extracted ring stopped with "kicked copy gave 61 edges, unkicked 62". The unkicked ring's last edge fell 0.3 ps before the end of the transient, and the kicked copy, a few picoseconds behind after its kicks, had not crossed yet. The two copies' edges are now compared only up to half a period before the end of the run, and a known-answer test holds an edge missing at the end (dropped from both) and one missing in the middle (which fails).
+
 # Where the circuits moved the plan
 
 | Plan figure | Circuit | Reason and action |
@@ -206,5 +210,5 @@ The first run of `flow/run.sh` (stock OpenROAD flow, sky130hd, slow corner ss at
 | fb at 300 MHz and the prescaled clock at 150 MHz while unlocked, watchdog limit of 8 fb cycles | 350 MHz and 175 MHz, watchdog limit of 16 fb cycles | Band 0 reaches 2.8 GHz at ff at the pump's limit (3.1 GHz at 1.5 V). The logic's constraints use the higher figures, and 8 fb cycles at 350 MHz are shorter than the reference toggle's 26.7 ns. |
 | Ring drift about 9 % over temperature | -7 % to +12 % at fixed Vctrl | The `temperature` bench searches at one extreme and ramps the fitted tables to the other at every process, both ways, and the loop holds lock with no new search. |
 | Dividers 300 uA, prescaler 200 uA, outbuf 1.6 mA | 146 uA, 73 uA, 1.49 mA at tt | Smaller than planned, so power is lower. |
-| V-to-I 450 uA, 0.8 mW | 1.94 mA at tt, about 3.5 mW | The I_x branch and its amplifier add to the plan's figure, and the ring bias now runs through low-flicker mirror chains at a lower ratio into the ring, which brought the V-to-I's jitter share from 18.5 to 6.7 ps at tt. |
-| Ring bench 3 minutes of CPU | 10.5 to 14 minutes a corner | Eighty transients with the real loads. CI still finishes within its aim, because the corners run in parallel. |
+| V-to-I 450 uA, 0.8 mW | 2.11 mA at tt (`ring` bench, clean-clone run on the extracted ring) | The I_x branch and its amplifier add to the plan's figure, and the ring bias runs through low-flicker mirror chains, which brought the V-to-I's jitter share from 18.5 to 6.7 ps at tt on the schematic. Its ring-bias current was raised by 7/6 for the extracted ring's band plan. |
+| Ring bench 3 minutes of CPU | about 16 minutes a corner on the extracted ring (18.4 minutes of wall time at ff with other runs beside it) | Fifty-six transients with the real loads, on a netlist with about 360 more capacitors. The corners run in parallel. |
