@@ -23,7 +23,17 @@ OVERRIDE_BAND = 1
 END_BANDS = ((7, 8, 1.0875), (0, 16, 0.9))
 SEARCH_STOP_NS = 700
 BAND_TOLERANCE = 1.5
-REQUIRED = ["calfail_flagged", "monitor_error_counts", "lol_flag_us", "reset_unknown_outputs"]
+REQUIRED = ["calfail_flagged", "monitor_error_counts", "lol_flag_us", "reset_unknown_outputs",
+            "reset_unknown_outputs_gates"]
+KIT = ("sky130A", "libs.ref", "sky130_fd_sc_hd")
+CORNER_LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
+CELL_PREFIX = "sky130_fd_sc_hd__"
+LATCH_CELLS = re.compile(r"^sky130_fd_sc_hd__(dl[rx]|s?dlclkp|lpflow_inputisolatch)")
+# clock-to-q of the kit's flop models, kept short because the testbench samples 1 ns after a clock edge
+GATE_DELAY = "#0.1"
+# yosys-abc echoes each command through readline, which scrolls a line wider than the screen when TERM is unset or
+# dumb. yosys then misses the echo of its script command and waits on abc forever, so the screen is made wide.
+SCREEN_COLUMNS = 10000
 
 
 class BenchError(Exception):
@@ -147,23 +157,113 @@ def synthesis_cells(log):
     return int(cells[-1]), sum(int(count) for count in latches) + len(inferred)
 
 
-def run(command, folder, log_name):
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+def mapped_cells(log):
+    blocks = log.split("Printing statistics")
+    if len(blocks) < 2:
+        raise BenchError("yosys: no statistics of the gate netlist")
+    lines = iter(blocks[-1].splitlines())
+    total = None
+    for line in lines:
+        match = re.match(r"^\s*(\d+)\s+cells\s*$", line)
+        if match:
+            total = int(match.group(1))
+            break
+    if total is None:
+        raise BenchError("yosys: no cell count in the statistics of the gate netlist")
+    types = {}
+    for line in lines:
+        match = re.match(r"^\s*(\d+)\s+(\S+)\s*$", line)
+        if not match:
+            break
+        types[match.group(2)] = int(match.group(1))
+    if sum(types.values()) != total:
+        raise BenchError(f"yosys: {sum(types.values())} cells by type against {total} in all")
+    foreign = sorted(name for name in types if not name.startswith(CELL_PREFIX))
+    if foreign:
+        raise BenchError(f"yosys: cells outside the kit in the gate netlist: {', '.join(foreign)}")
+    latches = sorted(name for name in types if LATCH_CELLS.match(name))
+    if latches:
+        raise BenchError(f"yosys: latches in the gate netlist: {', '.join(latches)}")
+    return total
+
+
+def compile_messages(text, step):
+    # the gate netlist and the kit's models compile without a word, so any message fails
+    for line in text.splitlines():
+        if line.strip():
+            raise BenchError(f"{step}: {line.strip()}")
+
+
+def kit_files():
+    if not os.environ.get("PDK_ROOT"):
+        raise BenchError("PDK_ROOT not set")
+    library = Path(os.environ["PDK_ROOT"]).joinpath(*KIT)
+    files = {
+        "liberty": library / "lib" / CORNER_LIBERTY,
+        "primitives": library / "verilog" / "primitives.v",
+        "cells": library / "verilog" / "sky130_fd_sc_hd.v",
+    }
+    missing = [str(path) for path in files.values() if not path.is_file()]
+    if missing:
+        raise BenchError(f"kit files missing: {', '.join(missing)}")
+    return files
+
+
+def run(command, folder, log_name, environment=None):
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=environment)
     (folder / log_name).write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"{command[0]} ended with code {result.returncode}, see {log_name}")
     return result.stdout
 
 
+def yosys_environment(scratch=None):
+    environment = {**os.environ, "COLUMNS": str(SCREEN_COLUMNS)}
+    if scratch is not None:
+        environment["TMPDIR"] = str(scratch)
+    return environment
+
+
 def synthesise(folder):
     sources = " ".join(str(path) for path in sorted((ROOT / "rtl").glob("*.sv")))
     script = folder / "synth.ys"
     script.write_text(f"read_slang {sources} --top pll_ctrl\nsynth -top pll_ctrl\ncheck -assert\nstat\n")
-    run(["yosys", "-l", "yosys.log", "-s", str(script)], folder, "yosys.out")
+    run(["yosys", "-l", "yosys.log", "-s", str(script)], folder, "yosys.out", yosys_environment())
     cells, latches = synthesis_cells((folder / "yosys.log").read_text())
     if latches:
         raise BenchError(f"yosys: {latches} latches inferred")
     return cells
+
+
+def synthesise_gates(folder, kit):
+    sources = " ".join(str(path) for path in sorted((ROOT / "rtl").glob("*.sv")))
+    liberty = kit["liberty"]
+    script = folder / "gates.ys"
+    script.write_text(f"read_liberty -lib {liberty}\n"
+                      f"read_slang {sources} --top pll_ctrl\n"
+                      "synth -top pll_ctrl\n"
+                      f"dfflibmap -liberty {liberty}\n"
+                      f"abc -liberty {liberty}\n"
+                      "opt_clean\ncheck -assert\nstat\n"
+                      "write_verilog -noattr pll_ctrl_gates.v\n")
+
+    # abc keeps its converted liberty under TMPDIR, so it goes into the run folder
+    scratch = folder / "yosys_tmp"
+    scratch.mkdir(exist_ok=True)
+    run(["yosys", "-l", "gates.log", "-s", str(script)], folder, "gates.out", yosys_environment(scratch))
+    return mapped_cells((folder / "gates.log").read_text())
+
+
+def compile_gates(folder, kit):
+    models = sorted((ROOT / "model").glob("*.sv"))
+    package = ROOT / "model" / "pll_params.sv"
+    models.remove(package)
+    command = ["iverilog", "-g2012", "-DGATE_NETLIST", "-DFUNCTIONAL", f"-DUNIT_DELAY={GATE_DELAY}",
+               "-s", "tb_logic", "-o", "tb_logic_gates.vvp",
+               str(ROOT / "benches" / "logic" / "tb_logic.sv"), str(folder / "pll_ctrl_gates.v"),
+               str(package), *map(str, models), str(kit["primitives"]), str(kit["cells"])]
+    run(command, folder, "tb_logic_gates.compile.log")
+    compile_messages((folder / "tb_logic_gates.compile.log").read_text(), "iverilog on the gate netlist")
 
 
 def compile_benches(folder):
@@ -241,6 +341,9 @@ def summary(results, cells):
             figures[name] = max(found[name])
     if "reset_unknown_outputs" in found:
         figures["reset_unknown_outputs"] = max(found["reset_unknown_outputs"])
+    gates = results.get("registers_gates")
+    if gates and "reset_unknown_outputs" in gates[1]:
+        figures["reset_unknown_outputs_gates"] = max(gates[1]["reset_unknown_outputs"])
     figures["yosys_cells"] = cells
     return figures
 
@@ -261,7 +364,10 @@ def main():
 
     try:
         cells = synthesise(folder)
+        kit = kit_files()
+        gate_cells = synthesise_gates(folder, kit)
         compile_benches(folder)
+        compile_gates(folder, kit)
         results = {}
         for case, parameter_file, arguments_list in cases(sets, folder):
             if parameter_file is None:
@@ -274,10 +380,19 @@ def main():
             failed = [line for ok, line in results[case][0] if not ok]
             for line in failed:
                 print(f"# {line}", file=sys.stderr)
+
+        # reset and registers on the mapped netlist
+        output = run(["vvp", "-n", "tb_logic_gates.vvp", f"+params={sets['tt']}", "+max_periods=5000",
+                      "+case=registers"], folder, "registers_gates.log")
+        results["registers_gates"] = parse(output, "registers_gates")
+        for ok, line in results["registers_gates"][0]:
+            if not ok:
+                print(f"# gates: {line}", file=sys.stderr)
     except (BenchError, OSError, ValueError, KeyError) as error:
         sys.exit(f"logic: {error}")
 
     figures = summary(results, cells)
+    figures["gate_cells"] = gate_cells
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     absent = [name for name in REQUIRED if name not in figures]

@@ -1,7 +1,7 @@
-# one corner in a session of its own: the routed netlist, the flow's extracted parasitics and the constraints with the tree built
+# one corner in a session of its own: the routed database, the flow's extracted parasitics and the constraints with the tree built.
+# The database, not 6_final.v, because that netlist leaves out the antenna diodes that the parasitics name
 read_liberty $::env(CORNER_LIBERTY)
-read_verilog $::env(FLOW_RESULTS)/6_final.v
-link_design pll_ctrl
+read_db $::env(FLOW_RESULTS)/6_final.odb
 read_spef $::env(FLOW_RESULTS)/6_final.spef
 set ::clock_tree_built 1
 read_sdc $::env(PLL_CTRL_SDC)

@@ -2,9 +2,14 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=$root/build/flow
+# the run folder of sign-off, or build/flow by hand
+work=${SIGNOFF_DIR:-$root/build}/flow
 liberty=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 : "${FLOW_HOME:?FLOW_HOME is not set}"
+
+# yosys-abc echoes its commands through readline, and with no TERM a line longer than the screen hangs
+# yosys on that echo, so the screen is made wide
+export COLUMNS=10000
 
 rm -rf "$work"
 mkdir -p "$work/sta"
@@ -23,9 +28,9 @@ for corner in ss_100C_1v60 ss_n40C_1v60 ff_n40C_1v95; do
     FLOW_RESULTS=$work/results/sky130hd/pll_ctrl/base \
     PLL_CTRL_SDC=$root/flow/constraints.sdc \
     CORNER_SDC=$work/sta/sky130_fd_sc_hd__$corner.sdc \
-        sta -no_init -no_splash -exit "$root/flow/corner.tcl" > "$work/sta/sky130_fd_sc_hd__$corner.rpt" 2>&1 || {
+        openroad -no_init -no_splash -exit "$root/flow/corner.tcl" > "$work/sta/sky130_fd_sc_hd__$corner.rpt" 2>&1 || {
         tail -n 5 "$work/sta/sky130_fd_sc_hd__$corner.rpt" >&2
-        echo "flow: OpenSTA failed at $corner" >&2
+        echo "flow: timing failed at $corner" >&2
         exit 1
     }
 done

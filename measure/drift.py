@@ -5,10 +5,17 @@ import numpy
 SCALARS = ("filter_rz_ohm", "filter_cz_f", "filter_ci_f", "pfd_reset_s")
 
 
+def _number(values, name):
+    value = float(values[name])
+    if not numpy.isfinite(value):
+        raise ValueError(f"{name} is {value}")
+    return value
+
+
 def _table(values, prefix, count_name, grid_prefix):
     count = int(values[count_name])
-    grid = numpy.array([float(values[f"{grid_prefix}_{k}"]) for k in range(count)])
-    return grid, numpy.array([float(values[f"{prefix}_{k}"]) for k in range(count)])
+    grid = numpy.array([_number(values, f"{grid_prefix}_{k}") for k in range(count)])
+    return grid, numpy.array([_number(values, f"{prefix}_{k}") for k in range(count)])
 
 
 def _compare(fresh_grid, fresh, committed_grid, committed, low, high):
@@ -46,16 +53,16 @@ def drift_pct(fresh, committed):
         for name in ("pump_up", "pump_dn"):
             grid, table = _table(fresh, name, "pump_points", "pump_v")
             old_grid, old = _table(committed, name, "pump_points", "pump_v")
-            pct, k = _compare(grid, table, old_grid, old, float(committed["pump_vmin"]),
-                              float(committed["pump_vmax"]))
+            pct, k = _compare(grid, table, old_grid, old, _number(committed, "pump_vmin"),
+                              _number(committed, "pump_vmax"))
             results.append((pct, f"{name}_{k}"))
         codes = sorted(int(match[1]) for key in committed
                        for match in [re.fullmatch(r"pump_trim_(\d+)", key)] if match)
         for name in [f"pump_trim_{code}" for code in codes] + list(SCALARS):
-            old = float(committed[name])
+            old = _number(committed, name)
             if old == 0:
                 raise ValueError(f"committed {name} is zero")
-            results.append((100 * abs(float(fresh[name]) / old - 1), name))
+            results.append((100 * abs(_number(fresh, name) / old - 1), name))
     except KeyError as error:
         raise ValueError(f"parameter set lacks {error}") from None
     return max(results)

@@ -5,17 +5,17 @@ LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 def parse_figures(text):
-    # "name = number" lines as ngspice echoes them; a name given twice keeps its last value
+    # "name = number" lines as ngspice echoes them; a name given twice keeps its last value, and a
+    # last value that is no number leaves the name out
     figures = {}
     for line in text.splitlines():
         match = LINE.match(line)
         if not match:
             continue
         try:
-            value = float(match[2])
+            figures[match[1]] = float(match[2])
         except ValueError:
-            continue
-        figures[match[1]] = value
+            figures.pop(match[1], None)
     return figures
 
 

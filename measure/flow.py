@@ -92,7 +92,7 @@ def last(pattern, text, what):
 
 # the router's last DRC count and the last antenna check after it, both from the route stage's log
 def route_violations(route_log):
-    drc = number(last(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*$", route_log, "route DRC count"),
+    drc = number(last(r"^\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?\s*$", route_log, "route DRC count"),
                  "route DRC count")
     nets = number(last(r"^\[INFO ANT-0002\] Found (\S+) net violations\.?\s*$", route_log, "antenna net count"),
                   "antenna net count")

@@ -128,6 +128,9 @@ def operating_point(params, n, band, trim=TRIM_RESET):
     itune = float(params["_itune"](vctrl))
     up = float(numpy.interp(vctrl, params["_pump_v"], params["_pump_up"]))
     down = float(numpy.interp(vctrl, params["_pump_v"], params["_pump_dn"]))
+    # a set without a trim table runs at the reset code only
+    if trim != TRIM_RESET and f"pump_trim_{trim}" not in params:
+        raise ValueError(f"parameter set lacks pump_trim_{trim}")
     trim_ratio = float(params.get(f"pump_trim_{trim}", 1.0)) / params["_trim"]
     # in lock the smaller current flows for the longer pulse, so it sets the gain
     icp = itune * min(up, down) * trim_ratio

@@ -428,6 +428,8 @@ def load_waveforms(path):
     data = numpy.loadtxt(lines[1:])
     if data.ndim != 2 or data.shape[1] != len(names):
         raise ValueError(f"{path}: ragged data")
+    if not numpy.all(numpy.isfinite(data)):
+        raise ValueError(f"{path}: a sample is not finite")
     return {name: data[:, index] for index, name in enumerate(names)}
 
 

@@ -10,7 +10,7 @@ module band_search (
   output logic       done,
   output logic       fail
 );
-  typedef enum logic [1:0] {IDLE, START, WAIT, FINISH} state_t;
+  typedef enum logic [2:0] {IDLE, START, WAIT, COMPARE, CHOOSE, FINISH} state_t;
   state_t state;
   logic [1:0] step;
   logic [2:0] code;
@@ -31,21 +31,27 @@ module band_search (
       default: trial = code;
     endcase
 
-  // closer of final and next slower band
+  // closer of final and next slower band, judged over two more cycles to meet the slow corner
   logic [10:0] error_code, error_slower;
-  logic pick_slower;
+  logic pick_slower, far_code, far_slower;
+  logic [9:0] final_count;
+
+  function automatic logic [10:0] distance(input logic [9:0] count, input logic [9:0] goal);
+    return count >= goal ? {1'b0, count - goal} : {1'b0, goal - count};
+  endfunction
+
+  function automatic logic too_far(input logic [10:0] error, input logic [9:0] goal);
+    return 20 * {4'd0, error} > 3 * {5'd0, goal};
+  endfunction
+
   logic [2:0] chosen;
   logic [9:0] chosen_count;
-  logic beyond_end, too_far;
+  logic beyond_end;
 
   always_comb begin
-    error_code = measure_count >= target ? {1'b0, measure_count - target} : {1'b0, target - measure_count};
-    error_slower = slower_count >= target ? {1'b0, slower_count - target} : {1'b0, target - slower_count};
-    pick_slower = slower_valid && error_slower < error_code;
     chosen = pick_slower ? code + 3'd1 : code;
-    chosen_count = pick_slower ? slower_count : measure_count;
+    chosen_count = pick_slower ? slower_count : final_count;
     beyond_end = (chosen == 3'd0 && chosen_count < target) || (chosen == 3'd7 && chosen_count > target);
-    too_far = 20 * (pick_slower ? error_slower : error_code) > 3 * {1'b0, target};
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -55,6 +61,12 @@ module band_search (
       code <= '0;
       slower_count <= '0;
       slower_valid <= 1'b0;
+      final_count <= '0;
+      error_code <= '0;
+      error_slower <= '0;
+      pick_slower <= 1'b0;
+      far_code <= 1'b0;
+      far_slower <= 1'b0;
       measure <= 1'b0;
       band <= 3'd3;
       done <= 1'b0;
@@ -92,12 +104,24 @@ module band_search (
                 step <= step + 2'd1;
                 state <= START;
               end else begin
-                band <= chosen;
-                fail <= beyond_end && too_far;
-                done <= 1'b1;
-                state <= FINISH;
+                final_count <= measure_count;
+                error_code <= distance(measure_count, target);
+                error_slower <= distance(slower_count, target);
+                state <= COMPARE;
               end
             end
+          COMPARE: begin
+            pick_slower <= slower_valid && error_slower < error_code;
+            far_code <= too_far(error_code, target);
+            far_slower <= too_far(error_slower, target);
+            state <= CHOOSE;
+          end
+          CHOOSE: begin
+            band <= chosen;
+            fail <= beyond_end && (pick_slower ? far_slower : far_code);
+            done <= 1'b1;
+            state <= FINISH;
+          end
           default: ;
         endcase
     end

@@ -83,3 +83,18 @@ def test_kv_needs_two_points():
         kv_mhz_per_v(vctrl, numpy.where(vctrl > 1, numpy.inf, f_hz))
     with pytest.raises(ValueError, match="span"):
         kv_mhz_per_v(vctrl, f_hz, span=0)
+
+
+def test_range_when_the_first_band_is_slowest():
+    curves = {0: curve(560, 1008), 1: curve(700, 1260), 2: curve(900, 1620)}
+    figures = band_figures(curves)
+    assert figures["f_low_mhz"] == pytest.approx(560)
+    assert figures["f_high_mhz"] == pytest.approx(1620)
+    assert figures["overlap_pair"] == (1, 2)
+
+
+def test_band_numbers_must_be_whole():
+    with pytest.raises(ValueError, match="integers"):
+        band_figures({0.0: curve(900, 1620), 1.0: curve(700, 1260)})
+    with pytest.raises(ValueError):
+        kv_mhz_per_v(VCTRL, ["7e8"] * 8 + ["fast"])

@@ -31,3 +31,10 @@ def test_count_rejects_bad_input():
         count_rising(T, CLOCK, 0.9, 500e-9, 100e-9)
     with pytest.raises(ValueError, match="non-finite"):
         count_rising(T, numpy.where(T > 5e-7, numpy.nan, CLOCK), 0.9, 100e-9, 900e-9)
+
+
+def test_count_rejects_missing_or_garbled_trace():
+    with pytest.raises(ValueError, match="at least 2"):
+        count_rising([], [], 0.9, 0.0, 1e-9)
+    with pytest.raises(ValueError):
+        count_rising(T, ["0.0"] * (T.size - 1) + ["1.8V"], 0.9, 100e-9, 900e-9)

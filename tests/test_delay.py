@@ -45,3 +45,11 @@ def test_chain_rejects_bad_input():
         chain_delay([RING, []])
     with pytest.raises(ValueError, match="no output edge"):
         chain_delay([RING, half[:1]], first=1)
+
+
+def test_chain_rejects_a_garbled_edge():
+    half = divider(RING, 2, 90e-12)
+    with pytest.raises(ValueError, match="stage 0: non-finite"):
+        chain_delay([numpy.where(RING > 20e-9, numpy.nan, RING), half])
+    with pytest.raises(ValueError, match="stage 1: no edges"):
+        chain_delay([RING, numpy.zeros((0, 2))])

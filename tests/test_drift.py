@@ -63,3 +63,18 @@ def test_missing_key_fails():
     del committed["vco_itune_2"]
     with pytest.raises(ValueError, match="vco_itune_2"):
         drift_pct(parameter_set(), committed)
+
+
+def test_garbled_value_fails():
+    fresh = parameter_set()
+    fresh["filter_ci_f"] = "0.45p"
+    with pytest.raises(ValueError):
+        drift_pct(fresh, parameter_set())
+
+
+@pytest.mark.parametrize("name", ["filter_ci_f", "vco_f_1_1", "pump_up_1"])
+def test_non_finite_value_fails(name):
+    fresh = parameter_set()
+    fresh[name] = float("nan")
+    with pytest.raises(ValueError):
+        drift_pct(fresh, parameter_set())

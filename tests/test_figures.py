@@ -33,3 +33,14 @@ def test_pick_names_the_missing_and_the_garbled():
         pick(found, ["pin_error_mv"])
     with pytest.raises(ValueError, match="no figure"):
         pick(parse_figures(""), ["i_up_ua"])
+
+
+def test_truncated_or_garbled_figure_is_missing():
+    for line in ["i_up_ua =", "i_up_ua = 47.0e", "i_up_ua = 4 7"]:
+        with pytest.raises(ValueError, match="no figure i_up_ua"):
+            pick(parse_figures(line + "\n"), ["i_up_ua"])
+
+
+def test_garbled_repeat_does_not_keep_the_earlier_value():
+    with pytest.raises(ValueError):
+        pick(parse_figures("v_top_v = 1.63188\nv_top_v = 1.5.2\n"), ["v_top_v"])

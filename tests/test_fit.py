@@ -6,7 +6,7 @@ import numpy
 import pytest
 
 from model import params
-from model.fit import filter_values, fit, pin_values, pole_hz, pump_grid
+from model.fit import filter_values, fit, main, pin_values, pole_hz, pump_grid
 
 CASES = Path(__file__).parent / "cases"
 
@@ -73,6 +73,27 @@ def test_pin_resistance_and_current_limit():
         pin_values(vctrl[::10], current[::10], 0.95)
 
 
+def test_pin_values_in_either_order():
+    # the transient that pulls Vctrl to vmid may start from either rail
+    vctrl = numpy.round(numpy.arange(0, 1.81, 0.01), 6)[::-1]
+    current = numpy.clip((0.9 - vctrl) / 1.2e3, -60e-6, 80e-6)
+    assert pin_values(vctrl, current, 0.9) == pytest.approx((1.2e3, 80e-6), rel=1e-6)
+    peak = numpy.where(vctrl < 0.2, 50e-6, current)
+    assert pin_values(vctrl, peak, 0.9) == pytest.approx((1.2e3, 80e-6), rel=1e-6)
+    assert pin_values(vctrl[::-1], peak[::-1], 0.9) == pytest.approx((1.2e3, 80e-6), rel=1e-6)
+
+
+def test_pin_values_reject_missing_or_garbled_points():
+    vctrl = numpy.round(numpy.arange(0, 1.81, 0.01), 6)
+    current = (0.9 - vctrl) / 1.2e3
+    with pytest.raises(ValueError, match="pin current: 180 values"):
+        pin_values(vctrl, current[:-1], 0.9)
+    with pytest.raises(ValueError, match="non-finite"):
+        pin_values(vctrl, numpy.where(vctrl > 1, numpy.nan, current), 0.9)
+    with pytest.raises(ValueError, match="no current below vmid"):
+        pin_values(vctrl, numpy.minimum(current, 0), 0.9)
+
+
 def test_pump_grid_stops_at_the_last_whole_step():
     assert list(pump_grid(1.8)) == pytest.approx(numpy.arange(19) * 0.1)
     assert pump_grid(1.71)[-1] == pytest.approx(1.7)
@@ -94,6 +115,9 @@ def test_fit_of_a_recorded_measurement():
     k = [round(v, 6) for v in params.table(values, "pump_v", values["pump_points"])].index(0.9)
     assert values[f"pump_up_{k}"] * 47e-6 == pytest.approx(
         numpy.interp(0.9, measured["pump"]["v"], measured["pump"]["up"]))
+    assert values[f"pump_dn_{k}"] * 47e-6 == pytest.approx(
+        numpy.interp(0.9, measured["pump"]["v"], measured["pump"]["dn"]))
+    assert (values["pump_vmin"], values["pump_vmax"]) == (measured["pump"]["vmin"], measured["pump"]["vmax"])
     assert values["pfd_delay_s"] == pytest.approx(
         (measured["pfd"]["up_delay_s"] + measured["pfd"]["dn_delay_s"]) / 2)
     assert 5e3 < values["filter_rz_ohm"] < 12e3
@@ -127,3 +151,33 @@ def test_written_set_reads_back(tmp_path):
     back = params.read(tmp_path / "tt.txt")
     assert back["vco_f_7_0"] == pytest.approx(values["vco_f_7_0"], rel=1e-8)
     assert back["corner"] == "tt"
+
+
+def run_main(monkeypatch, *arguments):
+    monkeypatch.setattr("sys.argv", ["model/fit.py", *map(str, arguments)])
+    return main()
+
+
+def test_script_writes_the_parameter_set(monkeypatch, tmp_path):
+    assert run_main(monkeypatch, CASES / "measurements_tt.json", tmp_path / "tt.txt") == 0
+    assert params.read(tmp_path / "tt.txt")["vco_f_3_2"] == pytest.approx(measurements()["vco_f"][3][2], rel=1e-8)
+
+
+@pytest.mark.parametrize("change", ["no file", "empty", "truncated", "no key", "text for a number"])
+def test_script_fails_on_a_bad_measurement_file(monkeypatch, tmp_path, capsys, change):
+    source = tmp_path / "measurements.json"
+    text = (CASES / "measurements_tt.json").read_text()
+    measured = measurements()
+    if change == "empty":
+        source.write_text("")
+    elif change == "truncated":
+        source.write_text(text[: len(text) // 2])
+    elif change == "no key":
+        del measured["pfd"]["dn_delay_s"]
+        source.write_text(json.dumps(measured))
+    elif change == "text for a number":
+        measured["pfd"]["reset_s"] = "369p"
+        source.write_text(json.dumps(measured))
+    assert run_main(monkeypatch, source, tmp_path / "tt.txt") == 1
+    assert "model/fit.py" in capsys.readouterr().err
+    assert not (tmp_path / "tt.txt").exists()

@@ -113,3 +113,53 @@ def test_script_prints_figures(tmp_path):
         "hold_slack_fast_ns = 0.0412",
         "derate_pct = 5",
     ]
+
+
+def test_derate_takes_the_smaller_margin_in_either_order():
+    text = ("set_timing_derate -cell_delay -early 0.9000\nset_timing_derate -net_delay -early 0.9700\n"
+            "set_timing_derate -cell_delay -late 1.0400\nset_timing_derate -net_delay -late 1.1000\n")
+    assert derate_pct(text) == pytest.approx(3.0)
+    late = "set_timing_derate -early 0.9400\nset_timing_derate -late 1.0200\n"
+    assert derate_pct(late) == pytest.approx(2.0)
+
+
+def test_derate_rejects_a_garbled_factor():
+    with pytest.raises(FlowError, match="'O.95' is not a number"):
+        derate_pct("set_timing_derate -early O.95\nset_timing_derate -late 1.05\n")
+
+
+def test_antenna_count_is_the_larger_of_nets_and_pins_in_either_order():
+    drc = "[INFO DRT-0199]   Number of violations = 3.\n"
+    assert route_violations(drc + "[INFO ANT-0002] Found 5 net violations.\n"
+                            "[INFO ANT-0001] Found 2 pin violations.\n") == 8
+    assert route_violations(drc + "[INFO ANT-0002] Found 2 net violations.\n"
+                            "[INFO ANT-0001] Found 5 pin violations.\n") == 8
+    with pytest.raises(FlowError, match="antenna net count"):
+        route_violations(drc + "[INFO ANT-0002] Found two net violations.\n"
+                         "[INFO ANT-0001] Found 5 pin violations.\n")
+
+
+def test_garbled_last_drc_count_fails():
+    log = ("[INFO DRT-0199]   Number of violations = 12.\n[INFO DRT-0199]   Number of violations = 3x.\n"
+           "[INFO ANT-0002] Found 0 net violations.\n[INFO ANT-0001] Found 0 pin violations.\n")
+    with pytest.raises(FlowError):
+        route_violations(log)
+
+
+def test_empty_report_fails():
+    with pytest.raises(FlowError, match="liberty line: 0 lines"):
+        corner_slacks("")
+
+
+@pytest.mark.parametrize("stem", [Path(name).stem for name in (SLOW[0], FAST[0])])
+def test_derate_is_the_smallest_over_the_corners(tmp_path, stem):
+    folder = run_folder(tmp_path)
+    shutil.copy(CASES / "flow_derate_split.sdc", folder / "sta" / f"{stem}.sdc")
+    assert figures(folder)["derate_pct"] == pytest.approx(3.0)
+
+
+def test_missing_constraints_file_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    (folder / "sta" / f"{Path(FAST[0]).stem}.sdc").unlink()
+    with pytest.raises(FlowError, match="ff_n40C_1v95.sdc"):
+        figures(folder)

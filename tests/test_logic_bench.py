@@ -1,9 +1,10 @@
+import os
 from pathlib import Path
 
 import pytest
 
-from benches.logic import (BenchError, calibration_set, closest_bands, end_band_set, override_set, parse, reachable,
-                           search_counts, summary, synthesis_cells)
+from benches.logic import (BenchError, calibration_set, closest_bands, compile_messages, end_band_set, mapped_cells,
+                           override_set, parse, reachable, search_counts, summary, synthesis_cells, yosys_environment)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -135,3 +136,95 @@ def test_summary_takes_the_worst_case_in_either_order():
 def test_summary_leaves_out_a_monitor_figure_with_a_ratio_missing():
     results = {f"lock_tt_n{n}": result({"monitor_error_counts": [0.0]}) for n in (8, 10, 12, 14)}
     assert "monitor_error_counts" not in summary(results, 900)
+
+
+def test_summary_takes_the_worst_flag_in_either_order():
+    for flagged, unknown, drift in (([1.0, 0.0], [0.0, 3.0], [0.4, 1.3]), ([0.0, 1.0], [3.0, 0.0], [1.3, 0.4])):
+        results = {"calibration": result({"calfail_flagged": flagged[:1]}),
+                   "override": result({"calfail_flagged": flagged[1:]}),
+                   "registers": result({"reset_unknown_outputs": unknown}),
+                   "drift": result({"relock_drift_us": drift})}
+        figures = summary(results, 900)
+        assert figures["calfail_flagged"] == 0.0
+        assert figures["reset_unknown_outputs"] == 3.0
+        assert figures["relock_drift_us"] == 1.3
+
+
+@pytest.mark.parametrize("line", [
+    "FIGURE lock_time_us",
+    "END lock failures",
+    "END lock failures one",
+    "CHECK pass",
+])
+def test_parse_rejects_truncated_lines(line):
+    text = "CHECK pass lock: locks\n" + line + "\nEND lock failures 0\n"
+    with pytest.raises(BenchError, match="unparsed"):
+        parse(text, "lock")
+
+
+def test_synthesis_cells_rejects_an_empty_log():
+    with pytest.raises(BenchError, match="no cell count"):
+        synthesis_cells("")
+
+
+def test_mapped_cells_reads_the_last_statistics():
+    log = (CASES / "logic_gates_yosys_good.log").read_text()
+    assert mapped_cells(log) == 1567
+    assert mapped_cells(log.replace("sky130_fd_sc_hd__a2111oi_0", "sky130_fd_sc_hd__dlygate4sd3_1")) == 1567
+
+
+@pytest.mark.parametrize("name, message", [
+    ("logic_gates_yosys_unmapped.log", r"outside the kit.*\$_DFF_N_"),
+    ("logic_gates_yosys_latch.log", "latches in the gate netlist: sky130_fd_sc_hd__dlxtn_1"),
+    ("logic_gates_yosys_truncated.log", "1343 cells by type against 1567"),
+    ("logic_yosys_no_stat.log", "no statistics"),
+])
+def test_mapped_cells_rejects_a_bad_netlist(name, message):
+    with pytest.raises(BenchError, match=message):
+        mapped_cells((CASES / name).read_text())
+
+
+def test_compile_messages():
+    compile_messages("", "gates")
+    compile_messages("\n", "gates")
+    with pytest.raises(BenchError, match="Unable to bind"):
+        compile_messages((CASES / "logic_gates_compile_error.log").read_text(), "gates")
+    with pytest.raises(BenchError, match="UNIT_DELAY undefined"):
+        compile_messages((CASES / "logic_gates_compile_warning.log").read_text(), "gates")
+
+
+def test_parse_gate_register_runs():
+    checks, figures = parse((CASES / "logic_gates_registers_good.log").read_text(), "registers_gates")
+    assert len(checks) == 35 and all(ok for ok, _ in checks)
+    assert figures == {"reset_unknown_outputs": [0.0]}
+    checks, figures = parse((CASES / "logic_gates_registers_unknown.log").read_text(), "registers_gates")
+    assert [line for ok, line in checks if not ok] == ["CHECK fail registers: 1 unknown output bits after reset"]
+    assert figures == {"reset_unknown_outputs": [1.0]}
+    with pytest.raises(BenchError, match="did not finish"):
+        parse((CASES / "logic_gates_registers_truncated.log").read_text(), "registers_gates")
+
+
+def test_summary_counts_unknowns_of_either_netlist():
+    for rtl, gates in ((0.0, 1.0), (2.0, 0.0)):
+        results = {"registers": result({"reset_unknown_outputs": [rtl]}),
+                   "registers_gates": result({"reset_unknown_outputs": [gates]}, failed=1)}
+        figures = summary(results, 900)
+        assert figures["reset_unknown_outputs"] == max(rtl, gates)
+        assert figures["reset_unknown_outputs_gates"] == gates
+        assert figures["failures"] == 1
+
+
+def test_summary_leaves_out_the_gate_figure_without_a_gate_run():
+    assert "reset_unknown_outputs_gates" not in summary({"registers": result({"reset_unknown_outputs": [0.0]})}, 900)
+
+
+def test_yosys_environment_keeps_the_echo_of_a_deep_folder_on_one_line(monkeypatch, tmp_path):
+    monkeypatch.setenv("COLUMNS", "80")
+    monkeypatch.setenv("TMPDIR", "/tmp")
+    scratch = tmp_path / ("deep" * 50)
+    environment = yosys_environment(scratch)
+    assert environment["TMPDIR"] == str(scratch)
+    assert int(environment["COLUMNS"]) > len(f"abc 01> source {scratch}/yosys-abc-XXXXXX/abc.script")
+    assert environment["PATH"] == os.environ["PATH"]
+    assert yosys_environment()["TMPDIR"] == "/tmp"
+    assert yosys_environment()["COLUMNS"] == environment["COLUMNS"]

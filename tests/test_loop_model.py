@@ -35,6 +35,27 @@ def test_lock_point_on_a_straight_line():
     assert point["fu_hz"] == pytest.approx(itune * 10e3 * 1100e6 / 1.8 / (2 * math.pi * 16), rel=1e-5)
 
 
+def test_smaller_pump_current_sets_the_gain_in_either_order():
+    itune = (1.8 * (1200 / 1100 - 0.5) + 0.3) / 33600
+    point = loop.operating_point(lines(pump_up_0=0.97, pump_up_1=0.97), 16, 2)
+    assert point["icp_a"] == pytest.approx(itune * 0.97, rel=1e-5)
+    assert (point["up_a"], point["dn_a"]) == pytest.approx((itune * 0.97, itune * 1.0), rel=1e-5)
+    point = loop.operating_point(lines(pump_dn_0=0.95, pump_dn_1=0.95), 16, 2)
+    assert point["icp_a"] == pytest.approx(itune * 0.95, rel=1e-5)
+
+
+def test_trim_code_scales_the_pump_current():
+    base = loop.operating_point(lines(), 16, 2)["icp_a"]
+    assert loop.operating_point(lines(), 16, 2, trim=0)["icp_a"] == pytest.approx(0.6 * base, rel=1e-9)
+    assert loop.operating_point(lines(), 16, 2, trim=7)["icp_a"] == pytest.approx(1.3 * base, rel=1e-9)
+
+
+def test_missing_trim_code_fails():
+    values = {name: value for name, value in parameter_file.read(LINES).items() if name != "pump_trim_7"}
+    with pytest.raises(ValueError):
+        loop.operating_point(loop.load(values), 16, 2, trim=7)
+
+
 def test_band_search_follows_the_count_rule():
     params = lines()
     assert loop.monitor_count(params, 1) == pytest.approx(4 * 1320 / 75)
@@ -212,3 +233,7 @@ def test_bad_parameter_files_fail():
         loop.search_band(lines(), 9)
     with pytest.raises(ValueError, match="does not reach"):
         loop.operating_point(lines(), 16, 7)
+    with pytest.raises(ValueError, match="filter_rz_ohm is not a number"):
+        lines(filter_rz_ohm="10k")
+    with pytest.raises(ValueError, match="lacks table entry 'pump_dn_1'"):
+        loop.load({name: value for name, value in parameter_file.read(LINES).items() if name != "pump_dn_1"})

@@ -220,3 +220,70 @@ def test_phase_noise_table_has_every_source(tmp_path):
     assert lines[2] == "100000,-100.00,-101.00,-102.00,-103.00,-104.00,-105.00,-90.00"
     with pytest.raises(KeyError):
         noise.write_table({**result, "phase_noise_dbc": {}}, tmp_path / "broken.csv")
+
+
+def test_rising_edges_of_a_ramp_ignore_falling_ones():
+    t = numpy.arange(8) * 1e-12
+    v = numpy.array([0.0, 1.8, 1.8, 0.0, 0.0, 0.6, 1.2, 1.8])
+    assert noise.rising_edges(t, v, 0.9) == pytest.approx([0.5e-12, 5.5e-12], abs=1e-18)
+    assert noise.rising_edges(t, 1.8 - v, 0.9) == pytest.approx([2.5e-12], abs=1e-18)
+
+
+def test_waveforms_read_by_name(tmp_path):
+    path = tmp_path / "isf.dat"
+    path.write_text("time v(out_base) v(out_kick)\n0 0 1.8\n1e-12 0.9 1.2\n2e-12 1.8 0.3\n")
+    waves = noise.load_waveforms(path)
+    assert waves["v(out_base)"] == pytest.approx([0, 0.9, 1.8])
+    assert waves["v(out_kick)"][2] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("text, error", [
+    ("", ValueError),
+    ("time v(out_base)\n0 0\n", ValueError),
+    ("time v(out_base)\n0 0\n1e-12 0.9x\n2e-12 1.8\n", ValueError),
+    ("time v(out_base)\n0 0\n1e-12\n2e-12 1.8\n", ValueError),
+    ("time v(out_base) v(out_kick)\n0 0\n1e-12 0.9\n2e-12 1.8\n", ValueError),
+])
+def test_short_or_garbled_waveforms_fail(tmp_path, text, error):
+    path = tmp_path / "isf.dat"
+    path.write_text(text)
+    with pytest.raises(error):
+        noise.load_waveforms(path)
+
+
+def test_absent_waveform_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        noise.load_waveforms(tmp_path / "isf.dat")
+
+
+def test_waveforms_with_a_nan_fail(tmp_path):
+    path = tmp_path / "isf.dat"
+    path.write_text("time v(out_base)\n0 0\n1e-12 nan\n2e-12 1.8\n")
+    with pytest.raises(ValueError):
+        noise.load_waveforms(path)
+
+
+def test_raw_files_without_values_fail(tmp_path):
+    good = (CASES / "noise_good.txt").read_text()
+    for name, text in [("empty", ""), ("no_values", good.split("Values:")[0]),
+                       ("nan", good.replace("1.000000000000000e-22", "nan", 1))]:
+        (tmp_path / name).write_text(text)
+        with pytest.raises(ValueError):
+            noise.read_raw(tmp_path / name)
+
+
+def test_noise_summary_needs_devices_and_the_output():
+    raw = noise.read_raw(CASES / "noise_good.txt")
+    with pytest.raises(ValueError, match="no output noise"):
+        noise.device_spectra({name: values for name, values in raw.items() if name != "onoise_spectrum"})
+    with pytest.raises(ValueError, match="no per-device"):
+        noise.device_spectra({"frequency": raw["frequency"], "onoise_spectrum": raw["onoise_spectrum"]})
+
+
+def test_isf_needs_a_node_edge_and_a_settled_edge():
+    base = 2e-9 + PERIOD * numpy.arange(30)
+    kicks = numpy.array([10.2]) * PERIOD + 2e-9
+    with pytest.raises(ValueError, match="no node edge"):
+        noise.isf_from_edges(base, base, kicks, base[12:], 1e-15, PERIOD)
+    with pytest.raises(ValueError, match="no settled edge"):
+        noise.isf_from_edges(base, base, numpy.array([29.5]) * PERIOD + 2e-9, base, 1e-15, PERIOD)

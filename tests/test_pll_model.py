@@ -1,7 +1,25 @@
+import math
+
+import numpy
 import pytest
 
 from benches import pll_model
-from benches.pll_model import BenchError, committed_path, window
+from benches.pll_model import BenchError, DivideError, committed_path, window
+from signals import jittered_grid, square, write_wrdata
+from test_drift import parameter_set
+
+PUMP_LOG = """i_up_ua = 47.02
+v_top_v = 1.62
+v_bottom_v = 0.21
+vctrl_pin_v = 0.899
+trim_min_pct = 60.1
+trim_1_pct = 70.2
+trim_2_pct = 80.3
+trim_3_pct = 90.4
+trim_5_pct = 110.5
+trim_6_pct = 120.6
+trim_max_pct = 130.7
+"""
 
 
 def test_committed_set_follows_corner_and_temperature():
@@ -23,3 +41,389 @@ def test_window_holds_the_settling_time_and_the_periods():
     assert slow["tstop"] == pytest.approx((pll_model.SKIP_EDGES + pll_model.PERIODS + 1) / (0.9 * 1e8))
     divide = window(2.4e9, 0.9, 1.12, 38, 1e-9)
     assert divide["tstop"] == pytest.approx(1e-9 + 38 / (0.9 * 2.4e9))
+
+
+def test_pfd_figures_in_seconds():
+    found = pll_model.pfd_measurements("reset_width_ps = 369\nup_delay_ps = 180\ndn_delay_ps = 220\n")
+    assert found == {"reset_s": pytest.approx(369e-12), "up_delay_s": pytest.approx(180e-12),
+                     "dn_delay_s": pytest.approx(220e-12)}
+
+
+@pytest.mark.parametrize("log, message", [
+    ("reset_width_ps = 369\nup_delay_ps = 180\n", "no figure dn_delay_ps"),
+    ("reset_width_ps = 369\nup_delay_ps = 180\ndn_delay_ps = 2.2e", "no figure dn_delay_ps"),
+    ("reset_width_ps = nan\nup_delay_ps = 180\ndn_delay_ps = 220\n", "reset_width_ps is not finite"),
+    ("", "no figure"),
+])
+def test_pfd_figures_missing_or_garbled(log, message):
+    with pytest.raises(ValueError, match=message):
+        pll_model.pfd_measurements(log)
+
+
+def write_pump_files(folder, columns=("iup", "idn")):
+    v = numpy.linspace(0, 1.8, 19)
+    currents = {"iup": 47e-6 * (1 + 0.01 * v), "idn": 47e-6 * (1 - 0.02 * v)}
+    write_wrdata(folder / "pump_curve.txt", {"v-sweep": v, **{name: currents[name] for name in columns}})
+    t = numpy.linspace(0, 100e-9, 11)
+    write_wrdata(folder / "pin_tran.txt", {"time": t, "v(vp)": 0.009 * t / 1e-9, "i(vsp)": 80e-6 - t * 1e2})
+    return v, currents
+
+
+def test_pump_figures_and_curves(tmp_path):
+    v, currents = write_pump_files(tmp_path)
+    found = pll_model.pump_measurements(tmp_path, PUMP_LOG)
+    assert found["trim_pct"] == pytest.approx([60.1, 70.2, 80.3, 90.4, 100, 110.5, 120.6, 130.7])
+    assert (found["vmin"], found["vmax"], found["vmid"]) == pytest.approx((0.21, 1.62, 0.899))
+    assert found["up"] == pytest.approx(currents["iup"].tolist(), rel=1e-12)
+    assert found["dn"] == pytest.approx(currents["idn"].tolist(), rel=1e-12)
+    assert found["v"] == pytest.approx(v.tolist())
+    assert found["pin_v"][-1] == pytest.approx(0.9)
+    assert found["pin"][-1] == pytest.approx(70e-6)
+
+
+@pytest.mark.parametrize("change, error, message", [
+    ("no curve", ValueError, "pump_curve.txt: cannot read"),
+    ("no idn", BenchError, "pump_curve.txt: no column idn"),
+    ("garbled pin", ValueError, "pin_tran.txt"),
+    ("no trim", ValueError, "no figure trim_6_pct"),
+])
+def test_pump_figures_missing_or_garbled(tmp_path, change, error, message):
+    write_pump_files(tmp_path, ("iup",) if change == "no idn" else ("iup", "idn"))
+    log = PUMP_LOG
+    if change == "no curve":
+        (tmp_path / "pump_curve.txt").unlink()
+    elif change == "garbled pin":
+        text = (tmp_path / "pin_tran.txt").read_text()
+        (tmp_path / "pin_tran.txt").write_text(text[: text.rindex("  ")] + "\n")
+    elif change == "no trim":
+        log = log.replace("trim_6_pct = 120.6", "trim_6_pct = 12O.6")
+    with pytest.raises(error, match=message):
+        pll_model.pump_measurements(tmp_path, log)
+
+
+def clock(t, first, period):
+    # mid-level rising crossings at first + k period
+    return square(t, 1 / period, ramp=0.1, delay=first - 0.05 * period)
+
+
+def write_divider_edges(folder, ring_hz=1.2e9):
+    # fb7 trails the ring by 300 ps through the half stage, mon by 320 ps through four halvings
+    t = numpy.linspace(0, 40e-9, 16001)
+    first = 0.5e-9
+    columns = {"time": t, "v(ring)": clock(t, first, 1 / ring_hz)}
+    columns["v(xd7.half)"] = clock(t, first + 90e-12, 2 / ring_hz)
+    columns["v(fb7)"] = clock(t, first + 300e-12, 16 / ring_hz)
+    for stage in range(1, 5):
+        columns[f"v(xpre.ck{stage})"] = clock(t, first + stage * 60e-12, 2 ** stage / ring_hz)
+    columns["v(mon)"] = clock(t, first + 320e-12, 16 / ring_hz)
+    write_wrdata(folder / "divider_edges.dat", columns)
+
+
+def test_divider_delays_through_each_chain(tmp_path):
+    write_divider_edges(tmp_path)
+    fb, mon = pll_model.divider_measurements(tmp_path, "div_ok_1200 = 1\npre_ok_1200 = 1\n", 1.8)
+    assert fb == pytest.approx(300e-12, abs=0.5e-12)
+    assert mon == pytest.approx(320e-12, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("log, failures", [
+    ("div_ok_1200 = 0\npre_ok_1200 = 1\n", 1),
+    ("div_ok_1200 = 1\npre_ok_1200 = 0\n", 1),
+    ("div_ok_1200 = 0\npre_ok_1200 = 0\n", 2),
+])
+def test_divider_miscount_is_counted(tmp_path, log, failures):
+    with pytest.raises(DivideError) as caught:
+        pll_model.divider_measurements(tmp_path, log, 1.8)
+    assert caught.value.failures == failures
+
+
+def test_divider_figures_missing_or_garbled(tmp_path):
+    with pytest.raises(ValueError, match="no figure pre_ok_1200"):
+        pll_model.divider_measurements(tmp_path, "div_ok_1200 = 1\npre_ok_1200 = one\n", 1.8)
+    with pytest.raises(ValueError, match="divider_edges.dat: cannot read"):
+        pll_model.divider_measurements(tmp_path, "div_ok_1200 = 1\npre_ok_1200 = 1\n", 1.8)
+    write_divider_edges(tmp_path)
+    text = (tmp_path / "divider_edges.dat").read_text()
+    (tmp_path / "divider_edges.dat").write_text(text.replace("v(mon)", "v(mon_)"))
+    with pytest.raises(KeyError, match="v\\(mon\\)"):
+        pll_model.divider_measurements(tmp_path, "div_ok_1200 = 1\npre_ok_1200 = 1\n", 1.8)
+
+
+def write_ring_run(folder, name, f_hz, stop):
+    t = jittered_grid(stop, 1 / (24 * f_hz), seed=7)
+    write_wrdata(folder / f"{name}.dat", {"time": t, "v(ring_out)": square(t, f_hz, ramp=0.2, delay=0.3e-9),
+                                          "v(fb)": square(t, f_hz / 16, ramp=0.2, delay=0.3e-9)})
+
+
+def test_ring_run_frequency_inside_its_window(tmp_path):
+    write_ring_run(tmp_path, "ring_b2_k3", 1.37e9, 12e-9)
+    run = {"name": "ring_b2_k3", **window(1.4e9, 0.9, 1.12, 0)}
+    f_hz, ring, _ = pll_model.read_run(tmp_path, run, 1.8)
+    assert f_hz == pytest.approx(1.37e9, rel=1e-9)
+    assert ring[0] == pytest.approx(0.3e-9 + 0.1 / 1.37e9, abs=1e-15)
+    assert pll_model.read_run(tmp_path, {**run, **window(0.68e9, 0.9, 1.12, 0)}, 1.8)[0] is None
+    assert pll_model.read_run(tmp_path, {**run, **window(2.8e9, 0.9, 1.12, 0)}, 1.8)[0] is None
+
+
+def test_ring_run_that_ends_early_gives_no_frequency(tmp_path):
+    write_ring_run(tmp_path, "ring_b2_k3", 1.37e9, 5e-9)
+    assert pll_model.read_run(tmp_path, {"name": "ring_b2_k3", **window(1.4e9, 0.9, 1.12, 0)}, 1.8)[0] is None
+    (tmp_path / "ring_b2_k3.dat").write_text("time v(ring_out)\n0 0\n1e-9\n")
+    with pytest.raises(ValueError, match="row 3 has 1 fields"):
+        pll_model.read_run(tmp_path, {"name": "ring_b2_k3", **window(1.4e9, 0.9, 1.12, 0)}, 1.8)
+
+
+GRID = numpy.array(pll_model.GRID_V + (1.6,))
+
+
+def guess(band, vctrl):
+    return 1e9 * (1 + vctrl) / (1 + 0.3 * band)
+
+
+def deck_includes(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+
+
+def fake_runs(monkeypatch, ratios=None, missing=()):
+    # every run lands on its guess, and a divide run's fb divides by ratios.get(n, n)
+    ratios = ratios or {}
+    deck_includes(monkeypatch)
+    monkeypatch.setattr(pll_model, "run_decks", lambda jobs, folder: [])
+
+    def read_run(folder, run, vdd):
+        if run["name"] in missing:
+            return None, numpy.array([]), None
+        if "n" not in run:
+            return run["f_est"], numpy.array([]), None
+        f_hz = run["f_est"]
+        t = numpy.linspace(0, 60e-9, 24001)
+        ring = numpy.arange(0.3e-9, 60e-9, 1 / f_hz)
+        fb = square(t, f_hz / ratios.get(run["n"], run["n"]), ramp=0.02, delay=2e-9)
+        return f_hz, ring, {"time": t, "v(fb)": fb}
+    monkeypatch.setattr(pll_model, "read_run", read_run)
+
+
+def write_pole(folder, p_hz, n_hz):
+    frequency = numpy.geomspace(1e6, 1e10, 81)
+    columns = {"frequency": frequency, "pole_p": 0.22 / numpy.abs(1 + 1j * frequency / p_hz),
+               "pole_n": 0.25 / numpy.abs(1 + 1j * frequency / n_hz)}
+    write_wrdata(folder / "pole.dat", columns)
+    return columns
+
+
+@pytest.mark.parametrize("p_hz, n_hz, slower", [(150e6, 300e6, "pole_p"), (300e6, 150e6, "pole_n")])
+def test_oscillator_table_miscounts_and_slower_pole(monkeypatch, tmp_path, p_hz, n_hz, slower):
+    fake_runs(monkeypatch, ratios={12: 11})
+    columns = write_pole(tmp_path, p_hz, n_hz)
+    table, errors, pole = pll_model.oscillator_measurements(tmp_path, 1.8, GRID, guess, 0.9, 1.12)
+    assert table.shape == (8, GRID.size)
+    assert table[3, 2] == pytest.approx(guess(3, GRID[2]))
+    assert table[0, -1] == pytest.approx(guess(0, GRID[-1]))
+    assert errors == 1
+    assert pole["magnitude"] == pytest.approx(columns[slower].tolist())
+
+
+def test_oscillator_run_out_of_every_window_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, missing=("ring_b3_k2",))
+    write_pole(tmp_path, 150e6, 300e6)
+    with pytest.raises(BenchError, match="out of every window for ring_b3_k2$"):
+        pll_model.oscillator_measurements(tmp_path, 1.8, GRID, guess, 0.9, 1.12)
+
+
+def write_support_files(folder, tau=0.2e-6):
+    frequency = numpy.geomspace(1e3, 1e10, 141)
+    s = 2j * math.pi * frequency
+    admittance = s * 0.45e-12 + 1 / (7.9e3 + 1 / (s * 29.5e-12))
+    write_wrdata(folder / "filter_ac.dat", {"frequency": frequency, "y_real": admittance.real,
+                                            "y_imag": admittance.imag})
+    v = numpy.round(numpy.arange(0, 1.615, 0.01), 6)
+    write_wrdata(folder / "itune_dc.dat", {"v-sweep": v, "itune_a": 10e-6 + 40e-6 * v})
+    t = numpy.arange(3001) * 1e-9
+    release = pll_model.BIAS_STEP_S + 50e-12
+    start = numpy.where(t > release, 40e-6 * (1 - numpy.exp(-(t - release) / tau)), 0.0)
+    write_wrdata(folder / "bias_start.dat", {"time": t, "start_a": start})
+
+
+def test_support_figures(tmp_path):
+    write_support_files(tmp_path)
+    admittance, itune, bias_start = pll_model.support_measurements(tmp_path, GRID)
+    assert itune == pytest.approx((10e-6 + 40e-6 * GRID).tolist(), rel=1e-9)
+    assert bias_start == pytest.approx(0.2e-6 * math.log(20), rel=1e-3)
+    assert admittance["imag"][0] == pytest.approx(2 * math.pi * 1e3 * (0.45e-12 + 29.5e-12), rel=1e-4)
+
+
+@pytest.mark.parametrize("change, error", [
+    ("no file", ValueError),
+    ("no column", KeyError),
+    ("garbled", ValueError),
+])
+def test_support_figures_missing_or_garbled(tmp_path, change, error):
+    write_support_files(tmp_path)
+    path = tmp_path / "itune_dc.dat"
+    if change == "no file":
+        path.unlink()
+    elif change == "no column":
+        path.write_text(path.read_text().replace("itune_a", "itune_b"))
+    else:
+        path.write_text(path.read_text().replace("1.000000000000e-05", "1.0000O0000000e-05", 1))
+    with pytest.raises(error):
+        pll_model.support_measurements(tmp_path, GRID)
+
+
+class FakeLoop:
+    @staticmethod
+    def natural(values, n):
+        return 0.8, 2.5 / (0.8 * 0.4e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_ratio_of_an_exponential_approach(sign):
+    target = 16 * 75e6
+    t = numpy.linspace(0, 10e-6, 10001)
+    close = 1e-6
+    ring = target + sign * 30e6 * numpy.exp(-numpy.maximum(t - close, 0) / 0.4e-6)
+    lock = {"trace": {"time_s": t, "ring_hz": ring}, "close_s": close}
+    assert pll_model.settle_ratio(lock, {}, FakeLoop) == pytest.approx(2.5, rel=1e-3)
+    with pytest.raises(BenchError, match="never closed"):
+        pll_model.settle_ratio({**lock, "close_s": None}, {}, FakeLoop)
+
+
+def test_drift_figure_against_the_committed_set(capsys):
+    fresh = parameter_set()
+    fresh["vco_f_1_2"] *= 0.96
+    committed = pll_model.ROOT / "model" / "params" / "tt.txt"
+    assert pll_model.model_figures(fresh, committed, parameter_set()) == {"fit_drift_pct": pytest.approx(4)}
+    assert "vco_f_1_2" in capsys.readouterr().err
+    with pytest.raises(BenchError, match="no committed parameter set"):
+        pll_model.model_figures(fresh, committed, None)
+
+
+def test_environment_of_the_bench(monkeypatch, tmp_path):
+    settings = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice",
+                "SIGNOFF_VDD": "1.62", "SIGNOFF_CORNER": "ss", "SIGNOFF_TEMP": "125"}
+    for name, value in settings.items():
+        monkeypatch.setenv(name, value)
+    assert pll_model.environment() == {"folder": tmp_path, "vdd": 1.62, "corner": "ss", "temp": 125.0}
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62V")
+    with pytest.raises(ValueError):
+        pll_model.environment()
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(BenchError, match="SIGNOFF_TEMP not set"):
+        pll_model.environment()
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "absent"))
+    with pytest.raises(BenchError, match="not a folder"):
+        pll_model.environment()
+
+
+def pulses(t, rises, width):
+    # 50 ps ramps centred on each rise and fall, crossing mid-level exactly where t holds every corner
+    corners = [(edge + offset, level) for edge in rises for offset, level in
+               ((-25e-12, 0.0), (25e-12, 1.8), (width - 25e-12, 1.8), (width + 25e-12, 0.0))]
+    times, levels = zip(*corners)
+    return numpy.interp(t, times, levels, left=0.0, right=0.0)
+
+
+def corners_of(rises, width):
+    return [edge + offset for edge in rises for offset in (-25e-12, 25e-12, width - 25e-12, width + 25e-12)]
+
+
+FIRST_FB = 7.3e-9
+PERIOD = 1 / 75e6
+
+
+def loop_errors(count):
+    return -1.48e-9 * numpy.exp(-numpy.arange(count) / 9) + 12e-12 * numpy.cos(numpy.arange(count))
+
+
+def fake_loop_runs(monkeypatch, decks):
+    deck_includes(monkeypatch)
+    monkeypatch.setattr(pll_model, "choose_band", lambda path: (2, 0.85, 1.5e9, "model/loop.py"))
+
+    def run_deck(text, folder, name):
+        decks[name] = text
+        stop = 40e-9 if name == "loop_start" else pll_model.LOOP_STOP_S
+        ref_delay = FIRST_FB + pll_model.PHASE_OFFSET_S
+        ref = ref_delay + numpy.arange(int((stop - ref_delay) / PERIOD) + 1) * PERIOD
+        fb = (ref + loop_errors(ref.size)) if name == "loop" else numpy.array([FIRST_FB, FIRST_FB + PERIOD])
+        mon = 0.4e-9 + numpy.arange(int(stop * 75e6)) * PERIOD
+        t = numpy.unique(numpy.concatenate([numpy.linspace(0, stop, int(stop / 0.1e-9) + 1),
+                                            corners_of(ref, PERIOD / 2), corners_of(fb, PERIOD / 2),
+                                            corners_of(mon, PERIOD / 2)]))
+        t = t[(t >= 0) & (t <= stop)]
+        write_wrdata(folder / f"{name}.dat", {
+            "time": t, "v(xpll.ref)": pulses(t, ref, PERIOD / 2), "v(fb)": pulses(t, fb, PERIOD / 2),
+            "v(vctrl)": 0.85 + 1e-3 * numpy.sin(2 * math.pi * 75e6 * t),
+            "v(mon)": pulses(t, mon, PERIOD / 2), "i(vdd)": numpy.full(t.size, -2e-3)})
+        return ""
+    monkeypatch.setattr(pll_model, "run_deck", run_deck)
+
+
+def test_loop_figures_from_known_edges(monkeypatch, tmp_path):
+    decks = {}
+    fake_loop_runs(monkeypatch, decks)
+    results, preset = pll_model.transistor_loop({"folder": tmp_path, "vdd": 1.8}, None)
+    errors = loop_errors(preset["errors"].size)
+    assert preset["ref_delay"] == pytest.approx(FIRST_FB + 1.5e-9, abs=1e-15)
+    assert f"{FIRST_FB + 1.5e-9:.6g}" in decks["loop"]
+    assert preset["errors"] == pytest.approx(errors, abs=1e-15)
+    assert results["initial_phase_ps"] == pytest.approx(1480 - 12, abs=1e-3)
+    assert results["final_phase_ps"] == pytest.approx(1e12 * numpy.abs(errors[-20:]).max(), abs=1e-3)
+    assert results["phase_drift_ps"] == pytest.approx(1e12 * abs(errors[-1] - errors[-20]), abs=1e-3)
+    assert results["power_mw"] == pytest.approx(3.6, rel=1e-9)
+    assert results["vctrl_ripple_mv"] == pytest.approx(1.0, rel=1e-3)
+    assert results["spur_dbc"] == pytest.approx(-40, abs=0.01)
+    assert results["monitor_count"] == 16
+    assert (results["band"], results["vctrl_start_v"]) == (2, pytest.approx(0.87))
+
+
+def test_loop_run_without_feedback_fails(monkeypatch, tmp_path):
+    fake_loop_runs(monkeypatch, {})
+    real = pll_model.run_deck
+
+    def stopped(text, folder, name):
+        real(text, folder, name)
+        path = folder / f"{name}.dat"
+        path.write_text(path.read_text().replace("v(fb)", "v(fb_)"))
+    monkeypatch.setattr(pll_model, "run_deck", stopped)
+    with pytest.raises(KeyError, match="v\\(fb\\)"):
+        pll_model.transistor_loop({"folder": tmp_path, "vdd": 1.8}, None)
+    monkeypatch.setattr(pll_model, "run_deck", lambda text, folder, name: write_wrdata(
+        folder / f"{name}.dat", {"time": numpy.linspace(0, 40e-9, 401), "v(fb)": numpy.zeros(401)}))
+    with pytest.raises(BenchError, match="no feedback edge"):
+        pll_model.transistor_loop({"folder": tmp_path, "vdd": 1.8}, None)
+
+
+class FakeModel:
+    # the model repeats the transistor run's phase errors, with 147 ps more on the sixth edge
+    def __init__(self, first_fb):
+        self.first_fb = first_fb
+        self.calls = []
+
+    def step_response(self, params_path, band, vctrl, ref_delay, release, stop, n, folder):
+        self.calls.append(ref_delay)
+        if len(self.calls) == 1:
+            return {"fb_edges": [release - 1e-9, self.first_fb], "ref_edges": []}
+        ref = ref_delay + numpy.arange(int((stop - ref_delay) / PERIOD) + 1) * PERIOD
+        errors = loop_errors(ref.size)
+        errors[5] += 147e-12
+        return {"ref_edges": ref.tolist(), "fb_edges": (ref + errors).tolist()}
+
+
+def test_model_comparison_from_known_edges(monkeypatch, tmp_path):
+    model = FakeModel(pll_model.LOOP_RELEASE_S + 2.2e-9)
+    monkeypatch.setattr(pll_model, "required_module", lambda name: model)
+    ref_edges = 8.8e-9 + numpy.arange(89) * PERIOD
+    preset = {"band": 2, "vctrl_start": 0.87, "ref_edges": ref_edges, "errors": loop_errors(89)}
+    figures = pll_model.model_comparison({"folder": tmp_path}, preset)
+    assert model.calls[1] == pytest.approx(model.first_fb - loop_errors(1)[0], abs=1e-15)
+    assert figures["model_error_pct"] == pytest.approx(100 * 147 / 1468, rel=1e-6)
+
+
+def test_model_without_a_feedback_edge_fails(monkeypatch, tmp_path):
+    model = FakeModel(pll_model.LOOP_RELEASE_S - 0.5e-9)
+    monkeypatch.setattr(pll_model, "required_module", lambda name: model)
+    preset = {"band": 2, "vctrl_start": 0.87, "ref_edges": [8.8e-9], "errors": [-1.468e-9]}
+    with pytest.raises(BenchError, match="model's divider gave no feedback edge"):
+        pll_model.model_comparison({"folder": tmp_path}, preset)

@@ -5,6 +5,7 @@ import shutil
 import numpy
 import pytest
 
+from measure.ring import read_points
 from signals import jittered_grid, run_post, square, write_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -143,3 +144,13 @@ def test_ring_fails_without_files_or_folder(tmp_path):
     assert code != 0 and "no ring_b" in errors
     code, _, errors = run_ring(tmp_path, env={"SIGNOFF_VDD": "1.8"})
     assert code != 0 and "no folder" in errors
+
+
+def test_point_without_feedback_column_fails(tmp_path):
+    t = jittered_grid(100 / 1e9, 1 / 24e9)
+    write_wrdata(tmp_path / "ring_b0_v0900.dat", {"time": t, "v(out)": square(t, 1e9)})
+    with pytest.raises(ValueError, match="ring_b0_v0900.dat: no column v\\(fb\\)"):
+        read_points(tmp_path, 0.9, 16)
+    (tmp_path / "ring_b0_v0900.dat").write_text("")
+    with pytest.raises(ValueError, match="empty file"):
+        read_points(tmp_path, 0.9, 16)

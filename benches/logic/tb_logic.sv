@@ -336,7 +336,10 @@ module tb_logic;
 
   // reference stop during the search
   int gaps = 0;
+`ifndef GATE_NETLIST
+  // the gate netlist keeps no name for the monitor's gap flag, and runs only the register case
   always @(negedge ref_in) if (dut.frequency.gap === 1'b1) gaps++;
+`endif
 
   task automatic search_stop_case(input int n, input real stop_us, input int band_low, input int band_high);
     bit seen;
