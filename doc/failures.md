@@ -184,19 +184,33 @@ In the second clean-clone run the model bench had not finished after 20 minutes 
 
 ## Output duty cycle below 48 % at clk_out
 
-The `duty` bench (extracted ring in band 1 at 1.03 V, tt, 20 mismatch samples) gave 47.2 % on average at clk_out (45.7 to 48.6 %), with the ring's own output at 50.5 %. The outbuf's stages rise later than they fall, by 14.6, 2.0 and 6.3 ps from its first stage to its last, which delays clk_out's rising edge by 18.9 ps, 2.3 % of the period. In scratch copies of the nominal deck, a first-stage pull-up of 2.6 um instead of 2 um gave 50.0 % for 5 uW more. The row is a stretch row and the circuit is unchanged so far. A continuous corrector (a 1 us RC of clk_out against VDD/2, a 20 uA amplifier and a starved leg beside the first stage) was estimated by hand at about 0.08 mW and under 0.05 ps of added jitter, limited to about 0.14 % by the amplifier's offset.
+The `duty` bench (extracted ring in band 1 at 1.03 V, tt, 20 mismatch samples) gave 47.2 % on average at clk_out (45.7 to 48.6 %), with the ring's own output at 50.5 %. The outbuf's stages rise later than they fall, by 14.6, 2.0 and 6.3 ps from its first stage to its last, which delays clk_out's rising edge by 18.9 ps, 2.3 % of the period. Fix: the first stage's pull-up is 2.6 um instead of 2 um, so that its output rises as fast as it falls into the second stage. The nominal run then gave 50.04 % at tt (1194 MHz) and 48.41 % at ff (1553 MHz at the same Vctrl, where the fixed skew of the last stage weighs more), for 5 uW, and the refitted parameter sets moved by under 0.06 %. Over the 20 mismatch samples at tt (`signoff sim -j 2 signoff/pll.toml duty --corner tt --samples 20`, extracted ring) the duty cycle is 49.96 % on average with a sigma of 0.73 %, from 48.40 to 51.22 %, which meets the stretch row with 0.4 % to spare at its low end. A continuous corrector (a 1 us RC of clk_out against VDD/2, a 20 uA amplifier and a starved leg beside the first stage) was estimated by hand at about 0.08 mW and under 0.05 ps of added jitter, limited to about 0.14 % by the amplifier's offset.
 
 ## Gate-level reset test hung under signoff
 
-A first gate-level reset test mapped the logic to sky130hd cells with Yosys (Liberty read with `read_liberty -lib` first, `synth`, `dfflibmap`, `abc -liberty`) and ran the register and reset case on that netlist in Icarus with the kit's cell models and a 100 ps clock-to-output. Run by hand it passed in about 6 s of CPU, with no unknown output after reset, and a planted netlist with the reset taken off a state flop gave 21 unknown bits. In the third clean-clone run, under `signoff run`, the same Yosys script hung at the ABC pass inside `synth`, in the bench and again in the logic fault's copy: Yosys waited on ABC's output while ABC waited for its next command. The script, run by hand with the same environment, finished in 4 s every time. The test was taken out of the bench until the hang is understood, so the reset test runs on the RTL only, as before.
+A first gate-level reset test mapped the logic to sky130hd cells with Yosys (Liberty read with `read_liberty -lib` first, `synth`, `dfflibmap`, `abc -liberty`) and ran the register and reset case on that netlist in Icarus with the kit's cell models and a 100 ps clock-to-output. Run by hand it passed, and a planted netlist with the reset taken off a state flop gave 21 unknown bits. In the third clean-clone run the same Yosys script hung at the ABC pass inside `synth`, in the bench and in the logic fault's copy, and the test was taken out.
+
+The cause is the terminal, not `signoff`. Yosys keeps yosys-abc running on two pipes, sends it `source <TMPDIR>/yosys-abc-XXXXXX/abc.script`, and waits for ABC to echo that command before it takes the line that ends the script. ABC echoes through readline, which assumes an 80-column screen when TERM is unset or `dumb` and then scrolls a longer line sideways, so the echo arrives without the word `source`. Yosys reads past the end line and waits on the pipe while ABC waits for its next command. The gate run gave Yosys a TMPDIR inside its run folder, 75 characters long, to keep ABC's converted Liberty private, and with TERM unset a TMPDIR of 36 characters or more hangs, one of 35 does not. The plain synthesis inherited `/tmp` and never hung. An strace of a hung run showed ABC's echo as a carriage return and the tail of the path.
+
+Fix: both Yosys runs of the logic bench get COLUMNS=10000, which readline takes as the screen width when no terminal answers, and `flow/run.sh` sets the same for the stock flow's synthesis. With TERM unset, the `logic` bench then passed under `signoff sim` with 169 checks and no unknown output on the gate netlist, in about 2 minutes of CPU, of which the gate-level part takes about 6 s.
 
 ## Logic misses the slow corner in the stock flow
 
-The first run of `flow/run.sh` (stock OpenROAD flow, sky130hd, slow corner ss at -40 C, 5 % derate) ended at -17.1 ns of setup slack on the reference clock, from the lock detector's Gray count to its drift, and -1.93 ns on fb at its 10-bit count. The platform's adder map turns every adder and comparator into a ripple chain of full-adder cells, at 0.9 to 1.1 ns a bit at ss and -40 C. With the map left empty, ABC maps the arithmetic, and the routed netlist misses by 2.80 ns on the band search's final choice (two absolute differences and their comparison in one reference cycle), by 2.33 ns on the lock detector's window arithmetic, and by 0.26 ns on the fb count at 350 MHz. At ss and 100 C the worst slack is -0.74 ns. Sizing across footprints, the slow Liberty for ABC and a tighter ABC period changed nothing. Not fixed yet: each reference path needs a register stage, and the fb count a faster carry. Routing, hold and the fast corner are clean (0 violations, +0.02 ns hold at ss, +1.86 and +0.05 ns at ff).
+The first run of `flow/run.sh` (stock OpenROAD flow, sky130hd, slow corner ss at -40 C, 5 % derate) ended at -17.1 ns of setup slack on the reference clock, from the lock detector's Gray count to its drift, and -1.93 ns on fb at its 10-bit count. The platform's adder map turns every adder and comparator into a ripple chain of full-adder cells, at 0.9 to 1.1 ns a bit at ss and -40 C. With the map left empty, ABC maps the arithmetic, and the routed netlist missed by 2.80 ns on the band search's final choice (two absolute differences, their comparison and the end-band test in one reference cycle), by 2.33 ns on the lock detector's window arithmetic (Gray to binary, subtraction, clamp, four running sums, their span and the drift), and by 0.26 ns on the fb count at 350 MHz. Sizing across footprints, the slow Liberty for ABC and a tighter ABC period changed nothing.
+
+Fix in the logic. The band search registers both distances when the last window ends, compares them and tests both for the end-band limit in the next cycle, and sets the band in the one after. The lock detector registers the binary fb count, takes a window's slip at its end, sums it with the three before in the next cycle and judges lock in the one after, and it tests the span of the sums against the range -1 to 1 instead of taking their minimum and maximum. The fb count's upper five bits step on a carry registered one cycle ahead, and its Gray copy follows the count a cycle late. Each change adds two reference cycles (27 ns) to the search or to a lock decision, and the logic bench's 169 checks pass unchanged. The `flow` bench then met every row (`signoff sim signoff/pll.toml flow`): 0 route violations, setup slack +0.37 ns at ss and -40 C (the watchdog's fb idle count) and +0.61 ns at ss and 100 C, hold +0.06 ns, and +2.05 and +0.07 ns at ff.
+
+## Antenna diodes missing from the final netlist
+
+The first `flow` bench under `signoff sim` with the new logic failed on its own warning check: OpenSTA, reading `6_final.v` and the flow's parasitics, reported a net and an instance `ANTENNA_1` not found. The flow's antenna repair had placed a diode, and the flow writes `6_final.v` without the antenna diodes, while the parasitics still name them. Fix: each corner's timing session reads the routed database (`6_final.odb`) in OpenROAD instead of the Verilog netlist, and the warning is gone with the same slacks.
 
 ## Impulse-sensitivity run lost its last edge at ff
 
 The first refit at ff on the extracted ring stopped with "kicked copy gave 61 edges, unkicked 62". The unkicked ring's last edge fell 0.3 ps before the end of the transient, and the kicked copy, a few picoseconds behind after its kicks, had not crossed yet. The two copies' edges are now compared only up to half a period before the end of the run, and a known-answer test holds an edge missing at the end (dropped from both) and one missing in the middle (which fails).
+
+## Measurement scripts that took a garbled input as a figure
+
+Known-answer tests written for every measurement script found five places where a garbled or missing input gave a figure instead of an error. `measure/drift.py` compared a NaN as no drift, `measure/flow.py` skipped a last router DRC count that did not parse and reported an earlier iteration's, `measure/figures.py` dropped a garbled line and kept an earlier value of the same name, `model/noise.py` loaded a NaN sample and then missed the edge beside it, and `model/loop.py` took a pump trim code missing from the parameter set as 100 %. Each script now fails on such an input, and its test holds the case. No committed figure had come from such an input: the model bench writes its fitted set through a reader that already rejects a NaN, and only the reset trim code is used.
 
 # Where the circuits moved the plan
 
