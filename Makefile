@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/pll.sim
 CORNERS := tt ss ff
-BENCHES := ring model loop logic temperature
+BENCHES := ring model loop logic temperature duty flow
 
 .PHONY: all layout sim results plots test unit signoff fit crossings clean
 

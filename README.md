@@ -65,7 +65,7 @@ The last complete clean-clone run of `make test` (before the ring was drawn) too
 
 | Command | What it does |
 |---|---|
-| `make` | runs the `ring`, `model`, `loop`, `logic` and `temperature` benches at tt through `signoff sim`, then writes the tt results table |
+| `make` | runs the `ring`, `model`, `loop`, `logic`, `temperature`, `duty` and `flow` benches at tt through `signoff sim`, then writes the tt results table |
 | `make layout` | writes the drawn ring's GDS, `build/layout/ring.gds`, from `layout/ring.py` |
 | `make test` | draws the ring, runs the unit tests of the measurement scripts and models, then `signoff run` on every configuration in `signoff/` (`pll.toml` for the PLL, `ring.toml` for the drawn ring), and fails on SIGNOFF FAIL or ERROR |
 | `make fit` | regenerates the committed parameter sets in `model/params/` from model-bench runs at tt, ss and ff and at -40 and 125 C; run it after any circuit change, because the `fit_current` row fails on a stale set |
