@@ -50,8 +50,8 @@ cw_vctrl vctrl 0 20f ; wire load estimate
 .control
 set num_threads=1
 
-* 4 ps is about 200 points a cycle; 5 ns of start-up, then at least 21 rising edges
-tran 4p 24n 0 4p
+* 4 ps is about 200 points a cycle; 5 ns of start-up, then at least 11 rising edges
+tran 4p 16n 0 4p
 set wr_singlescale
 set wr_vecnames
 wrdata duty.dat v(out) v(clk_out)

@@ -113,10 +113,10 @@ foreach b 0 1 2 3 4 5 6 7
       end
     end
 
-    * 15 cycles for frequency, of which the reader skips the first two; the
+    * 10 cycles for frequency, of which the reader skips the first two; the
     * two ends only count edges, so they take 30 points a cycle and hold fb's
     * start-up edge and three more at 16 cycles apart
-    let cycles = 15
+    let cycles = 10
     let points = 48
     if ($mv = 0 | $mv = 1500)
       let cycles = 60
@@ -134,9 +134,9 @@ foreach b 0 1 2 3 4 5 6 7
     let ta = 0
     let tb = 0
     meas tran ta when v(out)=$&th rise=2 > /dev/null
-    meas tran tb when v(out)=$&th rise=12 > /dev/null
+    meas tran tb when v(out)=$&th rise=9 > /dev/null
     if tb > ta
-      let fnow = 10/(tb - ta)
+      let fnow = 7/(tb - ta)
       if $mv = 900
         let fmid[0] = fnow
         if $b = 0

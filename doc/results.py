@@ -8,7 +8,9 @@ CORNERS = ["tt", "ss", "ff"]
 # what each bench's figures come from: the ring is drawn and extracted, the other blocks are schematics
 SOURCES = {"ring": "extracted ring, schematic V-to-I and bias", "loop": "extracted ring, other blocks' schematics",
            "model": "model fitted to the extracted ring and the schematics", "logic": "model",
-           "temperature": "model", "ring_alone": "extracted ring"}
+           "temperature": "model", "ring_alone": "extracted ring",
+           "duty": "extracted ring, schematic outbuf, V-to-I and bias, mismatch samples",
+           "flow": "routed logic, stock OpenROAD flow"}
 FIGURE_SOURCES = {"model.rj_ps": "estimate from the extracted ring and the schematics",
                   "loop.model_error_pct": "model and transistors with the extracted ring"}
 
@@ -24,6 +26,16 @@ def limit_text(row):
 
 def holds(row, value):
     return row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
+
+
+# a corner run with mismatch samples shows the span of its samples
+def corner_cell(measured, corner):
+    if corner in measured:
+        return f"{measured[corner][0]:g}"
+    samples = [value for where, (value, _) in measured.items() if where.startswith(f"{corner} sample ")]
+    if not samples:
+        return ""
+    return f"{min(samples):g} to {max(samples):g} ({len(samples)} samples)"
 
 
 def main():
@@ -47,7 +59,7 @@ def main():
     print("|---|---|---|---|---|---|---|---|---|")
     for row in rows:
         measured = values.get(row["name"], {})
-        cells = [f"{measured[corner][0]:g}" if corner in measured else "" for corner in CORNERS]
+        cells = [corner_cell(measured, corner) for corner in CORNERS]
         bench = row["figure"].split(".")[0]
         source = FIGURE_SOURCES.get(row["figure"], SOURCES.get(bench, "")) if measured else ""
         netlists = {netlist for _, netlist in measured.values()}

@@ -18,9 +18,9 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# small die
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY = 0.55
+# a loose core: at 35 % the detailed router needed 10 minutes of CPU to clear its first 1100 violations
+export CORE_UTILIZATION = 25
+export PLACE_DENSITY = 0.45
 
 # repair after the tree, against propagated clocks
 export HOLD_SLACK_MARGIN = 0.1

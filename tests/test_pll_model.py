@@ -414,8 +414,9 @@ class FakeModel:
 def test_model_comparison_from_known_edges(monkeypatch, tmp_path):
     model = FakeModel(pll_model.LOOP_RELEASE_S + 2.2e-9)
     monkeypatch.setattr(pll_model, "required_module", lambda name: model)
-    ref_edges = 8.8e-9 + numpy.arange(89) * PERIOD
-    preset = {"band": 2, "vctrl_start": 0.87, "ref_edges": ref_edges, "errors": loop_errors(89)}
+    edges = int((pll_model.LOOP_STOP_S - 8.8e-9) / PERIOD)
+    ref_edges = 8.8e-9 + numpy.arange(edges) * PERIOD
+    preset = {"band": 2, "vctrl_start": 0.87, "ref_edges": ref_edges, "errors": loop_errors(edges)}
     figures = pll_model.model_comparison({"folder": tmp_path}, preset)
     assert model.calls[1] == pytest.approx(model.first_fb - loop_errors(1)[0], abs=1e-15)
     assert figures["model_error_pct"] == pytest.approx(100 * 147 / 1468, rel=1e-6)
