@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan and worked concrete cases through it by arithmetic. A second reading of the plan and the specification added three cases (R2-1 to R2-3), with no simulation behind them. The first transistor loop was then read as a design review, with its netlists, benches, plots and clean-clone CI run, which gave five more cases (RV-1 to RV-5). The drawn ring's first extraction gave three more (LY-1 to LY-3). Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan and worked concrete cases through it by arithmetic. A second reading of the plan and the specification added three cases (R2-1 to R2-3), with no simulation behind them. The first transistor loop was then read as a design review, with its netlists, benches, plots and clean-clone CI run, which gave five more cases (RV-1 to RV-5). The drawn ring's first extraction gave three more (LY-1 to LY-3), and the logic's first runs through the stock flow and the first duty-cycle bench three more (LG-1, LG-2 and DC-1). Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,18 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - low
      - The node's via stack up to the top plate sits in the bank's eighth slot, every plate is tabbed to its band line on the same side, and the columns are 14.7 um apart, which holds the tabs 1.37 um from the next column's units.
      - DRC in KLayout and Magic (``signoff/ring.toml``).
+   * - LG-1
+     - In the stock flow at ss and -40 C with a 5 % derate, the band search's final choice and the lock detector's window arithmetic each took about 15 ns in one 13.3 ns reference cycle, and the fb count's carry missed 350 MHz by 0.26 ns.
+     - high
+     - The band search and the lock detector each spread their last step over two more reference cycles, and the fb count's upper bits step on a carry registered a cycle ahead. Setup slack at the slow corner is +0.37 ns.
+     - ``setup_slack_slow`` and the other rows of the ``flow`` bench, and the 169 checks of the ``logic`` bench on the changed RTL.
+   * - LG-2
+     - The reset test ran on the RTL only, so a synthesis that left a state flop without its reset would not have been seen.
+     - medium
+     - The logic bench maps the logic to sky130hd cells and runs the register and reset case on that netlist with the kit's cell models. A planted netlist with one state flop's reset taken off gave 21 unknown output bits.
+     - ``reset_unknowns`` (``logic`` bench), which takes the worse of the RTL and the gate netlist.
+   * - DC-1
+     - Under mismatch at tt the duty cycle at clk_out was 47.2 % on average (45.7 to 48.6 %), because the outbuf's first and last stages rise slower than they fall.
+     - low
+     - The first stage's pull-up is 2.6 um instead of 2 um. Over 20 samples the duty cycle is 48.4 to 51.2 %.
+     - ``duty_cycle`` (``duty`` bench, 20 mismatch samples at tt).

@@ -2,7 +2,7 @@
 
 The PLL multiplies a 75 MHz reference by N = 8, 10, 12, 14 or 16 and forwards a 600 to 1200 MHz clock. It is a type-II charge-pump loop with a three-stage current-starved ring on SKY130 at 1.8 V, brought up from reset by its own control logic. The pump current is an eighth of the ring's tuning current, taken by a mirror from the V-to-I converter, so that I_CP·K_v/N follows neither N nor Vctrl, and the unity-gain frequency depends mainly on the ratio R_Z/R_v of two resistors of one kind. An eight-band capacitor bank sets the range, and a monitor that counts the prescaled output picks the band at start-up and lets the chip test its own clock.
 
-Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. The ring is drawn, and every transistor run of the PLL simulates its extracted netlist (Magic, capacitance only) with the schematics of the other blocks and their estimated wire loads. The model is fitted to those same netlists. Unless stated otherwise, the figures come from the spec check of a clean-clone run of `signoff run signoff/pll.toml` on this revision's circuits, benches and parameter sets, made by `.ci/run`, whose bench folders are named in each table. That run reached no verdict, because a gate-level reset test then in the logic bench hung, so the logic figures come from a `signoff sim` of the `logic` bench and the drawn ring's from `signoff run signoff/ring.toml` (SIGNOFF PASS).
+Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. The ring is drawn, and every transistor run of the PLL simulates its extracted netlist (Magic, capacitance only) with the schematics of the other blocks and their estimated wire loads. The model is fitted to those same netlists. Unless stated otherwise, the figures come from the clean-clone run of `.ci/run` on two cores of revision a04bbde, which ran `signoff run` on `signoff/pll.toml` and `signoff/ring.toml` and ended SIGNOFF PASS for both, and each table names the bench that printed its figures. A `signoff run --release` of the same revision, named under Status, gave the same values to the last digit.
 
 ## Pins
 
@@ -51,7 +51,7 @@ Sequencer states in status[7:5]: RESET 0, BIAS 1, SEARCH 2, CLOSE 3, WAIT_LOCK 4
 |---|---|---|---|
 | RESET | all low | one cycle after `rst_n` rises | always |
 | BIAS | `bias_en`, `pin`, `mon_en` high; divider and watchdog held | 160 reference cycles (2.13 us) | the pump's buffer has settled Vctrl to vmid |
-| SEARCH | `pin` and `mon_en` high; divider held | four windows of 64 counted cycles, each after a 4-cycle guard | the band is chosen, or CAL_FAIL |
+| SEARCH | `pin` and `mon_en` high; divider held | four windows of 64 counted cycles, each after a 4-cycle guard, then two cycles to choose | the band is chosen, or CAL_FAIL |
 | CLOSE | `pin` low, `en` and `rn` high on a reference edge | one cycle | always |
 | WAIT_LOCK | `en`, `rn` high | until the lock detector agrees, or 256 cycles | lock; a timeout returns to BIAS, and the third sets CAL_FAIL |
 | LOCKED | `en`, `rn` high | until loss of lock | a live watchdog flag or a detector loss returns to BIAS |
@@ -59,11 +59,13 @@ Sequencer states in status[7:5]: RESET 0, BIAS 1, SEARCH 2, CLOSE 3, WAIT_LOCK 4
 
 The band search is a binary search on the monitor count over 64 reference cycles, with the target 4N (band 0 is the fastest), followed by a window on the next slower band; the closer of the two is kept. An end band is kept when its count lies within 15 % of the target, and beyond that CAL_FAIL is set and lock is never declared. A reference cycle that sees more than 3 monitor edges shows a gap in the reference, and the window starts again.
 
-The lock detector keeps a running count of fb edges less reference edges. Lock is declared when that difference moves by at most 1 over four windows of 32 cycles, and lost once it has moved by more than 2 since lock. The watchdog runs on fb while the divider runs. It flags a loss of lock after 16 fb cycles with no edge of a divide-by-4 reference toggle. Its live flag gates `lock` at once and sends the sequencer back to BIAS once the reference returns; lol is ignored for 16 cycles after CLOSE. Its sticky copy drives `lol` and status bit 1 until a write to control bit 2, so a dropout is still visible after the loop has locked again.
+The lock detector keeps a running count of fb edges less reference edges. Lock is declared when that difference moves by at most 1 over four windows of 32 cycles, and lost once it has moved by more than 2 since lock. Each window is judged two reference cycles after its end, so that its sums meet the slow corner. The watchdog runs on fb while the divider runs. It flags a loss of lock after 16 fb cycles with no edge of a divide-by-4 reference toggle. Its live flag gates `lock` at once and sends the sequencer back to BIAS once the reference returns; lol is ignored for 16 cycles after CLOSE. Its sticky copy drives `lol` and status bit 1 until a write to control bit 2, so a dropout is still visible after the loop has locked again.
 
 ## Self-test
 
 A write of control bit 1 starts a self-test. The monitor counts prescaled edges over the window (256 reference cycles at reset), which reads 16·N in lock, and compares the count with the expected value of registers 6 and 7. Status bit 3 rises when the count is done and bit 4 when it lies within one count of the expected value. The count reads back from registers 6 and 7.
+
+The count starts after a guard of 4 reference cycles that lets the enabled prescaler start, and status bit 3 rises the window plus 7 cycles after the write, 3.51 us at the reset window of 256 cycles (from the RTL). A band search preempts a self-test, which then starts again, and a reference cycle that sees more than 3 monitor edges restarts the guard.
 
 ## Blocks
 
@@ -77,7 +79,7 @@ A write of control bit 1 starts a self-test. The monitor counts prescaled edges 
 | `ring` | three current-starved stages, starving devices at L = 0.3 um, binary MIM bank of 52 fF units on each node, buffered output; drawn (see Layout) | 1.23, 0.97, 1.60 mA (tt, ss, ff, `ring` bench at 0.9 V in band 0, extracted) |
 | `tspc2`, `counter` | TSPC divide-by-2, then a static divide-by-(m+1) from `dffr` | ring edge to fb 508, 663, 401 ps (tt, ss, ff, model bench, schematic) |
 | `prescaler` | four TSPC divide-by-2 stages, gated by `mon_en` | divides 1200 MHz by 16 at every corner and crossing |
-| `outbuf` | tapered inverter chain into 0.5 pF | 114 to 171 ps rise into 0.5 pF over the crossings (schematic) |
+| `outbuf` | tapered inverter chain into 0.5 pF, first-stage pull-up 2.6 times its pull-down so that each edge takes as long | duty cycle at clk_out 49.97 % on average over 20 mismatch samples at tt, 48.42 to 51.23 % (`duty` bench, extracted ring); 114 to 171 ps rise into 0.5 pF over the crossings (schematic, before the pull-up was widened) |
 | `bias` | beta multiplier with start-up, 10 uA tail units, vmid from a resistor divider | 69, 68, 73 uA (tt, ss, ff, `ring` bench); currents within 5 % 26, 31, 22 ns after `bias_en` (model bench) |
 
 ## Layout
@@ -96,53 +98,74 @@ The ring is the drawn block. `layout/ring.py` writes it with klayout.db into `bu
 
 The 23 fF to the bottom plates is the perimeter of the MIM units, which Magic extracts as wiring beside the device. The schematic had estimated 10 fF for each node's wiring. With the V-to-I as it was then, the extracted ring ran at 1670 MHz in band 0 at 1.35 V and tt, against 2534 MHz for the bare schematic and 2133 MHz for the schematic with the old estimate (`ring_alone` and `ring` benches), and the V-to-I's ring bias was raised by 7/6 to restore the band plan at ss and -40 C (design failures).
 
+## Logic implementation
+
+The `flow` bench (`flow/run.sh`) takes `rtl/` through the kit's stock OpenROAD flow on sky130hd, from synthesis to detailed routing and extraction, with the slow and the fast Liberty in the flow's repair (ss at -40 C and ff at -40 C). Each corner is then timed in an OpenROAD session of its own on the routed database, the flow's parasitics and `flow/constraints.sdc` with the clock tree built and a 5 % on-chip derate. The constraints run the reference at 75 MHz, fb at 350 MHz and the prescaled clock at 175 MHz, the rates they reach while unlocked, and bound each crossing into its synchroniser's first stage. The slow figures are the worse of ss at 100 C and at -40 C, both at 1.60 V, and the fast ones come from ff at -40 C and 1.95 V.
+
+| Figure | Value | Where |
+|---|---|---|
+| route violations (detailed-route DRC and antenna) | 0 | route log |
+| setup slack, slow | +0.34 ns | fb, the watchdog's idle count, ss at -40 C (+0.62 ns at 100 C) |
+| hold slack, slow | +0.03 ns | ss at -40 C (+0.13 ns at 100 C) |
+| setup slack, fast | +2.03 ns | ff at -40 C |
+| hold slack, fast | +0.05 ns | ff at -40 C |
+| worst reference path, slow | +0.68 ns | the self-test's pass flag, ss at -40 C |
+| worst prescaled-clock path, slow | +0.83 ns | the monitor's 12-bit count, ss at -40 C |
+| standard cells | 3268, of which 356 flip-flops | flow report |
+| cell area | 23377 um² in a core of 77722 um² (30 %) | flow report |
+| logic power | 3.3 mW (slow), 4.9 mW (fast, 1.95 V) | the flow's estimate at its default activity and the constraint clock rates |
+
+The figures come from the `flow` bench of the release run named under Status. The flow's power estimate assumes fb at 350 MHz and the prescaled clock at 175 MHz, where in lock at 1200 MHz both run at 75 MHz, so it bounds the logic's share from above. The power row judges the analog macro on transistors, and even with the fast corner's estimate for the logic the two together stay under 15 mW.
+
+The logic bench also synthesises the logic with Yosys, maps it to sky130hd cells with the tt Liberty and runs the register and reset case of its testbench on that netlist with the kit's cell models, so that a synthesis which changes the behaviour at reset fails the `reset_unknowns` row.
+
 ## Performance
 
-The table holds every row of the specification and the project's own rows from the runs named above, with the bench that printed each figure. The duty cycle spans 45.7 to 48.6 % over its 20 mismatch samples. Model figures come from the real-number models and the sampled loop model, with parameters fitted at the same corner from block simulations of the extracted ring and the other blocks' schematics. The jitter is an estimate from `.noise` runs and the ring's impulse sensitivity, since ngspice has no periodic noise analysis.
+The table holds every row of the specification, the project's own rows and the drawn ring's row from the run named above, with the bench that printed each figure. The duty-cycle cell gives the span of the 20 mismatch samples at tt, and the figures of the `logic`, `flow` and `temperature` benches, which run once, stand in the tt column. Model figures come from the real-number models and the sampled loop model, with parameters fitted at the same corner from block simulations of the extracted ring and the other blocks' schematics. The jitter is an estimate from `.noise` runs and the ring's impulse sensitivity, since ngspice has no periodic noise analysis.
 
 | Row | Limit | Unit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| range_low | ≤ 600 | MHz | 261.897 | 201.19 | 359.353 | ring | extracted ring, schematic V-to-I and bias | met |
-| range_high | ≥ 1200 | MHz | 1785.28 | 1407.85 | 2332.36 | ring | extracted ring, schematic V-to-I and bias | met |
-| band_overlap | ≥ 10 | % | 52.5057 | 50.3527 | 58.2259 | ring | extracted ring, schematic V-to-I and bias | met |
-| loop_bw | ≥ 2.5 and ≤ 6 | MHz | 4.66538 | 4.77383 | 5.12426 | model | model fitted to the extracted ring and the schematics | met |
-| peaking | ≤ 2 | dB | 1.15384 | 1.08495 | 1.33534 | model | model fitted to the extracted ring and the schematics | met |
-| jitter | ≤ 12 | ps |  | 5.83019 |  | model | estimate from the extracted ring and the schematics | met |
-| jitter_stretch | ≤ 9 | ps |  | 5.83019 |  | model | estimate from the extracted ring and the schematics | met (stretch) |
-| lock_time | ≤ 16 | us | 8.16667 | 8.16667 | 8.16667 | model | model fitted to the extracted ring and the schematics | met |
-| settling_formula | ≥ 0.5 and ≤ 2 |  | 1.26393 | 1.81913 | 0.63027 | model | model fitted to the extracted ring and the schematics | met |
-| lock_typical | ≤ 300 | ps | 15.5485 |  |  | loop | extracted ring, other blocks' schematics | met |
-| lock_corners | ≤ 300 | ps | 15.5485 | 2.6724 | 22.6629 | loop | extracted ring, other blocks' schematics | met |
-| lock_settled | ≤ 50 | ps | 1.04744 | 4.50442 | 0.0243657 | loop | extracted ring, other blocks' schematics | met |
-| loop_start | ≥ 1000 | ps | 1656.33 | 1680.94 | 1637.09 | loop | extracted ring, other blocks' schematics | met |
-| model_agreement | ≤ 20 | % | 2.46031 | 7.98077 | 4.22004 | loop | model and transistors with the extracted ring | met |
-| ref_spur | ≤ -35 | dBc |  | -59.7497 |  | loop | extracted ring, other blocks' schematics | met |
-| power | ≤ 15 | mW | 10.1276 |  |  | loop | extracted ring, other blocks' schematics | met |
-| duty_cycle | ≥ 48 and ≤ 52 | % |  |  |  | duty |  | missed (stretch) |
+| range_low | ≤ 600 | MHz | 261.912 | 201.202 | 359.356 | ring | extracted ring, schematic V-to-I and bias | met |
+| range_high | ≥ 1200 | MHz | 1789.37 | 1412.05 | 2336.45 | ring | extracted ring, schematic V-to-I and bias | met |
+| band_overlap | ≥ 10 | % | 52.2284 | 49.8464 | 58.0679 | ring | extracted ring, schematic V-to-I and bias | met |
+| loop_bw | ≥ 2.5 and ≤ 6 | MHz | 4.66865 | 4.77417 | 5.12018 | model | model fitted to the extracted ring and the schematics | met |
+| peaking | ≤ 2 | dB | 1.15385 | 1.08485 | 1.33539 | model | model fitted to the extracted ring and the schematics | met |
+| jitter | ≤ 12 | ps |  | 5.8331 |  | model | estimate from the extracted ring and the schematics | met |
+| jitter_stretch | ≤ 9 | ps |  | 5.8331 |  | model | estimate from the extracted ring and the schematics | met (stretch) |
+| lock_time | ≤ 16 | us | 8.22 | 8.22 | 8.22 | model | model fitted to the extracted ring and the schematics | met |
+| settling_formula | ≥ 0.5 and ≤ 2 |  | 1.18243 | 1.62312 | 0.579884 | model | model fitted to the extracted ring and the schematics | met |
+| lock_typical | ≤ 300 | ps | 14.2435 |  |  | loop | extracted ring, other blocks' schematics | met |
+| lock_corners | ≤ 300 | ps | 14.2435 | 11.7789 | 22.8629 | loop | extracted ring, other blocks' schematics | met |
+| lock_settled | ≤ 50 | ps | 2.52434 | 9.17188 | 0.591299 | loop | extracted ring, other blocks' schematics | met |
+| loop_start | ≥ 1000 | ps | 1656.34 | 1680.95 | 1637.06 | loop | extracted ring, other blocks' schematics | met |
+| model_agreement | ≤ 20 | % | 2.49209 | 7.91103 | 4.03944 | loop | model and transistors with the extracted ring | met |
+| ref_spur | ≤ -35 | dBc |  | -55.0807 |  | loop | extracted ring, other blocks' schematics | met |
+| power | ≤ 15 | mW | 10.1339 |  |  | loop | extracted ring, other blocks' schematics | met |
+| duty_cycle | ≥ 48 and ≤ 52 | % | 48.4183 to 51.2325 (20 samples) |  |  | duty | extracted ring, schematic outbuf, V-to-I and bias, mismatch samples | met (stretch) |
 | logic_checks | ≤ 0 |  | 0 |  |  | logic | model | met |
 | calibration_fail_case | ≥ 1 |  | 1 |  |  | logic | model | met |
 | monitor_count | ≤ 1 | counts | 0 |  |  | logic | model | met |
-| loss_of_lock | ≤ 2 | us | 0.358045 |  |  | logic | model | met |
+| loss_of_lock | ≤ 2 | us | 0.3805 |  |  | logic | model | met |
 | reset_unknowns | ≤ 0 |  | 0 |  |  | logic | model | met |
-| route_violations | ≤ 0 |  |  |  |  | flow |  | not measured |
-| setup_slack_slow | ≥ 0 | ns |  |  |  | flow |  | not measured |
-| hold_slack_slow | ≥ 0 | ns |  |  |  | flow |  | not measured |
-| setup_slack_fast | ≥ 0 | ns |  |  |  | flow |  | not measured |
-| hold_slack_fast | ≥ 0 | ns |  |  |  | flow |  | not measured |
-| flow_derate | ≥ 5 | % |  |  |  | flow |  | not measured |
-| ring_top | ≥ 1200 | MHz | 1784.23 | 1407 | 2329.43 | ring_alone | extracted ring | met |
+| route_violations | ≤ 0 |  | 0 |  |  | flow | routed logic, stock OpenROAD flow | met |
+| setup_slack_slow | ≥ 0 | ns | 0.3404 |  |  | flow | routed logic, stock OpenROAD flow | met |
+| hold_slack_slow | ≥ 0 | ns | 0.032 |  |  | flow | routed logic, stock OpenROAD flow | met |
+| setup_slack_fast | ≥ 0 | ns | 2.0345 |  |  | flow | routed logic, stock OpenROAD flow | met |
+| hold_slack_fast | ≥ 0 | ns | 0.0508 |  |  | flow | routed logic, stock OpenROAD flow | met |
+| flow_derate | ≥ 5 | % | 5 |  |  | flow | routed logic, stock OpenROAD flow | met |
 | fb_divides_low | ≥ 1 |  | 1 | 1 | 1 | ring | extracted ring, schematic V-to-I and bias | met |
 | fb_divides_high | ≥ 1 |  | 1 | 1 | 1 | ring | extracted ring, schematic V-to-I and bias | met |
 | monitor_locked | ≥ 15 and ≤ 17 |  | 16 | 16 | 16 | loop | extracted ring, other blocks' schematics | met |
-| fit_current | ≤ 1 | % | 0.0477648 | 0.0458883 | 0.0541629 | model | model fitted to the extracted ring and the schematics | met |
+| fit_current | ≤ 1 | % | 0.0221341 | 0.0198916 | 0.0216115 | model | model fitted to the extracted ring and the schematics | met |
 | divider_ratios | ≤ 0 |  | 0 | 0 | 0 | model | model fitted to the extracted ring and the schematics | met |
-| temperature_low | ≥ 0.45 | V | 0.9272 |  |  | temperature | model | met |
-| temperature_high | ≤ 1.35 | V | 1.0875 |  |  | temperature | model | met |
+| temperature_low | ≥ 0.45 | V | 0.9265 |  |  | temperature | model | met |
+| temperature_high | ≤ 1.35 | V | 1.0868 |  |  | temperature | model | met |
 | temperature_no_search | ≤ 0 |  | 0 |  |  | temperature | model | met |
+| ring_top | ≥ 1200 | MHz | 1784.38 | 1407.11 | 2329.62 | ring_alone | extracted ring | met |
 
 ### Loop on transistors
 
-The `loop` bench starts the whole transistor PLL at N = 16 in the band that the band search picks on the fitted model, with Vctrl 20 mV above the lock point and about 1.65 ns of phase error, and runs it for 1.2 us. The model bench's fit of the same netlist gives the band, the lock point and Kv.
+The `loop` bench starts the whole transistor PLL at N = 16 in the band that the band search picks on the fitted model, with Vctrl 20 mV above the lock point and about 1.65 ns of phase error, and runs it for 0.9 us. The model bench's fit of the same netlist gives the band, the lock point and Kv.
 
 | Loop at N = 16, 1200 MHz (`loop` bench) | tt | ss | ff |
 |---|---|---|---|
@@ -150,15 +173,15 @@ The `loop` bench starts the whole transistor PLL at N = 16 in the band that the 
 | Vctrl at lock (V) | 1.032 | 0.920 | 0.987 |
 | Kv at lock (MHz/V) | 641 | 572 | 761 |
 | initial phase error (ps) | 1656 | 1681 | 1637 |
-| largest phase error, last 20 reference cycles (ps) | 15.5 | 2.7 | 22.7 |
-| drift of the phase error across those cycles (ps) | 1.0 | 4.5 | 0.02 |
-| largest model-to-transistor difference of the phase error, share of the initial error (%) | 2.5 | 8.0 | 4.2 |
-| Vctrl ripple at 75 MHz, locked (mV) | 0.106 | 0.270 | 0.101 |
-| reference spur from that ripple and Kv (dBc) | -66.9 | -59.7 | -65.8 |
-| supply power, locked, clk_out into 0.5 pF (mW) | 10.13 | 7.88 | 12.20 |
+| largest phase error, last 20 reference cycles (ps) | 14.2 | 11.8 | 22.9 |
+| drift of the phase error across those cycles (ps) | 2.5 | 9.2 | 0.6 |
+| largest model-to-transistor difference of the phase error, share of the initial error (%) | 2.5 | 7.9 | 4.0 |
+| Vctrl ripple at 75 MHz, locked (mV) | 0.171 | 0.462 | 0.100 |
+| reference spur from that ripple and Kv (dBc) | -62.7 | -55.1 | -65.9 |
+| supply power, locked, clk_out into 0.5 pF (mW) | 10.13 | 7.89 | 12.21 |
 | prescaled count over 16 locked reference cycles | 16 | 16 | 16 |
 
-The phase errors are those of a noiseless transient, so they hold no random jitter. The transistor loop settles to a static offset of up to 23 ps, which the model does not show, because the parameter set has no term for the switch charge of the pump.
+The phase errors are those of a noiseless transient, so they hold no random jitter. The transistor loop settles to a static offset of up to 23 ps, which the model does not show, because the parameter set has no term for the switch charge of the pump. At ss the loop is still settling by 9 ps across its last 20 cycles, and the ripple read over them holds part of that settling, so the spur is an upper bound. With the run stopped at 1.2 us instead of 0.9 us (the clean-clone run of revision f24c58b) the figures at ss were 2.6 ps, 4.3 ps of drift, 0.27 mV and -59.8 dBc.
 
 ### Loop dynamics and start-up (model)
 
@@ -166,12 +189,12 @@ The phase errors are those of a noiseless transient, so they hold no random jitt
 |---|---|---|---|
 | -3 dB bandwidth, the N of 8 to 16 nearest a limit (MHz) | 4.67 | 4.77 | 5.12 |
 | peaking, worst N (dB) | 1.15 | 1.08 | 1.34 |
-| lock from reset release at N = 16, band search included (us) | 8.17 | 8.17 | 8.17 |
-| settling time over ln(Δf/f_err)/(ζω_n) | 1.26 | 1.82 | 0.63 |
-| fit against the committed parameter set (%) | 0.048 | 0.046 | 0.054 |
+| lock from reset release at N = 16, band search included (us) | 8.22 | 8.22 | 8.22 |
+| settling time over ln(Δf/f_err)/(ζω_n) | 1.18 | 1.62 | 0.58 |
+| fit against the committed parameter set (%) | 0.022 | 0.020 | 0.022 |
 | N of 8 to 16 at which fb does not divide by N | 0 | 0 | 0 |
 
-Lock takes 2.13 us of BIAS, four search windows of about 0.9 us and about 2.2 us from CLOSE to the lock detector's fourth agreeing window. The plot `doc/lock_from_reset.png` shows the band code, Vctrl and the sequencer state of the tt run.
+Lock takes 2.13 us of BIAS, four search windows of about 0.9 us and about 2.2 us from CLOSE to the lock detector's fourth agreeing window. The settling ratio depends on the phase of the reference at CLOSE, so it moved from 0.63 to 0.58 at ff when the band search and the lock detector gained two cycles each. The parameter set fitted at ff and 125 C, which is not a CI corner, gives 0.43 (`make fit`), under the row's 0.5, because that loop settles faster than the formula predicts. The plot `doc/lock_from_reset.png` shows the band code, Vctrl and the sequencer state of the tt run.
 
 ### Random jitter (estimate)
 
@@ -179,23 +202,23 @@ Integrated from 100 kHz to 37.5 MHz at 1200 MHz, N = 16, in the band the search 
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| ring | 1.80 | 2.06 | 1.40 |
-| V-to-I | 4.37 | 5.27 | 4.09 |
+| ring | 1.79 | 2.06 | 1.41 |
+| V-to-I | 4.38 | 5.27 | 4.09 |
 | bias | 0.18 | 0.23 | 0.17 |
 | pump | 0.80 | 1.02 | 0.68 |
 | R_Z | 0.76 | 0.95 | 0.68 |
 | PFD and dividers | 0.06 | 0.07 | 0.06 |
-| total | 4.86 | 5.83 | 4.43 |
+| total | 4.86 | 5.83 | 4.44 |
 
 The V-to-I's ring bias dominates. Its reference devices set the current of every starving device of the ring together, so their flicker noise is not averaged the way the ring's own is. On the extracted ring the search picks band 0 at ss with the lock point at 0.92 V. The schematic with estimated wire loads locked at 0.65 V there and gave 9.20 ps in all, 8.32 ps of it from the V-to-I. The plot `doc/phase_noise.png` shows the phase noise by source at ss.
 
 ### Logic (`logic` bench, model)
 
-The logic bench runs the RTL in Icarus around the block models with the committed parameter sets, in 134 self-checking checks, and synthesises the top with Yosys (1828 generic cells, no latch). Cold start locks at every N in 8.17 us at tt, with bands 4, 3, 2, 1 and 1 for N = 8 to 16 on the committed tt set (`logic` bench). At ff the search picks band 6 at N = 8 and at ss band 0 at N = 16. Two scaled sets on which only an end band reaches the target within 15 % lock in bands 7 and 0. A set that no band reaches sets CAL_FAIL and never declares lock. A stopped reference raises `lol` after 0.36 us, with status readable during the stop, and after 1 us and 5 us stops the loop relocks within 7.8 us of the reference's return with no register write. The self-test reads 16·N exactly at every N.
+The logic bench runs the RTL in Icarus around the block models with the committed parameter sets, in 169 self-checking checks, of which 35 run the register and reset case on the gate netlist, and synthesises the top with Yosys (1751 generic cells, no latch, and 1631 sky130hd cells when mapped with the tt Liberty). Cold start locks at every N in 8.22 us at tt, with bands 4, 3, 2, 1 and 1 for N = 8 to 16 on the committed tt set. At ff the search picks band 6 at N = 8 and at ss band 0 at N = 16. Two scaled sets on which only an end band reaches the target within 15 % lock in bands 7 and 0. A set that no band reaches sets CAL_FAIL and never declares lock. A stopped reference raises `lol` after 0.38 us, with status readable during the stop, and after 1 us and 5 us stops the loop relocks within 8.24 us of the reference's return with no register write. A band forced away from lock drops lock and sets `lol` within 1 us, and with the override cleared after that microsecond the loop locks again 8.54 us after the band was forced. The self-test reads 16·N exactly at every N.
 
 ### Temperature (`temperature` bench, model)
 
-The model searches with the parameter set fitted at one temperature extreme, locks at N = 16, and ramps the ring and V-to-I tables to the set fitted at the other extreme while holding lock. Over every process and both directions the locked Vctrl stays within 0.927 to 1.088 V, and the loop neither searches again nor loses lock. At ff Vctrl moves by 11 mV over the range, at tt by 100 mV.
+The model searches with the parameter set fitted at one temperature extreme, locks at N = 16, and ramps the ring and V-to-I tables to the set fitted at the other extreme while holding lock. Over every process and both directions the locked Vctrl stays within 0.927 to 1.087 V, and the loop neither searches again nor loses lock. At ff Vctrl moves by 11 mV over the range, at tt by 100 mV.
 
 ## Crossings
 
@@ -259,4 +282,55 @@ Every block holds what its design needs at every crossing. The pin settling at s
 | `doc/phase_noise.png` | phase noise by source at 1200 MHz, ss | `model` bench, estimate on the extracted ring and schematics |
 | `doc/ring_layout.png` | the drawn ring | `layout/ring.py`, drawn by `doc/layout_plot.py` |
 
-`doc/plots.py` draws the first four from the run folders of the CI run (`make plots`), which also redraws the layout.
+`doc/plots.py` draws the first four from the run folders of a `signoff run` (`make plots RUN=...`), which also redraws the layout. The committed plots come from the release run named under Status.
+
+## Status
+
+`signoff run --release` ran on each configuration in a clean clone of revision a04bbde, on six cores (`taskset -c 2-7`, beside the two-core CI run), after `make layout`. Both ended SIGNOFF PASS, with `signoff/pending` empty. Its lines, without the notes that give each row's corner reason, were these.
+
+```
+signoff 1.6c: pll (models, sky130); logs in build/signoff/pll
+N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
+N/A   rebuilt      no [[rebuilt]] view is listed
+N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
+PASS  lock         2 of 2 items passed, 0 s
+N/A   reference    no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
+N/A   logic        no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
+PASS  spec         34 of 34 items passed, 1941 s
+N/A   goals        no [[goal]] has a bound
+PASS  faults       3 of 3 items passed, 861 s
+SIGNOFF PASS pll: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+signoff 1.6c: ring (analog, sky130); logs in build/signoff/ring
+N/A   lef          no block is handed over with a LEF
+N/A   rebuilt      no [[rebuilt]] view is listed
+PASS  lock         2 of 2 items passed, 0 s
+PASS  pex          1 of 1 items passed, 1 s
+PASS  lvs          1 of 1 items passed, 1 s
+PASS  drc          1 of 1 items passed, 6 s
+PASS  spec         2 of 2 items passed, 14 s
+N/A   goals        no [[goal]] has a bound
+PASS  faults       1 of 1 items passed, 3 s
+figures: ring.area_um2=1197.2
+SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals
+```
+
+Of the notes that the two runs print, these say what the sign-off leaves out. The first two come from the PLL's run and the rest from the ring's.
+
+```
+note: bias, vtoi, outbuf, prescaler, tspc2 and 1 more: simulated from the SPICE netlist, with no layout extracted
+note: refbuf, dffr, pump, filter, vtoi and 5 more: simulated from the SPICE netlist, with no layout extracted
+note: wire resistance is extracted only where parasitics = "rc"
+note: density rules run only on cells with density = true
+note: antenna rules are not run
+note: decks with kit devices that are in no layout: ring_alone (208)
+note: mismatch was not simulated
+```
+
+Every row of the specification, the drawn ring's row and the project's own rows are met at every corner, with the two stretch rows (jitter 5.83 ps at ss, duty cycle 48.42 to 51.23 % over 20 samples). What stands beside that, and why:
+
+- The ring alone is drawn. Every other block is simulated as its schematic with estimated wire loads, so their parasitics are estimates, and the ring's extraction has capacitance only.
+- The ring's layout was not checked against the antenna or density rules, and the ring's own configuration runs no mismatch. In the PLL's configuration the duty bench is the one mismatch run, at tt, with the extracted ring among its devices.
+- The margins are thinnest on the duty cycle (0.42 % above its lower limit in sample 9), on the settling ratio at ff (0.58 against 0.5, and 0.43 with the set fitted at ff and 125 C, outside the CI corners), and on the slow corner's hold slack (+0.03 ns).
+- The reference spur at ss is read from the last 20 cycles of a 0.9 us run in which the loop still moves by 9 ps, so -55.1 dBc is an upper bound.
+- The logic's power is the flow's estimate at the unlocked clock rates, not a simulation.
+- A duty-cycle monitor for the self-test is later work, as the specification says.
