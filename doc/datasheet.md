@@ -115,7 +115,7 @@ The `flow` bench (`flow/run.sh`) takes `rtl/` through the kit's stock OpenROAD f
 | cell area | 23377 um² in a core of 77722 um² (30 %) | flow report |
 | logic power | 3.3 mW (slow), 4.9 mW (fast, 1.95 V) | the flow's estimate at its default activity and the constraint clock rates |
 
-The figures come from the `flow` bench of the release run named under Status. The flow's power estimate assumes fb at 350 MHz and the prescaled clock at 175 MHz, where in lock at 1200 MHz both run at 75 MHz, so it bounds the logic's share from above. The power row judges the analog macro on transistors, and even with the fast corner's estimate for the logic the two together stay under 15 mW.
+The figures come from the `flow` bench of the release run named under Status. The flow's power estimate assumes fb at 350 MHz and the prescaled clock at 175 MHz, where in lock at 1200 MHz both run at 75 MHz, so it bounds the logic's share from above. The power row judges the analog macro on transistors (10.13 mW at tt). The logic's power was not simulated. With the flow's fast-corner estimate the macro and the logic together reach 15.0 mW, the row's limit, but that estimate runs fb and the prescaled clock at their unlocked rates.
 
 The logic bench also synthesises the logic with Yosys, maps it to sky130hd cells with the tt Liberty and runs the register and reset case of its testbench on that netlist with the kit's cell models, so that a synthesis which changes the behaviour at reset fails the `reset_unknowns` row.
 
@@ -332,5 +332,6 @@ Every row of the specification, the drawn ring's row and the project's own rows 
 - The ring's layout was not checked against the antenna or density rules, and the ring's own configuration runs no mismatch. In the PLL's configuration the duty bench is the one mismatch run, at tt, with the extracted ring among its devices.
 - The margins are thinnest on the duty cycle (0.42 % above its lower limit in sample 9), on the settling ratio at ff (0.58 against 0.5, and 0.43 with the set fitted at ff and 125 C, outside the CI corners), and on the slow corner's hold slack (+0.03 ns).
 - The reference spur at ss is read from the last 20 cycles of a 0.9 us run in which the loop still moves by 9 ps, so -55.1 dBc is an upper bound.
-- The logic's power is the flow's estimate at the unlocked clock rates, not a simulation.
+- The logic's power is the flow's estimate at the unlocked clock rates, not a simulation, and with it the macro and the logic together reach the power row's 15 mW.
+- The clean-clone CI run takes 103 minutes on two cores, over the project's aim of 90 (see the README).
 - A duty-cycle monitor for the self-test is later work, as the specification says.
