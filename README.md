@@ -13,53 +13,60 @@ A type-II charge-pump PLL for the transmit side of a die-to-die link, designed a
 
 ## Results
 
-The table holds every row of the specification, the drawn ring's row (`ring_top`) and the project's own rows, on the ring's extracted netlist (drawn by `layout/ring.py`, extracted by Magic with capacitance only) with the schematics of the other blocks and their estimated wire loads. `doc/results.py` generates it from `spec/values.csv` of three runs of this revision's circuits, benches and parameter sets: the spec check of `signoff run signoff/pll.toml` made by `.ci/run` on a clean clone (ring, model, loop, duty and temperature benches), a `signoff sim` of the `logic` bench, and `signoff run signoff/ring.toml`, which ended SIGNOFF PASS (no DRC violation in the kit's KLayout deck or in Magic, an LVS match, `ring_top` met at every corner, and a layout fault, a via left out of the layout script, caught by LVS). The clean-clone run did not reach a verdict. It carried a gate-level reset test in the logic bench that hung in Yosys under `signoff run`, and that test was then taken out (see `doc/failures.md`). The duty cycle at clk_out spans 45.7 to 48.6 % over the 20 mismatch samples, a missed stretch row. The rows of the logic's flow are not measured, because the flow script runs but misses the slow corner and is not a bench yet, and they stand in `signoff/pending` with the duty row.
+The table holds every row of the specification, the project's own rows and the drawn ring's row (`ring_top`), on the ring's extracted netlist (drawn by `layout/ring.py`, extracted by Magic with capacitance only) with the schematics of the other blocks and their estimated wire loads. `doc/results.py` generates it from `spec/values.csv` of the clean-clone run of `.ci/run` on two cores (`taskset -c 0,1`) of revision a04bbde, which runs `signoff run` on `signoff/pll.toml` and `signoff/ring.toml`. A `signoff run --release` of both on the same revision gave the same values to the last digit. Both configurations ended SIGNOFF PASS, and `signoff/pending` is empty: every row is met, the stretch rows for jitter and duty cycle too, the three faults of the PLL and the layout fault of the ring are caught, and the ring's layout has no DRC violation in the kit's KLayout deck or in Magic and matches its schematic. The logic's figures come from the `flow` bench (stock OpenROAD flow, timed at the slow and fast corners) and the `logic` bench, and stand in the tt column because those benches run once. The duty cycle spans the 20 mismatch samples at tt.
 
 | Row | Limit | Unit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| range_low | ≤ 600 | MHz | 261.897 | 201.19 | 359.353 | ring | extracted ring, schematic V-to-I and bias | met |
-| range_high | ≥ 1200 | MHz | 1785.28 | 1407.85 | 2332.36 | ring | extracted ring, schematic V-to-I and bias | met |
-| band_overlap | ≥ 10 | % | 52.5057 | 50.3527 | 58.2259 | ring | extracted ring, schematic V-to-I and bias | met |
-| loop_bw | ≥ 2.5 and ≤ 6 | MHz | 4.66538 | 4.77383 | 5.12426 | model | model fitted to the extracted ring and the schematics | met |
-| peaking | ≤ 2 | dB | 1.15384 | 1.08495 | 1.33534 | model | model fitted to the extracted ring and the schematics | met |
-| jitter | ≤ 12 | ps |  | 5.83019 |  | model | estimate from the extracted ring and the schematics | met |
-| jitter_stretch | ≤ 9 | ps |  | 5.83019 |  | model | estimate from the extracted ring and the schematics | met (stretch) |
-| lock_time | ≤ 16 | us | 8.16667 | 8.16667 | 8.16667 | model | model fitted to the extracted ring and the schematics | met |
-| settling_formula | ≥ 0.5 and ≤ 2 |  | 1.26393 | 1.81913 | 0.63027 | model | model fitted to the extracted ring and the schematics | met |
-| lock_typical | ≤ 300 | ps | 15.5485 |  |  | loop | extracted ring, other blocks' schematics | met |
-| lock_corners | ≤ 300 | ps | 15.5485 | 2.6724 | 22.6629 | loop | extracted ring, other blocks' schematics | met |
-| lock_settled | ≤ 50 | ps | 1.04744 | 4.50442 | 0.0243657 | loop | extracted ring, other blocks' schematics | met |
-| loop_start | ≥ 1000 | ps | 1656.33 | 1680.94 | 1637.09 | loop | extracted ring, other blocks' schematics | met |
-| model_agreement | ≤ 20 | % | 2.46031 | 7.98077 | 4.22004 | loop | model and transistors with the extracted ring | met |
-| ref_spur | ≤ -35 | dBc |  | -59.7497 |  | loop | extracted ring, other blocks' schematics | met |
-| power | ≤ 15 | mW | 10.1276 |  |  | loop | extracted ring, other blocks' schematics | met |
-| duty_cycle | ≥ 48 and ≤ 52 | % |  |  |  | duty |  | missed (stretch) |
+| range_low | ≤ 600 | MHz | 261.912 | 201.202 | 359.356 | ring | extracted ring, schematic V-to-I and bias | met |
+| range_high | ≥ 1200 | MHz | 1789.37 | 1412.05 | 2336.45 | ring | extracted ring, schematic V-to-I and bias | met |
+| band_overlap | ≥ 10 | % | 52.2284 | 49.8464 | 58.0679 | ring | extracted ring, schematic V-to-I and bias | met |
+| loop_bw | ≥ 2.5 and ≤ 6 | MHz | 4.66865 | 4.77417 | 5.12018 | model | model fitted to the extracted ring and the schematics | met |
+| peaking | ≤ 2 | dB | 1.15385 | 1.08485 | 1.33539 | model | model fitted to the extracted ring and the schematics | met |
+| jitter | ≤ 12 | ps |  | 5.8331 |  | model | estimate from the extracted ring and the schematics | met |
+| jitter_stretch | ≤ 9 | ps |  | 5.8331 |  | model | estimate from the extracted ring and the schematics | met (stretch) |
+| lock_time | ≤ 16 | us | 8.22 | 8.22 | 8.22 | model | model fitted to the extracted ring and the schematics | met |
+| settling_formula | ≥ 0.5 and ≤ 2 |  | 1.18243 | 1.62312 | 0.579884 | model | model fitted to the extracted ring and the schematics | met |
+| lock_typical | ≤ 300 | ps | 14.2435 |  |  | loop | extracted ring, other blocks' schematics | met |
+| lock_corners | ≤ 300 | ps | 14.2435 | 11.7789 | 22.8629 | loop | extracted ring, other blocks' schematics | met |
+| lock_settled | ≤ 50 | ps | 2.52434 | 9.17188 | 0.591299 | loop | extracted ring, other blocks' schematics | met |
+| loop_start | ≥ 1000 | ps | 1656.34 | 1680.95 | 1637.06 | loop | extracted ring, other blocks' schematics | met |
+| model_agreement | ≤ 20 | % | 2.49209 | 7.91103 | 4.03944 | loop | model and transistors with the extracted ring | met |
+| ref_spur | ≤ -35 | dBc |  | -55.0807 |  | loop | extracted ring, other blocks' schematics | met |
+| power | ≤ 15 | mW | 10.1339 |  |  | loop | extracted ring, other blocks' schematics | met |
+| duty_cycle | ≥ 48 and ≤ 52 | % | 48.4183 to 51.2325 (20 samples) |  |  | duty | extracted ring, schematic outbuf, V-to-I and bias, mismatch samples | met (stretch) |
 | logic_checks | ≤ 0 |  | 0 |  |  | logic | model | met |
 | calibration_fail_case | ≥ 1 |  | 1 |  |  | logic | model | met |
 | monitor_count | ≤ 1 | counts | 0 |  |  | logic | model | met |
-| loss_of_lock | ≤ 2 | us | 0.358045 |  |  | logic | model | met |
+| loss_of_lock | ≤ 2 | us | 0.3805 |  |  | logic | model | met |
 | reset_unknowns | ≤ 0 |  | 0 |  |  | logic | model | met |
-| route_violations | ≤ 0 |  |  |  |  | flow |  | not measured |
-| setup_slack_slow | ≥ 0 | ns |  |  |  | flow |  | not measured |
-| hold_slack_slow | ≥ 0 | ns |  |  |  | flow |  | not measured |
-| setup_slack_fast | ≥ 0 | ns |  |  |  | flow |  | not measured |
-| hold_slack_fast | ≥ 0 | ns |  |  |  | flow |  | not measured |
-| flow_derate | ≥ 5 | % |  |  |  | flow |  | not measured |
-| ring_top | ≥ 1200 | MHz | 1784.23 | 1407 | 2329.43 | ring_alone | extracted ring | met |
+| route_violations | ≤ 0 |  | 0 |  |  | flow | routed logic, stock OpenROAD flow | met |
+| setup_slack_slow | ≥ 0 | ns | 0.3404 |  |  | flow | routed logic, stock OpenROAD flow | met |
+| hold_slack_slow | ≥ 0 | ns | 0.032 |  |  | flow | routed logic, stock OpenROAD flow | met |
+| setup_slack_fast | ≥ 0 | ns | 2.0345 |  |  | flow | routed logic, stock OpenROAD flow | met |
+| hold_slack_fast | ≥ 0 | ns | 0.0508 |  |  | flow | routed logic, stock OpenROAD flow | met |
+| flow_derate | ≥ 5 | % | 5 |  |  | flow | routed logic, stock OpenROAD flow | met |
 | fb_divides_low | ≥ 1 |  | 1 | 1 | 1 | ring | extracted ring, schematic V-to-I and bias | met |
 | fb_divides_high | ≥ 1 |  | 1 | 1 | 1 | ring | extracted ring, schematic V-to-I and bias | met |
 | monitor_locked | ≥ 15 and ≤ 17 |  | 16 | 16 | 16 | loop | extracted ring, other blocks' schematics | met |
-| fit_current | ≤ 1 | % | 0.0477648 | 0.0458883 | 0.0541629 | model | model fitted to the extracted ring and the schematics | met |
+| fit_current | ≤ 1 | % | 0.0221341 | 0.0198916 | 0.0216115 | model | model fitted to the extracted ring and the schematics | met |
 | divider_ratios | ≤ 0 |  | 0 | 0 | 0 | model | model fitted to the extracted ring and the schematics | met |
-| temperature_low | ≥ 0.45 | V | 0.9272 |  |  | temperature | model | met |
-| temperature_high | ≤ 1.35 | V | 1.0875 |  |  | temperature | model | met |
+| temperature_low | ≥ 0.45 | V | 0.9265 |  |  | temperature | model | met |
+| temperature_high | ≤ 1.35 | V | 1.0868 |  |  | temperature | model | met |
 | temperature_no_search | ≤ 0 |  | 0 |  |  | temperature | model | met |
+| ring_top | ≥ 1200 | MHz | 1784.38 | 1407.11 | 2329.62 | ring_alone | extracted ring | met |
 
-The `loop` bench starts the whole transistor PLL at N = 16 in the band that the search picks on the fitted model, with Vctrl 20 mV from lock and about 1.65 ns of phase error, runs it for 1.2 us, and compares the model's phase-error trajectory from the same preset with the transistors'. The `model` bench measures every block on the same corner's netlist, fits the parameter set, and runs the sampled loop model, the jitter estimate and the real-number model from reset release. The `logic` bench runs the RTL around the block models in Icarus, and the `temperature` bench holds lock in the model while the ring and V-to-I tables ramp from one temperature extreme to the other. The `duty` bench runs the extracted ring at 1200 MHz with 20 fixed-seed mismatch samples at tt and prints the duty cycle at clk_out.
+The `loop` bench starts the whole transistor PLL at N = 16 in the band that the search picks on the fitted model, with Vctrl 20 mV from lock and about 1.65 ns of phase error, runs it for 0.9 us, and compares the model's phase-error trajectory from the same preset with the transistors'. The `model` bench measures every block on the same corner's netlist, fits the parameter set, and runs the sampled loop model, the jitter estimate and the real-number model from reset release. The `logic` bench runs the RTL around the block models in Icarus, and the `temperature` bench holds lock in the model while the ring and V-to-I tables ramp from one temperature extreme to the other. The `duty` bench runs the extracted ring at 1200 MHz with 20 fixed-seed mismatch samples at tt and prints the duty cycle at clk_out. The `flow` bench takes the logic through the kit's stock OpenROAD flow and times the routed block at the slow and fast corners.
 
-Further documents: `doc/datasheet.md` (pins, registers, start-up, blocks and performance at every corner, crossings), `doc/design_review.rst` (the reviews of the plan and of the first loop, and what covers each finding), and `doc/failures.md` (design failures met, and where the circuits moved the plan).
+Further documents: `doc/datasheet.md` (pins, registers, start-up and self-test, blocks, layout, the logic's implementation, performance at every corner, crossings and the release status), `doc/design_review.rst` (the reviews of the plan, of the first loop, of the layout and of the logic's flow, and what covers each finding), and `doc/failures.md` (design failures met, and where the circuits moved the plan).
 
-The last complete clean-clone run of `make test` (before the ring was drawn) took 1859 s on 8 cores and 147.5 core-minutes. On the extracted ring the ring bench takes about 16 minutes of CPU a corner and the model bench's block measurements about 11, and the duty bench adds about 13.5 core-minutes, so the total is higher now. It was not measured to the end in this revision, and neither was a 2-core run.
+CI time of `.ci/run` on a clean clone of revision a04bbde, with CI=true and an empty HOME:
+
+| Cores | Wall time of `make test` | CPU time of `make test` | Verdict |
+|---|---|---|---|
+| 8 | 2792 s (47 minutes) | 219.7 core-minutes | SIGNOFF PASS on both configurations |
+| 2 (`taskset -c 0,1`) | 6192 s (103 minutes) | 191.2 core-minutes | SIGNOFF PASS on both configurations |
+
+The two-core run is over the 90 minutes that the project aims at, though under CI's limit of 120 minutes. The spec check took 80 minutes of it and the faults 22, since a fault in a circuit reruns the model bench at every corner. The first run with every bench in place (revision f24c58b, 8 cores) took 2745 s and 232.8 core-minutes, and the ring, duty and loop benches and the logic's router were shortened after it (see `doc/failures.md`). On 8 cores the wall time hardly moved, because the loop bench's corners and the faults' model runs set it, and each run takes more CPU there than on 2 cores, with eight simulations sharing the machine. Both runs gave the same values to the last digit. The loop and model benches each measure every block at their corner, since benches share no results, and those measurements are the largest share that is left.
 
 ## Use
 
@@ -76,7 +83,7 @@ CI runs `.ci/run`, which installs what the project uses, calls `make test`, and 
 
 ## Tools
 
-The project needs ngspice (45), Icarus Verilog (13), Yosys with `read_slang`, GNU Make, Python 3 with numpy, scipy, matplotlib, pytest and klayout (installed by `.ci/run` into `.venv`, klayout for the layout script and its plot), Magic and Netgen (which `signoff` runs for DRC, LVS and extraction), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool of this workplace. `signoff run` judges every row of the specification at the tt, ss and ff corners and ends with a verdict line. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that every row that failed is listed in `signoff/pending`, which CI prints.
+The project needs ngspice (45), Icarus Verilog (13), Yosys with `read_slang`, GNU Make, Python 3 with numpy, scipy, matplotlib, pytest and klayout (installed by `.ci/run` into `.venv`, klayout for the layout script and its plot), Magic and Netgen (which `signoff` runs for DRC, LVS and extraction), OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` (for the `flow` bench, which `.ci/run` checks for, since neither has a Debian package), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool of this workplace. `signoff run` judges every row of the specification at the tt, ss and ff corners and ends with a verdict line. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that every row that failed is listed in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
@@ -85,9 +92,10 @@ The project needs ngspice (45), Icarus Verilog (13), Yosys with `read_slang`, GN
 | `circuits/` | one block a file, hand-written SPICE subcircuits on sky130_fd_pr devices; `pfd`, `divider` and `pll` are the parents |
 | `layout/` | the klayout.db script that draws the ring |
 | `rtl/` | the control logic in synthesisable SystemVerilog, one module a file, with the top `pll_ctrl` |
+| `flow/` | the script, configuration and constraints that take `rtl/` through the stock OpenROAD flow and time it at each corner |
 | `model/` | real-number SystemVerilog models of the analog blocks, the parameter reader and the fit, the sampled loop model (`loop.py`), the jitter estimate (`noise.py`) and the committed parameter sets |
 | `benches/` | ngspice decks, the model and loop bench script (`pll_model.py`), the logic and temperature benches and their testbenches; `benches/behavioural/` holds the behavioural loop that was closed first |
-| `measure/` | measurement scripts (frequency, phase error, spur, power, band overlap, delays, settling, fit drift) |
+| `measure/` | measurement scripts (frequency, phase error, spur, power, band overlap, delays, settling, fit drift, duty cycle, the flow's reports) |
 | `tests/` | unit tests of the measurement scripts, models and bench scripts, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
