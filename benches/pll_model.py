@@ -43,7 +43,7 @@ TRIM_CODE = 4
 PRESET_OFFSET_V = 0.02
 PHASE_OFFSET_S = 1.5e-9
 LOOP_RELEASE_S = 5e-9
-LOOP_STOP_S = 0.9e-6
+LOOP_STOP_S = 0.8e-6
 LOCKED_CYCLES = 20
 COUNT_CYCLES = 16
 
@@ -318,13 +318,13 @@ def read_run(folder, run, vdd):
     return f_hz, ring, data
 
 
-def oscillator_measurements(folder, vdd, grid, guess, low, high):
-    runs = plan_runs(grid, guess, low, high)
+def measure_runs(folder, vdd, runs, prefix, pole=False):
+    # each run in one of two decks, retried with a wider window where the ring ran outside its own
     results = {}
     for attempt in range(3):
         halves = [runs[0::2], runs[1::2]]
         jobs = [(oscillator_deck(vdd, half, "ring, v-to-i and bias loaded as in the loop",
-                                 pole=(attempt == 0 and index == 0)), f"oscillator_{attempt}_{index}")
+                                 pole=(pole and attempt == 0 and index == 0)), f"{prefix}_{attempt}_{index}")
                 for index, half in enumerate(halves) if half]
         run_decks(jobs, folder)
         again = []
@@ -343,10 +343,21 @@ def oscillator_measurements(folder, vdd, grid, guess, low, high):
             else:
                 results[run["name"]] = (run, f_hz, ring, data)
         if not again:
-            break
+            return results
         runs = again
-    else:
-        raise BenchError("ring frequency out of every window for " + ", ".join(run["name"] for run in runs))
+    raise BenchError("ring frequency out of every window for " + ", ".join(run["name"] for run in runs))
+
+
+def vtoi_pole(folder):
+    # the slower of the two starving references sets the pole
+    pole = waveform.load(folder / "pole.dat")
+    responses = [{"frequency": pole["frequency"].tolist(), "magnitude": pole[name].tolist()}
+                 for name in ("pole_p", "pole_n")]
+    return min(responses, key=lambda response: fit.pole_hz(**response))
+
+
+def oscillator_measurements(folder, vdd, grid, guess, low, high):
+    results = measure_runs(folder, vdd, plan_runs(grid, guess, low, high), "oscillator", pole=True)
 
     table = numpy.zeros((len(BANDS), len(grid)))
     for band in BANDS:
@@ -363,12 +374,39 @@ def oscillator_measurements(folder, vdd, grid, guess, low, high):
         if len(ratios) < 2 or any(ratio != n for ratio in ratios):
             divide_errors += 1
             print(f"fb divides by {ratios} at N = {n}, band 0, {grid[-1]:.2f} V", file=sys.stderr)
+    return table, divide_errors, vtoi_pole(folder)
 
-    # the slower of the two starving references sets the pole
-    pole = waveform.load(folder / "pole.dat")
-    responses = [{"frequency": pole["frequency"].tolist(), "magnitude": pole[name].tolist()}
-                 for name in ("pole_p", "pole_n")]
-    return table, divide_errors, min(responses, key=lambda response: fit.pole_hz(**response))
+
+def searched_table(folder, vdd, grid, guess, low, high, vmid, committed):
+    # the loop needs the band that the search picks and that band's table: every band is run at
+    # vmid, as the search holds Vctrl, then the picked band over the grid. The other bands' rows
+    # come from the committed set, since the loop never leaves the picked band
+    if committed is None:
+        raise BenchError("no committed parameter set for the bands that the loop bench does not measure")
+    loop = required_module("loop")
+    mid_runs = []
+    for band in BANDS:
+        run = {"name": f"mid_b{band}", "band": band, "vctrl": vmid, "m": 7}
+        run.update(window(guess(band, vmid), low, high, 0))
+        mid_runs.append(run)
+    mid = measure_runs(folder, vdd, mid_runs, "mid", pole=True)
+    band = int(loop.search(lambda b: loop.count_from_frequency(mid[f"mid_b{b}"][1]), N_LOOP))
+    print("ring at vmid " + ", ".join(f"band {b} {mid[f'mid_b{b}'][1] / 1e6:.1f} MHz" for b in BANDS)
+          + f"; search picks band {band}", file=sys.stderr)
+
+    runs = []
+    for k, vctrl in enumerate(grid):
+        run = {"name": f"ring_b{band}_k{k}", "band": band, "vctrl": vctrl, "m": 7, "k": k}
+        run.update(window(guess(band, vctrl), low, high, 0))
+        runs.append(run)
+    picked = measure_runs(folder, vdd, runs, "band")
+
+    committed_grid = numpy.array(params.table(committed, "vco_v", committed["vco_points"]))
+    table = numpy.array([numpy.interp(grid, committed_grid,
+                                      params.table(committed, f"vco_f_{b}", committed["vco_points"]))
+                         for b in BANDS])
+    table[band] = [picked[f"ring_b{band}_k{k}"][1] for k in range(len(grid))]
+    return table, band, vtoi_pole(folder)
 
 
 def support_measurements(folder, grid):
@@ -382,7 +420,7 @@ def support_measurements(folder, grid):
              "imag": admittance["y_imag"].tolist()}, itune_grid.tolist(), bias_start)
 
 
-def measure_blocks(env):
+def measure_blocks(env, bench):
     folder, vdd = env["folder"], env["vdd"]
     started = time.process_time()
     committed_file = committed_path(env["corner"], env["temp"])
@@ -403,16 +441,25 @@ def measure_blocks(env):
     div_delay, prescaler_delay = divider_measurements(folder, logs[1], vdd)
 
     guess, low, high = prior_frequency(env["corner"], committed)
-    table, divide_errors, pole = oscillator_measurements(folder, vdd, grid, guess, low, high)
+    if bench == "model":
+        table, divide_errors, pole = oscillator_measurements(folder, vdd, grid, guess, low, high)
+        extra = {"divide_errors": divide_errors}
+        heading = fit.title({"corner": env["corner"], "temp": env["temp"], "vdd": vdd})
+    else:
+        table, band, pole = searched_table(folder, vdd, grid, guess, low, high, pump["vmid"], committed)
+        extra = {"search_band": band}
+        heading = (f"made by the loop bench at {env['corner']}, {env['temp']:g} C, {vdd:g} V: band {band} "
+                   f"measured over the grid and every band at vmid; the other bands' rows are "
+                   f"{committed_file.relative_to(ROOT)}'s")
 
     measured = {"corner": env["corner"], "vdd": vdd, "temp": env["temp"],
                 "vco_v": grid.tolist(), "vco_f": table.tolist(), "vco_itune": itune, "pole": pole,
                 "pump": pump, "pfd": pfd, "filter": filter_ac, "div_delay_s": div_delay,
-                "prescaler_delay_s": prescaler_delay, "bias_start_s": bias_start,
-                "divide_errors": divide_errors}
+                "prescaler_delay_s": prescaler_delay, "bias_start_s": bias_start}
+    measured.update(extra)
     (folder / "measurements.json").write_text(json.dumps(measured, indent=1))
     values = fit.fit(measured)
-    params.write(folder / "params.txt", values, fit.title(measured))
+    params.write(folder / "params.txt", values, heading)
     children = os.times()
     cpu = time.process_time() - started + children.children_user + children.children_system
     return measured, values, committed_file, committed, cpu
@@ -486,12 +533,10 @@ def settle_ratio(lock, values, loop):
     return tables.settle_ratio(settling, abs(f_close - target), 1e-3 * target, zeta, omega_n)
 
 
-def choose_band(env_params):
+def operating_point(env_params, band):
     loop = required_module("loop")
-    loaded = params.read(env_params)
-    band = int(loop.search_band(loaded, N_LOOP))
-    point = loop.operating_point(loaded, N_LOOP, band)
-    return band, float(point["vctrl"]), float(point["kv_hz_per_v"]), "model/loop.py"
+    point = loop.operating_point(params.read(env_params), N_LOOP, band)
+    return float(point["vctrl"]), float(point["kv_hz_per_v"])
 
 
 # transistor loop
@@ -536,11 +581,11 @@ def loop_deck(vdd, band, vctrl_start, ref_delay, stop, name):
     return "\n".join(lines) + "\n"
 
 
-def transistor_loop(env, values):
+def transistor_loop(env, band):
     folder, vdd = env["folder"], env["vdd"]
     threshold = vdd / 2
-    band, vctrl_lock, kv, source = choose_band(folder / "params.txt")
-    print(f"band {band}, lock at {vctrl_lock:.4f} V and Kv {kv / 1e6:.1f} MHz/V from {source}",
+    vctrl_lock, kv = operating_point(folder / "params.txt", band)
+    print(f"band {band}, lock at {vctrl_lock:.4f} V and Kv {kv / 1e6:.1f} MHz/V from model/loop.py",
           file=sys.stderr)
 
     vctrl_start = vctrl_lock + PRESET_OFFSET_V
@@ -619,7 +664,7 @@ def main():
     bench = sys.argv[1]
     try:
         env = environment()
-        measured, values, committed_file, committed, cpu = measure_blocks(env)
+        measured, values, committed_file, committed, cpu = measure_blocks(env, bench)
         print(f"block measurements and fit: {cpu:.0f} s of CPU ("
               + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in CPU_SECONDS.items()) + ")",
               file=sys.stderr)
@@ -628,7 +673,7 @@ def main():
             results.update(loop_model_figures(env, measured))
             results.update(model_figures(values, committed_file, committed))
         else:
-            results, preset = transistor_loop(env, values)
+            results, preset = transistor_loop(env, measured["search_band"])
             results.update(model_comparison(env, preset))
     except DivideError as error:
         print(f"pll_model {bench}: {error}; no other figure can be measured", file=sys.stderr)

@@ -80,35 +80,45 @@ def _check_ratio(n):
         raise ValueError(f"N = {n} is not one of {RATIOS}")
 
 
-def monitor_count(params, band, vctrl=None):
+def count_from_frequency(f_hz):
     # prescaled edges over the search window, as a real number
+    return float(f_hz) / PRESCALE * SEARCH_CYCLES / F_REF
+
+
+def monitor_count(params, band, vctrl=None):
     params = _loaded(params)
     vctrl = params["vmid_v"] if vctrl is None else vctrl
-    return float(params["_curves"][band](vctrl)) / PRESCALE * SEARCH_CYCLES / F_REF
+    return count_from_frequency(params["_curves"][band](vctrl))
 
 
-def search_band(params, n):
+def search(count, n):
+    """Band that the logic's search picks, given the monitor count of each band at vmid."""
     _check_ratio(n)
-    params = _loaded(params)
     target = SEARCH_CYCLES * n / PRESCALE
     counts = {}
 
-    def count(band):
+    def counted(band):
         if band not in counts:
-            counts[band] = monitor_count(params, band)
+            counts[band] = float(count(band))
         return counts[band]
 
     # binary search, band 0 fastest: a band at or above the target keeps its bit
     code = 0
     for bit in (4, 2, 1):
-        if count(code | bit) >= target:
+        if counted(code | bit) >= target:
             code |= bit
 
     # then the next slower band if it is strictly closer
     if code == BANDS - 1:
         return code
     slower = code + 1
-    return slower if abs(count(slower) - target) < abs(count(code) - target) else code
+    return slower if abs(counted(slower) - target) < abs(counted(code) - target) else code
+
+
+def search_band(params, n):
+    _check_ratio(n)
+    params = _loaded(params)
+    return search(lambda band: monitor_count(params, band), n)
 
 
 def operating_point(params, n, band, trim=TRIM_RESET):

@@ -237,3 +237,18 @@ def test_bad_parameter_files_fail():
         lines(filter_rz_ohm="10k")
     with pytest.raises(ValueError, match="lacks table entry 'pump_dn_1'"):
         loop.load({name: value for name, value in parameter_file.read(LINES).items() if name != "pump_dn_1"})
+
+
+def test_search_from_counts_and_frequencies():
+    # 1.2 GHz over 64 reference cycles prescaled by 16 is 64 counts, N = 16's target
+    assert loop.count_from_frequency(1.2e9) == pytest.approx(64)
+    assert loop.count_from_frequency(600e6) == pytest.approx(32)
+    faster = {0: 90, 1: 70, 2: 65, 3: 55, 4: 50, 5: 40, 6: 35, 7: 30}
+    assert loop.search(faster.get, 16) == 2
+    # the slower band wins only when strictly closer
+    assert loop.search({**faster, 3: 63.5}.get, 16) == 3
+    assert loop.search({**faster, 3: 63}.get, 16) == 2
+    assert loop.search(lambda band: 100, 16) == 7
+    assert loop.search(lambda band: 10, 8) == 0
+    with pytest.raises(ValueError, match="N = 9"):
+        loop.search(faster.get, 9)

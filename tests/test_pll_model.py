@@ -231,6 +231,53 @@ def test_oscillator_run_out_of_every_window_fails(monkeypatch, tmp_path):
         pll_model.oscillator_measurements(tmp_path, 1.8, GRID, guess, 0.9, 1.12)
 
 
+def committed_set(grid, scale):
+    values = {"vco_points": len(grid)}
+    for k, vctrl in enumerate(grid):
+        values[f"vco_v_{k}"] = float(vctrl)
+        for band in range(8):
+            values[f"vco_f_{band}_{k}"] = scale * guess(band, vctrl)
+    return values
+
+
+# N = 16 searches for 1.2 GHz at vmid = 0.9 V. The guesses put band 2 at 1.1875 GHz and band 1 at
+# 1.4615 GHz, so band 2 is picked; with band 2 at 1.13 and band 1 at 1.21 GHz the search moves to band 1
+@pytest.mark.parametrize("mid_hz, picked", [({}, 2), ({2: 1.13e9, 1: 1.21e9}, 1), ({1: 1.3e9, 2: 1.25e9}, 2)])
+def test_searched_table_measures_the_picked_band(monkeypatch, tmp_path, mid_hz, picked):
+    fake_runs(monkeypatch)
+    names = []
+    real = pll_model.read_run
+
+    def read_run(folder, run, vdd):
+        names.append(run["name"])
+        if run["name"].startswith("mid_b") and run["band"] in mid_hz:
+            return mid_hz[run["band"]], numpy.array([]), None
+        return real(folder, run, vdd)
+    monkeypatch.setattr(pll_model, "read_run", read_run)
+    write_pole(tmp_path, 150e6, 300e6)
+    committed_grid = numpy.array(pll_model.GRID_V + (1.5,))
+    table, band, pole = pll_model.searched_table(tmp_path, 1.8, GRID, guess, 0.9, 1.12, 0.9,
+                                                 committed_set(committed_grid, 0.5))
+    assert band == picked
+    assert sorted(names) == sorted([f"mid_b{b}" for b in range(8)] + [f"ring_b{picked}_k{k}" for k in range(6)])
+    assert table[picked] == pytest.approx([guess(picked, v) for v in GRID])
+    other = (picked + 3) % 8
+    assert table[other, 2] == pytest.approx(0.5 * guess(other, GRID[2]))
+    # the committed top point lies at 1.5 V, so the fresh grid's 1.6 V holds its value
+    assert table[other, -1] == pytest.approx(0.5 * guess(other, 1.5))
+    assert pole["magnitude"][0] == pytest.approx(0.22, rel=1e-3)
+
+
+def test_searched_table_needs_the_committed_set_and_every_run(monkeypatch, tmp_path):
+    fake_runs(monkeypatch)
+    write_pole(tmp_path, 150e6, 300e6)
+    with pytest.raises(BenchError, match="no committed parameter set"):
+        pll_model.searched_table(tmp_path, 1.8, GRID, guess, 0.9, 1.12, 0.9, None)
+    fake_runs(monkeypatch, missing=("mid_b5",))
+    with pytest.raises(BenchError, match="out of every window for mid_b5$"):
+        pll_model.searched_table(tmp_path, 1.8, GRID, guess, 0.9, 1.12, 0.9, committed_set(GRID, 1.0))
+
+
 def write_support_files(folder, tau=0.2e-6):
     frequency = numpy.geomspace(1e3, 1e10, 141)
     s = 2j * math.pi * frequency
@@ -339,7 +386,7 @@ def loop_errors(count):
 
 def fake_loop_runs(monkeypatch, decks):
     deck_includes(monkeypatch)
-    monkeypatch.setattr(pll_model, "choose_band", lambda path: (2, 0.85, 1.5e9, "model/loop.py"))
+    monkeypatch.setattr(pll_model, "operating_point", lambda path, band: (0.85, 1.5e9))
 
     def run_deck(text, folder, name):
         decks[name] = text
@@ -363,7 +410,7 @@ def fake_loop_runs(monkeypatch, decks):
 def test_loop_figures_from_known_edges(monkeypatch, tmp_path):
     decks = {}
     fake_loop_runs(monkeypatch, decks)
-    results, preset = pll_model.transistor_loop({"folder": tmp_path, "vdd": 1.8}, None)
+    results, preset = pll_model.transistor_loop({"folder": tmp_path, "vdd": 1.8}, 2)
     errors = loop_errors(preset["errors"].size)
     assert preset["ref_delay"] == pytest.approx(FIRST_FB + 1.5e-9, abs=1e-15)
     assert f"{FIRST_FB + 1.5e-9:.6g}" in decks["loop"]
@@ -388,11 +435,11 @@ def test_loop_run_without_feedback_fails(monkeypatch, tmp_path):
         path.write_text(path.read_text().replace("v(fb)", "v(fb_)"))
     monkeypatch.setattr(pll_model, "run_deck", stopped)
     with pytest.raises(KeyError, match="v\\(fb\\)"):
-        pll_model.transistor_loop({"folder": tmp_path, "vdd": 1.8}, None)
+        pll_model.transistor_loop({"folder": tmp_path, "vdd": 1.8}, 2)
     monkeypatch.setattr(pll_model, "run_deck", lambda text, folder, name: write_wrdata(
         folder / f"{name}.dat", {"time": numpy.linspace(0, 40e-9, 401), "v(fb)": numpy.zeros(401)}))
     with pytest.raises(BenchError, match="no feedback edge"):
-        pll_model.transistor_loop({"folder": tmp_path, "vdd": 1.8}, None)
+        pll_model.transistor_loop({"folder": tmp_path, "vdd": 1.8}, 2)
 
 
 class FakeModel:
