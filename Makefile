@@ -1,31 +1,39 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
-PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/pll.sim
 CORNERS := tt ss ff
-BENCHES := ring model loop logic temperature duty flow
+BENCHES := loop model flow ring logic temperature duty
+JOBS ?= $(shell nproc)
 
-.PHONY: all layout sim results plots test unit signoff fit crossings clean
+# the python packages live in .venv, made from requirements.txt on first use; the benches that
+# signoff starts find them through PATH
+SYSTEM_PYTHON ?= /usr/bin/python3
+VENV := .venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON)
+
+.PHONY: all layout sim results plots test unit signoff fit crossings clean distclean
 
 all: sim results
 
-KLAYOUT_PYTHON ?= $(PYTHON)
+$(VENV)/installed: requirements.txt
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 layout: build/layout/ring.gds
 
-build/layout/ring.gds: layout/ring.py | build
+build/layout/ring.gds: layout/ring.py | build $(VENV)/installed
 	mkdir -p build/layout
 	$(KLAYOUT_PYTHON) layout/ring.py $@
 
 sim: layout | build
-	for bench in $(BENCHES); do \
-	    signoff sim signoff/pll.toml $$bench --corner tt | tee build/sim_$$bench.log; \
-	done
+	signoff sim signoff/pll.toml $(BENCHES) --corner tt -j $(JOBS) --out $(SIM) | tee build/sim.log
 
-results:
-	$(PYTHON) doc/results.py signoff/pll.limits.toml signoff/pll.toml $(foreach bench,$(BENCHES),$(SIM).$(bench)/spec/values.csv) \
-	    > build/results_tt.md
+results: | $(VENV)/installed
+	$(PYTHON) doc/results.py signoff/pll.limits.toml signoff/pll.toml $(SIM)/spec/values.csv > build/results_tt.md
 	cat build/results_tt.md
 
 # from the run folders of the last signoff run; the phase noise is drawn at ss
@@ -37,7 +45,7 @@ plots: layout
 
 test: layout unit signoff
 
-unit:
+unit: | $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -78,6 +86,9 @@ crossings: layout | build
 
 clean:
 	rm -rf build
+
+distclean: clean
+	rm -rf $(VENV)
 
 build:
 	mkdir -p build
