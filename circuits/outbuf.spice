@@ -6,7 +6,5 @@ xs2_p a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 
 xs2_n a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 ; taper of four
 xs3_p out a2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=10 ; 0.5 pf under 150 ps at tt, widened to even rise and fall
 xs3_n out a2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 ; 0.5 pf under 150 ps at tt
-cw_a1 a1 vss 2f ; wire load estimate
-cw_a2 a2 vss 5f ; wire load estimate
 
 .ends outbuf
