@@ -77,7 +77,8 @@ def outbuf(layout):
     a2_right = gate_line(cell, [nr_pad, pr_pad])
     cell.rect(MET1, n2[1] - 0.13, middle - COMB_H / 2, a2_x + 0.16, middle + COMB_H / 2)
     cell.via1(a2_x, middle)
-    cell.hwire(MET2, a2_x, a2_right, middle, LINE_W)
+    # the halves join at the nmos pads, clear of the output strap
+    cell.hwire(MET2, a2_x, a2_right, nl_pad[1], LINE_W)
 
     drains = sorted(nl[1::2] + nr[1::2] + pl[1::2] + pr[1::2])
     cell.rect(MET1, drains[0] - 0.13, OUT_Y, drains[-1] + 0.13, OUT_Y + STRAP)
