@@ -84,8 +84,7 @@ def outbuf(layout):
     cell.rect(MET1, drains[0] - 0.13, OUT_Y, drains[-1] + 0.13, OUT_Y + STRAP)
     cell.label(MET1, (drains[0] + drains[-1]) / 2, middle, "out")
 
-    # rails, taps, well and implants across the cell
-    # taps on a 0.5 um pitch from 0.3 um in, so every contact lies on the grid
+    # rails, taps, well and implants; the width keeps every tap contact on the grid
     width = 0.6 + 0.5 * math.ceil(a2_right / 0.5)
     cell.rect(MET1, 0.0, VSS_Y, width, VSS_Y + RAIL)
     cell.label(MET1, 0.3, VSS_Y + RAIL / 2, "vss")
