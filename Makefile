@@ -23,11 +23,14 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-layout: build/layout/ring.gds
+DRAWN := ring outbuf
 
-build/layout/ring.gds: layout/ring.py | build $(VENV)/installed
+layout: $(DRAWN:%=build/layout/%.gds)
+
+# the other cells take their device and layer helpers from the ring's script
+build/layout/%.gds: layout/%.py layout/ring.py | build $(VENV)/installed
 	mkdir -p build/layout
-	$(KLAYOUT_PYTHON) layout/ring.py $@
+	$(KLAYOUT_PYTHON) layout/$*.py $@
 
 sim: layout | build
 	signoff sim signoff/pll.toml $(BENCHES) --corner tt -j $(JOBS) --out $(SIM) | tee build/sim.log
@@ -39,7 +42,9 @@ results: | $(VENV)/installed
 # from the run folders of the last signoff run; the phase noise is drawn at ss
 RUN ?= build/signoff/pll/spec
 plots: layout
-	$(KLAYOUT_PYTHON) doc/layout_plot.py build/layout/ring.gds doc/ring_layout.png
+	for cell in $(DRAWN); do \
+	    $(KLAYOUT_PYTHON) doc/layout_plot.py build/layout/$$cell.gds doc/$${cell}_layout.png; \
+	done
 	$(PYTHON) doc/plots.py --ring $(RUN)/ring/tt --loop $(RUN)/loop/tt --model $(RUN)/model/tt --noise $(RUN)/model/ss --out doc
 	$(PYTHON) doc/jitter.py tt=$(RUN)/model/tt/phase_noise.csv ss=$(RUN)/model/ss/phase_noise.csv ff=$(RUN)/model/ff/phase_noise.csv
 

@@ -1,4 +1,4 @@
-"""Draw a GDS to PNG with the kit's layer colours (doc/ring_layout.png).
+"""Draw a GDS to PNG with the kit's layer colours (doc/CELL_layout.png, by make plots).
 
 usage: layout_plot.py IN.gds OUT.png
 """
