@@ -8,9 +8,6 @@ xgate_na ckb in gate_x vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.
 xgate_nb gate_x en vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; stacked pair, full rate edge
 xgate_ip ck1 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; first stage clock, about 6 ff
 xgate_in ck1 ckb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; first stage clock, about 6 ff
-cw_ckb ckb vss 1f ; wire load estimate
-cw_gate_x gate_x vss 0.5f ; wire load estimate
-cw_ck1 ck1 vss 1f ; wire load estimate
 
 * stage 1
 xs1_p1 s1_x1 s1_qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; full input rate
@@ -25,13 +22,6 @@ xs1_n5 s1_q1 s1_y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xs1_ph s1_qb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; parks qb high while disabled
 xs1_bp ck2 s1_qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; next stage clock
 xs1_bn ck2 s1_qb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; next stage clock
-cw_s1_x s1_x vss 1f ; wire load estimate
-cw_s1_x1 s1_x1 vss 0.5f ; wire load estimate
-cw_s1_y s1_y vss 1f ; wire load estimate
-cw_s1_y1 s1_y1 vss 0.5f ; wire load estimate
-cw_s1_qb s1_qb vss 1f ; wire load estimate
-cw_s1_q1 s1_q1 vss 0.5f ; wire load estimate
-cw_ck2 ck2 vss 1.5f ; wire load estimate
 
 * stage 2
 xs2_p1 s2_x1 s2_qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; minimum, rate halved
@@ -46,13 +36,6 @@ xs2_n5 s2_q1 s2_y vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1
 xs2_ph s2_qb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; parks qb high while disabled
 xs2_bp ck3 s2_qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; next stage clock
 xs2_bn ck3 s2_qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; next stage clock
-cw_s2_x s2_x vss 1f ; wire load estimate
-cw_s2_x1 s2_x1 vss 0.5f ; wire load estimate
-cw_s2_y s2_y vss 1f ; wire load estimate
-cw_s2_y1 s2_y1 vss 0.5f ; wire load estimate
-cw_s2_qb s2_qb vss 1f ; wire load estimate
-cw_s2_q1 s2_q1 vss 0.5f ; wire load estimate
-cw_ck3 ck3 vss 1.5f ; wire load estimate
 
 * stage 3
 xs3_p1 s3_x1 s3_qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, rate halved
@@ -67,13 +50,6 @@ xs3_n5 s3_q1 s3_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xs3_ph s3_qb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; parks qb high while disabled
 xs3_bp ck4 s3_qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; next stage clock
 xs3_bn ck4 s3_qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; next stage clock
-cw_s3_x s3_x vss 1f ; wire load estimate
-cw_s3_x1 s3_x1 vss 0.5f ; wire load estimate
-cw_s3_y s3_y vss 1f ; wire load estimate
-cw_s3_y1 s3_y1 vss 0.5f ; wire load estimate
-cw_s3_qb s3_qb vss 1f ; wire load estimate
-cw_s3_q1 s3_q1 vss 0.5f ; wire load estimate
-cw_ck4 ck4 vss 1.5f ; wire load estimate
 
 * stage 4
 xs4_p1 s4_x1 s4_qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, rate halved
@@ -88,11 +64,5 @@ xs4_n5 s4_q1 s4_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xs4_ph s4_qb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; parks qb high while disabled
 xs4_bp out s4_qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; monitor clock
 xs4_bn out s4_qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; monitor clock
-cw_s4_x s4_x vss 1f ; wire load estimate
-cw_s4_x1 s4_x1 vss 0.5f ; wire load estimate
-cw_s4_y s4_y vss 1f ; wire load estimate
-cw_s4_y1 s4_y1 vss 0.5f ; wire load estimate
-cw_s4_qb s4_qb vss 1f ; wire load estimate
-cw_s4_q1 s4_q1 vss 0.5f ; wire load estimate
 
 .ends prescaler

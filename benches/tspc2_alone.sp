@@ -1,0 +1,106 @@
+divide-by-2 alone, driven like the ring output and loaded by the counter, over a rising frequency sweep
+.include $ROOT/circuits/counter.spice
+.include $ROOT/circuits/dffr.spice
+.include $ROOT/circuits/outbuf.spice
+.include $ROOT/circuits/prescaler.spice
+.include $ROOT/circuits/tspc2.spice
+
+.param fin = 1.2e9
+.param edge = 40p
+
+vsup vdd 0 {vdd}
+
+* pulse source through its output resistance into the ring's output inverter
+vsrc src 0 pulse(0 {vdd} 0 {edge} {edge} {0.5 / fin - edge} {1 / fin})
+rsrc src gate 200
+xdrv_p in gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdrv_n in gate 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cw_in in 0 15f ; wire load estimate
+
+* the ring output's other loads
+xoutbuf vdd 0 in clk_out outbuf
+cclk clk_out 0 0.5p
+ren vdd pre_en 10k
+xpre vdd 0 in pre_en mon prescaler
+cw_mon mon 0 10f ; wire load estimate
+
+* block under test and the counter it clocks, dividing by 16
+xdut vdd 0 in out tspc2
+cw_out out 0 10f ; wire load estimate, counter clock spine
+vrn rn_src 0 pwl(0 0 0.3n 0 0.4n {vdd})
+rrn rn_src rn 5k
+rm0 vdd m0 10k
+rm1 vdd m1 10k
+rm2 vdd m2 10k
+xcount vdd 0 out rn m0 m1 m2 fb counter
+cw_fb fb 0 15f ; wire load estimate
+
+.options method=trap
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* rising sweep, one run from rest at each frequency. steps of 400 mhz and then of 100 mhz, in
+* short runs of 11 input periods, find the first failure; runs of 41 input periods then rise in
+* 50 mhz steps from the last pass, and the post script judges 16 output periods in each. a rough
+* count of edges steers the sweep. it stops at 4.8 ghz whether or not the block still divides.
+let f = 1.2e9
+let step = 400e6
+let last = 0
+let bound = 1e12
+let top = 4.8e9
+while step ge 50e6
+  let go = (f lt bound) & (f le top)
+  let pass = 0
+  if go
+    alterparam fin = $&f
+    reset
+    let periods = 11 + 30 * (step lt 100e6)
+    let tstop = periods / f
+    let tmax = 1 / (50 * f)
+    tran $&tmax $&tstop 0 $&tmax
+    let mhz = floor(f / 1e6 + 0.5)
+    wrdata divide_{$&mhz}.dat v(in) v(out)
+
+    let npt = length(time)
+    let half = v(vdd)[0] / 2
+    let late = time[1,npt-1] gt 2 / f
+    let xi = v(in) gt half
+    let xo = v(out) gt half
+    let ni = mean((xi[1,npt-1] gt xi[0,npt-2]) * late) * (npt - 1)
+    let no = mean((xo[1,npt-1] gt xo[0,npt-2]) * late) * (npt - 1)
+    let pass = (abs(2 * no - ni) lt 1.5) & (no gt 1.5)
+    set passed = $&pass
+    setplot const
+    destroy all
+    let pass = $passed
+  end
+
+  if pass
+    let last = f
+    let f = f + step
+  else
+    if go
+      let bound = f
+    end
+    if last eq 0
+      break
+    end
+    if step gt 100e6
+      let step = 100e6
+      let f = last + step
+    else
+      if step gt 50e6
+        let step = 50e6
+        let f = last
+      else
+        break
+      end
+    end
+  end
+end
+.endc
+
+.end
