@@ -4,6 +4,7 @@ usage: tspc2.py OUT.gds
 """
 
 import argparse
+import math
 
 import klayout.db as db
 
@@ -200,6 +201,8 @@ def rail_y(tracks):
 def finish(cell, right, vdd_y, tracks, ports):
     """Shared tracks, rails, wells and taps across the cell, and the port labels."""
     left = 0.0
+    # on a 10 nm grid, so that the tap contacts fall on the 5 nm grid
+    right = math.ceil(round(right * 100, 3)) / 100
     for name in ("vss", "en"):
         if name in tracks:
             cell.hwire(MET2, left + 0.3, right - 0.3, track_y(tracks, name), LINE_W)
