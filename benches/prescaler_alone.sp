@@ -1,0 +1,98 @@
+monitor prescaler alone, driven like the ring output and loaded by the monitor, over a rising frequency sweep
+.include $ROOT/circuits/outbuf.spice
+.include $ROOT/circuits/tspc2.spice
+.include $ROOT/circuits/prescaler.spice
+
+.param fin = 1.2e9
+.param edge = 40p
+
+vsup vdd 0 {vdd}
+
+* pulse source through its output resistance into the ring's output inverter
+vsrc src 0 pulse(0 {vdd} 0 {edge} {edge} {0.5 / fin - edge} {1 / fin})
+rsrc src gate 200
+xdrv_p in gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdrv_n in gate 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cw_in in 0 15f ; wire load estimate
+
+* the ring output's other loads. the divide-by-2's counter is left out to save time, since only
+* the divide-by-2's input reaches back to the edge on in
+xoutbuf vdd 0 in clk_out outbuf
+cclk clk_out 0 0.5p
+xhalf vdd 0 in half tspc2
+chalf half 0 40f ; counter clock pins and spine
+
+* block under test, enabled through the logic's output resistance, into the monitor's input
+ren vdd en 10k
+xdut vdd 0 in en out prescaler
+cw_out out 0 10f ; wire load estimate
+
+.options method=trap
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* rising sweep, one run from rest at each frequency. steps of 400 mhz and then of 100 mhz, in
+* short runs of 67 input periods, find the first failure; runs of 291 input periods then rise in
+* 50 mhz steps from the last pass, and the post script judges 16 output periods in each. a rough
+* count of edges steers the sweep. it stops at 4.8 ghz whether or not the block still divides.
+let f = 1.2e9
+let step = 400e6
+let last = 0
+let bound = 1e12
+let top = 4.8e9
+while step ge 50e6
+  let go = (f lt bound) & (f le top)
+  let pass = 0
+  if go
+    alterparam fin = $&f
+    reset
+    let periods = 67 + 224 * (step lt 100e6)
+    let tstop = periods / f
+    let tmax = 1 / (50 * f)
+    tran $&tmax $&tstop 0 $&tmax
+    let mhz = floor(f / 1e6 + 0.5)
+    wrdata divide_{$&mhz}.dat v(in) v(out)
+
+    let npt = length(time)
+    let half = v(vdd)[0] / 2
+    let late = time[1,npt-1] gt 16 / f
+    let xi = v(in) gt half
+    let xo = v(out) gt half
+    let ni = mean((xi[1,npt-1] gt xi[0,npt-2]) * late) * (npt - 1)
+    let no = mean((xo[1,npt-1] gt xo[0,npt-2]) * late) * (npt - 1)
+    let pass = (abs(16 * no - ni) lt 16.5) & (no gt 1.5)
+    set passed = $&pass
+    setplot const
+    destroy all
+    let pass = $passed
+  end
+
+  if pass
+    let last = f
+    let f = f + step
+  else
+    if go
+      let bound = f
+    end
+    if last eq 0
+      break
+    end
+    if step gt 100e6
+      let step = 100e6
+      let f = last + step
+    else
+      if step gt 50e6
+        let step = 50e6
+        let f = last
+      else
+        break
+      end
+    end
+  end
+end
+.endc
+
+.end

@@ -1,0 +1,201 @@
+import shutil
+
+import numpy
+import pytest
+
+from measure.divide_max import divide_max, judge_run
+from signals import ROOT, jittered_grid, run_post, square, write_wrdata
+
+CASES = ROOT / "tests" / "cases"
+SHORT, FULL = 11, 41
+
+
+def edges_wave(t, rises, period, high=1.8, ramp=0.1):
+    """A clock that rises at each given time and falls half way to the next rise."""
+    rises = numpy.asarray(rises)
+    ends = numpy.append(rises[1:], rises[-1] + (rises[-1] - rises[-2]))
+    points, levels = [t[0]], [0.0]
+    for rise, end in zip(rises, ends):
+        fall = rise + (end - rise) / 2
+        points += [rise - ramp * period / 2, rise + ramp * period / 2,
+                   fall - ramp * period / 2, fall + ramp * period / 2]
+        levels += [0.0, high, high, 0.0]
+    points.append(t[-1])
+    levels.append(0.0)
+    return numpy.interp(t, points, levels)
+
+
+def write_run(folder, mhz, ratio=2, periods=FULL, spans=None, input_mhz=None, seed=0):
+    """One run of the sweep: input clock at mhz, output rising every spans[k] input periods."""
+    f_hz = (input_mhz or mhz) * 1e6
+    t = jittered_grid(periods / f_hz, 1 / (50 * f_hz), seed=seed)
+    v_in = square(t, f_hz, delay=0.5 / f_hz)
+    first = (0.5 + 0.05) / f_hz + 0.3 / f_hz
+    if spans is None:
+        spans = [ratio] * (periods // ratio)
+    rises = first + numpy.concatenate(([0], numpy.cumsum(spans))) / f_hz
+    rises = rises[rises < t[-1]]
+    v_out = edges_wave(t, rises, 1 / f_hz)
+    write_wrdata(folder / f"divide_{mhz}.dat", {"time": t, "v(in)": v_in, "v(out)": v_out})
+
+
+def write_sweep(folder, fail_mhz, ratio=2, short=SHORT, full=FULL):
+    """The deck's steps for a block that divides below fail_mhz and divides by ratio + 1 from it."""
+    coarse = [mhz for mhz in range(1200, 4801, 400) if mhz < fail_mhz + 400]
+    last = max([mhz for mhz in coarse if mhz < fail_mhz], default=None)
+    medium = [] if last is None else [mhz for mhz in range(last + 100, last + 400, 100)
+                                      if mhz <= fail_mhz + 100 - 1]
+    passes = [mhz for mhz in coarse + medium if mhz < fail_mhz]
+    fine_start = max(passes, default=None)
+    fine = [] if fine_start is None else list(range(fine_start, fail_mhz + 1, 50))
+    for mhz in sorted(set(coarse + medium) - set(fine)):
+        spans = None if mhz < fail_mhz else [ratio + 1] * (short // (ratio + 1))
+        write_run(folder, mhz, ratio, short, spans, seed=mhz)
+    for mhz in fine:
+        spans = None if mhz < fail_mhz else [ratio + 1] * (full // (ratio + 1))
+        write_run(folder, mhz, ratio, full, spans, seed=mhz)
+
+
+def run_divide(folder, *options):
+    return run_post("measure.divide_max", folder, "--vdd", "1.8", *options)
+
+
+def test_sweep_divides_up_to_the_failure(tmp_path):
+    write_sweep(tmp_path, 3150)
+    code, figures, errors = run_divide(tmp_path, "--ratio", "2")
+    assert code == 0, errors
+    assert figures == {"f_max_mhz": 3100, "f_fail_mhz": 3150}
+
+
+def test_prescaler_sweep(tmp_path):
+    write_sweep(tmp_path, 2450, ratio=16, short=67, full=291)
+    code, figures, errors = run_divide(tmp_path, "--ratio", "16", "--settle", "1")
+    assert code == 0, errors
+    assert figures == {"f_max_mhz": 2400, "f_fail_mhz": 2450}
+
+
+@pytest.mark.parametrize("ratio, actual, periods", [
+    (2, 4, FULL), (2, 1, FULL), (2, 3, FULL), (16, 8, 291), (16, 15, 291), (16, 17, 291)])
+def test_wrong_ratio_fails_at_the_first_step(tmp_path, ratio, actual, periods):
+    for mhz in (1200, 1250):
+        write_run(tmp_path, mhz, ratio, periods, [actual] * (periods // actual), seed=mhz)
+    code, figures, errors = run_divide(tmp_path, "--ratio", str(ratio), "--settle", "1")
+    assert code == 0, errors
+    assert figures == {"f_max_mhz": 0, "f_fail_mhz": 1200}
+
+
+def test_ratio_below_two_is_refused(tmp_path):
+    write_sweep(tmp_path, 3150)
+    code, figures, errors = run_divide(tmp_path, "--ratio", "1")
+    assert code != 0 and "at least 2" in errors
+
+
+def test_block_failing_at_the_first_step(tmp_path):
+    write_run(tmp_path, 1200, periods=SHORT, spans=[3, 3, 3])
+    code, figures, errors = run_divide(tmp_path, "--ratio", "2")
+    assert code == 0, errors
+    assert figures == {"f_max_mhz": 0, "f_fail_mhz": 1200}
+
+
+def test_wrong_ratio_at_the_last_step_only(tmp_path):
+    write_sweep(tmp_path, 3150)
+    spans = [2] * 16 + [3] + [2] * 3
+    write_run(tmp_path, 3150, periods=FULL, spans=spans)
+    code, figures, errors = run_divide(tmp_path, "--ratio", "2")
+    assert code == 0, errors
+    assert figures == {"f_max_mhz": 3100, "f_fail_mhz": 3150}
+
+
+def test_sweep_that_never_fails_reports_its_top(tmp_path):
+    for mhz in range(1200, 4801, 400):
+        write_run(tmp_path, mhz, periods=SHORT, seed=mhz)
+    write_run(tmp_path, 4800, periods=FULL)
+    code, figures, errors = run_divide(tmp_path, "--ratio", "2", "--top-mhz", "4800")
+    assert code == 0, errors
+    assert figures == {"f_max_mhz": 4800}
+
+
+def judge(spans, settle=2, mhz=2000):
+    f_hz = mhz * 1e6
+    t = jittered_grid(FULL / f_hz, 1 / (50 * f_hz), seed=3)
+    v_in = square(t, f_hz, delay=0.5 / f_hz)
+    rises = 0.85 / f_hz + numpy.concatenate(([0], numpy.cumsum(spans))) / f_hz
+    v_out = edges_wave(t, rises[rises < t[-1]], 1 / f_hz)
+    return judge_run(t, v_in, v_out, f_hz, 0.9, 2, settle)
+
+
+def test_one_skip_or_extra_edge_fails_a_run():
+    assert judge([2] * 20) == (17, True)
+    assert judge([2] * 10 + [4] + [2] * 9)[1] is False
+    assert judge([2] * 10 + [1, 1] + [2] * 8)[1] is False
+    assert judge([2] * 10 + [3] + [2] * 9)[1] is False
+
+
+def test_settling_periods_are_not_judged():
+    assert judge([3] + [2] * 19)[1] is True
+    assert judge([3] + [2] * 19, settle=0)[1] is False
+
+
+def test_stopped_output_fails_a_run():
+    assert judge([2] * 8 + [40])[1] is False
+
+
+def runs(*rows):
+    return [(mhz * 1e6, judged, divides) for mhz, judged, divides in rows]
+
+
+def test_figure_needs_a_full_run_next_to_the_failure():
+    rows = runs((1200, 2, True), (1600, 17, True), (1650, 2, False))
+    assert divide_max(rows, 16, 50e6, 1200e6, 3600e6) == (1600e6, 1650e6)
+    with pytest.raises(ValueError, match="too coarse"):
+        divide_max(runs((1200, 17, True), (1600, 17, True), (2000, 2, False)),
+                   16, 50e6, 1200e6, 3600e6)
+    with pytest.raises(ValueError, match="holds 16 output periods"):
+        divide_max(runs((1200, 2, True), (1250, 2, False)), 16, 50e6, 1200e6, 3600e6)
+    with pytest.raises(ValueError, match="sweep starts at 1600"):
+        divide_max(runs((1600, 17, True), (1650, 2, False)), 16, 50e6, 1200e6, 3600e6)
+    with pytest.raises(ValueError, match="stops at 3000 MHz with no failure"):
+        divide_max(runs((1200, 17, True), (3000, 17, True)), 16, 50e6, 1200e6, 3600e6)
+
+
+def test_first_failure_counts_even_if_later_steps_pass():
+    rows = runs((1200, 17, True), (1250, 17, False), (1300, 17, True), (3600, 17, True))
+    assert divide_max(rows, 16, 50e6, 1200e6, 3600e6) == (1200e6, 1250e6)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("no files", "no divide_<MHz>.dat"),
+    ("garbled file", "divide_2000.dat"),
+    ("empty file", "empty file"),
+    ("bad name", "divide_2k.dat: name"),
+    ("no output column", "no column v(out)"),
+    ("wrong input frequency", "2000 MHz: input runs at 2100"),
+    ("short run", "too few to settle"),
+    ("no supply", "no supply voltage"),
+])
+def test_bad_sweep_fails(tmp_path, change, message):
+    write_sweep(tmp_path, 3150)
+    options = ["--ratio", "2"]
+    if change == "no files":
+        for path in tmp_path.glob("divide_*.dat"):
+            path.unlink()
+    elif change == "garbled file":
+        shutil.copy(CASES / "wrdata_ragged.dat", tmp_path / "divide_2000.dat")
+    elif change == "empty file":
+        (tmp_path / "divide_2000.dat").write_text("")
+    elif change == "bad name":
+        shutil.copy(tmp_path / "divide_2000.dat", tmp_path / "divide_2k.dat")
+    elif change == "no output column":
+        t = jittered_grid(20e-9, 10e-12)
+        write_wrdata(tmp_path / "divide_2000.dat", {"time": t, "v(in)": square(t, 2e9)})
+    elif change == "wrong input frequency":
+        write_run(tmp_path, 2000, periods=SHORT, input_mhz=2100)
+    elif change == "short run":
+        write_run(tmp_path, 2000, periods=6)
+    if change == "no supply":
+        code, figures, errors = run_post("measure.divide_max", tmp_path, *options)
+    else:
+        code, figures, errors = run_divide(tmp_path, *options)
+    assert code != 0
+    assert figures == {}
+    assert message in errors
