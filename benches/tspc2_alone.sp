@@ -45,10 +45,12 @@ set wr_vecnames
 * rising sweep, one run from rest at each frequency. steps of 400 mhz and then of 100 mhz, in
 * short runs of 11 input periods, find the first failure; runs of 41 input periods then rise in
 * 50 mhz steps from the last pass, and the post script judges 16 output periods in each. a rough
-* count of edges steers the sweep. it stops at 4.8 ghz whether or not the block still divides.
+* count of edges at half and at 30 % of the supply steers the sweep. it stops at 4.8 ghz whether
+* or not the block still divides.
 let f = 1.2e9
 let step = 400e6
 let last = 0
+let down = 0
 let bound = 1e12
 let top = 4.8e9
 while step ge 50e6
@@ -69,9 +71,11 @@ while step ge 50e6
     let late = time[1,npt-1] gt 2 / f
     let xi = v(in) gt half
     let xo = v(out) gt half
+    let xl = v(out) gt 0.6 * half
     let ni = mean((xi[1,npt-1] gt xi[0,npt-2]) * late) * (npt - 1)
     let no = mean((xo[1,npt-1] gt xo[0,npt-2]) * late) * (npt - 1)
-    let pass = (abs(2 * no - ni) lt 1.5) & (no gt 1.5)
+    let nl = mean((xl[1,npt-1] gt xl[0,npt-2]) * late) * (npt - 1)
+    let pass = (abs(2 * no - ni) lt 1.5) & (abs(nl - no) lt 0.5) & (no gt 1.5)
     set passed = $&pass
     setplot const
     destroy all
@@ -79,16 +83,19 @@ while step ge 50e6
   end
 
   if pass
+    if down
+      break
+    end
     let last = f
     let f = f + step
   else
     if go
       let bound = f
     end
-    if last eq 0
-      break
-    end
     if step gt 100e6
+      if last eq 0
+        break
+      end
       let step = 100e6
       let f = last + step
     else
@@ -96,7 +103,13 @@ while step ge 50e6
         let step = 50e6
         let f = last
       else
-        break
+        * a full run can fail where the short one at the same frequency passed, so step down then
+        if go & ((f eq last) | down) & (f gt 1.25e9)
+          let down = 1
+          let f = f - step
+        else
+          break
+        end
       end
     end
   end

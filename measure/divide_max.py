@@ -38,7 +38,8 @@ def judge_run(t, v_in, v_out, f_hz, threshold, ratio, settle):
 
     # the block starts from rest and may take a few of its own periods to divide
     inside = input_edges[settle * ratio:]
-    output_edges = rising_edges(t, v_out, threshold)
+    # an output that no longer falls below 30 % of the supply gives no edge
+    output_edges = rising_edges(t, v_out, threshold, hysteresis=0.4 * threshold)
     output_edges = output_edges[(output_edges >= inside[0]) & (output_edges <= inside[-1])]
     expected = (inside.size - 1) // ratio - 1
     spans = numpy.rint(numpy.diff(output_edges) / period).astype(int)

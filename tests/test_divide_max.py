@@ -115,12 +115,12 @@ def test_sweep_that_never_fails_reports_its_top(tmp_path):
     assert figures == {"f_max_mhz": 4800}
 
 
-def judge(spans, settle=2, mhz=2000):
+def judge(spans, settle=2, mhz=2000, low=0.0):
     f_hz = mhz * 1e6
     t = jittered_grid(FULL / f_hz, 1 / (50 * f_hz), seed=3)
     v_in = square(t, f_hz, delay=0.5 / f_hz)
     rises = 0.85 / f_hz + numpy.concatenate(([0], numpy.cumsum(spans))) / f_hz
-    v_out = edges_wave(t, rises[rises < t[-1]], 1 / f_hz)
+    v_out = low + (1.8 - low) / 1.8 * edges_wave(t, rises[rises < t[-1]], 1 / f_hz)
     return judge_run(t, v_in, v_out, f_hz, 0.9, 2, settle)
 
 
@@ -138,6 +138,11 @@ def test_settling_periods_are_not_judged():
 
 def test_stopped_output_fails_a_run():
     assert judge([2] * 8 + [40])[1] is False
+
+
+def test_output_that_no_longer_swings_low_fails_a_run():
+    assert judge([2] * 20, low=0.5)[1] is True
+    assert judge([2] * 20, low=0.6)[1] is False
 
 
 def runs(*rows):
