@@ -96,10 +96,11 @@ def device(cell, x0, y0, w, gates, bar, pad, left_to, right_to):
     return (left, right), pads
 
 
-def drop(cell, x, y_from, y_to):
+def drop(cell, pins, x, y_from, y_to):
     """A met1 run from a pin to its track, with the via onto the track."""
     cell.vwire(MET1, x, min(y_from, y_to), max(y_from, y_to), 0.26)
     cell.via1(x, y_to)
+    pins.setdefault(y_to, []).append(x)
 
 
 def stage(cell, x, sizes, names, tracks, vdd_y, park=False, fed=False, chained=False):
@@ -113,74 +114,80 @@ def stage(cell, x, sizes, names, tracks, vdd_y, park=False, fed=False, chained=F
     p_bot = track_y(tracks, tracks[-1]) + 0.9
     t = {net: track_y(tracks, track) for net, track in names.items()}
     t["vss"] = track_y(tracks, "vss")
+    pins = {}
 
     # column 1: the data stage, p2 and p1 in series over n1
     (px, pv), (pin_in, pin_qb) = device(cell, x + 0.6, p_bot, sizes["p2"], 2, "bottom", None,
                                         t["x"], vdd_y)
-    drop(cell, px, p_bot, t["x"])
-    drop(cell, pin_in[0], pin_in[1], t["in_p"])
-    drop(cell, pin_qb[0], pin_qb[1], t["qb"])
+    drop(cell, pins, px, p_bot, t["x"])
+    drop(cell, pins, pin_in[0], pin_in[1], t["in_p"])
+    drop(cell, pins, pin_qb[0], pin_qb[1], t["qb"])
     (nx, nv), (n_qb,) = device(cell, x + 0.6, N_TOP - sizes["n1"], sizes["n1"], 1, "top", "left",
                                t["x"], VSS_Y[0])
-    drop(cell, nx, N_TOP, t["x"])
-    drop(cell, n_qb[0], n_qb[1], t["qb"])
+    drop(cell, pins, nx, N_TOP, t["x"])
+    drop(cell, pins, n_qb[0], n_qb[1], t["qb"])
     right = pin_qb[0] + 0.5
 
     # column 2: the precharge stage, p3 over n2 and n3 in series
     (py, pv), (p_in,) = device(cell, right + 0.6, p_bot, sizes["p3"], 1, "bottom", "left",
                                t["y"], vdd_y)
-    drop(cell, py, p_bot, t["y"])
-    drop(cell, p_in[0], p_in[1], t["in_p"])
+    drop(cell, pins, py, p_bot, t["y"])
+    drop(cell, pins, p_in[0], p_in[1], t["in_p"])
     (ny, nv), (n_x, n_in) = device(cell, right + 0.6, N_TOP - sizes["n2"], sizes["n2"], 2, "top",
                                    None, t["y"], VSS_Y[0])
-    drop(cell, ny, N_TOP, t["y"])
-    drop(cell, n_x[0], n_x[1], t["x"])
-    drop(cell, n_in[0], n_in[1], t["in_n"])
+    drop(cell, pins, ny, N_TOP, t["y"])
+    drop(cell, pins, n_x[0], n_x[1], t["x"])
+    drop(cell, pins, n_in[0], n_in[1], t["in_n"])
     right = max(n_in[0], pv) + 0.5
 
     # column 3: the output stage, p4 (and the park device) over n4 and n5 in series
     (pq, pv), (p_y,) = device(cell, right + 0.6, p_bot, sizes["p4"], 1, "bottom", "left",
                               t["qb"], vdd_y)
-    drop(cell, pq, p_bot, t["qb"])
-    drop(cell, p_y[0], p_y[1], t["y"])
+    drop(cell, pins, pq, p_bot, t["qb"])
+    drop(cell, pins, p_y[0], p_y[1], t["y"])
     (nq, nv), (n_in, n_y) = device(cell, right + 0.6, N_TOP - sizes["n4"], sizes["n4"], 2, "top",
                                    None, t["qb"], VSS_Y[0])
-    drop(cell, nq, N_TOP, t["qb"])
-    drop(cell, n_in[0], n_in[1], t["in_n"])
-    drop(cell, n_y[0], n_y[1], t["y"])
+    drop(cell, pins, nq, N_TOP, t["qb"])
+    drop(cell, pins, n_in[0], n_in[1], t["in_n"])
+    drop(cell, pins, n_y[0], n_y[1], t["y"])
     right = max(p_y[0], n_y[0]) + 0.5
     if park:
         (pv, pq), (p_en,) = device(cell, right + 0.6, p_bot, sizes["ph"], 1, "bottom", "right",
                                    vdd_y, t["qb"])
-        drop(cell, pq, p_bot, t["qb"])
-        drop(cell, p_en[0], p_en[1], t["en"])
+        drop(cell, pins, pq, p_bot, t["qb"])
+        drop(cell, pins, p_en[0], p_en[1], t["en"])
         right = p_en[0] + 0.5
 
     # column 4: the output inverter
     (pv, po), (p_qb,) = device(cell, right + 0.6, p_bot, sizes["bp"], 1, "bottom", "left",
                                vdd_y, t["out"])
-    drop(cell, po, p_bot, t["out"])
-    drop(cell, p_qb[0], p_qb[1], t["qb"])
+    drop(cell, pins, po, p_bot, t["out"])
+    drop(cell, pins, p_qb[0], p_qb[1], t["qb"])
     (nv, no), (n_qb,) = device(cell, right + 0.6, N_TOP - sizes["bn"], sizes["bn"], 1, "top",
                                "left", VSS_Y[0], t["out"])
-    drop(cell, no, N_TOP, t["out"])
-    drop(cell, n_qb[0], n_qb[1], t["qb"])
+    drop(cell, pins, no, N_TOP, t["out"])
+    drop(cell, pins, n_qb[0], n_qb[1], t["qb"])
     right = max(po, no) + 0.9
-    clock(cell, x - 0.3, t, right, fed, chained)
+    clock(cell, x - 0.3, t, pins, right, fed, chained)
     for net in ("x", "y", "qb"):
-        cell.hwire(MET2, x + 0.1, right - 0.3, t[net], LINE_W)
+        local(cell, pins, t[net])
     return right
 
 
-def clock(cell, join, t, right, fed, chained):
+def local(cell, pins, y):
+    """A track of one stage, from its first pin to its last."""
+    cell.hwire(MET2, min(pins[y]), max(pins[y]), y, LINE_W)
+
+
+def clock(cell, join, t, pins, right, fed, chained):
     """The clock's two tracks joined at their left end, and the output track."""
     for net in ("in_n", "in_p"):
-        cell.hwire(MET2, join, right - 0.3, t[net], LINE_W)
+        cell.hwire(MET2, join, max(pins[t[net]]), t[net], LINE_W)
         cell.via1(join, t[net])
     cell.vwire(MET1, join, t["in_n"], t["in_p"], 0.26)
     if fed:
         cell.via1(join, t["out"])
-    cell.hwire(MET2, join + 0.4, right + 0.46 if chained else right - 0.3, t["out"], LINE_W)
+    cell.hwire(MET2, min(pins[t["out"]]), right + 0.46 if chained else right - 0.3, t["out"], LINE_W)
 
 
 def tspc2(layout):
@@ -190,7 +197,7 @@ def tspc2(layout):
     names = {net: net for net in ("in_n", "in_p", "x", "y", "qb", "out")}
     vdd_y = rail_y(TRACKS)
     right = stage(cell, 0.6, sizes, names, TRACKS, vdd_y)
-    return finish(cell, right, vdd_y, TRACKS, {("in_p", 1.0): "in", ("in_n", 1.0): "in",
+    return finish(cell, right, vdd_y, TRACKS, {("in_p", 0.3): "in", ("in_n", 0.3): "in",
                                                ("out", right - 1.0): "out"})
 
 
