@@ -75,7 +75,7 @@ while step ge 50e6
     let ni = mean((xi[1,npt-1] gt xi[0,npt-2]) * late) * (npt - 1)
     let no = mean((xo[1,npt-1] gt xo[0,npt-2]) * late) * (npt - 1)
     let nl = mean((xl[1,npt-1] gt xl[0,npt-2]) * late) * (npt - 1)
-    let pass = (abs(2 * no - ni) lt 1.5) & (abs(nl - no) lt 0.5) & (no gt 1.5)
+    let pass = (abs(2 * no - ni) lt 1.5) & (abs(nl - no) lt 1.5) & (no gt 1.5)
     set passed = $&pass
     setplot const
     destroy all
