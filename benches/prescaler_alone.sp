@@ -36,7 +36,8 @@ set wr_vecnames
 
 * rising sweep, one run from rest at each frequency. steps of 400 mhz and then of 100 mhz, in
 * short runs of 67 input periods, find the first failure; runs of 291 input periods then rise in
-* 50 mhz steps from the last pass, and the post script judges 16 output periods in each. a rough
+* 50 mhz steps from the last pass. the post script judges every output period after the first 16
+* input periods, which near the limit the block needs to settle from rest. a rough
 * count of edges at half and at 30 % of the supply steers the sweep. it stops at 4.8 ghz whether
 * or not the block still divides.
 let f = 1.2e9

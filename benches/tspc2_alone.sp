@@ -43,8 +43,9 @@ set wr_singlescale
 set wr_vecnames
 
 * rising sweep, one run from rest at each frequency. steps of 400 mhz and then of 100 mhz, in
-* short runs of 11 input periods, find the first failure; runs of 41 input periods then rise in
-* 50 mhz steps from the last pass, and the post script judges 16 output periods in each. a rough
+* short runs of 23 input periods, find the first failure; runs of 51 input periods then rise in
+* 50 mhz steps from the last pass. the post script judges every output period after the first 16
+* input periods, which near the limit the block needs to settle from rest. a rough
 * count of edges at half and at 30 % of the supply steers the sweep. it stops at 4.8 ghz whether
 * or not the block still divides.
 let f = 1.2e9
@@ -59,7 +60,7 @@ while step ge 50e6
   if go
     alterparam fin = $&f
     reset
-    let periods = 11 + 30 * (step lt 100e6)
+    let periods = 23 + 28 * (step lt 100e6)
     let tstop = periods / f
     let tmax = 1 / (50 * f)
     tran $&tmax $&tstop 0 $&tmax
@@ -68,7 +69,7 @@ while step ge 50e6
 
     let npt = length(time)
     let half = v(vdd)[0] / 2
-    let late = time[1,npt-1] gt 2 / f
+    let late = time[1,npt-1] gt 16 / f
     let xi = v(in) gt half
     let xo = v(out) gt half
     let xl = v(out) gt 0.6 * half

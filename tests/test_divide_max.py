@@ -60,11 +60,22 @@ def run_divide(folder, *options):
     return run_post("measure.divide_max", folder, "--vdd", "1.8", *options)
 
 
-def test_sweep_divides_up_to_the_failure(tmp_path):
-    write_sweep(tmp_path, 3150)
-    code, figures, errors = run_divide(tmp_path, "--ratio", "2")
+@pytest.mark.parametrize("settle, short, full", [(2, SHORT, FULL), (8, 23, 51)])
+def test_sweep_divides_up_to_the_failure(tmp_path, settle, short, full):
+    write_sweep(tmp_path, 3150, short=short, full=full)
+    code, figures, errors = run_divide(tmp_path, "--ratio", "2", "--settle", str(settle))
     assert code == 0, errors
     assert figures == {"f_max_mhz": 3100, "f_fail_mhz": 3150}
+
+
+def test_skip_while_settling_is_not_judged_but_later_is(tmp_path):
+    write_sweep(tmp_path, 3150, short=23, full=51)
+    write_run(tmp_path, 3100, periods=51, spans=[4, 2, 3] + [2] * 22)
+    code, figures, errors = run_divide(tmp_path, "--ratio", "2", "--settle", "8")
+    assert code == 0, errors
+    assert figures == {"f_max_mhz": 3100, "f_fail_mhz": 3150}
+    code, figures, errors = run_divide(tmp_path, "--ratio", "2", "--settle", "2")
+    assert code != 0 and "no passing run holds 16 output periods" in errors
 
 
 def test_prescaler_sweep(tmp_path):
