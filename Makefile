@@ -23,7 +23,7 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-DRAWN := ring outbuf
+DRAWN := ring tspc2 prescaler outbuf
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
