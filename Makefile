@@ -53,17 +53,24 @@ test: layout unit signoff
 unit: | $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, since the PLL's sets the wall time and the drawn cells'
+# are short; each verdict is read once all have ended
 signoff:
 	mkdir -p build/test
 	for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    signoff run $$config | tee build/test/$$name.log || true; \
-	    verdict=$$(tail -n 1 build/test/$$name.log); \
+	    signoff run $$config > build/test/$$(basename $$config .toml).log 2>&1 & \
+	done; wait
+	status=0; \
+	for config in $(CONFIGS); do \
+	    log=build/test/$$(basename $$config .toml).log; \
+	    cat $$log; \
+	    verdict=$$(tail -n 1 $$log); \
 	    case "$$verdict" in \
 	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
-	        *) echo "$$config: $$verdict"; exit 1 ;; \
+	        *) echo "$$config: $$verdict"; status=1 ;; \
 	    esac; \
-	done
+	done; \
+	exit $$status
 
 # the committed parameter sets, from model bench runs at each corner and at both temperature ends.
 # ss already runs at 125 C and ff at -40 C, so those runs give ss_hot and ff_cold too. A run misses

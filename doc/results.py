@@ -5,14 +5,18 @@ from pathlib import Path
 
 CORNERS = ["tt", "ss", "ff"]
 
-# what each bench's figures come from: the ring is drawn and extracted, the other blocks are schematics
-SOURCES = {"ring": "extracted ring, schematic V-to-I and bias", "loop": "extracted ring, other blocks' schematics",
-           "model": "model fitted to the extracted ring and the schematics", "logic": "model",
+# what each bench's figures come from: the ring, the divide-by-2, the prescaler and the output buffer
+# are drawn and extracted, the other blocks are schematics
+DRAWN = "extracted ring, divide-by-2, prescaler and outbuf"
+SOURCES = {"ring": f"{DRAWN}, schematic V-to-I and bias", "loop": f"{DRAWN}, other blocks' schematics",
+           "model": "model fitted to the extracted cells and the schematics", "logic": "model",
            "temperature": "model", "ring_alone": "extracted ring",
-           "duty": "extracted ring, schematic outbuf, V-to-I and bias, mismatch samples",
+           "tspc2_alone": "extracted divide-by-2", "prescaler_alone": "extracted prescaler",
+           "outbuf_alone": "extracted outbuf",
+           "duty": f"{DRAWN}, schematic V-to-I and bias, mismatch samples",
            "flow": "routed logic, stock OpenROAD flow"}
-FIGURE_SOURCES = {"model.rj_ps": "estimate from the extracted ring and the schematics",
-                  "loop.model_error_pct": "model and transistors with the extracted ring"}
+FIGURE_SOURCES = {"model.rj_ps": "estimate from the extracted cells and the schematics",
+                  "loop.model_error_pct": "model and transistors with the extracted cells"}
 
 
 def limit_text(row):

@@ -190,7 +190,8 @@ def fit(measured):
 
 def title(measured):
     return (f"made by model/fit.py from the model bench at {measured['corner']}, "
-            f"{measured['temp']:g} C, {measured['vdd']:g} V, on the extracted ring and the other blocks' schematics with estimated wire loads")
+            f"{measured['temp']:g} C, {measured['vdd']:g} V, on the extracted ring, divide-by-2, prescaler and output buffer "
+            "and the other blocks' schematics with estimated wire loads")
 
 
 def main():
