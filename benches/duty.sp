@@ -50,8 +50,9 @@ cw_vctrl vctrl 0 20f ; wire load estimate
 .control
 set num_threads=1
 
-* 4 ps is about 200 points a cycle; 5 ns of start-up, then at least 11 rising edges
-tran 4p 16n 0 4p
+* 8 ps is about 100 points a cycle; on one mismatch sample at tt, 4 and 2 ps moved the duty
+* cycle by under 0.01 %. 5 ns of start-up, then at least 11 rising edges
+tran 8p 16n 0 8p
 set wr_singlescale
 set wr_vecnames
 wrdata duty.dat v(out) v(clk_out)

@@ -220,6 +220,26 @@ The first complete clean-clone run with every bench in place (revision f24c58b, 
 
 After the band search and the lock detector each gained two reference cycles, the model's settling ratio moved from 0.63 to 0.58 at ff and from 0.50 to 0.43 with the set fitted at ff and 125 C (`make fit`), which is not a CI corner. The ratio depends on the reference's phase at CLOSE, which the two cycles moved, and a ratio under 1 means the loop settles faster than the formula predicts. Not fixed: the CI corners hold the row, and the case stands in the datasheet's status.
 
+## Prescaler too slow with full-width tracks
+
+In the first drawing of the prescaler every track ran the whole width of its stage, so each clock net carried about 10 fF of wiring and each qb about 7 fF, and the extracted prescaler divided only up to 1850 MHz at ss (`prescaler_alone`), 50 MHz over its row. Each track now ends at its last pin. The prescaler's wiring fell from 116 to 89 fF and the divide-by-2's, drawn the same way, from 21.8 to 17.2 fF, and the prescaler divides up to 2600 MHz at ss.
+
+## Reduced-swing output counted as a divide
+
+The first drawn divide-by-2 at ff and 4.0 GHz gave an output that never fell below 0.64 V, and a count of crossings at half the supply still found one edge every two input periods. The sweep's steering counts edges at 50 % and at 30 % of the supply, and `measure/divide_max.py` takes an output edge only after the output has fallen below 30 % of the supply.
+
+## Start-up from rest judged as a failure
+
+Near 3 GHz at ss the divide-by-2 started from rest skipped an edge and its period wobbled for several output periods, and a judgement that began after two output periods called that frequency a failure. The bench judges after the first 16 input periods, and where a full run fails at a frequency that its short run passed, the sweep steps down by 50 MHz.
+
+## Layout errors in the drawn divider cells and output buffer
+
+DRC and LVS found three errors in the first drawings. A vss tap in the divide-by-2 overlapped the output's drop and shorted `out` to vss. The prescaler's `in` label lay off its trimmed track and left the port open. In all three cells the tap row's contacts fell off the 5 nm grid (KLayout x.1b, li.5, ct.1_b), so the cell widths are now rounded to 10 nm.
+
+## Post command broken by the shell
+
+The output buffer bench's post command passed `v(ring)` unquoted, and signoff runs the command through bash, which stopped on a syntax error. The check failed rather than passing. The argument is quoted.
+
 # Where the circuits moved the plan
 
 | Plan figure | Circuit | Reason and action |
