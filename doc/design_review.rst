@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan and worked concrete cases through it by arithmetic. A second reading of the plan and the specification added three cases (R2-1 to R2-3), with no simulation behind them. The first transistor loop was then read as a design review, with its netlists, benches, plots and clean-clone CI run, which gave five more cases (RV-1 to RV-5). The drawn ring's first extraction gave three more (LY-1 to LY-3), and the logic's first runs through the stock flow and the first duty-cycle bench three more (LG-1, LG-2 and DC-1). Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan and worked concrete cases through it by arithmetic. A second reading of the plan and the specification added three cases (R2-1 to R2-3), with no simulation behind them. The first transistor loop was then read as a design review, with its netlists, benches, plots and clean-clone CI run, which gave five more cases (RV-1 to RV-5). The drawn ring's first extraction gave three more (LY-1 to LY-3), and the logic's first runs through the stock flow and the first duty-cycle bench three more (LG-1, LG-2 and DC-1). The complete loop was read again once every row was met, which gave seven more (RV-6 to RV-12), and the drawings of the divide-by-2, the monitor prescaler and the output buffer three more (LY-4 to LY-6). Rows whose fix column begins with "Open" are not fixed yet. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,53 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - low
      - The first stage's pull-up is 2.6 um instead of 2 um. Over 20 samples the duty cycle is 48.4 to 51.2 %.
      - ``duty_cycle`` (``duty`` bench, 20 mismatch samples at tt).
+   * - RV-6
+     - The ring and divider crossings in the datasheet predate the drawn ring and the V-to-I's 7/6 ring bias. A ring bench run at ``ff_hot`` printed ``fb_divides_low = 0`` although bands 1 to 3 at 0 V gave exactly 16 ring edges in each fb period, because its 0 V runs held only three fb edges.
+     - medium
+     - Open. The crossings are to be run again on the drawn cells, with the ring bench's run length at 0 V following the ring's measured frequency.
+     - The crossings table, once rerun.
+   * - RV-7
+     - ``settle_ratio`` comes from one run from reset, so the reference's phase at CLOSE moves it (0.63 to 0.58 at ff, 0.50 to 0.43 with the ff, 125 C set) with no change to the loop.
+     - medium
+     - Open. The figure is to be the worst over at least four closing phases, or taken from a phase-aligned frequency step.
+     - ``settling_formula`` at every corner, and a recorded run with the ff, 125 C set.
+   * - RV-8
+     - The pump's UP and DN balance, which sets the static phase offset, has no mismatch run.
+     - low
+     - Open, planned with the drawn pump: 20 fixed-seed samples at tt, each printing the static phase offset.
+     - A project row on that bench.
+   * - RV-9
+     - The ``loop`` bench repeated the ``model`` bench's block measurement (about 10 minutes a corner) before its 21-minute transistor run, and the faults rerun the ``model`` bench at every corner, so CI took 47 minutes on 8 cores.
+     - medium
+     - The ``loop`` bench runs every band at vmid, searches on those counts and measures only the picked band over the Vctrl grid (331 s of CPU for its blocks at tt against 1203 s, on a loaded machine), and its transistor run stops at 0.8 us. The duty bench runs at 100 points a cycle instead of 200. The configurations are signed off side by side. Open: the two-core time (see the README).
+     - The CI times in the README.
+   * - RV-10
+     - The ring bench states lighter wires on the bias nets (10, 10, 5 and 10 fF) than ``circuits/pll.spice`` (15, 15, 20 and 30 fF), so the range rows and the loop run on different netlists.
+     - low
+     - Open. Each wire between blocks is to be stated once, in a parent that the benches instantiate.
+     - The range rows and the loop on the same netlist.
+   * - RV-11
+     - The ``temperature`` bench judges N = 16 alone. At ss, N = 10 searched at 125 C locks in band 2 at 1.061 V and needs 1.340 V at -40 C, 10 mV inside the window.
+     - medium
+     - Open. The bench is to run every N, and a case with under 50 mV to either end of the window changes the search's choice or the band plan.
+     - ``temperature_low`` and ``temperature_high`` over every N.
+   * - RV-12
+     - The ``temperature`` bench reads the committed sets ``tt_cold``, ``tt_hot``, ``ss_cold`` and ``ff_hot``, which no row holds to a fresh fit.
+     - medium
+     - Open. A row is to hold each of them to a fresh measurement of the searched band at its temperature, with a planted stale set. All nine sets were refitted with the three newly drawn cells (``make fit``).
+     - That row, once built.
+   * - LY-4
+     - In the first prescaler drawing every track ran the whole width of its stage, so each clock net carried about 10 fF and each qb about 7 fF, and the prescaler divided only up to 1850 MHz at ss.
+     - medium
+     - Each track ends at its last pin. The prescaler's wiring fell from 116 to 89 fF, and it divides up to 2600 MHz at ss.
+     - ``prescaler_top`` at every corner (``signoff/prescaler.toml``, extracted).
+   * - LY-5
+     - The first divide-by-2 drawing at ff and 4.0 GHz gave an output that never fell below 0.64 V, which a count at half the supply took as a divide.
+     - medium
+     - An output edge counts only after the output has fallen below 30 % of the supply, in the sweep's steering and in ``measure/divide_max.py``.
+     - ``tspc2_top`` and ``prescaler_top`` at every corner, and the known-answer tests of ``measure/divide_max.py``.
+   * - LY-6
+     - The output buffer's last stage and output carry 1.6 mA average and up to 4 mA rms at ff into 0.5 pF, and the kit gives no peak electromigration figure.
+     - low
+     - Rails and output strap are 1.2 um of met1, twice the width that the technology LEF's average and rms figures need, and the last stage's NMOS is drawn as eight fingers so that each strip stays under the rms figure.
+     - The sizing in ``layout/outbuf.py``, from the extracted cell's currents at ff (not a signoff check), and ``outbuf_edge`` at every corner.

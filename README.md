@@ -72,31 +72,32 @@ The two-core run is over the 90 minutes that the project aims at, though under C
 
 | Command | What it does |
 |---|---|
-| `make` | runs the `ring`, `model`, `loop`, `logic`, `temperature`, `duty` and `flow` benches at tt through `signoff sim`, then writes the tt results table |
-| `make layout` | writes the drawn ring's GDS, `build/layout/ring.gds`, from `layout/ring.py` |
-| `make test` | draws the ring, runs the unit tests of the measurement scripts and models, then `signoff run` on every configuration in `signoff/` (`pll.toml` for the PLL, `ring.toml` for the drawn ring), and fails on SIGNOFF FAIL or ERROR |
+| `make` | runs the `loop`, `model`, `flow`, `ring`, `logic`, `temperature` and `duty` benches at tt in one `signoff sim` call on every core (`JOBS=N` sets the count), then writes the tt results table |
+| `make layout` | writes the GDS of the drawn cells (`ring`, `tspc2`, `prescaler`, `outbuf`) into `build/layout/` from their scripts in `layout/` |
+| `make test` | draws the cells, runs the unit tests of the measurement scripts and models, then `signoff run` on every configuration in `signoff/` side by side (`pll.toml` for the PLL, one for each drawn cell), and fails on SIGNOFF FAIL or ERROR |
 | `make fit` | regenerates the committed parameter sets in `model/params/` from model-bench runs at tt, ss and ff and at -40 and 125 C; run it after any circuit change, because the `fit_current` row fails on a stale set |
 | `make crossings` | runs each block's shortest bench at the crossing corners of `crossings/crossings.toml`, outside CI (about 30 minutes on 3 cores) |
-| `make plots` | draws the plots in `doc/` and prints the jitter by source from the run folders of the last `signoff run` (or of `RUN=...`), and draws the layout |
+| `make plots` | draws the plots in `doc/` and prints the jitter by source from the run folders of the last `signoff run` (or of `RUN=...`), and draws each layout |
+| `make distclean` | removes `build/` and `.venv/` |
 
-CI runs `.ci/run`, which installs what the project uses, calls `make test`, and prints the wall time, the CPU time of `make test` and the pending list.
+Every target makes `.venv` from `requirements.txt` on first use, with the system's `python3 -m venv` and pip, and runs its Python from there. CI runs `.ci/run`, which installs the system packages, calls `make test`, and prints the wall time, the CPU time of `make test` and the pending list.
 
 ## Tools
 
-The project needs ngspice (45), Icarus Verilog (13), Yosys with `read_slang`, GNU Make, Python 3 with numpy, scipy, matplotlib, pytest and klayout (installed by `.ci/run` into `.venv`, klayout for the layout script and its plot), Magic and Netgen (which `signoff` runs for DRC, LVS and extraction), OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` (for the `flow` bench, which `.ci/run` checks for, since neither has a Debian package), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool of this workplace. `signoff run` judges every row of the specification at the tt, ss and ff corners and ends with a verdict line. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that every row that failed is listed in `signoff/pending`, which CI prints.
+The project needs ngspice (45), Icarus Verilog (13), Yosys with `read_slang`, GNU Make, Python 3 with numpy, scipy, matplotlib, pytest and klayout at the versions pinned in `requirements.txt` (installed by the Makefile into `.venv`, klayout for the layout scripts and their plots), Magic and Netgen (which `signoff` runs for DRC, LVS and extraction), OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` (for the `flow` bench, which `.ci/run` checks for, since neither has a Debian package), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool of this workplace. `signoff run` judges every row of the specification at the tt, ss and ff corners and ends with a verdict line. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that every row that failed is listed in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE subcircuits on sky130_fd_pr devices; `pfd`, `divider` and `pll` are the parents |
-| `layout/` | the klayout.db script that draws the ring |
+| `layout/` | the klayout.db scripts that draw the ring, the divide-by-2, the monitor prescaler and the output buffer |
 | `rtl/` | the control logic in synthesisable SystemVerilog, one module a file, with the top `pll_ctrl` |
 | `flow/` | the script, configuration and constraints that take `rtl/` through the stock OpenROAD flow and time it at each corner |
 | `model/` | real-number SystemVerilog models of the analog blocks, the parameter reader and the fit, the sampled loop model (`loop.py`), the jitter estimate (`noise.py`) and the committed parameter sets |
 | `benches/` | ngspice decks, the model and loop bench script (`pll_model.py`), the logic and temperature benches and their testbenches; `benches/behavioural/` holds the behavioural loop that was closed first |
-| `measure/` | measurement scripts (frequency, phase error, spur, power, band overlap, delays, settling, fit drift, duty cycle, the flow's reports) |
+| `measure/` | measurement scripts (frequency, phase error, spur, power, band overlap, delays, settling, fit drift, duty cycle, edge times, the dividers' top frequency, the flow's reports) |
 | `tests/` | unit tests of the measurement scripts, models and bench scripts, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the PLL and each drawn cell), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
 | `doc/` | datasheet, design review, design failures, plots and their generators |

@@ -84,7 +84,7 @@ The count starts after a guard of 4 reference cycles that lets the enabled presc
 
 ## Layout
 
-The ring is the drawn block. `layout/ring.py` writes it with klayout.db into `build/layout/ring.gds` (`make layout`), and `doc/layout_plot.py` draws `doc/ring_layout.png` from that file. The three stages are identical columns 14.7 um apart. Each column stacks, from the bottom, its band switches, the vss rail, the NMOS starving and input devices, the node's met1 comb, the PMOS input and starving devices and the vdd rail, with the dummy or output inverter at its right. The column's bank of seven 5 × 5 um MIM units lies over the devices: four units on band 2's plate, two on band 1's and one on band 0's, with met4 as the common top plate. The node reaches its top plate through a via stack in the bank's eighth slot. The three node tracks, the band lines and `ring_nbias` run along the bottom edge, with each node track between two quiet lines, and `ring_pbias` runs along the top edge. The starving devices are drawn as 12 fingers of 4 um (PMOS) and 2 um (NMOS), the input devices as 8 fingers of 3.5 um and 1.75 um, and each band switch as one finger of 1.5 um per unit.
+The ring, the divide-by-2, the monitor prescaler and the output buffer are drawn, and every bench of the PLL simulates their extracted netlists. The ring is the largest. `layout/ring.py` writes it with klayout.db into `build/layout/ring.gds` (`make layout`), and `doc/layout_plot.py` draws `doc/ring_layout.png` from that file. The three stages are identical columns 14.7 um apart. Each column stacks, from the bottom, its band switches, the vss rail, the NMOS starving and input devices, the node's met1 comb, the PMOS input and starving devices and the vdd rail, with the dummy or output inverter at its right. The column's bank of seven 5 × 5 um MIM units lies over the devices: four units on band 2's plate, two on band 1's and one on band 0's, with met4 as the common top plate. The node reaches its top plate through a via stack in the bank's eighth slot. The three node tracks, the band lines and `ring_nbias` run along the bottom edge, with each node track between two quiet lines, and `ring_pbias` runs along the top edge. The starving devices are drawn as 12 fingers of 4 um (PMOS) and 2 um (NMOS), the input devices as 8 fingers of 3.5 um and 1.75 um, and each band switch as one finger of 1.5 um per unit.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -97,6 +97,25 @@ The ring is the drawn block. `layout/ring.py` writes it with klayout.db into `bu
 | band 0 at Vctrl = 1.35 V (`ring_top`) | 1784, 1407, 2329 MHz (tt, ss, ff) | `ring_alone` bench of that run, extracted |
 
 The 23 fF to the bottom plates is the perimeter of the MIM units, which Magic extracts as wiring beside the device. The schematic had estimated 10 fF for each node's wiring. With the V-to-I as it was then, the extracted ring ran at 1670 MHz in band 0 at 1.35 V and tt, against 2534 MHz for the bare schematic and 2133 MHz for the schematic with the old estimate (`ring_alone` and `ring` benches), and the V-to-I's ring bias was raised by 7/6 to restore the band plan at ss and -40 C (design failures).
+
+The divide-by-2, the monitor prescaler and the output buffer are drawn too, each by its own script in `layout/`, which takes the layer numbers and the device helpers from `layout/ring.py`. The divide-by-2 places its NMOS devices below a channel of seven met1 tracks and its PMOS devices above it. The clock runs on the two outer tracks, and the static output and a vss shield lie between the clock and the dynamic nodes, so that no dynamic node runs beside the clock, and each track ends at its last pin. The prescaler is its input gate followed by four copies of that stage, with the enable on an eighth track. The output buffer's three stages stand side by side between vdd and vss rails of 1.2 um met1. Its last stage is drawn as two halves, each fed from its outer end, which halves the length of its poly gate bars, and its NMOS as eight fingers of 2.5 um. The rails and the output strap are twice as wide as the electromigration figures of the kit's technology LEF need for the extracted cell's currents at ff (met1 2.8 mA/um average and 6.1 mA/um rms at 90 C), since the kit gives no peak figure.
+
+| Drawn cell | Area | Wiring capacitance | DRC and LVS | Row on the cell alone, tt / ss / ff (extracted) |
+|---|---|---|---|---|
+| `tspc2` | 110.4 um² | 17.2 fF | clean in KLayout and Magic; LVS match | `tspc2_top`: divides by 2 up to 3900 / 3000 / 4800 MHz (4800 is the sweep's top), limit 1800 |
+| `prescaler` | 623.2 um² | 88.9 fF | clean in KLayout and Magic; LVS match | `prescaler_top`: divides by 16 up to 3250 / 2600 / 4150 MHz, limit 1800 |
+| `outbuf` | 162.6 um² | 39.3 fF | clean in KLayout and Magic; LVS match | `outbuf_edge`: slower 20 to 80 % edge 90.5 / 108.4 / 75.3 ps into 0.5 pF at 1200 MHz, limit 200 |
+
+Each figure comes from the cell's own configuration (`signoff/tspc2.toml`, `signoff/prescaler.toml`, `signoff/outbuf.toml`) in the clean-clone CI run of revision 7ec9778. The `tspc2_alone` bench drives the divide-by-2 from an inverter of the ring's output size, with the output buffer and the prescaler beside it on that node and the feedback counter as its load, and steps the frequency up from 1.2 GHz until a run fails. The `prescaler_alone` bench does the same with 40 fF in place of the divide-by-2's counter and 10 fF on `mon`. The `outbuf_alone` bench also prints the rise and fall times and the duty cycle at `clk_out`.
+
+| `outbuf_alone` (extracted) | tt | ss | ff |
+|---|---|---|---|
+| rise, 20 to 80 % (ps) | 90.5 | 108.4 | 75.3 |
+| fall, 20 to 80 % (ps) | 78.8 | 106.5 | 62.3 |
+| duty cycle at the buffer's input (%) | 48.6 | 49.4 | 48.5 |
+| duty cycle at `clk_out` (%) | 52.4 | 54.0 | 51.2 |
+
+The bench's driver does not give exactly 50 % at the buffer's input, and the buffer inverts, so the buffer itself adds about 1.0 % (tt), 3.4 % (ss) and -0.3 % (ff) to the duty cycle that it receives. Its own skew is largest at ss and 125 C, which the duty row, judged at tt under mismatch, does not see.
 
 ## Logic implementation
 
@@ -281,8 +300,9 @@ Every block holds what its design needs at every crossing. The pin settling at s
 | `doc/lock_from_reset.png` | band code, Vctrl and sequencer state from reset release, tt | `model` bench, model |
 | `doc/phase_noise.png` | phase noise by source at 1200 MHz, ss | `model` bench, estimate on the extracted ring and schematics |
 | `doc/ring_layout.png` | the drawn ring | `layout/ring.py`, drawn by `doc/layout_plot.py` |
+| `doc/tspc2_layout.png`, `doc/prescaler_layout.png`, `doc/outbuf_layout.png` | the drawn divide-by-2, prescaler and output buffer | `layout/tspc2.py`, `layout/prescaler.py`, `layout/outbuf.py`, drawn by `doc/layout_plot.py` |
 
-`doc/plots.py` draws the first four from the run folders of a `signoff run` (`make plots RUN=...`), which also redraws the layout. The committed plots come from the release run named under Status.
+`doc/plots.py` draws the first four from the run folders of a `signoff run` (`make plots RUN=...`), which also redraws every layout. The committed plots come from the release run named under Status.
 
 ## Status
 
