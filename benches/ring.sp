@@ -125,6 +125,26 @@ foreach b 0 1 2 3 4 5 6 7
     let tmax = 1/(points*fast)
     let tstop = cycles/slow
     tran $&tmax $&tstop 0 $&tmax
+    let th = vs/2
+    let ta = 0
+    let tb = 0
+    meas tran ta when v(out)=$&th rise=2 > /dev/null
+    meas tran tb when v(out)=$&th rise=9 > /dev/null
+
+    * an end run slower than its guess holds too few fb edges, so it runs
+    * again for its cycles at the frequency it measured
+    if ($mv = 0 | $mv = 1500)
+      if tb > ta
+        let fend = 7/(tb - ta)
+        if tstop*fend < 1.05*cycles
+          let tstop = 1.1*cycles/fend
+          let tmax = 1/(points*fend)
+          set short = "$curplot"
+          tran $&tmax $&tstop 0 $&tmax
+          destroy $short
+        end
+      end
+    end
     set wr_singlescale
     set wr_vecnames
     wrdata ring_b{$b}_v{$mv}.dat v(out) v(fb)
