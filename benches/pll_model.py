@@ -44,6 +44,8 @@ PRESET_OFFSET_V = 0.02
 PHASE_OFFSET_S = 1.5e-9
 LOOP_RELEASE_S = 5e-9
 LOOP_STOP_S = 0.8e-6
+# the frequency-step run for the settling ratio; the loop settles in under 1 us at every corner
+SETTLE_STEP_S = 4e-6
 LOCKED_CYCLES = 20
 COUNT_CYCLES = 16
 
@@ -516,19 +518,31 @@ def loop_model_figures(env, measured):
                   numpy.column_stack([numpy.asarray(trace["time_s"]) - lock["release_s"], trace["vctrl"],
                                       trace["ring_hz"], trace["state"], trace["band"]]),
                   delimiter=",", header="time_s,vctrl,ring_hz,state,band", comments="", fmt="%.9g")
-    results["settle_ratio"] = settle_ratio(lock, params.read(params_path), loop)
+    step_folder = folder / "settling_step"
+    step_folder.mkdir(exist_ok=True)
+    results["settle_ratio"] = settle_ratio(run_sv, str(params_path), loop.load(params.read(params_path)), loop,
+                                           str(step_folder))
     return results
 
 
-def settle_ratio(lock, values, loop):
-    t = numpy.asarray(lock["trace"]["time_s"], dtype=float)
-    f_ring = numpy.asarray(lock["trace"]["ring_hz"], dtype=float)
+def settle_ratio(run_sv, params_path, values, loop, folder):
+    # the formula describes a frequency step, so the loop closes at vmid in the searched band with the
+    # first reference edge on the first feedback edge, and settles with no initial phase error
+    band = loop.search_band(values, N_LOOP)
+    vmid = values["vmid_v"]
+    probe = run_sv.step_response(params_path, band, vmid, 1.0, LOOP_RELEASE_S, LOOP_RELEASE_S + 40e-9,
+                                 N_LOOP, folder)
+    fb = numpy.asarray(probe["fb_edges"], dtype=float)
+    fb = fb[fb > LOOP_RELEASE_S]
+    if fb.size == 0:
+        raise BenchError("the model's divider gave no feedback edge after reset release")
+    first = float(fb[0])
+    response = run_sv.step_response(params_path, band, vmid, first, LOOP_RELEASE_S,
+                                     LOOP_RELEASE_S + SETTLE_STEP_S, N_LOOP, folder)
     target = F_REF * N_LOOP
-    close = lock["close_s"]
-    if close is None:
-        raise BenchError("the model's sequencer never closed the loop")
-    f_close = float(numpy.interp(close, t, f_ring))
-    settling = settle.settling_time(t, f_ring, close, 1e-3, final=target)
+    f_close = float(values["_curves"][band](vmid))
+    t, f_ring = tables.divided_frequency(response["fb_edges"], N_LOOP, first, f_close)
+    settling = settle.settling_time(t, f_ring, first, 1e-3, final=target)
     zeta, omega_n = loop.natural(values, N_LOOP)
     return tables.settle_ratio(settling, abs(f_close - target), 1e-3 * target, zeta, omega_n)
 

@@ -145,12 +145,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
    * - RV-6
      - The ring and divider crossings in the datasheet predate the drawn ring and the V-to-I's 7/6 ring bias. A ring bench run at ``ff_hot`` printed ``fb_divides_low = 0`` although bands 1 to 3 at 0 V gave exactly 16 ring edges in each fb period, because its 0 V runs held only three fb edges.
      - medium
-     - Open. The crossings are to be run again on the drawn cells, with the ring bench's run length at 0 V following the ring's measured frequency.
-     - The crossings table, once rerun.
+     - The ring bench's end runs run again for their 60 cycles at their measured frequency where the guessed window held fewer, which the first run with the drawn dividers needed at ss (bands 1 and 2 at 0 V). Open: the crossings are to be run again on the drawn cells.
+     - ``fb_divides_low`` and ``fb_divides_high`` at every corner; the crossings table, once rerun.
    * - RV-7
      - ``settle_ratio`` comes from one run from reset, so the reference's phase at CLOSE moves it (0.63 to 0.58 at ff, 0.50 to 0.43 with the ff, 125 C set) with no change to the loop.
      - medium
-     - Open. The figure is to be the worst over at least four closing phases, or taken from a phase-aligned frequency step.
+     - The model bench reads the figure from a frequency step with the phase aligned, as the formula assumes: the model closes at vmid in the searched band with its first reference edge on the first feedback edge. The committed sets give 1.35 to 1.68, 1.47 with the ff, 125 C set.
      - ``settling_formula`` at every corner, and a recorded run with the ff, 125 C set.
    * - RV-8
      - The pump's UP and DN balance, which sets the static phase offset, has no mismatch run.

@@ -22,6 +22,26 @@ def settled_frequency(edges, skip, settle_s, periods):
     return periods / (edges[first + periods] - edges[first])
 
 
+def divided_frequency(edges, ratio, start_s, start_hz):
+    """Oscillator frequency over each divided period, ratio times its rate, stamped at its end.
+
+    The trace opens with start_hz at start_s, the frequency when the loop closed.
+    """
+    edges = numpy.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not numpy.all(numpy.isfinite(edges)) or numpy.any(numpy.diff(edges) <= 0):
+        raise ValueError("edges must be strictly increasing finite times")
+    if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 1:
+        raise ValueError(f"ratio must be a whole number of at least 1, not {ratio!r}")
+    start_s = check_number(start_s, "start time")
+    start_hz = check_number(start_hz, "frequency at close", positive=True)
+    edges = edges[edges >= start_s]
+    if edges.size < 3:
+        raise ValueError("fewer than three divided edges after the start")
+    t = numpy.concatenate([[start_s], edges[1:]])
+    f = numpy.concatenate([[start_hz], ratio / numpy.diff(edges)])
+    return t, f
+
+
 def settle_ratio(settling_s, error_hz, tolerance_hz, zeta, omega_n):
     # settling time over ln(df/f_err)/(zeta omega_n)
     settling_s = check_number(settling_s, "settling time")

@@ -323,17 +323,44 @@ class FakeLoop:
     def natural(values, n):
         return 0.8, 2.5 / (0.8 * 0.4e-6)
 
+    @staticmethod
+    def search_band(values, n):
+        return 3
+
+
+class FakeSteps:
+    # the ring approaches 1200 MHz from 30 MHz away with a 0.4 us time constant after release
+    def __init__(self, sign, edges=True):
+        self.sign, self.edges, self.calls = sign, edges, []
+
+    def step_response(self, params_path, band, vctrl, ref_delay, release, stop, n, folder):
+        self.calls.append((band, vctrl, ref_delay))
+        if not self.edges:
+            return {"fb_edges": [release / 2]}
+        t = numpy.arange(release, stop, 50e-12)
+        elapsed = t - release
+        cycles = 16 * 75e6 * elapsed + self.sign * 30e6 * 0.4e-6 * (1 - numpy.exp(-elapsed / 0.4e-6))
+        return {"fb_edges": list(numpy.interp(numpy.arange(n, cycles[-1], n), cycles, t))}
+
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_settle_ratio_of_an_exponential_approach(sign):
-    target = 16 * 75e6
-    t = numpy.linspace(0, 10e-6, 10001)
-    close = 1e-6
-    ring = target + sign * 30e6 * numpy.exp(-numpy.maximum(t - close, 0) / 0.4e-6)
-    lock = {"trace": {"time_s": t, "ring_hz": ring}, "close_s": close}
-    assert pll_model.settle_ratio(lock, {}, FakeLoop) == pytest.approx(2.5, rel=1e-3)
-    with pytest.raises(BenchError, match="never closed"):
-        pll_model.settle_ratio({**lock, "close_s": None}, {}, FakeLoop)
+    # predicted ln(30 / 1.2) / (zeta omega_n) is ln(25) 0.16 us; settling ln(25) 0.4 us from release, less
+    # the first feedback period, so the ratio is 2.5 within a percent
+    steps = FakeSteps(sign)
+    values = {"vmid_v": 0.9, "_curves": {3: lambda v: 16 * 75e6 + sign * 30e6}}
+    assert pll_model.settle_ratio(steps, "set.txt", values, FakeLoop, "folder") == pytest.approx(2.5, rel=0.02)
+    # the searched band at vmid, and the second run's first reference edge on the probe's first fb edge
+    probe_first = next(t for t in steps.step_response(3, 3, 0.9, 1.0, pll_model.LOOP_RELEASE_S, 40e-9, 16, "")
+                       ["fb_edges"] if t > pll_model.LOOP_RELEASE_S)
+    assert steps.calls[0][:2] == (3, 0.9) and steps.calls[1][:2] == (3, 0.9)
+    assert steps.calls[1][2] == pytest.approx(probe_first)
+
+
+def test_settle_ratio_needs_a_feedback_edge():
+    values = {"vmid_v": 0.9, "_curves": {3: lambda v: 1.23e9}}
+    with pytest.raises(BenchError, match="no feedback edge"):
+        pll_model.settle_ratio(FakeSteps(1, edges=False), "set.txt", values, FakeLoop, "folder")
 
 
 def test_drift_figure_against_the_committed_set(capsys):

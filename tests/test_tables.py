@@ -60,3 +60,30 @@ def test_settled_frequency_needs_the_whole_window():
         settled_frequency(edges[::-1], 3, 5e-9, 4)
     with pytest.raises(ValueError, match="periods"):
         settled_frequency(edges, 3, 5e-9, 0)
+
+
+def test_divided_frequency_of_a_known_chirp():
+    from measure.tables import divided_frequency
+    # periods of 10, 8 and 5 ns divided by 16: 1.6, 2.0 and 3.2 GHz
+    edges = [1e-9, 11e-9, 19e-9, 24e-9]
+    t, f = divided_frequency(edges, 16, 0.5e-9, 1.1e9)
+    assert list(t) == pytest.approx([0.5e-9, 11e-9, 19e-9, 24e-9])
+    assert list(f) == pytest.approx([1.1e9, 1.6e9, 2.0e9, 3.2e9])
+    # edges before the start are dropped, so the first period counted begins at or after it
+    t, f = divided_frequency(edges, 8, 5e-9, 1.1e9)
+    assert list(t) == pytest.approx([5e-9, 19e-9, 24e-9])
+    assert list(f) == pytest.approx([1.1e9, 1.0e9, 1.6e9])
+
+
+@pytest.mark.parametrize("edges, ratio, start, hz, message", [
+    ([1e-9, 2e-9], 16, 0.0, 1e9, "fewer than three"),
+    ([1e-9, 3e-9, 2e-9, 4e-9], 16, 0.0, 1e9, "increasing"),
+    ([1e-9, float("nan"), 3e-9, 4e-9], 16, 0.0, 1e9, "increasing"),
+    ([1e-9, 2e-9, 3e-9, 4e-9], 0, 0.0, 1e9, "whole number"),
+    ([1e-9, 2e-9, 3e-9, 4e-9], 16.0, 0.0, 1e9, "whole number"),
+    ([1e-9, 2e-9, 3e-9, 4e-9], 16, 0.0, -1e9, "positive"),
+])
+def test_divided_frequency_rejects_bad_input(edges, ratio, start, hz, message):
+    from measure.tables import divided_frequency
+    with pytest.raises(ValueError, match=message):
+        divided_frequency(edges, ratio, start, hz)

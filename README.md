@@ -13,7 +13,7 @@ A type-II charge-pump PLL for the transmit side of a die-to-die link, designed a
 
 ## Results
 
-The table holds every row of the specification, the project's own rows and the drawn ring's row (`ring_top`), on the ring's extracted netlist (drawn by `layout/ring.py`, extracted by Magic with capacitance only) with the schematics of the other blocks and their estimated wire loads. `doc/results.py` generates it from `spec/values.csv` of the clean-clone run of `.ci/run` on two cores (`taskset -c 0,1`) of revision a04bbde, which runs `signoff run` on `signoff/pll.toml` and `signoff/ring.toml`. A `signoff run --release` of both on the same revision gave the same values to the last digit. Both configurations ended SIGNOFF PASS, and `signoff/pending` is empty: every row is met, the stretch rows for jitter and duty cycle too, the three faults of the PLL and the layout fault of the ring are caught, and the ring's layout has no DRC violation in the kit's KLayout deck or in Magic and matches its schematic. The logic's figures come from the `flow` bench (stock OpenROAD flow, timed at the slow and fast corners) and the `logic` bench, and stand in the tt column because those benches run once. The duty cycle spans the 20 mismatch samples at tt.
+The table holds every row of the specification, the project's own rows and the rows of the four drawn cells (`ring_top`, `tspc2_top`, `prescaler_top`, `outbuf_edge`), on the extracted netlists of the ring, the divide-by-2, the monitor prescaler and the output buffer (drawn by the scripts in `layout/`, extracted by Magic with capacitance only) with the schematics of the other blocks and their estimated wire loads. `doc/results.py` generates it from the `spec/values.csv` files of the clean-clone run of `.ci/run` on 8 cores of revision RESULTS_REV, which runs `signoff run` on `signoff/pll.toml` and on the four drawn cells' configurations. RESULTS_VERDICT The logic's figures come from the `flow` bench (stock OpenROAD flow, timed at the slow and fast corners) and the `logic` bench, and stand in the tt column because those benches run once. The duty cycle spans the 20 mismatch samples at tt. `signoff/pending` lists the two supply rows, whose benches come with the oscillator's regulator, and the rows of the pump and the phase detector's flip-flop, which are not drawn yet.
 
 | Row | Limit | Unit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ The table holds every row of the specification, the project's own rows and the d
 | temperature_no_search | ≤ 0 |  | 0 |  |  | temperature | model | met |
 | ring_top | ≥ 1200 | MHz | 1784.38 | 1407.11 | 2329.62 | ring_alone | extracted ring | met |
 
-The `loop` bench starts the whole transistor PLL at N = 16 in the band that the search picks on the fitted model, with Vctrl 20 mV from lock and about 1.65 ns of phase error, runs it for 0.9 us, and compares the model's phase-error trajectory from the same preset with the transistors'. The `model` bench measures every block on the same corner's netlist, fits the parameter set, and runs the sampled loop model, the jitter estimate and the real-number model from reset release. The `logic` bench runs the RTL around the block models in Icarus, and the `temperature` bench holds lock in the model while the ring and V-to-I tables ramp from one temperature extreme to the other. The `duty` bench runs the extracted ring at 1200 MHz with 20 fixed-seed mismatch samples at tt and prints the duty cycle at clk_out. The `flow` bench takes the logic through the kit's stock OpenROAD flow and times the routed block at the slow and fast corners.
+The `loop` bench runs the ring in every band at vmid, picks the band from those counts as the logic's search does, and measures that band over the Vctrl grid, so that it measures only what its band choice and the model comparison need. It then starts the whole transistor PLL at N = 16 in that band, with Vctrl 20 mV from lock and about 1.65 ns of phase error, runs it for 0.8 us, and compares the model's phase-error trajectory from the same preset with the transistors'. The `model` bench measures every block on the same corner's netlist, fits the parameter set, and runs the sampled loop model, the jitter estimate and the real-number model from reset release. The `logic` bench runs the RTL around the block models in Icarus, and the `temperature` bench holds lock in the model while the ring and V-to-I tables ramp from one temperature extreme to the other. The `duty` bench runs the extracted ring and output buffer at 1200 MHz with 20 fixed-seed mismatch samples at tt and prints the duty cycle at clk_out. Each drawn cell's configuration runs DRC, LVS and extraction and one bench on the cell alone (`ring_alone`, `tspc2_alone`, `prescaler_alone`, `outbuf_alone`). The `flow` bench takes the logic through the kit's stock OpenROAD flow and times the routed block at the slow and fast corners.
 
 Further documents: `doc/datasheet.md` (pins, registers, start-up and self-test, blocks, layout, the logic's implementation, performance at every corner, crossings and the release status), `doc/design_review.rst` (the reviews of the plan, of the first loop, of the layout and of the logic's flow, and what covers each finding), and `doc/failures.md` (design failures met, and where the circuits moved the plan).
 

@@ -184,7 +184,7 @@ The table holds every row of the specification, the project's own rows and the d
 
 ### Loop on transistors
 
-The `loop` bench starts the whole transistor PLL at N = 16 in the band that the band search picks on the fitted model, with Vctrl 20 mV above the lock point and about 1.65 ns of phase error, and runs it for 0.9 us. The model bench's fit of the same netlist gives the band, the lock point and Kv.
+The `loop` bench runs the ring in every band at vmid and picks the band from those counts as the band search does, then measures that band over the Vctrl grid and fits the parameter set, in which the other bands' tables are those of the committed set, since the loop never leaves the picked band. It starts the whole transistor PLL at N = 16 in that band, with Vctrl 20 mV above the lock point and about 1.65 ns of phase error, and runs it for 0.8 us. The fit gives the lock point and Kv.
 
 | Loop at N = 16, 1200 MHz (`loop` bench) | tt | ss | ff |
 |---|---|---|---|
@@ -213,7 +213,7 @@ The phase errors are those of a noiseless transient, so they hold no random jitt
 | fit against the committed parameter set (%) | 0.022 | 0.020 | 0.022 |
 | N of 8 to 16 at which fb does not divide by N | 0 | 0 | 0 |
 
-Lock takes 2.13 us of BIAS, four search windows of about 0.9 us and about 2.2 us from CLOSE to the lock detector's fourth agreeing window. The settling ratio depends on the phase of the reference at CLOSE, so it moved from 0.63 to 0.58 at ff when the band search and the lock detector gained two cycles each. The parameter set fitted at ff and 125 C, which is not a CI corner, gives 0.43 (`make fit`), under the row's 0.5, because that loop settles faster than the formula predicts. The plot `doc/lock_from_reset.png` shows the band code, Vctrl and the sequencer state of the tt run.
+Lock takes 2.13 us of BIAS, four search windows of about 0.9 us and about 2.2 us from CLOSE to the lock detector's fourth agreeing window. The settling ratio is read from a frequency step, as the formula assumes: the model closes the loop at vmid in the searched band with its first reference edge on the first feedback edge, so that it starts with no phase error, and the ring's frequency is read from each feedback period. Read from the run from reset instead, it followed the reference's phase at CLOSE (0.63 and 0.58 at ff for two search lengths, 0.43 with the set fitted at ff and 125 C). From the step, the committed parameter sets give 1.43, 1.63 and 1.35 at tt, ss and ff, and 1.42, 1.68, 1.53, 1.63, 1.35 and 1.47 with the sets fitted at tt -40 C, tt 125 C, ss -40 C, ss 125 C, ff -40 C and ff 125 C (the bench's function run on the committed sets of revision RESULTS_REV, model). The plot `doc/lock_from_reset.png` shows the band code, Vctrl and the sequencer state of the tt run.
 
 ### Random jitter (estimate)
 
@@ -350,7 +350,7 @@ Every row of the specification, the drawn ring's row and the project's own rows 
 
 - The ring alone is drawn. Every other block is simulated as its schematic with estimated wire loads, so their parasitics are estimates, and the ring's extraction has capacitance only.
 - The ring's layout was not checked against the antenna or density rules, and the ring's own configuration runs no mismatch. In the PLL's configuration the duty bench is the one mismatch run, at tt, with the extracted ring among its devices.
-- The margins are thinnest on the duty cycle (0.42 % above its lower limit in sample 9), on the settling ratio at ff (0.58 against 0.5, and 0.43 with the set fitted at ff and 125 C, outside the CI corners), and on the slow corner's hold slack (+0.03 ns).
+- The margins are thinnest on the duty cycle (0.42 % above its lower limit in sample 9), and on the slow corner's hold slack (+0.03 ns).
 - The reference spur at ss is read from the last 20 cycles of a 0.9 us run in which the loop still moves by 9 ps, so -55.1 dBc is an upper bound.
 - The logic's power is the flow's estimate at the unlocked clock rates, not a simulation, and with it the macro and the logic together reach the power row's 15 mW.
 - The clean-clone CI run takes 103 minutes on two cores, over the project's aim of 90 (see the README).

@@ -218,7 +218,7 @@ The first complete clean-clone run with every bench in place (revision f24c58b, 
 
 ## Settling ratio under 0.5 at ff and 125 C
 
-After the band search and the lock detector each gained two reference cycles, the model's settling ratio moved from 0.63 to 0.58 at ff and from 0.50 to 0.43 with the set fitted at ff and 125 C (`make fit`), which is not a CI corner. The ratio depends on the reference's phase at CLOSE, which the two cycles moved, and a ratio under 1 means the loop settles faster than the formula predicts. Not fixed: the CI corners hold the row, and the case stands in the datasheet's status.
+After the band search and the lock detector each gained two reference cycles, the model's settling ratio moved from 0.63 to 0.58 at ff and from 0.50 to 0.43 with the set fitted at ff and 125 C (`make fit`), which is not a CI corner. The ratio depends on the reference's phase at CLOSE, which the two cycles moved, and a ratio under 1 means the loop settles faster than the formula predicts. Fixed: the model bench now reads the ratio from a frequency step with the phase aligned, as the formula assumes (the model closes at vmid in the searched band with its first reference edge on the first feedback edge), which gives 1.35 to 1.68 over the nine committed sets, 1.47 with the ff, 125 C set.
 
 ## Prescaler too slow with full-width tracks
 
@@ -239,6 +239,10 @@ DRC and LVS found three errors in the first drawings. A vss tap in the divide-by
 ## Post command broken by the shell
 
 The output buffer bench's post command passed `v(ring)` unquoted, and signoff runs the command through bash, which stopped on a syntax error. The check failed rather than passing. The argument is quoted.
+
+## fb_divides_low missed at ss with the drawn dividers
+
+The first clean-clone run with the drawn divide-by-2, prescaler and output buffer (revision 7ec9778) printed `fb_divides_low = 0` at ss. Bands 1 and 2 at Vctrl = 0 V ran at 312 and 230 MHz, slower than the windows guessed from band 0's ratio, so their runs held 53 and 61 ring edges and only three fb edges, although every fb period spanned exactly 16 ring periods. This is the case of RV-6, seen at `ff_hot` before. The ring bench now measures each end run's frequency, and a run that held fewer than 1.05 times its 60 cycles runs again for 1.1 times its cycles at that frequency.
 
 # Where the circuits moved the plan
 
