@@ -94,7 +94,7 @@ fit: layout | build
 
 # each block's shortest bench at the crossing corners, outside CI
 crossings: layout | build
-	signoff sim crossings/crossings.toml ring pump pfd divider -j 3 --out build/signoff/crossings | tee build/crossings.log
+	signoff sim crossings/crossings.toml ring pump pfd divider -j $(JOBS) --out build/signoff/crossings | tee build/crossings.log
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import itertools
 import math
 import os
 import re
@@ -10,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import params  # noqa: E402
+from model import loop, params  # noqa: E402
 
 F_REF = 75e6
 RATIOS = (8, 10, 12, 14, 16)
@@ -67,12 +68,16 @@ def search_counts(values):
     return [interpolate(grid, curve, values["vmid_v"]) * scale for curve in curves]
 
 
-def closest_bands(counts, target, tolerance=BAND_TOLERANCE):
-    # bands as close to the target as the closest one, within the window's count resolution
-    errors = [abs(count - target) for count in counts]
-    best = min(errors)
-    near = [band for band, error in enumerate(errors) if error <= best + tolerance]
-    return min(near), max(near)
+def searched_bands(counts, n, tolerance=BAND_TOLERANCE):
+    # lowest and highest band that the search's rule picks with every count moved by up to the
+    # window's count resolution
+    if len(counts) != 8:
+        raise BenchError(f"{len(counts)} band counts, expected 8")
+    picks = set()
+    for shifts in itertools.product((-tolerance, 0.0, tolerance), repeat=8):
+        moved = [count + shift for count, shift in zip(counts, shifts)]
+        picks.add(loop.search(lambda band: moved[band], n))
+    return min(picks), max(picks)
 
 
 def reachable(counts, target):
@@ -98,11 +103,11 @@ def calibration_set(values, n):
 
 
 def end_band_set(values, n, band, ratio):
-    # the end band alone nearest, its count at mid-rail a given ratio of the target
+    # the end band alone picked, its count at mid-rail a given ratio of the target
     factor = ratio * 4 * n / search_counts(values)[band]
     copy = scaled(values, factor)
-    if closest_bands(search_counts(copy), 4 * n) != (band, band):
-        raise BenchError(f"band {band} is not the only closest band of the scaled set")
+    if searched_bands(search_counts(copy), n) != (band, band):
+        raise BenchError(f"band {band} is not the only band that the search picks on the scaled set")
     return copy
 
 
@@ -288,10 +293,10 @@ def cases(sets, folder):
     tt = sets["tt"]
     plan = [("band_search", None, ["+tables=2000"]), ("lock_detect", None, [])]
     for n in RATIOS:
-        low, high = closest_bands(search_counts(params.read(tt)), 4 * n)
+        low, high = searched_bands(search_counts(params.read(tt)), n)
         plan.append((f"lock_tt_n{n}", tt, ["+case=lock", f"+n={n}", f"+band_low={low}", f"+band_high={high}"]))
     for corner, n in (("ff", 8), ("ss", 16)):
-        low, high = closest_bands(search_counts(params.read(sets[corner])), 4 * n)
+        low, high = searched_bands(search_counts(params.read(sets[corner])), n)
         plan.append((f"lock_{corner}_n{n}", sets[corner],
                      ["+case=lock", f"+n={n}", f"+band_low={low}", f"+band_high={high}", "+selftest=0"]))
 
@@ -312,7 +317,7 @@ def cases(sets, folder):
                  f"tt set scaled so that band {OVERRIDE_BAND} tops out 2.5 % under N = 16")
     plan.append(("override", short, ["+case=override", "+n=16", f"+forced={OVERRIDE_BAND}"]))
 
-    low, high = closest_bands(search_counts(values), 64)
+    low, high = searched_bands(search_counts(values), 16)
     plan.append(("stop", tt, ["+case=stop", "+n=16"]))
     plan.append(("stop_search", tt, ["+case=stop_search", "+n=16", f"+stop_ns={SEARCH_STOP_NS}",
                                      f"+band_low={low}", f"+band_high={high}"]))

@@ -4,11 +4,13 @@ output buffer alone at 1200 mhz, driven like the ring's output stage, into 0.5 p
 
 .param fin = 1.2e9
 .param edge = 100p
+* high time of the source, trimmed below so that the driver's output runs at 50 %
+.param width = {0.5/1.2e9 - 100p}
 
 vsup vdd 0 {vdd}
 
 * the ring's last node through its own source impedance
-vclk clk_src 0 pulse(0 {vdd} 0.2n {edge} {edge} {0.5/fin - edge} {1/fin})
+vclk clk_src 0 pulse(0 {vdd} 0.2n {edge} {edge} {width} {1/fin})
 rclk clk_src clk 1k
 
 * the ring's output inverter
@@ -30,7 +32,32 @@ cload clk_out 0 0.5p
 .control
 set num_threads=1
 
-* 3 ns to settle, then 12 cycles
+* 3 ns to settle, then 12 cycles. the driver's edges are uneven, so two runs trim the source's high
+* time until the ring node's high time, measured over five cycles, is half a period
+let fin = 1.2e9
+let width = 0.5/fin - 100e-12
+let pass = 0
+while pass < 2
+  tran 2p 13.2n 0 2p
+  let th = v(vdd)[0]/2
+  let t_high = -1
+  let t_cycle = -1
+  * the ring node falls first, so the fifth fall ends the high time that the fourth rise starts
+  meas tran t_high trig v(ring) val=$&th rise=4 targ v(ring) val=$&th fall=5
+  meas tran t_cycle trig v(ring) val=$&th rise=4 targ v(ring) val=$&th rise=9
+  if t_high > 0 and t_cycle > 0
+    let high_share = t_high / (t_cycle / 5)
+  else
+    echo "outbuf bench: the ring node's high time was not measured"
+    quit 1
+  end
+  * the inverter's output is high while its input is low, so a short output needs a shorter input pulse
+  let width = width - (0.5 - high_share) * t_cycle / 5
+  alterparam width = $&width
+  reset
+  destroy all
+  let pass = pass + 1
+end
 tran 2p 13.2n 0 2p
 set wr_singlescale
 set wr_vecnames

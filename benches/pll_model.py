@@ -46,6 +46,8 @@ LOOP_RELEASE_S = 5e-9
 LOOP_STOP_S = 0.8e-6
 # the frequency-step run for the settling ratio; the loop settles in under 1 us at every corner
 SETTLE_STEP_S = 4e-6
+# the temperature sets are held to a fresh run of every band at this grid point
+SET_CHECK_V = 1.05
 LOCKED_CYCLES = 20
 COUNT_CYCLES = 16
 
@@ -467,6 +469,48 @@ def measure_blocks(env, bench):
     return measured, values, committed_file, committed, cpu
 
 
+def set_drift_pct(fresh, committed, point):
+    # largest difference of the fresh ring frequencies from the set's table at one grid point, in %
+    count = int(committed["vco_points"])
+    if not 0 <= point < count:
+        raise BenchError(f"grid point {point} is not in the set's {count} points")
+    if sorted(fresh) != list(BANDS):
+        raise BenchError(f"fresh frequencies for bands {sorted(fresh)}, expected {list(BANDS)}")
+    worst = 0.0
+    for band in BANDS:
+        stored = params.table(committed, f"vco_f_{band}", count)[point]
+        if not isinstance(stored, float) or stored <= 0 or not fresh[band] > 0:
+            raise BenchError(f"band {band}: no positive frequency to compare ({stored!r}, {fresh[band]!r})")
+        worst = max(worst, abs(fresh[band] / stored - 1) * 100)
+    return worst
+
+
+def temperature_set_drift(env):
+    # a temperature set's ring, run again at its temperature: every band at the grid point by which the
+    # slower bands lock, compared with the set's table there
+    committed_file = committed_path(env["corner"], env["temp"])
+    if not committed_file.exists():
+        raise BenchError(f"no committed parameter set {committed_file.relative_to(ROOT)}")
+    committed = params.read(committed_file)
+    grid = params.table(committed, "vco_v", int(committed["vco_points"]))
+    if SET_CHECK_V not in grid:
+        raise BenchError(f"{committed_file.relative_to(ROOT)} has no grid point at {SET_CHECK_V} V")
+    point = grid.index(SET_CHECK_V)
+    guess, low, high = prior_frequency(env["corner"], committed)
+    runs = []
+    for band in BANDS:
+        run = {"name": f"set_b{band}", "band": band, "vctrl": SET_CHECK_V, "m": 7}
+        run.update(window(guess(band, SET_CHECK_V), low, high, 0))
+        runs.append(run)
+    measured = measure_runs(env["folder"], env["vdd"], runs, "set")
+    fresh = {band: measured[f"set_b{band}"][1] for band in BANDS}
+    print(f"{committed_file.relative_to(ROOT)} at {SET_CHECK_V} V: "
+          + ", ".join(f"band {band} {fresh[band] / 1e6:.1f} MHz against "
+                      f"{params.table(committed, f'vco_f_{band}', len(grid))[point] / 1e6:.1f}" for band in BANDS),
+          file=sys.stderr)
+    return {"set_drift_pct": set_drift_pct(fresh, committed, point)}
+
+
 def print_figures(results):
     for name, value in results.items():
         if isinstance(value, int):
@@ -672,12 +716,15 @@ def model_comparison(env, preset):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
-        print("usage: python3 benches/pll_model.py model|loop", file=sys.stderr)
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop", "tempset"):
+        print("usage: python3 benches/pll_model.py model|loop|tempset", file=sys.stderr)
         return 2
     bench = sys.argv[1]
     try:
         env = environment()
+        if bench == "tempset":
+            print_figures(temperature_set_drift(env))
+            return 0
         measured, values, committed_file, committed, cpu = measure_blocks(env, bench)
         print(f"block measurements and fit: {cpu:.0f} s of CPU ("
               + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in CPU_SECONDS.items()) + ")",

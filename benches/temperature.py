@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -10,7 +11,9 @@ from model import run_sv  # noqa: E402
 
 PROCESSES = ["tt", "ss", "ff"]
 DIRECTIONS = ["cold_to_hot", "hot_to_cold"]
-N = 16
+RATIOS = (8, 10, 12, 14, 16)
+# two Icarus runs at a time
+WORKERS = 2
 
 # the model locks by 8.3 us; the tables then move over 20 us, far faster than a die warms
 RAMP_START_US = 12.0
@@ -28,28 +31,34 @@ def worst(holds):
     }
 
 
+def run_case(folder, process, direction, n):
+    cold = ROOT / "model" / "params" / f"{process}_cold.txt"
+    hot = ROOT / "model" / "params" / f"{process}_hot.txt"
+    try:
+        return run_sv.temperature_hold(str(cold), str(hot), n, direction, str(folder / process),
+                                       ramp_start_us=RAMP_START_US, ramp_us=RAMP_US, after_us=AFTER_US)
+    except (run_sv.SimulationError, OSError, ValueError) as error:
+        sys.exit(f"temperature: {process} {direction} N = {n}: {error}")
+
+
 def main():
     if not os.environ.get("SIGNOFF_DIR"):
         sys.exit("temperature: SIGNOFF_DIR not set")
     folder = Path(os.environ["SIGNOFF_DIR"]) / "temperature"
     folder.mkdir(parents=True, exist_ok=True)
 
+    cases = [(process, direction, n) for process in PROCESSES for direction in DIRECTIONS for n in RATIOS]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda case: run_case(folder, *case), cases))
+
     holds = []
-    for process in PROCESSES:
-        cold = ROOT / "model" / "params" / f"{process}_cold.txt"
-        hot = ROOT / "model" / "params" / f"{process}_hot.txt"
-        for direction in DIRECTIONS:
-            try:
-                result = run_sv.temperature_hold(str(cold), str(hot), N, direction, str(folder),
-                                                 ramp_start_us=RAMP_START_US, ramp_us=RAMP_US, after_us=AFTER_US)
-            except (run_sv.SimulationError, OSError, ValueError) as error:
-                sys.exit(f"temperature: {process} {direction}: {error}")
-            hold = result["hold"]
-            holds.append(hold)
-            name = f"{process}_{direction}"
-            print(f"{name}_band = {result['band']}")
-            print(f"{name}_vctrl_low_v = {hold['vctrl_low']:.4f}")
-            print(f"{name}_vctrl_high_v = {hold['vctrl_high']:.4f}")
+    for (process, direction, n), result in zip(cases, results):
+        hold = result["hold"]
+        holds.append(hold)
+        name = f"{process}_{direction}_n{n}"
+        print(f"{name}_band = {result['band']}")
+        print(f"{name}_vctrl_low_v = {hold['vctrl_low']:.4f}")
+        print(f"{name}_vctrl_high_v = {hold['vctrl_high']:.4f}")
 
     for name, value in worst(holds).items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")

@@ -170,13 +170,13 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
    * - RV-11
      - The ``temperature`` bench judges N = 16 alone. At ss, N = 10 searched at 125 C locks in band 2 at 1.061 V and needs 1.340 V at -40 C, 10 mV inside the window.
      - medium
-     - Open. The bench is to run every N, and a case with under 50 mV to either end of the window changes the search's choice or the band plan.
-     - ``temperature_low`` and ``temperature_high`` over every N.
+     - The bench runs every N, process and direction (30 holds). The search now keeps the faster band while its count lies within a fifth over the target, so that ss N = 10 locks in band 1 (0.634 V at 125 C, 0.803 V at -40 C); on the committed sets every case keeps at least 138 mV to either end. The rule's boundary lies within 1.4 counts of two ss cases, so a band plan with smaller steps stays the lasting fix, listed in the failure notes.
+     - ``temperature_low`` and ``temperature_high`` over every N; the logic bench's search cases and ``tb_band_search``.
    * - RV-12
      - The ``temperature`` bench reads the committed sets ``tt_cold``, ``tt_hot``, ``ss_cold`` and ``ff_hot``, which no row holds to a fresh fit.
      - medium
-     - Open. A row is to hold each of them to a fresh measurement of the searched band at its temperature, with a planted stale set. All nine sets were refitted with the three newly drawn cells (``make fit``).
-     - That row, once built.
+     - The ``tempset`` bench runs the ring in every band at 1.05 V at each set's temperature and prints the largest difference from the set's table there; rows ``temperature_sets_tt`` (tt at -40 and 125 C), ``temperature_set_ss_cold`` and ``temperature_set_ff_hot`` hold it to 1 %, as ``fit_current`` holds the corners' own sets. A planted stale set (the 125 C set with the 27 C ring tables) differs by up to 3.3 %. About 2.3 CPU minutes a temperature.
+     - The three rows, and the fault ``stale_temperature_set.patch`` on ``temperature_sets_tt``.
    * - LY-4
      - In the first prescaler drawing every track ran the whole width of its stage, so each clock net carried about 10 fF and each qb about 7 fF, and the prescaler divided only up to 1850 MHz at ss.
      - medium

@@ -13,6 +13,8 @@ BANDS = 8
 TRIM_RESET = 4
 SEARCH_CYCLES = 64
 PRESCALE = 16
+# the faster band is kept while its count exceeds the target by at most 1/NEAR_SHARE of it
+NEAR_SHARE = 5
 BANDWIDTH_LIMITS = (2.5e6, 6e6)
 
 REQUIRED = ["vco_points", "vco_pole_hz", "pump_points", "vmid_v", "filter_rz_ohm", "filter_cz_f",
@@ -108,9 +110,13 @@ def search(count, n):
         if counted(code | bit) >= target:
             code |= bit
 
-    # then the next slower band if it is strictly closer
+    # the faster band stays when it is within a fifth of the target: it locks below vmid, where the
+    # curve is steep, and leaves the top of the window to the cold drift of the slow corner
     if code == BANDS - 1:
         return code
+    if 0 <= NEAR_SHARE * (counted(code) - target) <= target:
+        return code
+    # else the next slower band if it is strictly closer
     slower = code + 1
     return slower if abs(counted(slower) - target) < abs(counted(code) - target) else code
 

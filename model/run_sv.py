@@ -4,6 +4,7 @@ import json
 import os
 import re
 import subprocess
+import threading
 import sys
 from pathlib import Path
 
@@ -46,7 +47,7 @@ def compile_bench(top, sources, folder):
     if image.is_file() and all(image.stat().st_mtime > Path(path).stat().st_mtime for path in sources):
         return image
     # written aside and renamed, so that runs sharing the folder never see half an image
-    partial = folder / f"{top}.vvp.{os.getpid()}"
+    partial = folder / f"{top}.vvp.{os.getpid()}.{threading.get_ident()}"
     command = ["iverilog", "-g2012", "-s", top, "-o", str(partial)] + [str(path) for path in sources]
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=300)

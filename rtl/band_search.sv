@@ -31,13 +31,20 @@ module band_search (
       default: trial = code;
     endcase
 
-  // closer of final and next slower band, judged over two more cycles to meet the slow corner
+  // final band, or the next slower one where it is closer and the final band is more than a fifth
+  // over the target, judged over two more cycles to meet the slow corner
   logic [10:0] error_code, error_slower;
   logic pick_slower, far_code, far_slower;
   logic [9:0] final_count;
 
   function automatic logic [10:0] distance(input logic [9:0] count, input logic [9:0] goal);
     return count >= goal ? {1'b0, count - goal} : {1'b0, goal - count};
+  endfunction
+
+  // a faster band within a fifth over the target stays: it locks below vmid, which leaves the top of
+  // the control range to the slow corner's cold drift
+  function automatic logic within_fifth(input logic [9:0] count, input logic [9:0] goal);
+    return count >= goal && 5 * {3'd0, count - goal} <= {3'd0, goal};
   endfunction
 
   function automatic logic too_far(input logic [10:0] error, input logic [9:0] goal);
@@ -111,7 +118,7 @@ module band_search (
               end
             end
           COMPARE: begin
-            pick_slower <= slower_valid && error_slower < error_code;
+            pick_slower <= slower_valid && error_slower < error_code && !within_fifth(final_count, target);
             far_code <= too_far(error_code, target);
             far_slower <= too_far(error_slower, target);
             state <= CHOOSE;

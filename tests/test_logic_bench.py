@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from benches.logic import (BenchError, calibration_set, closest_bands, compile_messages, end_band_set, mapped_cells,
+from benches.logic import (BenchError, calibration_set, searched_bands, compile_messages, end_band_set, mapped_cells,
                            override_set, parse, reachable, search_counts, summary, synthesis_cells, yosys_environment)
 
 CASES = Path(__file__).parent / "cases"
@@ -40,11 +40,25 @@ def test_search_counts_reject_a_descending_grid():
         search_counts(values)
 
 
-def test_closest_bands():
-    assert closest_bands([64.0, 51.2, 41.0, 32.8], 52) == (1, 1)
-    assert closest_bands([64.0, 51.2, 41.0, 32.8], 46) == (1, 2)
-    assert closest_bands([32.8, 41.0, 51.2, 64.0], 52) == (2, 2)
-    assert closest_bands([70.0, 60.0, 50.0], 20) == (2, 2)
+def test_searched_bands():
+    # 50.5 is within a fifth over 48, so band 2 stays, however the counts move by 1.5
+    assert searched_bands([80, 70, 50.5, 45, 38, 30, 25, 20], 12) == (2, 2)
+    # 57.5 lies 9.5 over 48, within the fifth of 9.6, but at 59 band 2 at 40 is nearer
+    assert searched_bands([80, 57.5, 40, 35, 30, 25, 20, 15], 12) == (1, 2)
+    # 35 and 70 lie within a fifth over 32 and 64, so bands 5 and 1 stay
+    assert searched_bands([80, 70, 50, 45, 40, 35, 30, 20], 8) == (5, 5)
+    assert searched_bands([80, 70, 60, 55, 50, 45, 40, 35], 16) == (1, 1)
+    # 62 lies 14 over 48, beyond the fifth, so the nearer band 3 at 45 is picked
+    assert searched_bands([90, 85, 62, 45, 40, 35, 30, 25], 12) == (3, 3)
+    # no band reaches 64 counts, so band 0 is the end band
+    assert searched_bands([50, 45, 40, 35, 30, 25, 20, 15], 16) == (0, 0)
+
+
+def test_searched_bands_needs_eight_counts():
+    with pytest.raises(BenchError, match="expected 8"):
+        searched_bands([64.0, 51.2, 41.0, 32.8], 12)
+    with pytest.raises(ValueError, match="N = 9"):
+        searched_bands([80, 70, 60, 55, 50, 45, 40, 35], 9)
 
 
 def test_reachable_at_fifteen_percent():
@@ -66,10 +80,10 @@ def test_calibration_set_misses_every_band():
 def test_end_band_set_puts_one_end_band_nearest():
     counts = search_counts(end_band_set(ring_values(1.2e9), 8, 7, 1.0875))
     assert counts[7] == pytest.approx(34.8)
-    assert closest_bands(counts, 32) == (7, 7)
+    assert searched_bands(counts, 8) == (7, 7)
     counts = search_counts(end_band_set(ring_values(1.2e9), 16, 0, 0.9))
     assert counts[0] == pytest.approx(57.6)
-    with pytest.raises(BenchError, match="not the only closest"):
+    with pytest.raises(BenchError, match="not the only band"):
         end_band_set(ring_values(1.2e9), 16, 3, 1.3)
 
 

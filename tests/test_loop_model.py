@@ -59,31 +59,37 @@ def test_missing_trim_code_fails():
 def test_band_search_follows_the_count_rule():
     params = lines()
     assert loop.monitor_count(params, 1) == pytest.approx(4 * 1320 / 75)
-    assert loop.search_band(params, 16) == 2
-    assert loop.search_band(params, 8) == 6
-    for n in loop.RATIOS:
-        nearest = min(range(8), key=lambda band: abs(MID_RAIL[band] - n * 75e6))
-        assert loop.search_band(params, n) == nearest
+    # every target lies within a fifth under the slowest band that reaches it, which is kept:
+    # 1320 MHz for 1200, though 1100 MHz is nearer
+    assert [loop.search_band(params, n) for n in loop.RATIOS] == [6, 4, 3, 2, 1]
+
+
+def mid_rail_set(frequencies):
+    values = parameter_file.read(LINES)
+    for band, f_mid in enumerate(frequencies):
+        for k, scale in enumerate([0.5, 1.0, 1.5]):
+            values[f"vco_f_{band}_{k}"] = f_mid * scale
+    return loop.load(values)
+
+
+def test_band_search_keeps_the_faster_band_within_a_fifth():
+    # the third window's code is band 3 at 51.2 counts, within a fifth over the target of 48;
+    # band 4 at 46.9 is nearer, but the faster band stays
+    params = mid_rail_set([1600e6, 1320e6, 1100e6, 960e6, 880e6, 700e6, 600e6, 500e6])
+    assert loop.monitor_count(params, 3) == pytest.approx(51.2)
+    assert loop.monitor_count(params, 4) == pytest.approx(46.93333, rel=1e-5)
+    assert loop.search_band(params, 12) == 3
 
 
 def test_band_search_takes_the_neighbour_when_it_is_closer():
-    # the third window's code is band 3; band 4 is nearer the target of 48 counts
-    values = parameter_file.read(LINES)
-    for band, f_mid in enumerate([1600e6, 1320e6, 1100e6, 960e6, 880e6, 700e6, 600e6, 500e6]):
-        for k, scale in enumerate([0.5, 1.0, 1.5]):
-            values[f"vco_f_{band}_{k}"] = f_mid * scale
-    params = loop.load(values)
-    assert loop.monitor_count(params, 3) == pytest.approx(51.2)
-    assert loop.monitor_count(params, 4) == pytest.approx(46.93333, rel=1e-5)
+    # band 3 counts 58.1, more than a fifth over 48, and band 4 at 46.9 is nearer
+    params = mid_rail_set([1600e6, 1320e6, 1150e6, 1090e6, 880e6, 700e6, 600e6, 500e6])
     assert loop.search_band(params, 12) == 4
 
 
 def test_band_search_keeps_the_faster_band_on_a_tie():
-    values = parameter_file.read(LINES)
-    for band, f_mid in enumerate([1600e6, 1320e6, 975e6, 825e6, 700e6, 600e6, 500e6, 450e6]):
-        for k, scale in enumerate([0.5, 1.0, 1.5]):
-            values[f"vco_f_{band}_{k}"] = f_mid * scale
-    params = loop.load(values)
+    # 1100 and 700 MHz lie 200 MHz either side of 900
+    params = mid_rail_set([1600e6, 1320e6, 1100e6, 700e6, 650e6, 600e6, 550e6, 500e6])
     assert loop.monitor_count(params, 2) - 48 == pytest.approx(48 - loop.monitor_count(params, 3))
     assert loop.search_band(params, 12) == 2
 
@@ -95,13 +101,14 @@ def test_textbook_second_order_loop():
     vctrl = 1.8 * (1200 / 1100 - 0.5)
     omega = math.sqrt(0.01 * (vctrl + 0.3) / 33600 * 1100e6 / 1.8 / 16 / 30e-12)
     zeta = 100e3 * 30e-12 * omega / 2
-    assert loop.natural(params, 16) == pytest.approx((zeta, omega), rel=1e-4)
+    model = loop.Loop(params, 16, 2)
+    assert model.natural() == pytest.approx((zeta, omega), rel=1e-4)
 
     core = 1 + 2 * zeta ** 2
     bandwidth = omega * math.sqrt(core + math.sqrt(core ** 2 + 1)) / (2 * math.pi)
     x = (math.sqrt(1 + 8 * zeta ** 2) - 1) / (4 * zeta ** 2)
     peak = (1 + 4 * zeta ** 2 * x) / ((1 - x) ** 2 + 4 * zeta ** 2 * x)
-    measured_bw, measured_peak = loop.bandwidth_peaking(params, 16)
+    measured_bw, measured_peak = model.bandwidth_peaking()
     assert measured_bw == pytest.approx(bandwidth, rel=0.01)
     assert measured_peak == pytest.approx(10 * math.log10(peak), abs=0.03)
 
@@ -245,9 +252,16 @@ def test_search_from_counts_and_frequencies():
     assert loop.count_from_frequency(600e6) == pytest.approx(32)
     faster = {0: 90, 1: 70, 2: 65, 3: 55, 4: 50, 5: 40, 6: 35, 7: 30}
     assert loop.search(faster.get, 16) == 2
-    # the slower band wins only when strictly closer
-    assert loop.search({**faster, 3: 63.5}.get, 16) == 3
-    assert loop.search({**faster, 3: 63}.get, 16) == 2
+    # within a fifth over the target the faster band stays, however near the slower one
+    assert loop.search({**faster, 3: 63.5}.get, 16) == 2
+    # at N = 10 (40 counts) the boundary is 48: at 48 band 2 stays, at 49 band 3 at 39 is nearer
+    tens = {0: 90, 1: 70, 2: 48, 3: 39, 4: 30, 5: 25, 6: 20, 7: 15}
+    assert loop.search(tens.get, 10) == 2
+    assert loop.search({**tens, 2: 49}.get, 10) == 3
+    # beyond the fifth the slower band wins only when strictly closer
+    beyond = {0: 90, 1: 85, 2: 78, 3: 55, 4: 50, 5: 40, 6: 35, 7: 30}
+    assert loop.search(beyond.get, 16) == 3
+    assert loop.search({**beyond, 3: 50}.get, 16) == 2
     assert loop.search(lambda band: 100, 16) == 7
     assert loop.search(lambda band: 10, 8) == 0
     with pytest.raises(ValueError, match="N = 9"):

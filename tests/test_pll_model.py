@@ -502,3 +502,46 @@ def test_model_without_a_feedback_edge_fails(monkeypatch, tmp_path):
     preset = {"band": 2, "vctrl_start": 0.87, "ref_edges": [8.8e-9], "errors": [-1.468e-9]}
     with pytest.raises(BenchError, match="model's divider gave no feedback edge"):
         pll_model.model_comparison({"folder": tmp_path}, preset)
+
+
+def stored_set(frequencies):
+    values = {"vco_points": 2.0}
+    for band, f_hz in enumerate(frequencies):
+        values[f"vco_f_{band}_0"] = 1e8
+        values[f"vco_f_{band}_1"] = f_hz
+    return values
+
+
+def test_set_drift_is_the_largest_band_difference():
+    committed = stored_set([1e9] * 8)
+    fresh = {band: 1e9 for band in range(8)}
+    assert pll_model.set_drift_pct(fresh, committed, 1) == pytest.approx(0.0)
+    # 2 % high in band 1 and 3 % low in band 6, in both orders
+    fresh[1], fresh[6] = 1.02e9, 0.97e9
+    assert pll_model.set_drift_pct(fresh, committed, 1) == pytest.approx(3.0)
+    fresh[1], fresh[6] = 0.97e9, 1.02e9
+    assert pll_model.set_drift_pct(fresh, committed, 1) == pytest.approx(3.0)
+    # the difference is taken over the stored figure, at the asked point only
+    assert pll_model.set_drift_pct({band: 1.5e8 for band in range(8)}, committed, 0) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("missing band", "expected"),
+    ("garbled entry", "no positive frequency"),
+    ("zero fresh", "no positive frequency"),
+    ("point outside", "not in the set"),
+])
+def test_set_drift_rejects_bad_input(change, message):
+    committed = stored_set([1e9] * 8)
+    fresh = {band: 1e9 for band in range(8)}
+    point = 1
+    if change == "missing band":
+        del fresh[7]
+    elif change == "garbled entry":
+        committed["vco_f_4_1"] = "1.0e9x"
+    elif change == "zero fresh":
+        fresh[2] = 0.0
+    else:
+        point = 2
+    with pytest.raises(BenchError, match=message):
+        pll_model.set_drift_pct(fresh, committed, point)

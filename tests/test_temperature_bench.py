@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from benches import temperature
@@ -26,24 +28,33 @@ def test_no_runs_fails():
         temperature.worst([])
 
 
-def fake_holds(monkeypatch, ranges):
-    # one result a process and direction, in the order the bench asks for them
-    queue = list(ranges)
+def fake_holds(monkeypatch, ranges, default=(0.70, 0.90)):
+    # each run's range by process, direction and N; runs not named hold the default
+    calls = []
 
     def temperature_hold(cold, hot, n, direction, folder, **ramp):
-        assert n == 16 and "_cold.txt" in cold and "_hot.txt" in hot
-        low, high = queue.pop(0)
-        return {"band": 2, "hold": hold(low, high)}
+        process = Path(cold).name.split("_")[0]
+        assert Path(cold).name == f"{process}_cold.txt" and Path(hot).name == f"{process}_hot.txt"
+        assert Path(folder).name == process
+        calls.append((process, direction, n))
+        low, high = ranges.get((process, direction, n), default)
+        return {"band": n // 4, "hold": hold(low, high)}
     monkeypatch.setattr(temperature.run_sv, "temperature_hold", temperature_hold)
+    return calls
 
 
 def test_bench_prints_each_run_and_the_widest_range(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    fake_holds(monkeypatch, [(0.70, 0.90), (0.52, 0.95), (0.66, 0.88), (0.71, 1.12), (0.69, 0.90), (0.70, 0.91)])
+    calls = fake_holds(monkeypatch, {("tt", "hot_to_cold", 10): (0.52, 0.95),
+                                     ("ss", "hot_to_cold", 14): (0.71, 1.12)})
     temperature.main()
+    # every process, direction and N, each once
+    assert sorted(calls) == sorted((p, d, n) for p in ["tt", "ss", "ff"] for d in ["cold_to_hot", "hot_to_cold"]
+                                   for n in [8, 10, 12, 14, 16])
     lines = capsys.readouterr().out.splitlines()
-    assert "tt_hot_to_cold_vctrl_low_v = 0.5200" in lines
-    assert "ss_hot_to_cold_vctrl_high_v = 1.1200" in lines
+    assert "tt_hot_to_cold_n10_vctrl_low_v = 0.5200" in lines
+    assert "ss_hot_to_cold_n14_vctrl_high_v = 1.1200" in lines
+    assert "ff_cold_to_hot_n8_band = 2" in lines
     assert lines[-3:] == ["vctrl_low_v = 0.5200", "vctrl_high_v = 1.1200", "searches = 0"]
 
 
@@ -53,7 +64,7 @@ def test_bench_stops_on_a_failed_run(monkeypatch, tmp_path, capsys):
     def temperature_hold(*arguments, **ramp):
         raise temperature.run_sv.SimulationError("temperature: the hold ended without its summary")
     monkeypatch.setattr(temperature.run_sv, "temperature_hold", temperature_hold)
-    with pytest.raises(SystemExit, match="tt cold_to_hot: temperature: the hold ended"):
+    with pytest.raises(SystemExit, match="N = .*: temperature: the hold ended"):
         temperature.main()
     assert capsys.readouterr().out == ""
 

@@ -191,7 +191,7 @@ module tb_logic;
     figure("lock_time_us", (lock_rise - release_time) / US);
     figure("band", band);
     check(band >= band_low && band <= band_high,
-          $sformatf("band %0d is within the closest bands %0d to %0d", band, band_low, band_high));
+          $sformatf("band %0d is within the searched bands %0d to %0d", band, band_low, band_high));
     read_status(s);
     check(s[2] == 1'b0 && s[1] == 1'b0 && s[7:5] == LOCKED, $sformatf("status %08b after lock", s));
     check(m == 3'(n / 2 - 1), $sformatf("m = %0d for N = %0d", m, n));
@@ -363,7 +363,7 @@ module tb_logic;
     read_status(s);
     figure("band", band);
     check(band >= band_low && band <= band_high && !s[2],
-          $sformatf("band %0d is within the closest bands %0d to %0d (status %08b)", band, band_low, band_high, s));
+          $sformatf("band %0d is within the searched bands %0d to %0d (status %08b)", band, band_low, band_high, s));
     wait_us(1.0);
     check_frequency(n);
   endtask

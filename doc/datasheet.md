@@ -57,7 +57,7 @@ Sequencer states in status[7:5]: RESET 0, BIAS 1, SEARCH 2, CLOSE 3, WAIT_LOCK 4
 | LOCKED | `en`, `rn` high | until loss of lock | a live watchdog flag or a detector loss returns to BIAS |
 | FAIL | `bias_en` and `pin` high, pump and divider off | until a restart or reset | a restart |
 
-The band search is a binary search on the monitor count over 64 reference cycles, with the target 4N (band 0 is the fastest), followed by a window on the next slower band; the closer of the two is kept. An end band is kept when its count lies within 15 % of the target, and beyond that CAL_FAIL is set and lock is never declared. A reference cycle that sees more than 3 monitor edges shows a gap in the reference, and the window starts again.
+The band search is a binary search on the monitor count over 64 reference cycles, with the target 4N (band 0 is the fastest), followed by a window on the next slower band. The faster band is kept while its count lies within a fifth over the target, since it locks below vmid, where its curve is steep, and leaves the top of the control range to the slow corner's drift on cooling; beyond that the closer of the two is kept, the faster on a tie. An end band is kept when its count lies within 15 % of the target, and beyond that CAL_FAIL is set and lock is never declared. A reference cycle that sees more than 3 monitor edges shows a gap in the reference, and the window starts again.
 
 The lock detector keeps a running count of fb edges less reference edges. Lock is declared when that difference moves by at most 1 over four windows of 32 cycles, and lost once it has moved by more than 2 since lock. Each window is judged two reference cycles after its end, so that its sums meet the slow corner. The watchdog runs on fb while the divider runs. It flags a loss of lock after 16 fb cycles with no edge of a divide-by-4 reference toggle. Its live flag gates `lock` at once and sends the sequencer back to BIAS once the reference returns; lol is ignored for 16 cycles after CLOSE. Its sticky copy drives `lol` and status bit 1 until a write to control bit 2, so a dropout is still visible after the loop has locked again.
 

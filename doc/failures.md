@@ -244,6 +244,10 @@ The output buffer bench's post command passed `v(ring)` unquoted, and signoff ru
 
 The first clean-clone run with the drawn divide-by-2, prescaler and output buffer (revision 7ec9778) printed `fb_divides_low = 0` at ss. Bands 1 and 2 at Vctrl = 0 V ran at 312 and 230 MHz, slower than the windows guessed from band 0's ratio, so their runs held 53 and 61 ring edges and only three fb edges, although every fb period spanned exactly 16 ring periods. This is the case of RV-6, seen at `ff_hot` before. The ring bench now measures each end run's frequency, and a run that held fewer than 1.05 times its 60 cycles runs again for 1.1 times its cycles at that frequency.
 
+## Vctrl 10 mV from the top of its window at ss, N = 10
+
+Run at every N instead of N = 16 alone, the temperature hold at ss searched at 125 C picked band 2 at N = 10, whose count at vmid lay 4.45 under the target of 40 against 7.19 over it for band 1. Band 2 locks there at 1.060 V, on the flat top of its curve (374 MHz/V), and the slow ring cools into 1.340 V at -40 C, 10 mV inside the 1.35 V window; the model's ramp from 125 to -40 C reached 1.3528 V. The two bands' lock points lie 0.21 and 0.22 V either side of vmid, so the nearer count was a coin toss with an uneven cost: cooling at ss raises Vctrl by 0.17 V in band 1 and 0.28 V in band 2. A weight on the slower band's distance cannot fix it, since at ss N = 12 searched at -40 C the same choice must go the other way (band 0 would lock at 0.589 V and warm into 0.488 V). Fix: the search keeps the faster band whenever its count lies within a fifth over the target, and compares distances only beyond that (RTL `band_search`, `model/loop.py`, the logic bench's reference). On the committed sets every N, process and direction then keeps at least 138 mV to either end of the window (tt N = 12 from -40 C, 0.677 to 0.588 V); at the CI corners this moves N = 8 and 10 at tt, N = 10 at ss and N = 10 and 14 at ff into the faster band, never N = 16, and every bandwidth stays within 3.43 to 5.13 MHz. The rule's boundary lies 0.8 counts from the ss N = 10 case and 1.4 counts from the ss N = 12 case at -40 C, so a die between the corner sets can still land on the wrong side of it; the lasting fix is a band plan whose neighbours overlap by more than the temperature drift, which needs the ring's band capacitors drawn again.
+
 # Where the circuits moved the plan
 
 | Plan figure | Circuit | Reason and action |
