@@ -11,6 +11,7 @@ DRAWN = "extracted ring, divide-by-2, prescaler and outbuf"
 SOURCES = {"ring": f"{DRAWN}, schematic V-to-I and bias", "loop": f"{DRAWN}, other blocks' schematics",
            "model": "model fitted to the extracted cells and the schematics", "logic": "model",
            "temperature": "model", "ring_alone": "extracted ring",
+           "tempset": f"{DRAWN}, schematic V-to-I and bias, against the committed set",
            "tspc2_alone": "extracted divide-by-2", "prescaler_alone": "extracted prescaler",
            "outbuf_alone": "extracted outbuf",
            "duty": f"{DRAWN}, schematic V-to-I and bias, mismatch samples",
@@ -37,9 +38,12 @@ def corner_cell(measured, corner):
     if corner in measured:
         return f"{measured[corner][0]:g}"
     samples = [value for where, (value, _) in measured.items() if where.startswith(f"{corner} sample ")]
-    if not samples:
-        return ""
-    return f"{min(samples):g} to {max(samples):g} ({len(samples)} samples)"
+    if samples:
+        return f"{min(samples):g} to {max(samples):g} ({len(samples)} samples)"
+    # a row run at other temperatures of the corner shows each, as "value at T C"
+    temperatures = sorted((float(where.split("temp=")[1]), value) for where, (value, _) in measured.items()
+                          if where.startswith(f"{corner} temp="))
+    return "; ".join(f"{value:g} at {temp:g} C" for temp, value in temperatures)
 
 
 def main():

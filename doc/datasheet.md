@@ -237,7 +237,9 @@ The logic bench runs the RTL in Icarus around the block models with the committe
 
 ### Temperature (`temperature` bench, model)
 
-The model searches with the parameter set fitted at one temperature extreme, locks at N = 16, and ramps the ring and V-to-I tables to the set fitted at the other extreme while holding lock. Over every process and both directions the locked Vctrl stays within 0.927 to 1.087 V, and the loop neither searches again nor loses lock. At ff Vctrl moves by 11 mV over the range, at tt by 100 mV.
+The model searches with the parameter set fitted at one temperature extreme, locks at each N, and ramps the ring and V-to-I tables to the set fitted at the other extreme while holding lock: 30 holds, for three processes, two directions and five ratios. TEMPERATURE_SENTENCE
+
+The `tempset` bench holds each temperature set to its circuit: it runs the ring in every band at 1.05 V at the set's temperature and prints the largest difference from the set's table there (rows `temperature_sets_tt`, `temperature_set_ss_cold` and `temperature_set_ff_hot`, at most 1 %). The sets at ss and 125 C and at ff and -40 C are the corners' own sets, which `fit_current` holds. A set that kept the 27 C ring tables as its 125 C tables differs by up to 3.3 % (band 2), and the planted fault of that case fails `temperature_sets_tt`.
 
 ## Crossings
 
