@@ -145,8 +145,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
    * - RV-6
      - The ring and divider crossings in the datasheet predate the drawn ring and the V-to-I's 7/6 ring bias. A ring bench run at ``ff_hot`` printed ``fb_divides_low = 0`` although bands 1 to 3 at 0 V gave exactly 16 ring edges in each fb period, because its 0 V runs held only three fb edges.
      - medium
-     - The ring bench's end runs run again for their 60 cycles at their measured frequency where the guessed window held fewer, which the first run with the drawn dividers needed at ss (bands 1 and 2 at 0 V). Open: the crossings are to be run again on the drawn cells.
-     - ``fb_divides_low`` and ``fb_divides_high`` at every corner; the crossings table, once rerun.
+     - The ring bench's end runs run again for their 60 cycles at their measured frequency where the guessed window held fewer, which the first run with the drawn dividers needed at ss (bands 1 and 2 at 0 V). ``make crossings`` ran on revision 684a4b2 with the four drawn cells extracted; every block holds its rows at every crossing, and fb divides by 16 in every band at 0 V and at 1.5 V.
+     - ``fb_divides_low`` and ``fb_divides_high`` at every corner; the datasheet's crossings table, from that run.
    * - RV-7
      - ``settle_ratio`` comes from one run from reset, so the reference's phase at CLOSE moves it (0.63 to 0.58 at ff, 0.50 to 0.43 with the ff, 125 C set) with no change to the loop.
      - medium
@@ -160,7 +160,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
    * - RV-9
      - The ``loop`` bench repeated the ``model`` bench's block measurement (about 10 minutes a corner) before its 21-minute transistor run, and the faults rerun the ``model`` bench at every corner, so CI took 47 minutes on 8 cores.
      - medium
-     - The ``loop`` bench runs every band at vmid, searches on those counts and measures only the picked band over the Vctrl grid (331 s of CPU for its blocks at tt against 1203 s, on a loaded machine), and its transistor run stops at 0.8 us. The duty bench runs at 100 points a cycle instead of 200. The configurations are signed off side by side. Open: the two-core time (see the README).
+     - The ``loop`` bench runs every band at vmid, searches on those counts and measures only the picked band over the Vctrl grid (331 s of CPU for its blocks at tt against 1203 s, on a loaded machine), and its transistor run stops at 0.8 us. The duty bench runs at 100 points a cycle instead of 200. The configurations are signed off side by side. The README names the longest runs at each corner: on 8 cores the spec check ends with the loop bench at ff and the flow (53 minutes), and the filter fault sets the faults' 27. Open: the two-core time, about 3.6 hours on the current machine from the 432.6 core-minutes of the 8-core run of revision 684a4b2.
      - The CI times in the README.
    * - RV-10
      - The ring bench states lighter wires on the bias nets (10, 10, 5 and 10 fF) than ``circuits/pll.spice`` (15, 15, 20 and 30 fF), so the range rows and the loop run on different netlists.
@@ -175,7 +175,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
    * - RV-12
      - The ``temperature`` bench reads the committed sets ``tt_cold``, ``tt_hot``, ``ss_cold`` and ``ff_hot``, which no row holds to a fresh fit.
      - medium
-     - The ``tempset`` bench runs the ring in every band at 1.05 V at each set's temperature and prints the largest difference from the set's table there; rows ``temperature_sets_tt`` (tt at -40 and 125 C), ``temperature_set_ss_cold`` and ``temperature_set_ff_hot`` hold it to 1 %, as ``fit_current`` holds the corners' own sets. A planted stale set (the 125 C set with the 27 C ring tables) differs by up to 3.3 %. About 2.3 CPU minutes a temperature.
+     - The ``tempset`` bench runs the ring in every band at 1.05 V at each set's temperature and prints the largest difference from the set's table there; rows ``temperature_sets_tt`` (tt at -40 and 125 C), ``temperature_set_ss_cold`` and ``temperature_set_ff_hot`` hold it to 1 %, as ``fit_current`` holds the corners' own sets. A planted stale set (the 125 C set with the 27 C ring tables) differs by 3.44 % and fails the row (fault run of the clean-clone CI run of revision 684a4b2). About 2.3 CPU minutes a temperature.
      - The three rows, and the fault ``stale_temperature_set.patch`` on ``temperature_sets_tt``.
    * - LY-4
      - In the first prescaler drawing every track ran the whole width of its stage, so each clock net carried about 10 fF and each qb about 7 fF, and the prescaler divided only up to 1850 MHz at ss.

@@ -13,60 +13,79 @@ A type-II charge-pump PLL for the transmit side of a die-to-die link, designed a
 
 ## Results
 
-The table holds every row of the specification, the project's own rows and the rows of the four drawn cells (`ring_top`, `tspc2_top`, `prescaler_top`, `outbuf_edge`), on the extracted netlists of the ring, the divide-by-2, the monitor prescaler and the output buffer (drawn by the scripts in `layout/`, extracted by Magic with capacitance only) with the schematics of the other blocks and their estimated wire loads. `doc/results.py` generates it from the `spec/values.csv` files of the clean-clone run of `.ci/run` on 8 cores of revision RESULTS_REV, which runs `signoff run` on `signoff/pll.toml` and on the four drawn cells' configurations. RESULTS_VERDICT The logic's figures come from the `flow` bench (stock OpenROAD flow, timed at the slow and fast corners) and the `logic` bench, and stand in the tt column because those benches run once. The duty cycle spans the 20 mismatch samples at tt. `signoff/pending` lists the two supply rows, whose benches come with the oscillator's regulator, and the rows of the pump and the phase detector's flip-flop, which are not drawn yet.
+The table holds every row of the specification, the project's own rows and the rows of the four drawn cells (`ring_top`, `tspc2_top`, `prescaler_top`, `outbuf_edge`), on the extracted netlists of the ring, the divide-by-2, the monitor prescaler and the output buffer (drawn by the scripts in `layout/`, extracted by Magic with capacitance only) with the schematics of the other blocks and their estimated wire loads. `doc/results.py` generates it from the `spec/values.csv` files of the clean-clone run of `.ci/run` on 8 cores of revision 684a4b2, which runs `signoff run` on `signoff/pll.toml` and on the four drawn cells' configurations. The PLL's configuration ended SIGNOFF OPEN, with 37 of its 39 rows met at every corner, the two supply rows open on the pending list and its four faults caught; the configurations of the ring, the divide-by-2, the prescaler and the output buffer ended SIGNOFF PASS, with no DRC violation and an LVS match for each. The logic's figures come from the `flow` bench (stock OpenROAD flow, timed at the slow and fast corners) and the `logic` bench, and stand in the tt column because those benches run once. The duty cycle spans the 20 mismatch samples at tt. `signoff/pending` lists the two supply rows, whose benches come with the oscillator's regulator, and the rows of the pump and the phase detector's flip-flop, which are not drawn yet.
 
 | Row | Limit | Unit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| range_low | ≤ 600 | MHz | 261.912 | 201.202 | 359.356 | ring | extracted ring, schematic V-to-I and bias | met |
-| range_high | ≥ 1200 | MHz | 1789.37 | 1412.05 | 2336.45 | ring | extracted ring, schematic V-to-I and bias | met |
-| band_overlap | ≥ 10 | % | 52.2284 | 49.8464 | 58.0679 | ring | extracted ring, schematic V-to-I and bias | met |
-| loop_bw | ≥ 2.5 and ≤ 6 | MHz | 4.66865 | 4.77417 | 5.12018 | model | model fitted to the extracted ring and the schematics | met |
-| peaking | ≤ 2 | dB | 1.15385 | 1.08485 | 1.33539 | model | model fitted to the extracted ring and the schematics | met |
-| jitter | ≤ 12 | ps |  | 5.8331 |  | model | estimate from the extracted ring and the schematics | met |
-| jitter_stretch | ≤ 9 | ps |  | 5.8331 |  | model | estimate from the extracted ring and the schematics | met (stretch) |
-| lock_time | ≤ 16 | us | 8.22 | 8.22 | 8.22 | model | model fitted to the extracted ring and the schematics | met |
-| settling_formula | ≥ 0.5 and ≤ 2 |  | 1.18243 | 1.62312 | 0.579884 | model | model fitted to the extracted ring and the schematics | met |
-| lock_typical | ≤ 300 | ps | 14.2435 |  |  | loop | extracted ring, other blocks' schematics | met |
-| lock_corners | ≤ 300 | ps | 14.2435 | 11.7789 | 22.8629 | loop | extracted ring, other blocks' schematics | met |
-| lock_settled | ≤ 50 | ps | 2.52434 | 9.17188 | 0.591299 | loop | extracted ring, other blocks' schematics | met |
-| loop_start | ≥ 1000 | ps | 1656.34 | 1680.95 | 1637.06 | loop | extracted ring, other blocks' schematics | met |
-| model_agreement | ≤ 20 | % | 2.49209 | 7.91103 | 4.03944 | loop | model and transistors with the extracted ring | met |
-| ref_spur | ≤ -35 | dBc |  | -55.0807 |  | loop | extracted ring, other blocks' schematics | met |
-| power | ≤ 15 | mW | 10.1339 |  |  | loop | extracted ring, other blocks' schematics | met |
-| duty_cycle | ≥ 48 and ≤ 52 | % | 48.4183 to 51.2325 (20 samples) |  |  | duty | extracted ring, schematic outbuf, V-to-I and bias, mismatch samples | met (stretch) |
+| range_low | ≤ 600 | MHz | 261.954 | 201.219 | 359.41 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
+| range_high | ≥ 1200 | MHz | 1790.85 | 1413.18 | 2338.59 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
+| band_overlap | ≥ 10 | % | 52.2221 | 49.8602 | 58.0589 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
+| loop_bw | ≥ 2.5 and ≤ 6 | MHz | 4.85897 | 4.8007 | 5.12934 | model | model fitted to the extracted cells and the schematics | met |
+| peaking | ≤ 2 | dB | 1.15458 | 1.08624 | 1.30359 | model | model fitted to the extracted cells and the schematics | met |
+| jitter | ≤ 12 | ps |  | 5.85188 |  | model | estimate from the extracted cells and the schematics | met |
+| jitter_stretch | ≤ 9 | ps |  | 5.85188 |  | model | estimate from the extracted cells and the schematics | met (stretch) |
+| lock_time | ≤ 16 | us | 8.22 | 8.22 | 8.22 | model | model fitted to the extracted cells and the schematics | met |
+| settling_formula | ≥ 0.5 and ≤ 2 |  | 1.43022 | 1.62823 | 1.35302 | model | model fitted to the extracted cells and the schematics | met |
+| lock_typical | ≤ 300 | ps | 13.2352 |  |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| lock_corners | ≤ 300 | ps | 13.2352 | 17.2092 | 24.7641 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| lock_settled | ≤ 50 | ps | 4.03966 | 12.0093 | 2.88059 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| loop_start | ≥ 1000 | ps | 1656.31 | 1680.94 | 1637.01 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| model_agreement | ≤ 20 | % | 2.63205 | 7.92629 | 4.21848 | loop | model and transistors with the extracted cells | met |
+| ref_spur | ≤ -35 | dBc |  | -53.2084 |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| power | ≤ 15 | mW | 10.2991 |  |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| duty_cycle | ≥ 48 and ≤ 52 | % | 49.0306 to 51.7806 (20 samples) |  |  | duty | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, mismatch samples | met (stretch) |
 | logic_checks | ≤ 0 |  | 0 |  |  | logic | model | met |
 | calibration_fail_case | ≥ 1 |  | 1 |  |  | logic | model | met |
 | monitor_count | ≤ 1 | counts | 0 |  |  | logic | model | met |
-| loss_of_lock | ≤ 2 | us | 0.3805 |  |  | logic | model | met |
+| loss_of_lock | ≤ 2 | us | 0.380547 |  |  | logic | model | met |
 | reset_unknowns | ≤ 0 |  | 0 |  |  | logic | model | met |
 | route_violations | ≤ 0 |  | 0 |  |  | flow | routed logic, stock OpenROAD flow | met |
-| setup_slack_slow | ≥ 0 | ns | 0.3404 |  |  | flow | routed logic, stock OpenROAD flow | met |
-| hold_slack_slow | ≥ 0 | ns | 0.032 |  |  | flow | routed logic, stock OpenROAD flow | met |
-| setup_slack_fast | ≥ 0 | ns | 2.0345 |  |  | flow | routed logic, stock OpenROAD flow | met |
-| hold_slack_fast | ≥ 0 | ns | 0.0508 |  |  | flow | routed logic, stock OpenROAD flow | met |
+| setup_slack_slow | ≥ 0 | ns | 0.3619 |  |  | flow | routed logic, stock OpenROAD flow | met |
+| hold_slack_slow | ≥ 0 | ns | 0.0753 |  |  | flow | routed logic, stock OpenROAD flow | met |
+| setup_slack_fast | ≥ 0 | ns | 2.0423 |  |  | flow | routed logic, stock OpenROAD flow | met |
+| hold_slack_fast | ≥ 0 | ns | 0.0807 |  |  | flow | routed logic, stock OpenROAD flow | met |
 | flow_derate | ≥ 5 | % | 5 |  |  | flow | routed logic, stock OpenROAD flow | met |
-| fb_divides_low | ≥ 1 |  | 1 | 1 | 1 | ring | extracted ring, schematic V-to-I and bias | met |
-| fb_divides_high | ≥ 1 |  | 1 | 1 | 1 | ring | extracted ring, schematic V-to-I and bias | met |
-| monitor_locked | ≥ 15 and ≤ 17 |  | 16 | 16 | 16 | loop | extracted ring, other blocks' schematics | met |
-| fit_current | ≤ 1 | % | 0.0221341 | 0.0198916 | 0.0216115 | model | model fitted to the extracted ring and the schematics | met |
-| divider_ratios | ≤ 0 |  | 0 | 0 | 0 | model | model fitted to the extracted ring and the schematics | met |
-| temperature_low | ≥ 0.45 | V | 0.9265 |  |  | temperature | model | met |
-| temperature_high | ≤ 1.35 | V | 1.0868 |  |  | temperature | model | met |
+| supply_pushing | ≤ 0.1 |  |  |  |  | supply |  | not measured |
+| supply_tone | ≤ 10 | ps |  |  |  | supply_tone |  | not measured |
+| fb_divides_low | ≥ 1 |  | 1 | 1 | 1 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
+| fb_divides_high | ≥ 1 |  | 1 | 1 | 1 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
+| monitor_locked | ≥ 15 and ≤ 17 |  | 16 | 16 | 16 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| fit_current | ≤ 1 | % | 0.0108119 | 0.017752 | 0.0168993 | model | model fitted to the extracted cells and the schematics | met |
+| divider_ratios | ≤ 0 |  | 0 | 0 | 0 | model | model fitted to the extracted cells and the schematics | met |
+| temperature_low | ≥ 0.45 | V | 0.5885 |  |  | temperature | model | met |
+| temperature_high | ≤ 1.35 | V | 1.1093 |  |  | temperature | model | met |
 | temperature_no_search | ≤ 0 |  | 0 |  |  | temperature | model | met |
-| ring_top | ≥ 1200 | MHz | 1784.38 | 1407.11 | 2329.62 | ring_alone | extracted ring | met |
+| temperature_sets_tt | ≤ 1 | % | 0.0104451 at -40 C; 0.00356453 at 125 C |  |  | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
+| temperature_set_ss_cold | ≤ 1 | % |  | 0.0141404 at -40 C |  | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
+| temperature_set_ff_hot | ≤ 1 | % |  |  | 0.00145762 at 125 C | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
+| ring_top | ≥ 1200 | MHz | 1784.38 | 1407.12 | 2329.63 | ring_alone | extracted ring | met |
+| tspc2_top | ≥ 1800 | MHz | 3900 | 3000 | 4800 | tspc2_alone | extracted divide-by-2 | met |
+| prescaler_top | ≥ 1800 | MHz | 3250 | 2600 | 4150 | prescaler_alone | extracted prescaler | met |
+| outbuf_edge | ≤ 200 | ps | 90.513 | 108.377 | 75.2605 | outbuf_alone | extracted outbuf | met |
 
 The `loop` bench runs the ring in every band at vmid, picks the band from those counts as the logic's search does, and measures that band over the Vctrl grid, so that it measures only what its band choice and the model comparison need. It then starts the whole transistor PLL at N = 16 in that band, with Vctrl 20 mV from lock and about 1.65 ns of phase error, runs it for 0.8 us, and compares the model's phase-error trajectory from the same preset with the transistors'. The `model` bench measures every block on the same corner's netlist, fits the parameter set, and runs the sampled loop model, the jitter estimate and the real-number model from reset release. The `logic` bench runs the RTL around the block models in Icarus, and the `temperature` bench holds lock in the model at every N while the ring and V-to-I tables ramp from one temperature extreme to the other. The `tempset` bench runs the ring in every band at 1.05 V at the temperature of each committed temperature set and compares it with the set, so that the temperature rows never judge an old circuit. The `duty` bench runs the extracted ring and output buffer at 1200 MHz with 20 fixed-seed mismatch samples at tt and prints the duty cycle at clk_out. Each drawn cell's configuration runs DRC, LVS and extraction and one bench on the cell alone (`ring_alone`, `tspc2_alone`, `prescaler_alone`, `outbuf_alone`). The `flow` bench takes the logic through the kit's stock OpenROAD flow and times the routed block at the slow and fast corners.
 
 Further documents: `doc/datasheet.md` (pins, registers, start-up and self-test, blocks, layout, the logic's implementation, performance at every corner, crossings and the release status), `doc/design_review.rst` (the reviews of the plan, of the first loop, of the layout and of the logic's flow, and what covers each finding), and `doc/failures.md` (design failures met, and where the circuits moved the plan).
 
-CI time of `.ci/run` on a clean clone of revision a04bbde, with CI=true and an empty HOME:
+CI time of `.ci/run` on a clean clone, with CI=true and an empty HOME, on this project's current machine, whose cores take about 2.3 times as long for the same simulation as those of the machine of the earlier runs:
 
-| Cores | Wall time of `make test` | CPU time of `make test` | Verdict |
-|---|---|---|---|
-| 8 | 2792 s (47 minutes) | 219.7 core-minutes | SIGNOFF PASS on both configurations |
-| 2 (`taskset -c 0,1`) | 6192 s (103 minutes) | 191.2 core-minutes | SIGNOFF PASS on both configurations |
+| Revision | Cores | Wall time of `make test` | CPU time of `make test` | Verdicts |
+|---|---|---|---|---|
+| 684a4b2 | 8 | 4904 s (82 minutes) | 432.6 core-minutes | PLL SIGNOFF OPEN (the supply rows pending); ring, divide-by-2, prescaler and output buffer SIGNOFF PASS |
+| 684a4b2 | 2 (`taskset -c 0,1`) | not run: about 216 minutes from its CPU time, over CI's limit of 120 | | |
+| a04bbde (earlier machine, ring alone drawn) | 8 | 2792 s (47 minutes) | 219.7 core-minutes | SIGNOFF PASS on both configurations |
+| a04bbde (earlier machine, ring alone drawn) | 2 (`taskset -c 0,1`) | 6192 s (103 minutes) | 191.2 core-minutes | SIGNOFF PASS on both configurations |
 
-The two-core run is over the 90 minutes that the project aims at, though under CI's limit of 120 minutes. The spec check took 80 minutes of it and the faults 22, since a fault in a circuit reruns the model bench at every corner. The first run with every bench in place (revision f24c58b, 8 cores) took 2745 s and 232.8 core-minutes, and the ring, duty and loop benches and the logic's router were shortened after it (see `doc/failures.md`). On 8 cores the wall time hardly moved, because the loop bench's corners and the faults' model runs set it, and each run takes more CPU there than on 2 cores, with eight simulations sharing the machine. Both runs gave the same values to the last digit. The loop and model benches each measure every block at their corner, since benches share no results, and those measurements are the largest share that is left.
+The two-core run of revision 684a4b2 was not made: on this machine it would take about 3.6 hours, from the 432.6 core-minutes of the 8-core run, far over both the 90 minutes that the project aims at and CI's limit of 120. That miss is open. In the 8-core run the PLL's spec check took 53 minutes and its faults 27, beside the drawn cells' configurations (under 10 minutes each). The spec check's nine long runs share eight slots, and its critical path at each corner is:
+
+| Corner | Longest runs (minutes of wall time, 8 cores) |
+|---|---|
+| tt | `ring` 38.8, `loop` 37.4, `model` 22.7 |
+| ss | `ring` 37.2, `loop` 35.1, `model` 22.0 |
+| ff | `ring` 48.8, `loop` 30.7 (started at 22.0 minutes, once the ss model run freed a slot), `model` 23.5 |
+| once | `flow` 21.9 (started at 31.3 minutes, behind the 20 duty samples), `temperature` 13.6 (30 holds, two at a time), `logic` 3.2, `tempset` 1.3 to 2.0 a temperature |
+
+The check ends with the loop bench at ff (52.7 minutes) and the flow (53.2). The faults' 27 minutes are the filter fault's three model runs; the counter, logic and stale-set faults take 3, 3 and 2 minutes. On two cores the ring benches alone hold about 125 core-minutes, the loop and model benches about 170 and the faults about 70 (wall times of single-threaded runs, read from the run folders), so the ring bench's three corners and the model runs of the circuit faults are where the time must come from (see `doc/failures.md`).
 
 ## Use
 
@@ -76,7 +95,7 @@ The two-core run is over the 90 minutes that the project aims at, though under C
 | `make layout` | writes the GDS of the drawn cells (`ring`, `tspc2`, `prescaler`, `outbuf`) into `build/layout/` from their scripts in `layout/` |
 | `make test` | draws the cells, runs the unit tests of the measurement scripts and models, then `signoff run` on every configuration in `signoff/` side by side (`pll.toml` for the PLL, one for each drawn cell), and fails on SIGNOFF FAIL or ERROR |
 | `make fit` | regenerates the committed parameter sets in `model/params/` from model-bench runs at tt, ss and ff and at -40 and 125 C; run it after any circuit change, because the `fit_current` row and the temperature-set rows fail on a stale set |
-| `make crossings` | runs each block's shortest bench at the crossing corners of `crossings/crossings.toml`, outside CI (about 30 minutes on 3 cores) |
+| `make crossings` | runs each block's shortest bench at the crossing corners of `crossings/crossings.toml`, outside CI, on every core (`JOBS=N`); on this machine 31 minutes with 5 jobs for 145 minutes of CPU, though a ring run can need up to 40 minutes |
 | `make plots` | draws the plots in `doc/` and prints the jitter by source from the run folders of the last `signoff run` (or of `RUN=...`), and draws each layout |
 | `make distclean` | removes `build/` and `.venv/` |
 

@@ -2,7 +2,7 @@
 
 The PLL multiplies a 75 MHz reference by N = 8, 10, 12, 14 or 16 and forwards a 600 to 1200 MHz clock. It is a type-II charge-pump loop with a three-stage current-starved ring on SKY130 at 1.8 V, brought up from reset by its own control logic. The pump current is an eighth of the ring's tuning current, taken by a mirror from the V-to-I converter, so that I_CP·K_v/N follows neither N nor Vctrl, and the unity-gain frequency depends mainly on the ratio R_Z/R_v of two resistors of one kind. An eight-band capacitor bank sets the range, and a monitor that counts the prescaled output picks the band at start-up and lets the chip test its own clock.
 
-Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. The ring is drawn, and every transistor run of the PLL simulates its extracted netlist (Magic, capacitance only) with the schematics of the other blocks and their estimated wire loads. The model is fitted to those same netlists. Unless stated otherwise, the figures come from the clean-clone run of `.ci/run` on two cores of revision a04bbde, which ran `signoff run` on `signoff/pll.toml` and `signoff/ring.toml` and ended SIGNOFF PASS for both, and each table names the bench that printed its figures. A `signoff run --release` of the same revision, named under Status, gave the same values to the last digit.
+Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. The ring, the divide-by-2, the monitor prescaler and the output buffer are drawn, and every transistor run of the PLL simulates their extracted netlists (Magic, capacitance only) with the schematics of the other blocks and their estimated wire loads. The model is fitted to those same netlists. Unless stated otherwise, the figures come from the clean-clone run of `.ci/run` on 8 cores of revision 684a4b2, which ran `signoff run` on `signoff/pll.toml` and on the four drawn cells' configurations (named under Status), and each table names the bench that printed its figures.
 
 ## Pins
 
@@ -76,10 +76,10 @@ The count starts after a guard of 4 reference cycles that lets the enabled presc
 | `pump` | cascoded NMOS banks copied from `itune`, cascoded PMOS mirror for UP, current steering, unity-gain buffer holding the idle branch at Vctrl | I_UP/itune 1.001, 1.060, 0.963 and I_DN/itune 0.978, 0.979, 0.957 at Vctrl 1.05 V (tt, ss, ff); output range 0.20 to 1.63 V at tt (model bench's fit) |
 | `filter` | R_Z (res_high_po) in series with C_Z, shunted by C_I (cap_mim_m3_1) | R_Z 9.80, 11.63, 8.27 kohm; C_Z 24.8, 27.9, 22.0 pF; C_I 0.371, 0.419, 0.325 pF (tt, ss, ff, AC run of the model bench) |
 | `vtoi` | low-threshold NMOS pair driving a PMOS pass device onto R_v = 4.2 kohm, I_x = (VDD/2)/(3 R_v) from a resistor divider; ring bias through separate low-flicker mirror chains into an NMOS reference of eight starving units and a PMOS reference of two; itune = I_ring/8 | 2.11, 1.74, 2.58 mA at Vctrl = 0.9 V; pole from Vctrl to ring current 273, 202, 365 MHz (tt, ss, ff; `ring` bench and model bench, with the extracted ring as its load) |
-| `ring` | three current-starved stages, starving devices at L = 0.3 um, binary MIM bank of 52 fF units on each node, buffered output; drawn (see Layout) | 1.23, 0.97, 1.60 mA (tt, ss, ff, `ring` bench at 0.9 V in band 0, extracted) |
-| `tspc2`, `counter` | TSPC divide-by-2, then a static divide-by-(m+1) from `dffr` | ring edge to fb 508, 663, 401 ps (tt, ss, ff, model bench, schematic) |
-| `prescaler` | four TSPC divide-by-2 stages, gated by `mon_en` | divides 1200 MHz by 16 at every corner and crossing |
-| `outbuf` | tapered inverter chain into 0.5 pF, first-stage pull-up 2.6 times its pull-down so that each edge takes as long | duty cycle at clk_out 49.97 % on average over 20 mismatch samples at tt, 48.42 to 51.23 % (`duty` bench, extracted ring); 114 to 171 ps rise into 0.5 pF over the crossings (schematic, before the pull-up was widened) |
+| `ring` | three current-starved stages, starving devices at L = 0.3 um, binary MIM bank of 52 fF units on each node, buffered output; drawn (see Layout) | 1.25, 0.98, 1.63 mA (tt, ss, ff, `ring` bench at 0.9 V in band 0, extracted) |
+| `tspc2`, `counter` | TSPC divide-by-2, drawn (see Layout), then a static divide-by-(m+1) from `dffr` | ring edge to fb 577, 759, 449 ps (tt, ss, ff, model bench, extracted divide-by-2 and schematic counter) |
+| `prescaler` | four TSPC divide-by-2 stages, gated by `mon_en`; drawn (see Layout) | divides 1200 MHz by 16 at every corner and crossing; ring edge to `mon` 968, 1348, 726 ps (tt, ss, ff, model bench, extracted) |
+| `outbuf` | tapered inverter chain into 0.5 pF, first-stage pull-up 2.6 times its pull-down so that each edge takes as long; drawn (see Layout) | duty cycle at clk_out 49.03 to 51.78 % over 20 mismatch samples at tt (`duty` bench, extracted cells); 51.04, 53.41, 49.73 % for a 50 % input and slower edge 90.5, 108.4, 75.3 ps (tt, ss, ff, `outbuf_alone`, extracted); 116 to 173 ps rise into 0.5 pF over the crossings (divider bench, extracted) |
 | `bias` | beta multiplier with start-up, 10 uA tail units, vmid from a resistor divider | 69, 68, 73 uA (tt, ss, ff, `ring` bench); currents within 5 % 26, 31, 22 ns after `bias_en` (model bench) |
 
 ## Layout
@@ -106,16 +106,16 @@ The divide-by-2, the monitor prescaler and the output buffer are drawn too, each
 | `prescaler` | 623.2 um² | 88.9 fF | clean in KLayout and Magic; LVS match | `prescaler_top`: divides by 16 up to 3250 / 2600 / 4150 MHz, limit 1800 |
 | `outbuf` | 162.6 um² | 39.3 fF | clean in KLayout and Magic; LVS match | `outbuf_edge`: slower 20 to 80 % edge 90.5 / 108.4 / 75.3 ps into 0.5 pF at 1200 MHz, limit 200 |
 
-Each figure comes from the cell's own configuration (`signoff/tspc2.toml`, `signoff/prescaler.toml`, `signoff/outbuf.toml`) in the clean-clone CI run of revision 7ec9778. The `tspc2_alone` bench drives the divide-by-2 from an inverter of the ring's output size, with the output buffer and the prescaler beside it on that node and the feedback counter as its load, and steps the frequency up from 1.2 GHz until a run fails. The `prescaler_alone` bench does the same with 40 fF in place of the divide-by-2's counter and 10 fF on `mon`. The `outbuf_alone` bench also prints the rise and fall times and the duty cycle at `clk_out`.
+Each figure comes from the cell's own configuration (`signoff/tspc2.toml`, `signoff/prescaler.toml`, `signoff/outbuf.toml`) in the clean-clone CI run of revision 684a4b2 (the same figures as the run of revision 7ec9778, where these cells were first drawn, except the duty cycles). The `tspc2_alone` bench drives the divide-by-2 from an inverter of the ring's output size, with the output buffer and the prescaler beside it on that node and the feedback counter as its load, and steps the frequency up from 1.2 GHz until a run fails. The `prescaler_alone` bench does the same with 40 fF in place of the divide-by-2's counter and 10 fF on `mon`. The `outbuf_alone` bench also prints the rise and fall times and the duty cycle at `clk_out`. Its driver's edges are uneven, so the bench first trims the high time of the driver's source in two runs until the buffer's input, measured over five cycles, runs at 50 %.
 
 | `outbuf_alone` (extracted) | tt | ss | ff |
 |---|---|---|---|
 | rise, 20 to 80 % (ps) | 90.5 | 108.4 | 75.3 |
 | fall, 20 to 80 % (ps) | 78.8 | 106.5 | 62.3 |
-| duty cycle at the buffer's input (%) | 48.6 | 49.4 | 48.5 |
-| duty cycle at `clk_out` (%) | 52.4 | 54.0 | 51.2 |
+| duty cycle at the buffer's input, over ten cycles (%) | 49.96 | 49.95 | 49.96 |
+| duty cycle at `clk_out` (%) | 51.04 | 53.41 | 49.73 |
 
-The bench's driver does not give exactly 50 % at the buffer's input, and the buffer inverts, so the buffer itself adds about 1.0 % (tt), 3.4 % (ss) and -0.3 % (ff) to the duty cycle that it receives. Its own skew is largest at ss and 125 C, which the duty row, judged at tt under mismatch, does not see.
+For a 50 % input the buffer adds 1.0 % (tt), 3.4 % (ss) and -0.3 % (ff) to the duty cycle. Its skew is largest at ss and 125 C, which the duty row, judged at tt under mismatch, does not see; at ss its 53.41 % for a 50 % input lies 1.41 % above the stretch row's 52 %. Should the duty row one day be judged at every corner, the first stage's pull-up ratio would need a setting for ss, or a duty-cycle corrector would follow the buffer.
 
 ## Logic implementation
 
@@ -124,63 +124,69 @@ The `flow` bench (`flow/run.sh`) takes `rtl/` through the kit's stock OpenROAD f
 | Figure | Value | Where |
 |---|---|---|
 | route violations (detailed-route DRC and antenna) | 0 | route log |
-| setup slack, slow | +0.34 ns | fb, the watchdog's idle count, ss at -40 C (+0.62 ns at 100 C) |
-| hold slack, slow | +0.03 ns | ss at -40 C (+0.13 ns at 100 C) |
-| setup slack, fast | +2.03 ns | ff at -40 C |
-| hold slack, fast | +0.05 ns | ff at -40 C |
-| worst reference path, slow | +0.68 ns | the self-test's pass flag, ss at -40 C |
-| worst prescaled-clock path, slow | +0.83 ns | the monitor's 12-bit count, ss at -40 C |
-| standard cells | 3268, of which 356 flip-flops | flow report |
-| cell area | 23377 um² in a core of 77722 um² (30 %) | flow report |
-| logic power | 3.3 mW (slow), 4.9 mW (fast, 1.95 V) | the flow's estimate at its default activity and the constraint clock rates |
+| setup slack, slow | +0.36 ns | ss at -40 C (+0.63 ns at 100 C) |
+| hold slack, slow | +0.075 ns | ss at -40 C (+0.185 ns at 100 C) |
+| setup slack, fast | +2.04 ns | ff at -40 C |
+| hold slack, fast | +0.081 ns | ff at -40 C |
+| standard cells | 2354, of which 356 flip-flops, and 1070 tap cells | flow report |
+| cell area | 24537 um², 30 % of the core | flow report |
+| logic power | 3.5 mW (slow), 5.2 mW (fast, 1.95 V) | the flow's estimate at its default activity and the constraint clock rates |
 
-The figures come from the `flow` bench of the release run named under Status. The flow's power estimate assumes fb at 350 MHz and the prescaled clock at 175 MHz, where in lock at 1200 MHz both run at 75 MHz, so it bounds the logic's share from above. The power row judges the analog macro on transistors (10.13 mW at tt). The logic's power was not simulated. With the flow's fast-corner estimate the macro and the logic together reach 15.0 mW, the row's limit, but that estimate runs fb and the prescaled clock at their unlocked rates.
+The figures come from the `flow` bench of the CI run named at the top, after the band search's rule gained its comparison with a fifth of the target. The flow's power estimate assumes fb at 350 MHz and the prescaled clock at 175 MHz, where in lock at 1200 MHz both run at 75 MHz, so it bounds the logic's share from above. The power row judges the analog macro on transistors (10.30 mW at tt). The logic's power was not simulated. With the flow's fast-corner estimate the macro and the logic together reach 15.5 mW, over the row's 15 mW, but that estimate runs fb and the prescaled clock at their unlocked rates, twice to four times their rates in lock; with the slow corner's estimate they reach 13.8 mW.
 
 The logic bench also synthesises the logic with Yosys, maps it to sky130hd cells with the tt Liberty and runs the register and reset case of its testbench on that netlist with the kit's cell models, so that a synthesis which changes the behaviour at reset fails the `reset_unknowns` row.
 
 ## Performance
 
-The table holds every row of the specification, the project's own rows and the drawn ring's row from the run named above, with the bench that printed each figure. The duty-cycle cell gives the span of the 20 mismatch samples at tt, and the figures of the `logic`, `flow` and `temperature` benches, which run once, stand in the tt column. Model figures come from the real-number models and the sampled loop model, with parameters fitted at the same corner from block simulations of the extracted ring and the other blocks' schematics. The jitter is an estimate from `.noise` runs and the ring's impulse sensitivity, since ngspice has no periodic noise analysis.
+The table holds every row of the specification, the project's own rows and the rows of the four drawn cells from the run named above, with the bench that printed each figure. The duty-cycle cell gives the span of the 20 mismatch samples at tt, and the figures of the `logic`, `flow` and `temperature` benches, which run once, stand in the tt column; the temperature-set rows give each temperature at which they ran. Model figures come from the real-number models and the sampled loop model, with parameters fitted at the same corner from block simulations of the extracted ring and the other blocks' schematics. The jitter is an estimate from `.noise` runs and the ring's impulse sensitivity, since ngspice has no periodic noise analysis.
 
 | Row | Limit | Unit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| range_low | ≤ 600 | MHz | 261.912 | 201.202 | 359.356 | ring | extracted ring, schematic V-to-I and bias | met |
-| range_high | ≥ 1200 | MHz | 1789.37 | 1412.05 | 2336.45 | ring | extracted ring, schematic V-to-I and bias | met |
-| band_overlap | ≥ 10 | % | 52.2284 | 49.8464 | 58.0679 | ring | extracted ring, schematic V-to-I and bias | met |
-| loop_bw | ≥ 2.5 and ≤ 6 | MHz | 4.66865 | 4.77417 | 5.12018 | model | model fitted to the extracted ring and the schematics | met |
-| peaking | ≤ 2 | dB | 1.15385 | 1.08485 | 1.33539 | model | model fitted to the extracted ring and the schematics | met |
-| jitter | ≤ 12 | ps |  | 5.8331 |  | model | estimate from the extracted ring and the schematics | met |
-| jitter_stretch | ≤ 9 | ps |  | 5.8331 |  | model | estimate from the extracted ring and the schematics | met (stretch) |
-| lock_time | ≤ 16 | us | 8.22 | 8.22 | 8.22 | model | model fitted to the extracted ring and the schematics | met |
-| settling_formula | ≥ 0.5 and ≤ 2 |  | 1.18243 | 1.62312 | 0.579884 | model | model fitted to the extracted ring and the schematics | met |
-| lock_typical | ≤ 300 | ps | 14.2435 |  |  | loop | extracted ring, other blocks' schematics | met |
-| lock_corners | ≤ 300 | ps | 14.2435 | 11.7789 | 22.8629 | loop | extracted ring, other blocks' schematics | met |
-| lock_settled | ≤ 50 | ps | 2.52434 | 9.17188 | 0.591299 | loop | extracted ring, other blocks' schematics | met |
-| loop_start | ≥ 1000 | ps | 1656.34 | 1680.95 | 1637.06 | loop | extracted ring, other blocks' schematics | met |
-| model_agreement | ≤ 20 | % | 2.49209 | 7.91103 | 4.03944 | loop | model and transistors with the extracted ring | met |
-| ref_spur | ≤ -35 | dBc |  | -55.0807 |  | loop | extracted ring, other blocks' schematics | met |
-| power | ≤ 15 | mW | 10.1339 |  |  | loop | extracted ring, other blocks' schematics | met |
-| duty_cycle | ≥ 48 and ≤ 52 | % | 48.4183 to 51.2325 (20 samples) |  |  | duty | extracted ring, schematic outbuf, V-to-I and bias, mismatch samples | met (stretch) |
+| range_low | ≤ 600 | MHz | 261.954 | 201.219 | 359.41 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
+| range_high | ≥ 1200 | MHz | 1790.85 | 1413.18 | 2338.59 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
+| band_overlap | ≥ 10 | % | 52.2221 | 49.8602 | 58.0589 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
+| loop_bw | ≥ 2.5 and ≤ 6 | MHz | 4.85897 | 4.8007 | 5.12934 | model | model fitted to the extracted cells and the schematics | met |
+| peaking | ≤ 2 | dB | 1.15458 | 1.08624 | 1.30359 | model | model fitted to the extracted cells and the schematics | met |
+| jitter | ≤ 12 | ps |  | 5.85188 |  | model | estimate from the extracted cells and the schematics | met |
+| jitter_stretch | ≤ 9 | ps |  | 5.85188 |  | model | estimate from the extracted cells and the schematics | met (stretch) |
+| lock_time | ≤ 16 | us | 8.22 | 8.22 | 8.22 | model | model fitted to the extracted cells and the schematics | met |
+| settling_formula | ≥ 0.5 and ≤ 2 |  | 1.43022 | 1.62823 | 1.35302 | model | model fitted to the extracted cells and the schematics | met |
+| lock_typical | ≤ 300 | ps | 13.2352 |  |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| lock_corners | ≤ 300 | ps | 13.2352 | 17.2092 | 24.7641 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| lock_settled | ≤ 50 | ps | 4.03966 | 12.0093 | 2.88059 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| loop_start | ≥ 1000 | ps | 1656.31 | 1680.94 | 1637.01 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| model_agreement | ≤ 20 | % | 2.63205 | 7.92629 | 4.21848 | loop | model and transistors with the extracted cells | met |
+| ref_spur | ≤ -35 | dBc |  | -53.2084 |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| power | ≤ 15 | mW | 10.2991 |  |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| duty_cycle | ≥ 48 and ≤ 52 | % | 49.0306 to 51.7806 (20 samples) |  |  | duty | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, mismatch samples | met (stretch) |
 | logic_checks | ≤ 0 |  | 0 |  |  | logic | model | met |
 | calibration_fail_case | ≥ 1 |  | 1 |  |  | logic | model | met |
 | monitor_count | ≤ 1 | counts | 0 |  |  | logic | model | met |
-| loss_of_lock | ≤ 2 | us | 0.3805 |  |  | logic | model | met |
+| loss_of_lock | ≤ 2 | us | 0.380547 |  |  | logic | model | met |
 | reset_unknowns | ≤ 0 |  | 0 |  |  | logic | model | met |
 | route_violations | ≤ 0 |  | 0 |  |  | flow | routed logic, stock OpenROAD flow | met |
-| setup_slack_slow | ≥ 0 | ns | 0.3404 |  |  | flow | routed logic, stock OpenROAD flow | met |
-| hold_slack_slow | ≥ 0 | ns | 0.032 |  |  | flow | routed logic, stock OpenROAD flow | met |
-| setup_slack_fast | ≥ 0 | ns | 2.0345 |  |  | flow | routed logic, stock OpenROAD flow | met |
-| hold_slack_fast | ≥ 0 | ns | 0.0508 |  |  | flow | routed logic, stock OpenROAD flow | met |
+| setup_slack_slow | ≥ 0 | ns | 0.3619 |  |  | flow | routed logic, stock OpenROAD flow | met |
+| hold_slack_slow | ≥ 0 | ns | 0.0753 |  |  | flow | routed logic, stock OpenROAD flow | met |
+| setup_slack_fast | ≥ 0 | ns | 2.0423 |  |  | flow | routed logic, stock OpenROAD flow | met |
+| hold_slack_fast | ≥ 0 | ns | 0.0807 |  |  | flow | routed logic, stock OpenROAD flow | met |
 | flow_derate | ≥ 5 | % | 5 |  |  | flow | routed logic, stock OpenROAD flow | met |
-| fb_divides_low | ≥ 1 |  | 1 | 1 | 1 | ring | extracted ring, schematic V-to-I and bias | met |
-| fb_divides_high | ≥ 1 |  | 1 | 1 | 1 | ring | extracted ring, schematic V-to-I and bias | met |
-| monitor_locked | ≥ 15 and ≤ 17 |  | 16 | 16 | 16 | loop | extracted ring, other blocks' schematics | met |
-| fit_current | ≤ 1 | % | 0.0221341 | 0.0198916 | 0.0216115 | model | model fitted to the extracted ring and the schematics | met |
-| divider_ratios | ≤ 0 |  | 0 | 0 | 0 | model | model fitted to the extracted ring and the schematics | met |
-| temperature_low | ≥ 0.45 | V | 0.9265 |  |  | temperature | model | met |
-| temperature_high | ≤ 1.35 | V | 1.0868 |  |  | temperature | model | met |
+| supply_pushing | ≤ 0.1 |  |  |  |  | supply |  | not measured |
+| supply_tone | ≤ 10 | ps |  |  |  | supply_tone |  | not measured |
+| fb_divides_low | ≥ 1 |  | 1 | 1 | 1 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
+| fb_divides_high | ≥ 1 |  | 1 | 1 | 1 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
+| monitor_locked | ≥ 15 and ≤ 17 |  | 16 | 16 | 16 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| fit_current | ≤ 1 | % | 0.0108119 | 0.017752 | 0.0168993 | model | model fitted to the extracted cells and the schematics | met |
+| divider_ratios | ≤ 0 |  | 0 | 0 | 0 | model | model fitted to the extracted cells and the schematics | met |
+| temperature_low | ≥ 0.45 | V | 0.5885 |  |  | temperature | model | met |
+| temperature_high | ≤ 1.35 | V | 1.1093 |  |  | temperature | model | met |
 | temperature_no_search | ≤ 0 |  | 0 |  |  | temperature | model | met |
-| ring_top | ≥ 1200 | MHz | 1784.38 | 1407.11 | 2329.62 | ring_alone | extracted ring | met |
+| temperature_sets_tt | ≤ 1 | % | 0.0104451 at -40 C; 0.00356453 at 125 C |  |  | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
+| temperature_set_ss_cold | ≤ 1 | % |  | 0.0141404 at -40 C |  | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
+| temperature_set_ff_hot | ≤ 1 | % |  |  | 0.00145762 at 125 C | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
+| ring_top | ≥ 1200 | MHz | 1784.38 | 1407.12 | 2329.63 | ring_alone | extracted ring | met |
+| tspc2_top | ≥ 1800 | MHz | 3900 | 3000 | 4800 | tspc2_alone | extracted divide-by-2 | met |
+| prescaler_top | ≥ 1800 | MHz | 3250 | 2600 | 4150 | prescaler_alone | extracted prescaler | met |
+| outbuf_edge | ≤ 200 | ps | 90.513 | 108.377 | 75.2605 | outbuf_alone | extracted outbuf | met |
 
 ### Loop on transistors
 
@@ -189,31 +195,31 @@ The `loop` bench runs the ring in every band at vmid and picks the band from tho
 | Loop at N = 16, 1200 MHz (`loop` bench) | tt | ss | ff |
 |---|---|---|---|
 | band | 1 | 0 | 2 |
-| Vctrl at lock (V) | 1.032 | 0.920 | 0.987 |
-| Kv at lock (MHz/V) | 641 | 572 | 761 |
+| Vctrl at lock (V) | 1.030 | 0.918 | 0.987 |
+| Kv at lock (MHz/V) | 642 | 573 | 762 |
 | initial phase error (ps) | 1656 | 1681 | 1637 |
-| largest phase error, last 20 reference cycles (ps) | 14.2 | 11.8 | 22.9 |
-| drift of the phase error across those cycles (ps) | 2.5 | 9.2 | 0.6 |
-| largest model-to-transistor difference of the phase error, share of the initial error (%) | 2.5 | 7.9 | 4.0 |
-| Vctrl ripple at 75 MHz, locked (mV) | 0.171 | 0.462 | 0.100 |
-| reference spur from that ripple and Kv (dBc) | -62.7 | -55.1 | -65.9 |
-| supply power, locked, clk_out into 0.5 pF (mW) | 10.13 | 7.89 | 12.21 |
+| largest phase error, last 20 reference cycles (ps) | 13.2 | 17.2 | 24.8 |
+| drift of the phase error across those cycles (ps) | 4.0 | 12.0 | 2.9 |
+| largest model-to-transistor difference of the phase error, share of the initial error (%) | 2.6 | 7.9 | 4.2 |
+| Vctrl ripple at 75 MHz, locked (mV) | 0.227 | 0.572 | 0.099 |
+| reference spur from that ripple and Kv (dBc) | -60.2 | -53.2 | -66.0 |
+| supply power, locked, clk_out into 0.5 pF (mW) | 10.30 | 8.03 | 12.40 |
 | prescaled count over 16 locked reference cycles | 16 | 16 | 16 |
 
-The phase errors are those of a noiseless transient, so they hold no random jitter. The transistor loop settles to a static offset of up to 23 ps, which the model does not show, because the parameter set has no term for the switch charge of the pump. At ss the loop is still settling by 9 ps across its last 20 cycles, and the ripple read over them holds part of that settling, so the spur is an upper bound. With the run stopped at 1.2 us instead of 0.9 us (the clean-clone run of revision f24c58b) the figures at ss were 2.6 ps, 4.3 ps of drift, 0.27 mV and -59.8 dBc.
+The phase errors are those of a noiseless transient, so they hold no random jitter. The transistor loop settles to a static offset of up to 25 ps, which the model does not show, because the parameter set has no term for the switch charge of the pump. At ss the loop is still settling by 12 ps across its last 20 cycles of the 0.8 us run, and the ripple read over them holds part of that settling, so the spur is an upper bound. With the run stopped at 1.2 us instead (the clean-clone run of revision f24c58b, extracted ring and schematic dividers) the figures at ss were 2.6 ps, 4.3 ps of drift, 0.27 mV and -59.8 dBc. With the drawn divide-by-2, prescaler and buffer the locked power rose from 10.13 to 10.30 mW at tt and the ss spur bound from -55.1 to -53.2 dBc, both within their rows.
 
 ### Loop dynamics and start-up (model)
 
 | `model` bench | tt | ss | ff |
 |---|---|---|---|
-| -3 dB bandwidth, the N of 8 to 16 nearest a limit (MHz) | 4.67 | 4.77 | 5.12 |
-| peaking, worst N (dB) | 1.15 | 1.08 | 1.34 |
+| -3 dB bandwidth, the N of 8 to 16 nearest a limit (MHz) | 4.86 | 4.80 | 5.13 |
+| peaking, worst N (dB) | 1.15 | 1.09 | 1.30 |
 | lock from reset release at N = 16, band search included (us) | 8.22 | 8.22 | 8.22 |
-| settling time over ln(Δf/f_err)/(ζω_n) | 1.18 | 1.62 | 0.58 |
-| fit against the committed parameter set (%) | 0.022 | 0.020 | 0.022 |
+| settling time over ln(Δf/f_err)/(ζω_n), phase-aligned frequency step | 1.43 | 1.63 | 1.35 |
+| fit against the committed parameter set (%) | 0.011 | 0.018 | 0.017 |
 | N of 8 to 16 at which fb does not divide by N | 0 | 0 | 0 |
 
-Lock takes 2.13 us of BIAS, four search windows of about 0.9 us and about 2.2 us from CLOSE to the lock detector's fourth agreeing window. The settling ratio is read from a frequency step, as the formula assumes: the model closes the loop at vmid in the searched band with its first reference edge on the first feedback edge, so that it starts with no phase error, and the ring's frequency is read from each feedback period. Read from the run from reset instead, it followed the reference's phase at CLOSE (0.63 and 0.58 at ff for two search lengths, 0.43 with the set fitted at ff and 125 C). From the step, the committed parameter sets give 1.43, 1.63 and 1.35 at tt, ss and ff, and 1.42, 1.68, 1.53, 1.63, 1.35 and 1.47 with the sets fitted at tt -40 C, tt 125 C, ss -40 C, ss 125 C, ff -40 C and ff 125 C (the bench's function run on the committed sets of revision RESULTS_REV, model). The plot `doc/lock_from_reset.png` shows the band code, Vctrl and the sequencer state of the tt run.
+Lock takes 2.13 us of BIAS, four search windows of about 0.9 us and about 2.2 us from CLOSE to the lock detector's fourth agreeing window. The settling ratio is read from a frequency step, as the formula assumes: the model closes the loop at vmid in the searched band with its first reference edge on the first feedback edge, so that it starts with no phase error, and the ring's frequency is read from each feedback period. Read from the run from reset instead, it followed the reference's phase at CLOSE (0.63 and 0.58 at ff for two search lengths, 0.43 with the set fitted at ff and 125 C). From the step, the committed parameter sets give 1.43, 1.63 and 1.35 at tt, ss and ff, and 1.42, 1.68, 1.53, 1.63, 1.35 and 1.47 with the sets fitted at tt -40 C, tt 125 C, ss -40 C, ss 125 C, ff -40 C and ff 125 C (the bench's function run on the committed sets of revision 684a4b2, model; the CI run's fresh fits gave the same 1.43, 1.63 and 1.35). The plot `doc/lock_from_reset.png` shows the band code, Vctrl and the sequencer state of the tt run.
 
 ### Random jitter (estimate)
 
@@ -221,29 +227,29 @@ Integrated from 100 kHz to 37.5 MHz at 1200 MHz, N = 16, in the band the search 
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| ring | 1.79 | 2.06 | 1.41 |
-| V-to-I | 4.38 | 5.27 | 4.09 |
+| ring | 1.80 | 2.07 | 1.42 |
+| V-to-I | 4.39 | 5.29 | 4.10 |
 | bias | 0.18 | 0.23 | 0.17 |
 | pump | 0.80 | 1.02 | 0.68 |
-| R_Z | 0.76 | 0.95 | 0.68 |
+| R_Z | 0.77 | 0.95 | 0.68 |
 | PFD and dividers | 0.06 | 0.07 | 0.06 |
-| total | 4.86 | 5.83 | 4.44 |
+| total | 4.88 | 5.85 | 4.45 |
 
 The V-to-I's ring bias dominates. Its reference devices set the current of every starving device of the ring together, so their flicker noise is not averaged the way the ring's own is. On the extracted ring the search picks band 0 at ss with the lock point at 0.92 V. The schematic with estimated wire loads locked at 0.65 V there and gave 9.20 ps in all, 8.32 ps of it from the V-to-I. The plot `doc/phase_noise.png` shows the phase noise by source at ss.
 
 ### Logic (`logic` bench, model)
 
-The logic bench runs the RTL in Icarus around the block models with the committed parameter sets, in 169 self-checking checks, of which 35 run the register and reset case on the gate netlist, and synthesises the top with Yosys (1751 generic cells, no latch, and 1631 sky130hd cells when mapped with the tt Liberty). Cold start locks at every N in 8.22 us at tt, with bands 4, 3, 2, 1 and 1 for N = 8 to 16 on the committed tt set. At ff the search picks band 6 at N = 8 and at ss band 0 at N = 16. Two scaled sets on which only an end band reaches the target within 15 % lock in bands 7 and 0. A set that no band reaches sets CAL_FAIL and never declares lock. A stopped reference raises `lol` after 0.38 us, with status readable during the stop, and after 1 us and 5 us stops the loop relocks within 8.24 us of the reference's return with no register write. A band forced away from lock drops lock and sets `lol` within 1 us, and with the override cleared after that microsecond the loop locks again 8.54 us after the band was forced. The self-test reads 16·N exactly at every N.
+The logic bench runs the RTL in Icarus around the block models with the committed parameter sets, in 169 self-checking checks, of which 35 run the register and reset case on the gate netlist, and synthesises the top with Yosys (1811 generic cells, no latch, and 1705 sky130hd cells when mapped with the tt Liberty). Cold start locks at every N in 8.22 us at tt, with bands 3, 2, 2, 1 and 1 for N = 8 to 16 on the committed tt set, where the search keeps the faster band within a fifth over the target. The band search's own testbench checks the rule on 2000 random geometric band tables. At ff the search picks band 6 at N = 8 and at ss band 0 at N = 16. Two scaled sets on which only an end band reaches the target within 15 % lock in bands 7 and 0. A set that no band reaches sets CAL_FAIL and never declares lock. A stopped reference raises `lol` after 0.38 us, with status readable during the stop, and after 1 us and 5 us stops the loop relocks within 8.24 us of the reference's return with no register write. A band forced away from lock drops lock and sets `lol` within 1 us, and with the override cleared after that microsecond the loop locks again 8.54 us after the band was forced. The self-test reads 16·N exactly at every N.
 
 ### Temperature (`temperature` bench, model)
 
-The model searches with the parameter set fitted at one temperature extreme, locks at each N, and ramps the ring and V-to-I tables to the set fitted at the other extreme while holding lock: 30 holds, for three processes, two directions and five ratios. TEMPERATURE_SENTENCE
+The model searches with the parameter set fitted at one temperature extreme, locks at each N, and ramps the ring and V-to-I tables to the set fitted at the other extreme while holding lock: 30 holds, for three processes, two directions and five ratios. Over all 30 holds the locked Vctrl stays within 0.589 V (tt, N = 12, searched at -40 C and warmed to 125 C) and 1.109 V, at least 138 mV inside the window of 0.45 to 1.35 V, and the loop neither searches again nor loses lock. Before the search's rule changed, ss at N = 10 searched at 125 C locked in band 2 and cooled to 1.353 V in this bench (design failures).
 
-The `tempset` bench holds each temperature set to its circuit: it runs the ring in every band at 1.05 V at the set's temperature and prints the largest difference from the set's table there (rows `temperature_sets_tt`, `temperature_set_ss_cold` and `temperature_set_ff_hot`, at most 1 %). The sets at ss and 125 C and at ff and -40 C are the corners' own sets, which `fit_current` holds. A set that kept the 27 C ring tables as its 125 C tables differs by up to 3.3 % (band 2), and the planted fault of that case fails `temperature_sets_tt`.
+The `tempset` bench holds each temperature set to its circuit: it runs the ring in every band at 1.05 V at the set's temperature and prints the largest difference from the set's table there (rows `temperature_sets_tt`, `temperature_set_ss_cold` and `temperature_set_ff_hot`, at most 1 %). The sets at ss and 125 C and at ff and -40 C are the corners' own sets, which `fit_current` holds. A set that kept the 27 C ring tables as its 125 C tables differs by 3.44 % at 125 C, and the planted fault of that case fails `temperature_sets_tt` (fault run of the CI run named at the top).
 
 ## Crossings
 
-Each block's shortest bench was run once at the crossing corners, outside CI, with `signoff sim crossings/crossings.toml BENCH --corner X` on the schematic with estimated wire loads. The pump and phase-detector figures come from runs of this revision's circuits and decks. The ring and divider figures come from runs made before the ring was drawn, on its schematic with estimated wire loads and before the V-to-I's ring bias was raised by 7/6. They were not rerun on the extracted ring, so they show the crossings' spread, not this revision's frequencies.
+Each block's shortest bench was run once at the crossing corners, outside CI, by `make crossings` (`signoff sim crossings/crossings.toml ring pump pfd divider`, 5 jobs, 30.5 minutes of wall time for 145 minutes of CPU beside other runs) on the circuits and decks of revision 684a4b2, with the extracted ring, divide-by-2, monitor prescaler and output buffer and the schematics of the other blocks with their estimated wire loads. The ring bench then had 30 minutes a run and ran out of time at `ff_rc_high` and `ss_rc_low_cold`, on a machine shared with the temperature and flow benches; with an hour, those two corners were run again side by side (`signoff sim crossings/crossings.toml ring --corner X`), and their figures are those. The ring bench's rows include the divider's: `fb_divides_low` and `fb_divides_high` count the ring edges in each fb period in every band at 0 V and at 1.5 V.
 
 | Corner | Process | Resistors and capacitors | Supply | Temperature |
 |---|---|---|---|---|
@@ -255,24 +261,25 @@ Each block's shortest bench was run once at the crossing corners, outside CI, wi
 
 | ring | limit | ss_cold | ff_hot | ss_rc_low | ff_rc_high | ss_rc_low_cold |
 |---|---|---|---|---|---|---|
-| lowest frequency, band 7, 0.45 V (MHz) | at most 600 | 166 (holds) | 354.5 (holds) | 306.1 (holds) | 219.4 (holds) | 265.2 (holds) |
-| highest frequency, band 0, 1.35 V (MHz) | at least 1200 | 1642 (holds) | 2362 (holds) | 1840 (holds) | 2506 (holds) | 1796 (holds) |
-| least overlap of adjacent bands (%) | at least 10 | 44.03 (holds) | 53.32 (holds) | 47.72 (holds) | 41.8 (holds) | 46.76 (holds) |
+| lowest frequency, any band, 0.45 to 1.35 V (MHz) | at most 600 | 173.4 (holds) | 357.6 (holds) | 307.5 (holds) | 228.0 (holds) | 269.4 (holds) |
+| highest frequency, any band, 0.45 to 1.35 V (MHz) | at least 1200 | 1388.9 (holds) | 1945.5 (holds) | 1510.5 (holds) | 2052.4 (holds) | 1494.5 (holds) |
+| least overlap of adjacent bands (%) | at least 10 | 46.28 (holds) | 56.76 (holds) | 46.83 (holds) | 51.92 (holds) | 44.52 (holds) |
 | fb divides by 16 at 0 V, every band | at least 1 | 1 (holds) | 1 (holds) | 1 (holds) | 1 (holds) | 1 (holds) |
 | fb divides by 16 at 1.5 V, every band | at least 1 | 1 (holds) | 1 (holds) | 1 (holds) | 1 (holds) | 1 (holds) |
-| band 0 at 0.9 V (MHz) |  | 1308 | 1983 | 1593 | 1936 | 1517 |
-| Kv, band 0 at 0.9 V (MHz/V) |  | 854 | 942.1 | 669.4 | 1275 | 791.3 |
-| ring current, band 0 at 0.9 V (mA) |  | 0.8166 | 1.38 | 1.062 | 1.28 | 0.9541 |
-| V-to-I current at 0.9 V (uA) |  | 1683 | 2126 | 2078 | 1823 | 2186 |
-| bias current (uA) |  | 48.93 | 98.61 | 105.1 | 50.2 | 71.92 |
+| band 0 at 0.9 V (MHz) |  | 1142.7 | 1662.3 | 1339.6 | 1590.2 | 1304.7 |
+| band 7 at 0.9 V (MHz) |  | 266.9 | 516.8 | 420.8 | 355.8 | 385.4 |
+| Kv, band 0 at 0.9 V (MHz/V) |  | 686.8 | 755.0 | 491.8 | 1065.7 | 575.5 |
+| ring current, band 0 at 0.9 V (mA) |  | 0.902 | 1.436 | 1.112 | 1.377 | 1.028 |
+| V-to-I current at 0.9 V (uA) |  | 1826 | 2308 | 2249 | 1984 | 2363 |
+| bias current (uA) |  | 48.9 | 98.6 | 105.1 | 50.2 | 71.9 |
 
 | pump | limit | ss_cold | ff_hot | ss_rc_low | ff_rc_high | ss_rc_low_cold |
 |---|---|---|---|---|---|---|
 | largest UP to DN mismatch, 0.45 to 1.35 V (%) | at most 10 | 0.80 (holds) | 2.05 (holds) | 1.91 (holds) | 0.48 (holds) | 0.80 (holds) |
 | output range, bottom (V) | at most 0.45 | 0.169 (holds) | 0.260 (holds) | 0.275 (holds) | 0.160 (holds) | 0.169 (holds) |
-| output range, top (V) | at least 1.35 | 1.552 (holds) | 1.515 (holds) | 1.506 (holds) | 1.746 (holds) | 1.552 (holds) |
+| output range, top (V) | at least 1.35 | 1.552 (holds) | 1.514 (holds) | 1.506 (holds) | 1.746 (holds) | 1.552 (holds) |
 | pin settling to 10 mV of vmid (ns) | at most 2133 | 1966 (holds) | 1149 (holds) | 1261 (holds) | 1424 (holds) | 1577 (holds) |
-| I_UP over itune at 0.9 V (%) |  | 88.6 | 112.8 | 105.9 | 96.3 | 88.6 |
+| I_UP over itune at 0.9 V (%) |  | 88.6 | 112.8 | 105.9 | 96.2 | 88.6 |
 | trim code 0 (%) |  | 60.4 | 60.4 | 60.3 | 60.5 | 60.4 |
 | trim code 7 (%) |  | 129.4 | 129.5 | 129.6 | 129.3 | 129.4 |
 | idle branch offset, 0.45 to 1.35 V (mV) |  | 21.2 | 47.2 | 35.5 | 22.1 | 21.2 |
@@ -287,73 +294,98 @@ Each block's shortest bench was run once at the crossing corners, outside CI, wi
 |---|---|---|---|---|---|---|
 | fb divides 1200 MHz by 16 and by 8 | at least 1 | 1 (holds) | 1 (holds) | 1 (holds) | 1 (holds) | 1 (holds) |
 | prescaler divides 1200 MHz by 16 | at least 1 | 1 (holds) | 1 (holds) | 1 (holds) | 1 (holds) | 1 (holds) |
-| divider current at 1200 MHz (uA) |  | 134.2 | 152.7 | 144 | 151.6 | 134.2 |
-| clk_out rise into 0.5 pF (ps) |  | 171.1 | 134.9 | 165.3 | 113.7 | 171.1 |
+| divider current at 1200 MHz (uA) |  | 144.7 | 163.5 | 154.2 | 162.6 | 144.7 |
+| clk_out rise into 0.5 pF (ps) |  | 172.6 | 136.4 | 167.3 | 116.2 | 172.6 |
+| clk_out fall into 0.5 pF (ps) |  | 122.3 | 125.9 | 157.4 | 91.4 | 122.3 |
 
-
-Every block holds what its design needs at every crossing. The pin settling at ss and -40 C, 1.97 us, leaves 170 ns of the BIAS phase before the bias start-up's 30 ns, and the pump's UP current ranges over 88.6 to 112.8 % of itune across the crossings, against 96 to 106 % at the CI corners.
+Every block holds what its design needs at every crossing, and fb divides by 16 in every band at both ends of the control range at every crossing. The ring's range is narrowest at ss and -40 C (173 to 1389 MHz), where the band overlap is 46.3 %. The pin settling at ss and -40 C, 1.97 us, leaves 170 ns of the BIAS phase before the bias start-up's 30 ns, and the pump's UP current ranges over 88.6 to 112.8 % of itune across the crossings, against 96 to 106 % at the CI corners. The output buffer, driven by the divider bench's inverter, rises in up to 172.6 ps at ss and -40 C.
 
 ## Plots
 
 | Plot | Content | Run |
 |---|---|---|
-| `doc/tuning_curves.png` | ring frequency against Vctrl in every band, tt | `ring` bench, extracted ring |
-| `doc/lock_transient.png` | Vctrl and phase error of the transistor loop, tt | `loop` bench, extracted ring and schematics |
+| `doc/tuning_curves.png` | ring frequency against Vctrl in every band, tt | `ring` bench, extracted cells |
+| `doc/lock_transient.png` | Vctrl and phase error of the transistor loop, tt | `loop` bench, extracted cells and schematics |
 | `doc/lock_from_reset.png` | band code, Vctrl and sequencer state from reset release, tt | `model` bench, model |
-| `doc/phase_noise.png` | phase noise by source at 1200 MHz, ss | `model` bench, estimate on the extracted ring and schematics |
+| `doc/phase_noise.png` | phase noise by source at 1200 MHz, ss | `model` bench, estimate on the extracted cells and schematics |
 | `doc/ring_layout.png` | the drawn ring | `layout/ring.py`, drawn by `doc/layout_plot.py` |
 | `doc/tspc2_layout.png`, `doc/prescaler_layout.png`, `doc/outbuf_layout.png` | the drawn divide-by-2, prescaler and output buffer | `layout/tspc2.py`, `layout/prescaler.py`, `layout/outbuf.py`, drawn by `doc/layout_plot.py` |
 
-`doc/plots.py` draws the first four from the run folders of a `signoff run` (`make plots RUN=...`), which also redraws every layout. The committed plots come from the release run named under Status.
+`doc/plots.py` draws the first four from the run folders of a `signoff run` (`make plots RUN=...`), which also redraws every layout. The first four committed plots come from the clean-clone CI run of revision 684a4b2 named under Status (`doc/plots.py` with `--ring`, `--loop`, `--model` and `--noise` pointed at its run folders); the layout plots come from the scripts of that revision.
 
 ## Status
 
-`signoff run --release` ran on each configuration in a clean clone of revision a04bbde, on six cores (`taskset -c 2-7`, beside the two-core CI run), after `make layout`. Both ended SIGNOFF PASS, with `signoff/pending` empty. Its lines, without the notes that give each row's corner reason, were these.
+The clean-clone run of `.ci/run` of revision 684a4b2 on 8 cores ran `signoff run` on each configuration side by side, after `make layout` and the unit tests (369 passed), and exited 0. The PLL's configuration ended SIGNOFF OPEN: its spec check met 37 of its 39 rows at every corner, and the two rows left are `supply_pushing` and `supply_tone`, on the pending list as not built yet. The four drawn cells' configurations ended SIGNOFF PASS. `signoff run --release` was not run on this revision: it would fail on the two open supply rows, and it repeats the whole run. The last release run, of revision a04bbde with the ring alone drawn and no supply rows in the specification yet, ended SIGNOFF PASS for both configurations of that time. The lines of each run, without the notes that give each row's corner reason, were these.
 
 ```
 signoff 1.6c: pll (models, sky130); logs in build/signoff/pll
+N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
+N/A   reference    no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
 N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
 N/A   rebuilt      no [[rebuilt]] view is listed
-N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
-PASS  lock         2 of 2 items passed, 0 s
-N/A   reference    no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
 N/A   logic        no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
-PASS  spec         34 of 34 items passed, 1941 s
-N/A   goals        no [[goal]] has a bound
-PASS  faults       3 of 3 items passed, 861 s
-SIGNOFF PASS pll: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-signoff 1.6c: ring (analog, sky130); logs in build/signoff/ring
-N/A   lef          no block is handed over with a LEF
-N/A   rebuilt      no [[rebuilt]] view is listed
 PASS  lock         2 of 2 items passed, 0 s
-PASS  pex          1 of 1 items passed, 1 s
-PASS  lvs          1 of 1 items passed, 1 s
-PASS  drc          1 of 1 items passed, 6 s
-PASS  spec         2 of 2 items passed, 14 s
+OPEN  spec         37 of 39 items passed, 3183 s
+        fail supply_pushing: there is no [[bench]] named supply yet [open: not built yet: the supply bench (ring pushing from 1.71 to 1.89 V at the N = 16 lock point) comes with the oscillator's regulator]
+        fail supply_tone: there is no [[bench]] named supply_tone yet [open: not built yet: the supply-tone bench (10 mV at 10 MHz on the supply, locked at 1200 MHz) comes with the oscillator's regulator]
 N/A   goals        no [[goal]] has a bound
-PASS  faults       1 of 1 items passed, 3 s
+PASS  faults       4 of 4 items passed, 1638 s
+SIGNOFF OPEN pll (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+signoff 1.6c: ring (analog, sky130); logs in build/signoff/ring
+PASS  lock         2 of 2 items passed, 0 s
+PASS  pex          1 of 1 items passed, 3 s
+PASS  lvs          1 of 1 items passed, 3 s
+PASS  drc          1 of 1 items passed, 31 s
+PASS  spec         2 of 2 items passed, 94 s
+PASS  faults       1 of 1 items passed, 8 s
 figures: ring.area_um2=1197.2
 SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals
+signoff 1.6c: tspc2 (analog, sky130); logs in build/signoff/tspc2
+PASS  lock         2 of 2 items passed, 0 s
+PASS  pex          1 of 1 items passed, 2 s
+PASS  lvs          1 of 1 items passed, 2 s
+PASS  drc          1 of 1 items passed, 26 s
+PASS  spec         2 of 2 items passed, 335 s
+figures: tspc2.area_um2=110.37
+SIGNOFF PASS tspc2: 5 passed; not applicable: lef, rebuilt, goals, faults
+signoff 1.6c: prescaler (analog, sky130); logs in build/signoff/prescaler
+PASS  lock         2 of 2 items passed, 0 s
+PASS  pex          1 of 1 items passed, 2 s
+PASS  lvs          1 of 1 items passed, 2 s
+PASS  drc          1 of 1 items passed, 28 s
+PASS  spec         2 of 2 items passed, 279 s
+figures: prescaler.area_um2=623.21
+SIGNOFF PASS prescaler: 5 passed; not applicable: lef, rebuilt, goals, faults
+signoff 1.6c: outbuf (analog, sky130); logs in build/signoff/outbuf
+PASS  lock         2 of 2 items passed, 0 s
+PASS  pex          1 of 1 items passed, 2 s
+PASS  lvs          1 of 1 items passed, 2 s
+PASS  drc          1 of 1 items passed, 26 s
+PASS  spec         2 of 2 items passed, 88 s
+figures: outbuf.area_um2=162.6
+SIGNOFF PASS outbuf: 5 passed; not applicable: lef, rebuilt, goals, faults
 ```
 
-Of the notes that the two runs print, these say what the sign-off leaves out. The first two come from the PLL's run and the rest from the ring's.
+The N/A lines of the drawn cells (no LEF, no rebuilt view, no goals, no faults for the three newest) are left out above. Of the notes that the runs print, these say what the sign-off leaves out.
 
 ```
-note: bias, vtoi, outbuf, prescaler, tspc2 and 1 more: simulated from the SPICE netlist, with no layout extracted
-note: refbuf, dffr, pump, filter, vtoi and 5 more: simulated from the SPICE netlist, with no layout extracted
+note: refbuf, dffr, pump, filter, vtoi and 2 more: simulated from the SPICE netlist, with no layout extracted
+note: bias, vtoi, counter: simulated from the SPICE netlist, with no layout extracted
 note: wire resistance is extracted only where parasitics = "rc"
 note: density rules run only on cells with density = true
 note: antenna rules are not run
-note: decks with kit devices that are in no layout: ring_alone (208)
+note: decks with kit devices that are in no layout: ring_alone (208), tspc2_alone (144), prescaler_alone (19), outbuf_alone (67)
 note: mismatch was not simulated
 ```
 
-Every row of the specification, the drawn ring's row and the project's own rows are met at every corner, with the two stretch rows (jitter 5.83 ps at ss, duty cycle 48.42 to 51.23 % over 20 samples). What stands beside that, and why:
+Every row of the specification that has its bench, the four drawn cells' rows and the project's own rows are met at every corner, with the two stretch rows (jitter 5.85 ps at ss, duty cycle 49.03 to 51.78 % over 20 samples). What stands beside that, and why:
 
-- The ring alone is drawn. Every other block is simulated as its schematic with estimated wire loads, so their parasitics are estimates, and the ring's extraction has capacitance only.
-- The ring's layout was not checked against the antenna or density rules, and the ring's own configuration runs no mismatch. In the PLL's configuration the duty bench is the one mismatch run, at tt, with the extracted ring among its devices.
-- The margins are thinnest on the duty cycle (0.42 % above its lower limit in sample 9), and on the slow corner's hold slack (+0.03 ns).
-- The reference spur at ss is read from the last 20 cycles of a 0.9 us run in which the loop still moves by 9 ps, so -55.1 dBc is an upper bound.
-- The logic's power is the flow's estimate at the unlocked clock rates, not a simulation, and with it the macro and the logic together reach the power row's 15 mW.
-- The clean-clone CI run takes 103 minutes on two cores, over the project's aim of 90 (see the README).
+- `signoff/pending` holds `supply_pushing` and `supply_tone`, whose benches come with the oscillator's regulator, and the rows of the pump's and the phase detector's flip-flop's configurations, which are not drawn yet.
+- The ring, the divide-by-2, the monitor prescaler and the output buffer are drawn. The other blocks are simulated as their schematics with estimated wire loads, and the extraction has capacitance only. The wires between blocks are still stated in several decks with unequal figures (the ring bench's bias nets carry 10, 10, 5 and 10 fF, the parent netlist 15, 15, 20 and 30 fF); one shared oscillator level is planned (review finding RV-10).
+- The drawn cells were not checked against the antenna or density rules, and their configurations run no mismatch. In the PLL's configuration the duty bench is the one mismatch run, at tt, with the drawn cells among its devices.
+- The margins are thinnest on the duty cycle (0.22 % under its upper limit in sample 15), on the slow corner's hold slack (+0.075 ns) and, outside the rows, on the output buffer at ss, which turns a 50 % input into 53.41 %.
+- The band search keeps the faster band within a fifth over the target, which holds every temperature case of the committed sets at least 138 mV inside the control window; the rule's boundary lies within 0.8 and 1.4 counts of two ss cases, so a die between the corner sets can still lock where cooling takes Vctrl near the window's top. A band plan with smaller steps is the lasting fix.
+- The reference spur at ss is read from the last 20 cycles of a 0.8 us run in which the loop still moves by 12 ps, so -53.2 dBc is an upper bound.
+- The logic's power is the flow's estimate at the unlocked clock rates, not a simulation; with the fast corner's estimate the macro and the logic together would reach 15.5 mW, over the power row's 15 mW, which judges the macro alone.
+- The clean-clone CI run takes 82 minutes on 8 cores here, and a two-core run would take about 3.6 hours, over CI's limit of 120 minutes (see the README). It was not run.
 - A duty-cycle monitor for the self-test is later work, as the specification says.
