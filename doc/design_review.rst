@@ -170,7 +170,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
    * - RV-11
      - The ``temperature`` bench judges N = 16 alone. At ss, N = 10 searched at 125 C locks in band 2 at 1.061 V and needs 1.340 V at -40 C, 10 mV inside the window.
      - medium
-     - The bench runs every N, process and direction (30 holds). The search now keeps the faster band while its count lies within a fifth over the target, so that ss N = 10 locks in band 1 (0.634 V at 125 C, 0.803 V at -40 C); on the committed sets every case keeps at least 138 mV to either end. The rule's boundary lies within 1.4 counts of two ss cases, so a band plan with smaller steps stays the lasting fix, listed in the failure notes.
+     - The bench runs every N, process and direction (30 holds). The search now keeps the faster band while its count lies within a fifth over the target, so that ss N = 10 locks in band 1 (0.634 V at 125 C, 0.803 V at -40 C); on the committed sets every case keeps at least 138 mV to either end, and on tables mixed between tt and ss or ff in steps of 5 % (``doc/band_rule_mix.py``, model) at least 85 mV, where the nearer count alone fell to -40 mV.
      - ``temperature_low`` and ``temperature_high`` over every N; the logic bench's search cases and ``tb_band_search``.
    * - RV-12
      - The ``temperature`` bench reads the committed sets ``tt_cold``, ``tt_hot``, ``ss_cold`` and ``ff_hot``, which no row holds to a fresh fit.

@@ -243,7 +243,7 @@ The logic bench runs the RTL in Icarus around the block models with the committe
 
 ### Temperature (`temperature` bench, model)
 
-The model searches with the parameter set fitted at one temperature extreme, locks at each N, and ramps the ring and V-to-I tables to the set fitted at the other extreme while holding lock: 30 holds, for three processes, two directions and five ratios. Over all 30 holds the locked Vctrl stays within 0.589 V (tt, N = 12, searched at -40 C and warmed to 125 C) and 1.109 V, at least 138 mV inside the window of 0.45 to 1.35 V, and the loop neither searches again nor loses lock. Before the search's rule changed, ss at N = 10 searched at 125 C locked in band 2 and cooled to 1.353 V in this bench (design failures).
+The model searches with the parameter set fitted at one temperature extreme, locks at each N, and ramps the ring and V-to-I tables to the set fitted at the other extreme while holding lock: 30 holds, for three processes, two directions and five ratios. Over all 30 holds the locked Vctrl stays within 0.589 V (tt, N = 12, searched at -40 C and warmed to 125 C) and 1.109 V, at least 138 mV inside the window of 0.45 to 1.35 V, and the loop neither searches again nor loses lock. Before the search's rule changed, ss at N = 10 searched at 125 C locked in band 2 and cooled to 1.353 V in this bench (design failures). `doc/band_rule_mix.py` repeats the static check on tables mixed between the tt set and the ss or ff set in steps of 5 % (model): the smallest margin of any mix is 85 mV with the search's rule, where the nearer count alone would have fallen to -40 mV at 90 % of the way to ss.
 
 The `tempset` bench holds each temperature set to its circuit: it runs the ring in every band at 1.05 V at the set's temperature and prints the largest difference from the set's table there (rows `temperature_sets_tt`, `temperature_set_ss_cold` and `temperature_set_ff_hot`, at most 1 %). The sets at ss and 125 C and at ff and -40 C are the corners' own sets, which `fit_current` holds. A set that kept the 27 C ring tables as its 125 C tables differs by 3.44 % at 125 C, and the planted fault of that case fails `temperature_sets_tt` (fault run of the CI run named at the top).
 
@@ -384,7 +384,7 @@ Every row of the specification that has its bench, the four drawn cells' rows an
 - The ring, the divide-by-2, the monitor prescaler and the output buffer are drawn. The other blocks are simulated as their schematics with estimated wire loads, and the extraction has capacitance only. The wires between blocks are still stated in several decks with unequal figures (the ring bench's bias nets carry 10, 10, 5 and 10 fF, the parent netlist 15, 15, 20 and 30 fF); one shared oscillator level is planned (review finding RV-10).
 - The drawn cells were not checked against the antenna or density rules, and their configurations run no mismatch. In the PLL's configuration the duty bench is the one mismatch run, at tt, with the drawn cells among its devices.
 - The margins are thinnest on the duty cycle (0.22 % under its upper limit in sample 15), on the slow corner's hold slack (+0.075 ns) and, outside the rows, on the output buffer at ss, which turns a 50 % input into 53.41 %.
-- The band search keeps the faster band within a fifth over the target, which holds every temperature case of the committed sets at least 138 mV inside the control window; the rule's boundary lies within 0.8 and 1.4 counts of two ss cases, so a die between the corner sets can still lock where cooling takes Vctrl near the window's top. A band plan with smaller steps is the lasting fix.
+- The band search keeps the faster band within a fifth over the target, which holds every temperature case of the committed sets at least 138 mV inside the control window, and at least 85 mV on tables mixed between the corner sets (`doc/band_rule_mix.py`, model, not a simulation of an intermediate die). A band plan with smaller steps would widen that margin.
 - The reference spur at ss is read from the last 20 cycles of a 0.8 us run in which the loop still moves by 12 ps, so -53.2 dBc is an upper bound.
 - The logic's power is the flow's estimate at the unlocked clock rates, not a simulation; with the fast corner's estimate the macro and the logic together would reach 15.5 mW, over the power row's 15 mW, which judges the macro alone.
 - The clean-clone CI run takes 82 minutes on 8 cores here, and a two-core run would take about 3.6 hours, over CI's limit of 120 minutes (see the README). It was not run.

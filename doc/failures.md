@@ -248,7 +248,7 @@ The first clean-clone run with the drawn divide-by-2, prescaler and output buffe
 
 ## Vctrl 10 mV from the top of its window at ss, N = 10
 
-Run at every N instead of N = 16 alone, the temperature hold at ss searched at 125 C picked band 2 at N = 10, whose count at vmid lay 4.45 under the target of 40 against 7.19 over it for band 1. Band 2 locks there at 1.060 V, on the flat top of its curve (374 MHz/V), and the slow ring cools into 1.340 V at -40 C, 10 mV inside the 1.35 V window; the model's ramp from 125 to -40 C reached 1.3528 V. The two bands' lock points lie 0.21 and 0.22 V either side of vmid, so the nearer count was a coin toss with an uneven cost: cooling at ss raises Vctrl by 0.17 V in band 1 and 0.28 V in band 2. A weight on the slower band's distance cannot fix it, since at ss N = 12 searched at -40 C the same choice must go the other way (band 0 would lock at 0.589 V and warm into 0.488 V). Fix: the search keeps the faster band whenever its count lies within a fifth over the target, and compares distances only beyond that (RTL `band_search`, `model/loop.py`, the logic bench's reference). On the committed sets every N, process and direction then keeps at least 138 mV to either end of the window (tt N = 12 from -40 C, 0.677 to 0.588 V); at the CI corners this moves N = 8 and 10 at tt, N = 10 at ss and N = 10 and 14 at ff into the faster band, never N = 16, and every bandwidth stays within 3.43 to 5.13 MHz. The rule's boundary lies 0.8 counts from the ss N = 10 case and 1.4 counts from the ss N = 12 case at -40 C, so a die between the corner sets can still land on the wrong side of it; the lasting fix is a band plan whose neighbours overlap by more than the temperature drift, which needs the ring's band capacitors drawn again.
+Run at every N instead of N = 16 alone, the temperature hold at ss searched at 125 C picked band 2 at N = 10, whose count at vmid lay 4.45 under the target of 40 against 7.19 over it for band 1. Band 2 locks there at 1.060 V, on the flat top of its curve (374 MHz/V), and the slow ring cools into 1.340 V at -40 C, 10 mV inside the 1.35 V window; the model's ramp from 125 to -40 C reached 1.3528 V. The two bands' lock points lie 0.21 and 0.22 V either side of vmid, so the nearer count was a coin toss with an uneven cost: cooling at ss raises Vctrl by 0.17 V in band 1 and 0.28 V in band 2. A weight on the slower band's distance cannot fix it, since at ss N = 12 searched at -40 C the same choice must go the other way (band 0 would lock at 0.589 V and warm into 0.488 V). Fix: the search keeps the faster band whenever its count lies within a fifth over the target, and compares distances only beyond that (RTL `band_search`, `model/loop.py`, the logic bench's reference). On the committed sets every N, process and direction then keeps at least 138 mV to either end of the window (tt N = 12 from -40 C, 0.677 to 0.588 V); at the CI corners this moves N = 8 and 10 at tt, N = 10 at ss and N = 10 and 14 at ff into the faster band, never N = 16, and every bandwidth stays within 3.43 to 5.13 MHz. The rule's boundary lies 0.8 counts from the ss N = 10 case and 1.4 counts from the ss N = 12 case at -40 C, so dies between the corner sets were checked too: `doc/band_rule_mix.py` mixes the ring, tuning-current and vmid tables of the tt set with those of the ss or ff set in steps of 5 %, at both temperatures, and repeats the check (model). With the new rule every mix keeps at least 85 mV (60 % of the way to ss, N = 10 searched at -40 C, 0.656 to 0.535 V); with the nearer count alone the margin fell to 9 mV at 85 % and to -40 mV at 90 %, where N = 14 searched at 125 C would cool to 1.390 V, out of the window. A band plan with smaller steps would widen the margins further; it needs the ring's band capacitors drawn again.
 
 # Where the circuits moved the plan
 
