@@ -216,7 +216,7 @@ Known-answer tests written for every measurement script found five places where 
 
 The first complete clean-clone run with every bench in place (revision f24c58b, 8 cores) took 2745 s and 232.8 core-minutes, about 116 minutes on two cores, against 90. From the run folders, the ring bench took about 20 minutes a corner, the loop bench 22 to 25 (9.3 of them in its own block measurements, which benches do not share), the model bench 12, the duty bench 16.5 for its 20 samples, the flow 14 (10 of them in the detailed router) and the faults 22. The benches were shortened without touching a row or a check. The ring bench reads each mid-range frequency over 10 cycles instead of 15, the duty bench averages 10 cycles instead of 20 and stops at 16 ns, the transistor loop stops at 0.9 us instead of 1.2 us, where its last 20 reference cycles were already within 13 ps at every corner in that run, and the logic's core is 25 % full instead of 35 %, which cut the router's time by a third. At tt the ring bench then took 9.9 minutes of CPU, the duty bench 8.3 and the loop bench 17.9, and the flow 10.3, with every row still met (range_high 1789 against 1785 MHz, duty 48.42 to 51.23 %, lock 14.2 ps, spur -62.7 dBc, setup slack at the slow corner +0.34 ns). The clean-clone run on two cores (`taskset -c 0,1`, revision a04bbde) then took 6192 s and 191.2 core-minutes: 80 minutes for the spec check and 22 for the faults, whose two circuit faults rerun the model bench at every corner. That is still over the 90 minutes, and not fixed yet. The largest share left is the block measurement at the start of each model and loop bench, 9 to 10 minutes of CPU a run, six runs in the spec check and up to six more in the faults. The loop bench needs only the picked band's table and the mid-rail point of each band from it, so a loop bench that measures only those would save about 20 core-minutes, and a loop run that stops at 0.8 us about 6 more.
 
-The project then moved to a machine whose cores take about 2.3 times as long for the same simulation (the ring bench at tt took 23.4 minutes of CPU alone against 9.9). The loop bench now measures only what its band choice and the model comparison need (every band at vmid, then the picked band over the grid: 331 s of CPU for its blocks at tt against 1203 s), and its transistor run stops at 0.8 us. With the three newly drawn cells, the temperature hold at every N and the temperature-set rows, the clean-clone run of revision 684a4b2 took 4904 s on 8 cores and 432.6 core-minutes, so a two-core run would take about 3.6 hours, over CI's 120 minutes. Not fixed. The ring bench holds the most (about 40 minutes a corner), then the loop bench (31 to 37), the model bench (22 to 24) and the filter fault's three model runs (27 minutes of wall time); the next cuts to try are in the ring bench, whose 16 end runs at 0 and 1.5 V (60 cycles at 30 points each, for the divider rows) hold about 60 % of its time steps against 40 for its 40 mid-range runs (10 cycles at 48 points), read from its deck, and a circuit fault aimed at a shorter bench than the model bench.
+The project then moved to a machine whose cores take about 2.3 times as long for the same simulation (the ring bench at tt took 23.4 minutes of CPU alone against 9.9). The loop bench now measures only what its band choice and the model comparison need (every band at vmid, then the picked band over the grid: 331 s of CPU for its blocks at tt against 1203 s), and its transistor run stops at 0.8 us. With the three newly drawn cells, the temperature hold at every N and the temperature-set rows, the clean-clone run of revision 684a4b2 took 4904 s on 8 cores and 432.6 core-minutes, so a two-core run would take about 3.6 hours, over CI's 120 minutes. Not fixed. The ring bench holds the most (about 40 minutes a corner), then the loop bench (31 to 37), the model bench (22 to 24) and the filter fault's three model runs (27 minutes of wall time); the next cuts to try are in the ring bench, whose 16 end runs at 0 and 1.5 V (60 cycles at 30 points each, for the divider rows) hold about 60 % of its time steps and its 40 mid-range runs (10 cycles at 48 points) the other 40 %, as counted from its deck, and a circuit fault aimed at a shorter bench than the model bench.
 
 ## Settling ratio under 0.5 at ff and 125 C
 
