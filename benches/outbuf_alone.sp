@@ -39,12 +39,12 @@ let width = 0.5/fin - 100e-12
 let pass = 0
 while pass < 2
   tran 2p 13.2n 0 2p
-  let th = v(vdd)[0]/2
+  let threshold = v(vdd)[0]/2
   let t_high = -1
   let t_cycle = -1
   * the ring node falls first, so the fifth fall ends the high time that the fourth rise starts
-  meas tran t_high trig v(ring) val=$&th rise=4 targ v(ring) val=$&th fall=5
-  meas tran t_cycle trig v(ring) val=$&th rise=4 targ v(ring) val=$&th rise=9
+  meas tran t_high trig v(ring) val=$&threshold rise=4 targ v(ring) val=$&threshold fall=5
+  meas tran t_cycle trig v(ring) val=$&threshold rise=4 targ v(ring) val=$&threshold rise=9
   if t_high > 0 and t_cycle > 0
     let high_share = t_high / (t_cycle / 5)
   else

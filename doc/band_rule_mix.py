@@ -1,15 +1,3 @@
-"""Temperature margins of the band search on parameter sets mixed between two process corners.
-
-A die lies between the corner sets, so the search's rule is judged on sets whose ring, tuning-current
-and vmid entries, with the control-voltage grid they stand on, are the weighted mean of the tt set and the ss or ff set, at -40 and at 125 C alike.
-For each mix, ratio and direction, the search picks a band with the set of the first temperature, and
-the lock point is found in that band with the set of the second; the margin is the nearer distance of
-either lock point to the ends of the 0.45 to 1.35 V window. A linear mix of tables is a model of an
-intermediate die, not a simulation of one. Prints a markdown table for the rule of model/loop.py and
-for the earlier rule that took the nearer count alone.
-
-    python3 doc/band_rule_mix.py
-"""
 import sys
 from pathlib import Path
 
@@ -22,6 +10,8 @@ WINDOW = (0.45, 1.35)
 MIXED = ("vco_v_", "vco_f_", "vco_itune_", "vmid_v")
 
 
+# tables mixed between the tt set and the ss or ff set stand in for dies between the corners,
+# as a model of such a die and not a simulation of one
 def mix(first, second, weight):
     out = dict(first)
     for name, value in first.items():

@@ -145,8 +145,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
    * - RV-6
      - The ring and divider crossings in the datasheet predate the drawn ring and the V-to-I's 7/6 ring bias. A ring bench run at ``ff_hot`` printed ``fb_divides_low = 0`` although bands 1 to 3 at 0 V gave exactly 16 ring edges in each fb period, because its 0 V runs held only three fb edges.
      - medium
-     - The ring bench's end runs run again for their 60 cycles at their measured frequency where the guessed window held fewer, which the first run with the drawn dividers needed at ss (bands 1 and 2 at 0 V). ``make crossings`` ran on revision 684a4b2 with the four drawn cells extracted; every block holds its rows at every crossing, and fb divides by 16 in every band at 0 V and at 1.5 V.
-     - ``fb_divides_low`` and ``fb_divides_high`` at every corner; the datasheet's crossings table, from that run.
+     - The ring bench's end runs run again for their 60 cycles at their measured frequency where the guessed window held fewer, which the first run with the drawn dividers needed at ss (bands 1 and 2 at 0 V). ``make crossings`` ran on revision 684a4b2 with the four drawn cells extracted. Every block holds its rows at every crossing, and fb divides by 16 in every band at 0 V and at 1.5 V.
+     - ``fb_divides_low`` and ``fb_divides_high`` at every corner. The datasheet's crossings table, from that run.
    * - RV-7
      - ``settle_ratio`` comes from one run from reset, so the reference's phase at CLOSE moves it (0.63 to 0.58 at ff, 0.50 to 0.43 with the ff, 125 C set) with no change to the loop.
      - medium
@@ -170,12 +170,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
    * - RV-11
      - The ``temperature`` bench judges N = 16 alone. At ss, N = 10 searched at 125 C locks in band 2 at 1.061 V and needs 1.340 V at -40 C, 10 mV inside the window.
      - medium
-     - The bench runs every N, process and direction (30 holds). The search now keeps the faster band while its count lies within a fifth over the target, so that ss N = 10 locks in band 1 (0.634 V at 125 C, 0.803 V at -40 C); on the committed sets every case keeps at least 138 mV to either end, and on tables mixed between tt and ss or ff in steps of 5 % (``doc/band_rule_mix.py``, model) at least 85 mV, where the nearer count alone fell to -40 mV.
-     - ``temperature_low`` and ``temperature_high`` over every N; the logic bench's search cases and ``tb_band_search``.
+     - The bench runs every N, process and direction (30 holds). The search now keeps the faster band while its count lies within a fifth over the target, so that ss N = 10 locks in band 1 (0.634 V at 125 C, 0.803 V at -40 C). On the committed sets every case keeps at least 138 mV to either end, and on tables mixed between tt and ss or ff in steps of 5 % (``doc/band_rule_mix.py``, model) at least 85 mV, where the nearer count alone fell to -40 mV.
+     - ``temperature_low`` and ``temperature_high`` over every N. The logic bench's search cases and ``tb_band_search``.
    * - RV-12
      - The ``temperature`` bench reads the committed sets ``tt_cold``, ``tt_hot``, ``ss_cold`` and ``ff_hot``, which no row holds to a fresh fit.
      - medium
-     - The ``tempset`` bench runs the ring in every band at 1.05 V at each set's temperature and prints the largest difference from the set's table there; rows ``temperature_sets_tt`` (tt at -40 and 125 C), ``temperature_set_ss_cold`` and ``temperature_set_ff_hot`` hold it to 1 %, as ``fit_current`` holds the corners' own sets. A planted stale set (the 125 C set with the 27 C ring tables) differs by 3.44 % and fails the row (fault run of the clean-clone CI run of revision 684a4b2). About 2.3 CPU minutes a temperature.
+     - The ``tempset`` bench runs the ring in every band at 1.05 V at each set's temperature and prints the largest difference from the set's table there. Rows ``temperature_sets_tt`` (tt at -40 and 125 C), ``temperature_set_ss_cold`` and ``temperature_set_ff_hot`` hold it to 1 %, as ``fit_current`` holds the corners' own sets. A planted stale set (the 125 C set with the 27 C ring tables) differs by 3.44 % and fails the row (fault run of the clean-clone CI run of revision 684a4b2). About 2.3 CPU minutes a temperature.
      - The three rows, and the fault ``stale_temperature_set.patch`` on ``temperature_sets_tt``.
    * - LY-4
      - In the first prescaler drawing every track ran the whole width of its stage, so each clock net carried about 10 fF and each qb about 7 fF, and the prescaler divided only up to 1850 MHz at ss.

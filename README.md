@@ -13,7 +13,7 @@ A type-II charge-pump PLL for the transmit side of a die-to-die link, designed a
 
 ## Results
 
-The table holds every row of the specification, the project's own rows and the rows of the four drawn cells (`ring_top`, `tspc2_top`, `prescaler_top`, `outbuf_edge`), on the extracted netlists of the ring, the divide-by-2, the monitor prescaler and the output buffer (drawn by the scripts in `layout/`, extracted by Magic with capacitance only) with the schematics of the other blocks and their estimated wire loads. `doc/results.py` generates it from the `spec/values.csv` files of the clean-clone run of `.ci/run` on 8 cores of revision 684a4b2, which runs `signoff run` on `signoff/pll.toml` and on the four drawn cells' configurations. The PLL's configuration ended SIGNOFF OPEN, with 37 of its 39 rows met at every corner, the two supply rows open on the pending list and its four faults caught; the configurations of the ring, the divide-by-2, the prescaler and the output buffer ended SIGNOFF PASS, with no DRC violation and an LVS match for each. The logic's figures come from the `flow` bench (stock OpenROAD flow, timed at the slow and fast corners) and the `logic` bench, and stand in the tt column because those benches run once. The duty cycle spans the 20 mismatch samples at tt. `signoff/pending` lists the two supply rows, whose benches come with the oscillator's regulator, and the rows of the pump and the phase detector's flip-flop, which are not drawn yet.
+The table holds every row of the specification, the project's own rows and the rows of the four drawn cells (`ring_top`, `tspc2_top`, `prescaler_top`, `outbuf_edge`), on the extracted netlists of the ring, the divide-by-2, the monitor prescaler and the output buffer (drawn by the scripts in `layout/`, extracted by Magic with capacitance only) with the schematics of the other blocks and their estimated wire loads. `doc/results.py` generates it from the `spec/values.csv` files of the clean-clone run of `.ci/run` on 8 cores of revision 684a4b2, which runs `signoff run` on `signoff/pll.toml` and on the four drawn cells' configurations. The PLL's configuration ended SIGNOFF OPEN, with 37 of its 39 rows met at every corner, the two supply rows open on the pending list and its four faults caught. The configurations of the ring, the divide-by-2, the prescaler and the output buffer ended SIGNOFF PASS, with no DRC violation and an LVS match for each. The logic's figures come from the `flow` bench (stock OpenROAD flow, timed at the slow and fast corners) and the `logic` bench, and stand in the tt column because those benches run once. The duty cycle spans the 20 mismatch samples at tt. `signoff/pending` lists the two supply rows, whose benches come with the oscillator's regulator, and the rows of the pump and the phase detector's flip-flop, which are not drawn yet.
 
 | Row | Limit | Unit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -85,7 +85,7 @@ The two-core run of revision 684a4b2 was not made: on this machine it would take
 | ff | `ring` 48.8, `loop` 30.7 (started at 22.0 minutes, once the ss model run freed a slot), `model` 23.5 |
 | once | `flow` 21.9 (started at 31.3 minutes, behind the 20 duty samples), `temperature` 13.6 (30 holds, two at a time), `logic` 3.2, `tempset` 1.3 to 2.0 a temperature |
 
-The check ends with the loop bench at ff (52.7 minutes) and the flow (53.2). The faults' 27 minutes are the filter fault's three model runs; the counter, logic and stale-set faults take 3, 3 and 2 minutes. On two cores the ring benches alone hold about 125 core-minutes, the loop and model benches about 170 and the faults about 70 (wall times of single-threaded runs, read from the run folders), so the ring bench's three corners and the model runs of the circuit faults are where the time must come from (see `doc/failures.md`).
+The check ends with the loop bench at ff (52.7 minutes) and the flow (53.2). The faults' 27 minutes are the filter fault's three model runs. The counter, logic and stale-set faults take 3, 3 and 2 minutes. On two cores the ring benches alone hold about 125 core-minutes, the loop and model benches about 170 and the faults about 70 (wall times of single-threaded runs, read from the run folders), so the ring bench's three corners and the model runs of the circuit faults are where the time must come from (see `doc/failures.md`).
 
 ## Use
 

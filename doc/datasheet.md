@@ -57,7 +57,7 @@ Sequencer states in status[7:5]: RESET 0, BIAS 1, SEARCH 2, CLOSE 3, WAIT_LOCK 4
 | LOCKED | `en`, `rn` high | until loss of lock | a live watchdog flag or a detector loss returns to BIAS |
 | FAIL | `bias_en` and `pin` high, pump and divider off | until a restart or reset | a restart |
 
-The band search is a binary search on the monitor count over 64 reference cycles, with the target 4N (band 0 is the fastest), followed by a window on the next slower band. The faster band is kept while its count lies within a fifth over the target, since it locks below vmid, where its curve is steep, and leaves the top of the control range to the slow corner's drift on cooling; beyond that the closer of the two is kept, the faster on a tie. An end band is kept when its count lies within 15 % of the target, and beyond that CAL_FAIL is set and lock is never declared. A reference cycle that sees more than 3 monitor edges shows a gap in the reference, and the window starts again.
+The band search is a binary search on the monitor count over 64 reference cycles, with the target 4N (band 0 is the fastest), followed by a window on the next slower band. The faster band is kept while its count lies within a fifth over the target, since it locks below vmid, where its curve is steep, and leaves the top of the control range to the slow corner's drift on cooling. Beyond that the closer of the two is kept, the faster on a tie. An end band is kept when its count lies within 15 % of the target, and beyond that CAL_FAIL is set and lock is never declared. A reference cycle that sees more than 3 monitor edges shows a gap in the reference, and the window starts again.
 
 The lock detector keeps a running count of fb edges less reference edges. Lock is declared when that difference moves by at most 1 over four windows of 32 cycles, and lost once it has moved by more than 2 since lock. Each window is judged two reference cycles after its end, so that its sums meet the slow corner. The watchdog runs on fb while the divider runs. It flags a loss of lock after 16 fb cycles with no edge of a divide-by-4 reference toggle. Its live flag gates `lock` at once and sends the sequencer back to BIAS once the reference returns; lol is ignored for 16 cycles after CLOSE. Its sticky copy drives `lol` and status bit 1 until a write to control bit 2, so a dropout is still visible after the loop has locked again.
 
@@ -71,16 +71,16 @@ The count starts after a guard of 4 reference cycles that lets the enabled presc
 
 | Block | Design | Figures and their runs |
 |---|---|---|
-| `refbuf` | two inverters | 2 uA at 75 MHz (`pfd` deck of the model bench) |
+| `refbuf` | two inverters | 2 uA at 75 MHz (`pfd` deck of the model bench at tt, schematic) |
 | `pfd` | two `dffr`, NAND reset through one inverter and a NOR with the enable | reset overlap 356 ps (tt), 462 ps (ss), 273 ps (ff), from the model bench's fit at each corner (schematic); 483 ps at ss and -40 C in the crossings |
-| `pump` | cascoded NMOS banks copied from `itune`, cascoded PMOS mirror for UP, current steering, unity-gain buffer holding the idle branch at Vctrl | I_UP/itune 1.001, 1.060, 0.963 and I_DN/itune 0.978, 0.979, 0.957 at Vctrl 1.05 V (tt, ss, ff); output range 0.20 to 1.63 V at tt (model bench's fit) |
-| `filter` | R_Z (res_high_po) in series with C_Z, shunted by C_I (cap_mim_m3_1) | R_Z 9.80, 11.63, 8.27 kohm; C_Z 24.8, 27.9, 22.0 pF; C_I 0.371, 0.419, 0.325 pF (tt, ss, ff, AC run of the model bench) |
-| `vtoi` | low-threshold NMOS pair driving a PMOS pass device onto R_v = 4.2 kohm, I_x = (VDD/2)/(3 R_v) from a resistor divider; ring bias through separate low-flicker mirror chains into an NMOS reference of eight starving units and a PMOS reference of two; itune = I_ring/8 | 2.11, 1.74, 2.58 mA at Vctrl = 0.9 V; pole from Vctrl to ring current 273, 202, 365 MHz (tt, ss, ff; `ring` bench and model bench, with the extracted ring as its load) |
+| `pump` | cascoded NMOS banks copied from `itune`, cascoded PMOS mirror for UP, current steering, unity-gain buffer holding the idle branch at Vctrl | I_UP/itune 1.000, 1.059, 0.962 and I_DN/itune 1.002, 1.060, 0.965 at Vctrl 1.05 V (tt, ss, ff); output range 0.20 to 1.63 V at tt (model bench's fit, schematic) |
+| `filter` | R_Z (res_high_po) in series with C_Z, shunted by C_I (cap_mim_m3_1) | R_Z 9.80, 11.63, 8.27 kohm; C_Z 24.8, 27.9, 22.0 pF; C_I 0.371, 0.419, 0.325 pF (tt, ss, ff, AC run of the model bench, schematic) |
+| `vtoi` | low-threshold NMOS pair driving a PMOS pass device onto R_v = 4.2 kohm, I_x = (VDD/2)/(3 R_v) from a resistor divider; ring bias through separate low-flicker mirror chains into an NMOS reference of eight starving units and a PMOS reference of two; itune = I_ring/8 | 2.11, 1.74, 2.58 mA at Vctrl = 0.9 V; pole from Vctrl to ring current 273, 202, 365 MHz (tt, ss, ff; `ring` bench and model bench, schematic V-to-I with the extracted ring as its load) |
 | `ring` | three current-starved stages, starving devices at L = 0.3 um, binary MIM bank of 52 fF units on each node, buffered output; drawn (see Layout) | 1.25, 0.98, 1.63 mA (tt, ss, ff, `ring` bench at 0.9 V in band 0, extracted) |
 | `tspc2`, `counter` | TSPC divide-by-2, drawn (see Layout), then a static divide-by-(m+1) from `dffr` | ring edge to fb 577, 759, 449 ps (tt, ss, ff, model bench, extracted divide-by-2 and schematic counter) |
 | `prescaler` | four TSPC divide-by-2 stages, gated by `mon_en`; drawn (see Layout) | divides 1200 MHz by 16 at every corner and crossing; ring edge to `mon` 968, 1348, 726 ps (tt, ss, ff, model bench, extracted) |
 | `outbuf` | tapered inverter chain into 0.5 pF, first-stage pull-up 2.6 times its pull-down so that each edge takes as long; drawn (see Layout) | duty cycle at clk_out 49.03 to 51.78 % over 20 mismatch samples at tt (`duty` bench, extracted cells); 51.04, 53.41, 49.73 % for a 50 % input and slower edge 90.5, 108.4, 75.3 ps (tt, ss, ff, `outbuf_alone`, extracted); 116 to 173 ps rise into 0.5 pF over the crossings (divider bench, extracted) |
-| `bias` | beta multiplier with start-up, 10 uA tail units, vmid from a resistor divider | 69, 68, 73 uA (tt, ss, ff, `ring` bench); currents within 5 % 26, 31, 22 ns after `bias_en` (model bench) |
+| `bias` | beta multiplier with start-up, 10 uA tail units, vmid from a resistor divider | 69, 68, 73 uA (tt, ss, ff, `ring` bench); currents within 5 % 26, 31, 22 ns after `bias_en` (model bench); schematic |
 
 ## Layout
 
@@ -88,7 +88,7 @@ The ring, the divide-by-2, the monitor prescaler and the output buffer are drawn
 
 | Figure | Value | Run |
 |---|---|---|
-| area | 1197 um² (43.9 × 27.3 um) | `signoff run signoff/ring.toml`, LVS |
+| area | 1197 um² (43.9 × 27.3 um) | `signoff run signoff/ring.toml` in the CI run of revision 684a4b2, LVS |
 | wiring capacitance, all nets | 353 fF | same run, Magic extraction, capacitance only |
 | wiring capacitance of each ring node | 54 fF, of which 23 fF to the node's own bottom plates | extracted netlist of that run |
 | coupling between two ring nodes | 1.3 to 1.9 fF | extracted netlist of that run |
@@ -115,7 +115,7 @@ Each figure comes from the cell's own configuration (`signoff/tspc2.toml`, `sign
 | duty cycle at the buffer's input, over ten cycles (%) | 49.96 | 49.95 | 49.96 |
 | duty cycle at `clk_out` (%) | 51.04 | 53.41 | 49.73 |
 
-For a 50 % input the buffer adds 1.0 % (tt), 3.4 % (ss) and -0.3 % (ff) to the duty cycle. Its skew is largest at ss and 125 C, which the duty row, judged at tt under mismatch, does not see; at ss its 53.41 % for a 50 % input lies 1.41 % above the stretch row's 52 %. Should the duty row one day be judged at every corner, the first stage's pull-up ratio would need a setting for ss, or a duty-cycle corrector would follow the buffer.
+For a 50 % input the buffer adds 1.0 % (tt), 3.4 % (ss) and -0.3 % (ff) to the duty cycle. Its skew is largest at ss and 125 C, which the duty row, judged at tt under mismatch, does not see. At ss its 53.41 % for a 50 % input lies 1.41 % above the stretch row's 52 %. Should the duty row one day be judged at every corner, the first stage's pull-up ratio would need a setting for ss, or a duty-cycle corrector would follow the buffer.
 
 ## Logic implementation
 
@@ -132,13 +132,13 @@ The `flow` bench (`flow/run.sh`) takes `rtl/` through the kit's stock OpenROAD f
 | cell area | 24537 um², 30 % of the core | flow report |
 | logic power | 3.5 mW (slow), 5.2 mW (fast, 1.95 V) | the flow's estimate at its default activity and the constraint clock rates |
 
-The figures come from the `flow` bench of the CI run named at the top, after the band search's rule gained its comparison with a fifth of the target. The flow's power estimate assumes fb at 350 MHz and the prescaled clock at 175 MHz, where in lock at 1200 MHz both run at 75 MHz, so it bounds the logic's share from above. The power row judges the analog macro on transistors (10.30 mW at tt). The logic's power was not simulated. With the flow's fast-corner estimate the macro and the logic together reach 15.5 mW, over the row's 15 mW, but that estimate runs fb and the prescaled clock at their unlocked rates, twice to four times their rates in lock; with the slow corner's estimate they reach 13.8 mW.
+The figures come from the `flow` bench of the CI run named at the top, after the band search's rule gained its comparison with a fifth of the target. The flow's power estimate assumes fb at 350 MHz and the prescaled clock at 175 MHz, where in lock at 1200 MHz both run at 75 MHz, so it bounds the logic's share from above. The power row judges the analog macro on transistors (10.30 mW at tt). The logic's power was not simulated. With the flow's fast-corner estimate the macro and the logic together reach 15.5 mW, over the row's 15 mW, but that estimate runs fb and the prescaled clock at their unlocked rates, twice to four times their rates in lock. With the slow corner's estimate they reach 13.8 mW.
 
 The logic bench also synthesises the logic with Yosys, maps it to sky130hd cells with the tt Liberty and runs the register and reset case of its testbench on that netlist with the kit's cell models, so that a synthesis which changes the behaviour at reset fails the `reset_unknowns` row.
 
 ## Performance
 
-The table holds every row of the specification, the project's own rows and the rows of the four drawn cells from the run named above, with the bench that printed each figure. The duty-cycle cell gives the span of the 20 mismatch samples at tt, and the figures of the `logic`, `flow` and `temperature` benches, which run once, stand in the tt column; the temperature-set rows give each temperature at which they ran. Model figures come from the real-number models and the sampled loop model, with parameters fitted at the same corner from block simulations of the extracted ring and the other blocks' schematics. The jitter is an estimate from `.noise` runs and the ring's impulse sensitivity, since ngspice has no periodic noise analysis.
+The table holds every row of the specification, the project's own rows and the rows of the four drawn cells from the run named above, with the bench that printed each figure. The duty-cycle cell gives the span of the 20 mismatch samples at tt, and the figures of the `logic`, `flow` and `temperature` benches, which run once, stand in the tt column. The temperature-set rows give each temperature at which they ran. Model figures come from the real-number models and the sampled loop model, with parameters fitted at the same corner from block simulations of the extracted ring and the other blocks' schematics. The jitter is an estimate from `.noise` runs and the ring's impulse sensitivity, since ngspice has no periodic noise analysis.
 
 | Row | Limit | Unit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -192,7 +192,7 @@ The table holds every row of the specification, the project's own rows and the r
 
 The `loop` bench runs the ring in every band at vmid and picks the band from those counts as the band search does, then measures that band over the Vctrl grid and fits the parameter set, in which the other bands' tables are those of the committed set, since the loop never leaves the picked band. It starts the whole transistor PLL at N = 16 in that band, with Vctrl 20 mV above the lock point and about 1.65 ns of phase error, and runs it for 0.8 us. The fit gives the lock point and Kv.
 
-| Loop at N = 16, 1200 MHz (`loop` bench) | tt | ss | ff |
+| Loop at N = 16, 1200 MHz (`loop` bench; transistors, extracted drawn cells and other blocks' schematics) | tt | ss | ff |
 |---|---|---|---|
 | band | 1 | 0 | 2 |
 | Vctrl at lock (V) | 1.030 | 0.918 | 0.987 |
@@ -245,11 +245,11 @@ The logic bench runs the RTL in Icarus around the block models with the committe
 
 The model searches with the parameter set fitted at one temperature extreme, locks at each N, and ramps the ring and V-to-I tables to the set fitted at the other extreme while holding lock: 30 holds, for three processes, two directions and five ratios. Over all 30 holds the locked Vctrl stays within 0.589 V (tt, N = 12, searched at -40 C and warmed to 125 C) and 1.109 V, at least 138 mV inside the window of 0.45 to 1.35 V, and the loop neither searches again nor loses lock. Before the search's rule changed, ss at N = 10 searched at 125 C locked in band 2 and cooled to 1.353 V in this bench (design failures). `doc/band_rule_mix.py` repeats the static check on tables mixed between the tt set and the ss or ff set in steps of 5 % (model): the smallest margin of any mix is 85 mV with the search's rule, where the nearer count alone would have fallen to -40 mV at 90 % of the way to ss.
 
-The `tempset` bench holds each temperature set to its circuit: it runs the ring in every band at 1.05 V at the set's temperature and prints the largest difference from the set's table there (rows `temperature_sets_tt`, `temperature_set_ss_cold` and `temperature_set_ff_hot`, at most 1 %). The sets at ss and 125 C and at ff and -40 C are the corners' own sets, which `fit_current` holds. A set that kept the 27 C ring tables as its 125 C tables differs by 3.44 % at 125 C, and the planted fault of that case fails `temperature_sets_tt` (fault run of the CI run named at the top).
+The `tempset` bench holds each temperature set to its circuit: it runs the ring (extracted, with the schematic V-to-I and bias) in every band at 1.05 V at the set's temperature and prints the largest difference from the set's table there (rows `temperature_sets_tt`, `temperature_set_ss_cold` and `temperature_set_ff_hot`, at most 1 %). The sets at ss and 125 C and at ff and -40 C are the corners' own sets, which `fit_current` holds. A set that kept the 27 C ring tables as its 125 C tables differs by 3.44 % at 125 C, and the planted fault of that case fails `temperature_sets_tt` (fault run of the CI run named at the top).
 
 ## Crossings
 
-Each block's shortest bench was run once at the crossing corners, outside CI, by `make crossings` (`signoff sim crossings/crossings.toml ring pump pfd divider`, 5 jobs, 30.5 minutes of wall time for 145 minutes of CPU beside other runs) on the circuits and decks of revision 684a4b2, with the extracted ring, divide-by-2, monitor prescaler and output buffer and the schematics of the other blocks with their estimated wire loads. The ring bench then had 30 minutes a run and ran out of time at `ff_rc_high` and `ss_rc_low_cold`, on a machine shared with the temperature and flow benches; with an hour, those two corners were run again side by side (`signoff sim crossings/crossings.toml ring --corner X`), and their figures are those. The ring bench's rows include the divider's: `fb_divides_low` and `fb_divides_high` count the ring edges in each fb period in every band at 0 V and at 1.5 V.
+Each block's shortest bench was run once at the crossing corners, outside CI, by `make crossings` (`signoff sim crossings/crossings.toml ring pump pfd divider`, 5 jobs, 30.5 minutes of wall time for 145 minutes of CPU beside other runs) on the circuits and decks of revision 684a4b2, with the extracted ring, divide-by-2, monitor prescaler and output buffer and the schematics of the other blocks with their estimated wire loads. The ring bench then had 30 minutes a run and ran out of time at `ff_rc_high` and `ss_rc_low_cold`, on a machine shared with the temperature and flow benches. With an hour, those two corners were run again side by side (`signoff sim crossings/crossings.toml ring --corner X`), and their figures are those. The ring bench's rows include the divider's: `fb_divides_low` and `fb_divides_high` count the ring edges in each fb period in every band at 0 V and at 1.5 V.
 
 | Corner | Process | Resistors and capacitors | Supply | Temperature |
 |---|---|---|---|---|
@@ -311,7 +311,7 @@ Every block holds what its design needs at every crossing, and fb divides by 16 
 | `doc/ring_layout.png` | the drawn ring | `layout/ring.py`, drawn by `doc/layout_plot.py` |
 | `doc/tspc2_layout.png`, `doc/prescaler_layout.png`, `doc/outbuf_layout.png` | the drawn divide-by-2, prescaler and output buffer | `layout/tspc2.py`, `layout/prescaler.py`, `layout/outbuf.py`, drawn by `doc/layout_plot.py` |
 
-`doc/plots.py` draws the first four from the run folders of a `signoff run` (`make plots RUN=...`), which also redraws every layout. The first four committed plots come from the clean-clone CI run of revision 684a4b2 named under Status (`doc/plots.py` with `--ring`, `--loop`, `--model` and `--noise` pointed at its run folders); the layout plots come from the scripts of that revision.
+`doc/plots.py` draws the first four from the run folders of a `signoff run` (`make plots RUN=...`), which also redraws every layout. The first four committed plots come from the clean-clone CI run of revision 684a4b2 named under Status (`doc/plots.py` with `--ring`, `--loop`, `--model` and `--noise` pointed at its run folders). The layout plots come from the scripts of that revision.
 
 ## Status
 
@@ -381,11 +381,11 @@ note: mismatch was not simulated
 Every row of the specification that has its bench, the four drawn cells' rows and the project's own rows are met at every corner, with the two stretch rows (jitter 5.85 ps at ss, duty cycle 49.03 to 51.78 % over 20 samples). What stands beside that, and why:
 
 - `signoff/pending` holds `supply_pushing` and `supply_tone`, whose benches come with the oscillator's regulator, and the rows of the pump's and the phase detector's flip-flop's configurations, which are not drawn yet.
-- The ring, the divide-by-2, the monitor prescaler and the output buffer are drawn. The other blocks are simulated as their schematics with estimated wire loads, and the extraction has capacitance only. The wires between blocks are still stated in several decks with unequal figures (the ring bench's bias nets carry 10, 10, 5 and 10 fF, the parent netlist 15, 15, 20 and 30 fF); one shared oscillator level is planned (review finding RV-10).
+- The ring, the divide-by-2, the monitor prescaler and the output buffer are drawn. The other blocks are simulated as their schematics with estimated wire loads, and the extraction has capacitance only. The wires between blocks are still stated in several decks with unequal figures (the ring bench's bias nets carry 10, 10, 5 and 10 fF, the parent netlist 15, 15, 20 and 30 fF). One shared oscillator level is planned (review finding RV-10).
 - The drawn cells were not checked against the antenna or density rules, and their configurations run no mismatch. In the PLL's configuration the duty bench is the one mismatch run, at tt, with the drawn cells among its devices.
 - The margins are thinnest on the duty cycle (0.22 % under its upper limit in sample 15), on the slow corner's hold slack (+0.075 ns) and, outside the rows, on the output buffer at ss, which turns a 50 % input into 53.41 %.
 - The band search keeps the faster band within a fifth over the target, which holds every temperature case of the committed sets at least 138 mV inside the control window, and at least 85 mV on tables mixed between the corner sets (`doc/band_rule_mix.py`, model, not a simulation of an intermediate die). A band plan with smaller steps would widen that margin.
 - The reference spur at ss is read from the last 20 cycles of a 0.8 us run in which the loop still moves by 12 ps, so -53.2 dBc is an upper bound.
-- The logic's power is the flow's estimate at the unlocked clock rates, not a simulation; with the fast corner's estimate the macro and the logic together would reach 15.5 mW, over the power row's 15 mW, which judges the macro alone.
+- The logic's power is the flow's estimate at the unlocked clock rates, not a simulation. With the fast corner's estimate the macro and the logic together would reach 15.5 mW, over the power row's 15 mW, which judges the macro alone.
 - The clean-clone CI run takes 82 minutes on 8 cores here, and a two-core run would take about 3.6 hours, over CI's limit of 120 minutes (see the README). It was not run.
 - A duty-cycle monitor for the self-test is later work, as the specification says.

@@ -216,7 +216,7 @@ Known-answer tests written for every measurement script found five places where 
 
 The first complete clean-clone run with every bench in place (revision f24c58b, 8 cores) took 2745 s and 232.8 core-minutes, about 116 minutes on two cores, against 90. From the run folders, the ring bench took about 20 minutes a corner, the loop bench 22 to 25 (9.3 of them in its own block measurements, which benches do not share), the model bench 12, the duty bench 16.5 for its 20 samples, the flow 14 (10 of them in the detailed router) and the faults 22. The benches were shortened without touching a row or a check. The ring bench reads each mid-range frequency over 10 cycles instead of 15, the duty bench averages 10 cycles instead of 20 and stops at 16 ns, the transistor loop stops at 0.9 us instead of 1.2 us, where its last 20 reference cycles were already within 13 ps at every corner in that run, and the logic's core is 25 % full instead of 35 %, which cut the router's time by a third. At tt the ring bench then took 9.9 minutes of CPU, the duty bench 8.3 and the loop bench 17.9, and the flow 10.3, with every row still met (range_high 1789 against 1785 MHz, duty 48.42 to 51.23 %, lock 14.2 ps, spur -62.7 dBc, setup slack at the slow corner +0.34 ns). The clean-clone run on two cores (`taskset -c 0,1`, revision a04bbde) then took 6192 s and 191.2 core-minutes: 80 minutes for the spec check and 22 for the faults, whose two circuit faults rerun the model bench at every corner. That is still over the 90 minutes, and not fixed yet. The largest share left is the block measurement at the start of each model and loop bench, 9 to 10 minutes of CPU a run, six runs in the spec check and up to six more in the faults. The loop bench needs only the picked band's table and the mid-rail point of each band from it, so a loop bench that measures only those would save about 20 core-minutes, and a loop run that stops at 0.8 us about 6 more.
 
-The project then moved to a machine whose cores take about 2.3 times as long for the same simulation (the ring bench at tt took 23.4 minutes of CPU alone against 9.9). The loop bench now measures only what its band choice and the model comparison need (every band at vmid, then the picked band over the grid: 331 s of CPU for its blocks at tt against 1203 s), and its transistor run stops at 0.8 us. With the three newly drawn cells, the temperature hold at every N and the temperature-set rows, the clean-clone run of revision 684a4b2 took 4904 s on 8 cores and 432.6 core-minutes, so a two-core run would take about 3.6 hours, over CI's 120 minutes. Not fixed. The ring bench holds the most (about 40 minutes a corner), then the loop bench (31 to 37), the model bench (22 to 24) and the filter fault's three model runs (27 minutes of wall time); the next cuts to try are in the ring bench, whose 16 end runs at 0 and 1.5 V (60 cycles at 30 points each, for the divider rows) hold about 60 % of its time steps and its 40 mid-range runs (10 cycles at 48 points) the other 40 %, as counted from its deck, and a circuit fault aimed at a shorter bench than the model bench.
+The project then moved to a machine whose cores take about 2.3 times as long for the same simulation (the ring bench at tt took 23.4 minutes of CPU alone against 9.9). The loop bench now measures only what its band choice and the model comparison need (every band at vmid, then the picked band over the grid: 331 s of CPU for its blocks at tt against 1203 s), and its transistor run stops at 0.8 us. With the three newly drawn cells, the temperature hold at every N and the temperature-set rows, the clean-clone run of revision 684a4b2 took 4904 s on 8 cores and 432.6 core-minutes, so a two-core run would take about 3.6 hours, over CI's 120 minutes. Not fixed. The ring bench holds the most (about 40 minutes a corner), then the loop bench (31 to 37), the model bench (22 to 24) and the filter fault's three model runs (27 minutes of wall time). The next cuts to try are in the ring bench, whose 16 end runs at 0 and 1.5 V (60 cycles at 30 points each, for the divider rows) hold about 60 % of its time steps and its 40 mid-range runs (10 cycles at 48 points) the other 40 %, as counted from its deck, and a circuit fault aimed at a shorter bench than the model bench.
 
 ## Settling ratio under 0.5 at ff and 125 C
 
@@ -248,7 +248,15 @@ The first clean-clone run with the drawn divide-by-2, prescaler and output buffe
 
 ## Vctrl 10 mV from the top of its window at ss, N = 10
 
-Run at every N instead of N = 16 alone, the temperature hold at ss searched at 125 C picked band 2 at N = 10, whose count at vmid lay 4.45 under the target of 40 against 7.19 over it for band 1. Band 2 locks there at 1.060 V, on the flat top of its curve (374 MHz/V), and the slow ring cools into 1.340 V at -40 C, 10 mV inside the 1.35 V window; the model's ramp from 125 to -40 C reached 1.3528 V. The two bands' lock points lie 0.21 and 0.22 V either side of vmid, so the nearer count was a coin toss with an uneven cost: cooling at ss raises Vctrl by 0.17 V in band 1 and 0.28 V in band 2. A weight on the slower band's distance cannot fix it, since at ss N = 12 searched at -40 C the same choice must go the other way (band 0 would lock at 0.589 V and warm into 0.488 V). Fix: the search keeps the faster band whenever its count lies within a fifth over the target, and compares distances only beyond that (RTL `band_search`, `model/loop.py`, the logic bench's reference). On the committed sets every N, process and direction then keeps at least 138 mV to either end of the window (tt N = 12 from -40 C, 0.677 to 0.588 V); at the CI corners this moves N = 8 and 10 at tt, N = 10 at ss and N = 10 and 14 at ff into the faster band, never N = 16, and every bandwidth stays within 3.43 to 5.13 MHz. The rule's boundary lies 0.8 counts from the ss N = 10 case and 1.4 counts from the ss N = 12 case at -40 C, so dies between the corner sets were checked too: `doc/band_rule_mix.py` mixes the ring, tuning-current and vmid tables of the tt set with those of the ss or ff set in steps of 5 %, at both temperatures, and repeats the check (model). With the new rule every mix keeps at least 85 mV (60 % of the way to ss, N = 10 searched at -40 C, 0.656 to 0.535 V); with the nearer count alone the margin fell to 9 mV at 85 % and to -40 mV at 90 %, where N = 14 searched at 125 C would cool to 1.390 V, out of the window. A band plan with smaller steps would widen the margins further; it needs the ring's band capacitors drawn again.
+Run at every N instead of N = 16 alone, the temperature hold at ss searched at 125 C picked band 2 at N = 10, whose count at vmid lay 4.45 under the target of 40 against 7.19 over it for band 1. Band 2 locks there at 1.060 V, on the flat top of its curve (374 MHz/V), and the slow ring cools into 1.340 V at -40 C, 10 mV inside the 1.35 V window. The model's ramp from 125 to -40 C reached 1.3528 V. The two bands' lock points lie 0.21 and 0.22 V either side of vmid, so the nearer count was a coin toss with an uneven cost: cooling at ss raises Vctrl by 0.17 V in band 1 and 0.28 V in band 2. A weight on the slower band's distance cannot fix it, since at ss N = 12 searched at -40 C the same choice must go the other way (band 0 would lock at 0.589 V and warm into 0.488 V). Fix: the search keeps the faster band whenever its count lies within a fifth over the target, and compares distances only beyond that (RTL `band_search`, `model/loop.py`, the logic bench's reference). On the committed sets every N, process and direction then keeps at least 138 mV to either end of the window (tt N = 12 from -40 C, 0.677 to 0.588 V). At the CI corners this moves N = 8 and 10 at tt, N = 10 at ss and N = 10 and 14 at ff into the faster band, never N = 16, and every bandwidth stays within 3.43 to 5.13 MHz. The rule's boundary lies 0.8 counts from the ss N = 10 case and 1.4 counts from the ss N = 12 case at -40 C, so dies between the corner sets were checked too: `doc/band_rule_mix.py` mixes the ring, tuning-current and vmid tables of the tt set with those of the ss or ff set in steps of 5 %, at both temperatures, and repeats the check (model). With the new rule every mix keeps at least 85 mV (60 % of the way to ss, N = 10 searched at -40 C, 0.656 to 0.535 V). With the nearer count alone the margin fell to 9 mV at 85 % and to -40 mV at 90 %, where N = 14 searched at 125 C would cool to 1.390 V, out of the window. A band plan with smaller steps would widen the margins further. It needs the ring's band capacitors drawn again.
+
+## Two Icarus compiles writing one file
+
+The first run of the temperature bench with two holds at a time stopped with `iverilog failed on tb_lock (exit 0)`. Both threads compiled the same image into one folder, and the image was written aside under a name made from the process number alone, which the two threads share, so one thread renamed the other's half-written file. The check failed rather than passing. The aside name now holds the thread too, and each process's runs have their own folder.
+
+## Ring runs out of time at two crossings
+
+The first `make crossings` on the four drawn cells ran five jobs beside the temperature and flow benches, and the ring bench ran out of its 30 minutes at `ff_rc_high` and `ss_rc_low_cold`, where it needs about 40 minutes of CPU on this machine. The crossings' ring bench now has an hour, as in the PLL's configuration, and those two corners were run again.
 
 # Where the circuits moved the plan
 
