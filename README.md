@@ -72,6 +72,7 @@ CI time of `.ci/run` on a clean clone, with CI=true and an empty HOME, on this p
 | Revision | Cores | Wall time of `make test` | CPU time of `make test` | Verdicts |
 |---|---|---|---|---|
 | 684a4b2 | 8 | 4904 s (82 minutes) | 432.6 core-minutes | PLL SIGNOFF OPEN (the supply rows pending); ring, divide-by-2, prescaler and output buffer SIGNOFF PASS |
+| c16520d (documents and one bench variable name changed since 684a4b2) | 8 | 3866 s (64 minutes) | 342.4 core-minutes | the same verdicts, with every value of the results table the same to the last digit |
 | 684a4b2 | 2 (`taskset -c 0,1`) | not run: about 216 minutes from its CPU time, over CI's limit of 120 | | |
 | a04bbde (earlier machine, ring alone drawn) | 8 | 2792 s (47 minutes) | 219.7 core-minutes | SIGNOFF PASS on both configurations |
 | a04bbde (earlier machine, ring alone drawn) | 2 (`taskset -c 0,1`) | 6192 s (103 minutes) | 191.2 core-minutes | SIGNOFF PASS on both configurations |
