@@ -1,66 +1,53 @@
 divider and prescaler testbench
 
 .include $ROOT/circuits/divider.spice
+.include $ROOT/circuits/ring_loads.spice
 
 .param fin = 1.2e9
 .param edge = 50p
 
-* supplies, one per block for current
-vdrv vdrv 0 {vdd}
-vdiv7 vdiv7 0 {vdd}
-vdiv3 vdiv3 0 {vdd}
-vpre vpre 0 {vdd}
-vob vob 0 {vdd}
-vload vload 0 {vdd}
-vref vref 0 {vdd}
+vsup vdd 0 {vdd}
 
 * ring output, the ring's own output inverter size
 vclk clk 0 pulse(0 {vdd} 0 {edge} {edge} {0.5/fin - edge} {1/fin})
-xdrv_p ring clk vdrv vdrv sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdrv_p ring clk vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdrv_n ring clk 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-cw_ring ring 0 15f ; wire load estimate
 
 * controls from the logic, through its output resistance
 vrn rnsrc 0 pwl(0 0 0.3n 0 0.4n {vdd})
 rrn rnsrc rn 5k
 ren rnsrc en 10k
-rhi vref m7 10k
+rhi vdd m7 10k
 rlo mlo 0 10k
 
-* divide by 16 and by 8
-xd7 vdiv7 0 ring rn m7 m7 m7 fb7 divider
-xd3 vdiv3 0 ring rn m7 m7 mlo fb3 divider
-
-* each fb clocks one pfd flip-flop
-xl7 vload 0 vload fb7 vload fq7 dffr
-xl3 vload 0 vload fb3 vload fq3 dffr
-cw_fb7 fb7 0 10f ; wire load estimate
-cw_fb3 fb3 0 10f ; wire load estimate
-
-* monitor prescaler
-xpre vpre 0 ring en mon prescaler
-cw_mon mon 0 10f ; wire load estimate
-
-* clock output into the pad load
-xob vob 0 ring clk_out outbuf
+* the ring output's loads and wires as the pll has them, dividing by 16, with the phase detector's
+* flip-flop on fb7 and the logic's input on mon
+xloads vdd 0 ring rn m7 m7 m7 en clk_out fb7 mon ring_loads
 cload clk_out 0 0.5p
+xl7 vdd 0 vdd fb7 vdd fq7 dffr
+cmon mon 0 5f
 
-.options method=trap noinit
+* a second divider set to 8 on the same ring output, an extra load that checks the shortest count
+xd3 vdd 0 ring rn m7 m7 mlo fb3 divider
+xl3 vdd 0 vdd fb3 vdd fq3 dffr
+cw_fb3 fb3 0 15f ; as the divider's fb wire
+
+* a 10 gohm shunt from every node to ground lets the operating point converge without gmin
+* stepping, which took most of each run's op; it leaks 0.18 na at 1.8 v
+.options method=trap rshunt=1e10 noinit
 
 .control
 set num_threads=1
 
 * operating point with rn and en low and the clock stopped
 op
-let vsup = v(vref)
+let vsup = v(vdd)
 let vh = vsup / 2
 let vlo = 0.1 * vsup
 let vhi = 0.9 * vsup
 set half = "$&vh"
 set lo10 = "$&vlo"
 set hi90 = "$&vhi"
-let i_pre_off_ua = -i(vpre) * 1e6
-echo "i_pre_off_ua = $&i_pre_off_ua"
 
 * one run at 1200 mhz: rn and en rise at 0.35 ns, then fb7 and mon need 28 cycles for two edges
 alterparam fin = 1200e6
@@ -110,24 +97,11 @@ let div_ok_1200 = ok7 * ok3
 echo "div_ok_1200 = $&div_ok_1200"
 echo "pre_ok_1200 = $&okp"
 
-* currents over one fb period, output edges 10 to 90 %
+* output edges 10 to 90 %
 let xl = v(clk_out) gt $lo10
 let xh = v(clk_out) gt $hi90
 let nl = floor(mean(xl[1,npt-1] gt xl[0,npt-2]) * (npt - 1) + 0.5)
 let nh = floor(mean(xh[1,npt-1] gt xh[0,npt-2]) * (npt - 1) + 0.5)
-if n7 ge 2
-  meas tran ta when v(fb7)=$half rise=1
-  meas tran tb when v(fb7)=$half rise=2
-  meas tran idiv avg i(vdiv7) from=$&ta to=$&tb
-  meas tran ipre avg i(vpre) from=$&ta to=$&tb
-  meas tran iob avg i(vob) from=$&ta to=$&tb
-  let i_div_ua = -idiv * 1e6
-  let i_pre_ua = -ipre * 1e6
-  let i_outbuf_ua = -iob * 1e6
-  echo "i_div_ua = $&i_div_ua"
-  echo "i_pre_ua = $&i_pre_ua"
-  echo "i_outbuf_ua = $&i_outbuf_ua"
-end
 if nl ge 12 & nh ge 12
   meas tran trise trig v(clk_out) val=$lo10 rise=10 targ v(clk_out) val=$hi90 rise=10
   meas tran tfall trig v(clk_out) val=$hi90 fall=10 targ v(clk_out) val=$lo10 fall=10
@@ -140,7 +114,7 @@ end
 * edges of each stage, for the delays from the ring to fb and to mon
 set wr_singlescale
 set wr_vecnames
-wrdata divider_edges.dat v(ring) v(xd7.half) v(fb7) v(xpre.ck1) v(xpre.ck2) v(xpre.ck3) v(xpre.ck4) v(mon)
+wrdata divider_edges.dat v(ring) v(xloads.xdivider.half) v(fb7) v(xloads.xprescaler.ck1) v(xloads.xprescaler.ck2) v(xloads.xprescaler.ck3) v(xloads.xprescaler.ck4) v(mon)
 .endc
 
 .end

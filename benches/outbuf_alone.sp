@@ -1,6 +1,10 @@
 output buffer alone at 1200 mhz, driven like the ring's output stage, into 0.5 pf
 .include $ROOT/circuits/tspc2.spice
 .include $ROOT/circuits/prescaler.spice
+.include $ROOT/circuits/counter.spice
+.include $ROOT/circuits/dffr.spice
+.include $ROOT/circuits/divider.spice
+.include $ROOT/circuits/ring_loads.spice
 
 .param fin = 1.2e9
 .param edge = 100p
@@ -16,19 +20,22 @@ rclk clk_src clk 1k
 * the ring's output inverter
 xdrv_p ring clk vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdrv_n ring clk 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-cw_ring ring 0 15f ; wire load estimate
 
-* the ring output's other loads: divide-by-2 and monitor prescaler
-xhalf vdd 0 ring half tspc2
-chalf half 0 30f ; the counter's clock input
+* the ring output's loads and wires as the pll has them; the block under test is the output buffer
+vrn rn_src 0 pwl(0 0 0.3n 0 0.4n {vdd})
+rrn rn_src rn 5k
+rm0 vdd m0 10k
+rm1 vdd m1 10k
+rm2 vdd m2 10k
 rpre_en vdd pre_en 5k
-xpre vdd 0 ring pre_en pre_out prescaler
-cpre pre_out 0 5f
-
-xdut vdd 0 ring clk_out outbuf
+xloads vdd 0 ring rn m0 m1 m2 pre_en clk_out fb mon ring_loads
+xfbload vdd 0 vdd fb vdd fb_q dffr
+cmon mon 0 5f
 cload clk_out 0 0.5p
 
-.options method=trap
+* a 10 gohm shunt from every node to ground lets the operating point converge without gmin
+* stepping, which took most of each run's op; it leaks 0.18 na at 1.8 v
+.options method=trap rshunt=1e10
 .control
 set num_threads=1
 

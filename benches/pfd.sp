@@ -5,7 +5,9 @@ pfd testbench
 .param fref = 75e6
 .param edge = 80p
 .param t0 = 3n
-.options method=trap
+* a 10 gohm shunt from every node to ground lets the operating point converge without gmin
+* stepping, which took most of each run's op; it leaks 0.18 na at 1.8 v
+.options method=trap rshunt=1e10
 
 * supplies, the zero-phase copy on its own for current
 vpfd vpfd 0 {vdd}

@@ -136,19 +136,19 @@ def divider_measurements(folder, log, vdd):
     if failures:
         raise DivideError(failures, "divider bench: fb or mon does not divide at 1200 MHz")
     data = waveform.load(folder / "divider_edges.dat")
-    edges = {name: waveform.rising_edges(data["time"], data[name], vdd / 2) for name in
-             ("v(ring)", "v(xd7.half)", "v(fb7)", "v(xpre.ck1)", "v(xpre.ck2)", "v(xpre.ck3)",
-              "v(xpre.ck4)", "v(mon)")}
-    fb = delay.chain_delay([edges["v(ring)"], edges["v(xd7.half)"], edges["v(fb7)"]], first=1)
-    mon = delay.chain_delay([edges["v(ring)"], edges["v(xpre.ck1)"], edges["v(xpre.ck2)"],
-                             edges["v(xpre.ck3)"], edges["v(xpre.ck4)"], edges["v(mon)"]], first=1)
+    half = "v(xloads.xdivider.half)"
+    stages = [f"v(xloads.xprescaler.ck{stage})" for stage in range(1, 5)]
+    edges = {name: waveform.rising_edges(data["time"], data[name], vdd / 2)
+             for name in ["v(ring)", half, "v(fb7)", "v(mon)"] + stages}
+    fb = delay.chain_delay([edges["v(ring)"], edges[half], edges["v(fb7)"]], first=1)
+    mon = delay.chain_delay([edges["v(ring)"]] + [edges[name] for name in stages] + [edges["v(mon)"]], first=1)
     return fb, mon
 
 
-# oscillator decks, built from the leaves as pll.spice joins them, with an ammeter on itune
+# oscillator decks: the oscillator level that the pll instantiates, with an ammeter on itune
 
 def oscillator_lines(vdd, title):
-    lines = [title] + corner_includes() + parent_includes(["divider"])
+    lines = [title] + corner_includes() + parent_includes(["divider", "ring_loads", "tuning", "oscillator"])
     lines += ["vsup vdd 0 {vdd}"]
     controls = {"bias_en": 1, "mon_en": 1}
     controls.update(bits(7, ["m0", "m1", "m2"]))
@@ -160,28 +160,20 @@ def oscillator_lines(vdd, title):
         "cwrn rn 0 5f",
         "vtune tune 0 0.9 ac 1",
         "rtune tune vctrl 10",
-        "xbias vdd 0 bias_en tail_nbias tail_pbias vmid bias",
-        "xvtoi vdd 0 vctrl tail_nbias ring_pbias ring_nbias itune vtoi",
         "vitune itune itune_pump 0",
         # the pump's own input device terminates itune
         "xpumpin itune_pump itune_pump 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "xring vdd 0 ring_pbias ring_nbias band0 band1 band2 ring_out ring",
-        "xoutbuf vdd 0 ring_out clk_out outbuf",
+        "xosc vdd vdd vdd 0 bias_en vctrl tail_nbias vmid itune band0 band1 band2 rn m0 m1 m2 mon_en ring_out"
+        " clk_out fb mon oscillator",
+        # outside the oscillator: the pad, the phase detector's fb flip-flop, the logic's monitor input
+        # and the pll's wire on vctrl
         "cload clk_out 0 0.5p",
-        "xdivider vdd 0 ring_out rn m0 m1 m2 fb divider",
-        "xprescaler vdd 0 ring_out mon_en mon prescaler",
         "xfbload vdd 0 vdd fb vdd fb_q dffr",
+        "cmon mon 0 5f",
         "cwvctrl vctrl 0 20f",
-        "cwitune itune 0 20f",
-        "cwtailn tail_nbias 0 30f",
-        "cwtailp tail_pbias 0 10f",
-        "cwvmid vmid 0 20f",
-        "cwrpb ring_pbias 0 15f",
-        "cwrnb ring_nbias 0 15f",
-        "cwring ring_out 0 15f",
-        "cwfb fb 0 15f",
-        ".ic v(xring.n1)=0",
-        ".options method=trap",
+        ".ic v(xosc.xring.n1)=0",
+        # a 10 gohm shunt on every node lets each run's operating point converge without gmin stepping
+        ".options method=trap rshunt=1e10",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -194,8 +186,8 @@ def oscillator_deck(vdd, runs, title, pole=False):
     lines = oscillator_lines(vdd, title)
     if pole:
         # v-to-i response at mid-rail with the ring's gates as its load
-        lines += ["ac dec 20 1e6 1e10", "let pole_p = mag(v(ring_pbias))", "let pole_n = mag(v(ring_nbias))",
-                  "wrdata pole.dat pole_p pole_n", "destroy all"]
+        lines += ["ac dec 20 1e6 1e10", "let pole_p = mag(v(xosc.ring_pbias))",
+                  "let pole_n = mag(v(xosc.ring_nbias))", "wrdata pole.dat pole_p pole_n", "destroy all"]
     lines += ["save v(ring_out) v(fb)"]
     for run in runs:
         for bit in range(3):
@@ -211,7 +203,7 @@ def oscillator_deck(vdd, runs, title, pole=False):
 
 def support_deck(vdd, vtop):
     # filter alone, the v-to-i's itune over vctrl, and a bias start-up from bias_en
-    lines = ["filter, tuning current and bias start-up"] + corner_includes()
+    lines = ["filter, tuning current and bias start-up"] + corner_includes() + parent_includes(["tuning"])
     lines += [
         "vsup vdd 0 {vdd}",
         "vfilter fnode 0 dc 0.9 ac 1",
@@ -220,27 +212,18 @@ def support_deck(vdd, vtop):
         "ren ens en 10k",
         "cwen en 0 5f",
         "vtune vctrl 0 0.9",
-        "xbias vdd 0 en tail_nbias tail_pbias vmid bias",
-        "xvtoi vdd 0 vctrl tail_nbias ring_pbias ring_nbias itune vtoi",
+        "xtuning vdd 0 en vctrl tail_nbias vmid itune ring_pbias ring_nbias tuning",
         "vitune itune itune_pump 0",
         "xpumpin itune_pump itune_pump 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "cwitune itune 0 20f",
-        "cwtailn tail_nbias 0 30f",
-        "cwrpb ring_pbias 0 15f",
-        "cwrnb ring_nbias 0 15f",
         f"vens sens 0 pwl(0 0 {BIAS_STEP_S:.4g} 0 {BIAS_STEP_S + 100e-12:.4g} {vdd})",
         "rens sens sen 10k",
         "cwsen sen 0 5f",
         "vstune svctrl 0 0.9",
-        "xsbias vdd 0 sen stail_nbias stail_pbias svmid bias",
-        "xsvtoi vdd 0 svctrl stail_nbias sring_pbias sring_nbias situne vtoi",
+        "xstuning vdd 0 sen svctrl stail_nbias svmid situne sring_pbias sring_nbias tuning",
         "vsitune situne situne_pump 0",
         "xspumpin situne_pump situne_pump 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "cwsitune situne 0 20f",
-        "cwstailn stail_nbias 0 30f",
-        "cwsrpb sring_pbias 0 15f",
-        "cwsrnb sring_nbias 0 15f",
-        ".options method=trap",
+        # a 10 gohm shunt on every node lets each run's operating point converge without gmin stepping
+        ".options method=trap rshunt=1e10",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -624,7 +607,8 @@ def loop_deck(vdd, band, vctrl_start, ref_delay, stop, name):
         "xpll vdd 0 ref_in bias_en en rn pin mon_en band0 band1 band2 m0 m1 m2"
         " trim0 trim1 trim2 clk_out fb mon vctrl pll",
         "cload clk_out 0 0.5p",
-        f".ic v(vctrl)={vctrl_start:.4f} v(xpll.xfilter.z)={vctrl_start:.4f} v(xpll.xring.n1)=0",
+        "cmon mon 0 5f",
+        f".ic v(vctrl)={vctrl_start:.4f} v(xpll.xfilter.z)={vctrl_start:.4f} v(xpll.xosc.xring.n1)=0",
         f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
         ".control",
         "set num_threads=1",

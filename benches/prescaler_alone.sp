@@ -2,6 +2,10 @@ monitor prescaler alone, driven like the ring output and loaded by the monitor, 
 .include $ROOT/circuits/outbuf.spice
 .include $ROOT/circuits/tspc2.spice
 .include $ROOT/circuits/prescaler.spice
+.include $ROOT/circuits/counter.spice
+.include $ROOT/circuits/dffr.spice
+.include $ROOT/circuits/divider.spice
+.include $ROOT/circuits/ring_loads.spice
 
 .param fin = 1.2e9
 .param edge = 40p
@@ -13,21 +17,23 @@ vsrc src 0 pulse(0 {vdd} 0 {edge} {edge} {0.5 / fin - edge} {1 / fin})
 rsrc src gate 200
 xdrv_p in gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdrv_n in gate 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-cw_in in 0 15f ; wire load estimate
 
-* the ring output's other loads. the divide-by-2's counter is left out to save time, since only
-* the divide-by-2's input reaches back to the edge on in
-xoutbuf vdd 0 in clk_out outbuf
-cclk clk_out 0 0.5p
-xhalf vdd 0 in half tspc2
-chalf half 0 40f ; counter clock pins and spine
-
-* block under test, enabled through the logic's output resistance, into the monitor's input
+* the ring output's loads and wires as the pll has them. the block under test is the monitor's
+* prescaler, enabled through the logic's output resistance, and its output mon
+vrn rn_src 0 pwl(0 0 0.3n 0 0.4n {vdd})
+rrn rn_src rn 5k
+rm0 vdd m0 10k
+rm1 vdd m1 10k
+rm2 vdd m2 10k
 ren vdd en 10k
-xdut vdd 0 in en out prescaler
-cw_out out 0 10f ; wire load estimate
+xloads vdd 0 in rn m0 m1 m2 en clk_out fb mon ring_loads
+cclk clk_out 0 0.5p
+xfbload vdd 0 vdd fb vdd fb_q dffr
+cmon mon 0 5f
 
-.options method=trap
+* a 10 gohm shunt from every node to ground lets the operating point converge without gmin
+* stepping, which took most of each run's op; it leaks 0.18 na at 1.8 v
+.options method=trap rshunt=1e10
 
 .control
 set num_threads=1
@@ -57,14 +63,14 @@ while step ge 50e6
     let tmax = 1 / (50 * f)
     tran $&tmax $&tstop 0 $&tmax
     let mhz = floor(f / 1e6 + 0.5)
-    wrdata divide_{$&mhz}.dat v(in) v(out)
+    wrdata divide_{$&mhz}.dat v(in) v(mon)
 
     let npt = length(time)
     let half = v(vdd)[0] / 2
     let late = time[1,npt-1] gt 16 / f
     let xi = v(in) gt half
-    let xo = v(out) gt half
-    let xl = v(out) gt 0.6 * half
+    let xo = v(mon) gt half
+    let xl = v(mon) gt 0.6 * half
     let ni = mean((xi[1,npt-1] gt xi[0,npt-2]) * late) * (npt - 1)
     let no = mean((xo[1,npt-1] gt xo[0,npt-2]) * late) * (npt - 1)
     let nl = mean((xl[1,npt-1] gt xl[0,npt-2]) * late) * (npt - 1)

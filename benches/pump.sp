@@ -2,7 +2,9 @@ pump testbench
 
 .param itune = 47u
 .csparam itune_a = {itune}
-.options method=trap
+* a 10 gohm shunt from every node to ground lets the operating point converge without gmin
+* stepping, which took most of each run's op; it leaks 0.18 na at 1.8 v
+.options method=trap rshunt=1e10
 
 * supplies, the idle copy has its own for current
 vload vload 0 {vdd}

@@ -1,62 +1,53 @@
 ring oscillator with v-to-i and bias, eight bands over the vctrl range
 .include $ROOT/circuits/divider.spice
+.include $ROOT/circuits/ring_loads.spice
+.include $ROOT/circuits/tuning.spice
+.include $ROOT/circuits/oscillator.spice
 
 vsup vdd 0 {vdd}
-vbias_i vdd vdd_bias 0
-vvtoi_i vdd vdd_vtoi 0
+vtune_i vdd vdd_tune 0
 vring_i vdd vdd_ring 0
 
-* bias and v-to-i
+* the oscillator level of the pll, with its wires; the pump's input device terminates itune
 ven en_src 0 {vdd}
 ren en_src en 5k
-xbias vdd_bias 0 en tail_nbias tail_pbias vmid bias
 vvc vctrl_src 0 0.9
 rvc vctrl_src vctrl 5k
-xvtoi vdd_vtoi 0 vctrl tail_nbias ring_pbias ring_nbias itune vtoi
 xpump_in itune itune 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5
 
-* ring and band select
+* band select, divide by 16, monitor enabled
 vb0 band0_src 0 0
 vb1 band1_src 0 0
 vb2 band2_src 0 0
 rb0 band0_src band0 2k
 rb1 band1_src band1 2k
 rb2 band2_src band2 2k
-xring vdd_ring 0 ring_pbias ring_nbias band0 band1 band2 out ring
-
-* loads on out
-xoutbuf vdd 0 out clk_out outbuf
-cclk clk_out 0 0.5p
 vrn rn_src 0 {vdd}
 rrn rn_src rn 5k
 rm0 vdd m0 5k
 rm1 vdd m1 5k
 rm2 vdd m2 5k
-xdiv vdd 0 out rn m0 m1 m2 fb divider
-cfb fb 0 5f
 rpre_en vdd pre_en 5k
-xpre vdd 0 out pre_en pre_out prescaler
-cpre pre_out 0 5f
+xosc vdd vdd_tune vdd_ring 0 en vctrl tail_nbias vmid itune band0 band1 band2 rn m0 m1 m2 pre_en out clk_out fb mon oscillator
 
-* wires between the blocks
-cw_out out 0 15f ; wire load estimate
-cw_ring_pbias ring_pbias 0 10f ; wire load estimate
-cw_ring_nbias ring_nbias 0 10f ; wire load estimate
-cw_itune itune 0 5f ; wire load estimate
-cw_tail_nbias tail_nbias 0 10f ; wire load estimate
+* outside the oscillator: the pad, the phase detector's fb flip-flop and the logic's monitor input
+cclk clk_out 0 0.5p
+xfbload vdd 0 vdd fb vdd fb_q dffr
+cmon mon 0 5f
 
 * the ring would sit at its metastable point without a kick
 * the kick starts out low, so the tspc stages begin in precharge. with their clock held
 * high their evaluate nodes rest on gmin at ss and -40 c, and the operating point failed there
-.ic v(xring.n1)={vdd}
+.ic v(xosc.xring.n1)={vdd}
 
-.options method=trap
+* a 10 gohm shunt from every node to ground lets the operating point converge without gmin
+* stepping, which took most of each run's op; it leaks 0.18 na at 1.8 v
+.options method=trap rshunt=1e10
 .control
 op
 let vsup = v(vdd)
-let i_bias_ua = i(vbias_i)*1e6
-let i_vtoi_ua = i(vvtoi_i)*1e6
-print i_bias_ua i_vtoi_ua
+let i_tuning_ua = i(vtune_i)*1e6
+print i_tuning_ua
 
 * values kept across runs live in the constants plot and are set by element
 setplot const
@@ -64,22 +55,24 @@ let vs = op1.vsup
 destroy op1
 
 * window and step follow the expected period; slot k holds vctrl = 0.15 k,
-* ratio is f(vctrl)/f(0.9 v), guessed here and then taken from the last band
+* ratio is f(vctrl)/f(0.9 v), guessed here from earlier runs at every corner and then
+* taken from the band before
 let ratio = vector(11)
-let ratio[0] = 0.3
-let ratio[2] = 0.5
-let ratio[3] = 0.68
-let ratio[4] = 0.79
+let ratio[0] = 0.38
+let ratio[3] = 0.7
 let ratio[5] = 0.9
 let ratio[6] = 1
 let ratio[7] = 1.09
-let ratio[8] = 1.17
-let ratio[9] = 1.25
-let ratio[10] = 1.33
+let ratio[9] = 1.24
+let ratio[10] = 1.3
 let fmid = vector(2)
 let f0 = vector(2)
 let fmid[0] = 1.65e9
 let f0[0] = 1.65e9
+* each end is guessed from its own band's nearest point, 0.45 or 1.35 v, times the step
+* from that point to the end in the band before
+let step_low = vector(2)
+let step_high = vector(2)
 
 foreach b 0 1 2 3 4 5 6 7
   let bit0 = $b - 2*floor($b/2)
@@ -88,19 +81,27 @@ foreach b 0 1 2 3 4 5 6 7
   alter vb0 dc = bit0*vs
   alter vb1 dc = bit1*vs
   alter vb2 dc = bit2*vs
+  let step_low[0] = ratio[0]/ratio[3]
+  let step_high[0] = ratio[10]/ratio[9]
 
-  * band c grows by about 0.47 c0 a step; 0.9 v goes first and sets the band
+  * band c grows by about 0.47 c0 a step; 0.9 v goes first and sets the band, the ends go last
   let fmid[0] = f0[0]/(1 + 0.47*$b)
-  foreach mv 0900 0000 0450 0750 1050 1350 1500
+  foreach mv 0900 0450 0750 1050 1350 0000 1500
     let vc = $mv/1000
     let slot = $mv/150
     alter vvc dc = vc
     let fest = fmid[0]*ratio[slot]
+    if $mv = 0
+      let fest = fmid[0]*ratio[3]*step_low[0]
+    end
+    if $mv = 1500
+      let fest = fmid[0]*ratio[9]*step_high[0]
+    end
     let fast = 1.05*fest
-    let slow = 0.95*fest
+    let slow = 0.96*fest
     if $b = 0
       let fast = 1.15*fest
-      let slow = 0.85*fest
+      let slow = 0.9*fest
       if $mv = 900
         let fast = 1.4*fest
         let slow = 0.75*fest
@@ -113,13 +114,14 @@ foreach b 0 1 2 3 4 5 6 7
       end
     end
 
-    * 10 cycles for frequency, of which the reader skips the first two; the
+    * 8 cycles for frequency, of which the reader skips the first two; the
     * two ends only count edges, so they take 30 points a cycle and hold fb's
-    * start-up edge and three more at 16 cycles apart
-    let cycles = 10
+    * start-up edge, which comes by the fifth ring edge, and three more at 16
+    * cycles apart: 53 cycles, and 57 are asked for
+    let cycles = 8
     let points = 48
     if ($mv = 0 | $mv = 1500)
-      let cycles = 60
+      let cycles = 57
       let points = 30
     end
     let tmax = 1/(points*fast)
@@ -129,15 +131,15 @@ foreach b 0 1 2 3 4 5 6 7
     let ta = 0
     let tb = 0
     meas tran ta when v(out)=$&th rise=2 > /dev/null
-    meas tran tb when v(out)=$&th rise=9 > /dev/null
+    meas tran tb when v(out)=$&th rise=7 > /dev/null
 
-    * an end run slower than its guess holds too few fb edges, so it runs
-    * again for its cycles at the frequency it measured
+    * an end run slower than its guess holds too few fb edges, so below 55
+    * cycles it runs again for its cycles at the frequency it measured
     if ($mv = 0 | $mv = 1500)
       if tb > ta
-        let fend = 7/(tb - ta)
-        if tstop*fend < 1.05*cycles
-          let tstop = 1.1*cycles/fend
+        let fend = 5/(tb - ta)
+        if tstop*fend < 0.965*cycles
+          let tstop = 1.04*cycles/fend
           let tmax = 1/(points*fend)
           set short = "$curplot"
           tran $&tmax $&tstop 0 $&tmax
@@ -154,9 +156,9 @@ foreach b 0 1 2 3 4 5 6 7
     let ta = 0
     let tb = 0
     meas tran ta when v(out)=$&th rise=2 > /dev/null
-    meas tran tb when v(out)=$&th rise=9 > /dev/null
+    meas tran tb when v(out)=$&th rise=7 > /dev/null
     if tb > ta
-      let fnow = 7/(tb - ta)
+      let fnow = 5/(tb - ta)
       if $mv = 900
         let fmid[0] = fnow
         if $b = 0

@@ -7,49 +7,42 @@ ring in band 0 at vctrl = 1.35 v, fed by the v-to-i and bias, with the loads of 
 .include $ROOT/circuits/counter.spice
 .include $ROOT/circuits/dffr.spice
 .include $ROOT/circuits/prescaler.spice
+.include $ROOT/circuits/ring_loads.spice
+.include $ROOT/circuits/tuning.spice
+.include $ROOT/circuits/oscillator.spice
 
 vsup vdd 0 {vdd}
 
-* bias and v-to-i, the pump's mirror in place of the pump
+* the oscillator level of the pll, with its wires; the pump's input device terminates itune
 ven en_src 0 {vdd}
 ren en_src en 5k
-xbias vdd 0 en tail_nbias tail_pbias vmid bias
 vvc vctrl_src 0 1.35
 rvc vctrl_src vctrl 5k
-xvtoi vdd 0 vctrl tail_nbias ring_pbias ring_nbias itune vtoi
 xpump_in itune itune 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5
 
-* band 0: every switch off
+* band 0: every switch off; divide by 16, monitor enabled
 rb0 band0 0 2k
 rb1 band1 0 2k
 rb2 band2 0 2k
-xring vdd 0 ring_pbias ring_nbias band0 band1 band2 out ring
-
-* loads on out
-xoutbuf vdd 0 out clk_out outbuf
-cclk clk_out 0 0.5p
 vrn rn_src 0 {vdd}
 rrn rn_src rn 5k
 rm0 vdd m0 5k
 rm1 vdd m1 5k
 rm2 vdd m2 5k
-xdiv vdd 0 out rn m0 m1 m2 fb divider
-cfb fb 0 5f
 rpre_en vdd pre_en 5k
-xpre vdd 0 out pre_en pre_out prescaler
-cpre pre_out 0 5f
+xosc vdd vdd vdd 0 en vctrl tail_nbias vmid itune band0 band1 band2 rn m0 m1 m2 pre_en out clk_out fb mon oscillator
 
-* wires between the blocks
-cw_out out 0 15f ; wire load estimate
-cw_ring_pbias ring_pbias 0 15f ; wire load estimate
-cw_ring_nbias ring_nbias 0 15f ; wire load estimate
-cw_itune itune 0 20f ; wire load estimate
-cw_tail_nbias tail_nbias 0 30f ; wire load estimate
+* outside the oscillator: the pad, the phase detector's fb flip-flop and the logic's monitor input
+cclk clk_out 0 0.5p
+xfbload vdd 0 vdd fb vdd fb_q dffr
+cmon mon 0 5f
 
 * start the ring low, so the divider's tspc stages begin in precharge
-.ic v(xring.n1)={vdd}
+.ic v(xosc.xring.n1)={vdd}
 
-.options method=trap
+* a 10 gohm shunt from every node to ground lets the operating point converge without gmin
+* stepping, which took most of each run's op; it leaks 0.18 na at 1.8 v
+.options method=trap rshunt=1e10
 .tran 10p 14n 0 10p
 .meas tran t_first when v(out)={vdd/2} rise=4
 .meas tran t_last when v(out)={vdd/2} rise=14

@@ -32,7 +32,7 @@ def corner_includes():
             f".include {os.environ['SIGNOFF_NETLIST']}"]
 
 
-def parent_includes(names=("pfd", "divider", "pll")):
+def parent_includes(names=("pfd", "divider", "ring_loads", "tuning", "oscillator", "pll")):
     return [f".include {ROOT}/circuits/{name}.spice" for name in names]
 
 

@@ -15,10 +15,11 @@ RATIOS = (8, 10, 12, 14, 16)
 # two Icarus runs at a time
 WORKERS = 2
 
-# the model locks by 8.3 us; the tables then move over 20 us, far faster than a die warms
+# the model locks by 8.3 us; the tables then move over 10 us, far faster than a die warms, so the
+# loop tracks a harsher ramp than any real one, and the hold goes on 2 us after it
 RAMP_START_US = 12.0
-RAMP_US = 20.0
-AFTER_US = 3.0
+RAMP_US = 10.0
+AFTER_US = 2.0
 
 
 def worst(holds):

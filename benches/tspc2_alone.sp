@@ -4,6 +4,8 @@ divide-by-2 alone, driven like the ring output and loaded by the counter, over a
 .include $ROOT/circuits/outbuf.spice
 .include $ROOT/circuits/prescaler.spice
 .include $ROOT/circuits/tspc2.spice
+.include $ROOT/circuits/divider.spice
+.include $ROOT/circuits/ring_loads.spice
 
 .param fin = 1.2e9
 .param edge = 40p
@@ -15,27 +17,23 @@ vsrc src 0 pulse(0 {vdd} 0 {edge} {edge} {0.5 / fin - edge} {1 / fin})
 rsrc src gate 200
 xdrv_p in gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdrv_n in gate 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-cw_in in 0 15f ; wire load estimate
 
-* the ring output's other loads
-xoutbuf vdd 0 in clk_out outbuf
-cclk clk_out 0 0.5p
-ren vdd pre_en 10k
-xpre vdd 0 in pre_en mon prescaler
-cw_mon mon 0 10f ; wire load estimate
-
-* block under test and the counter it clocks, dividing by 16
-xdut vdd 0 in out tspc2
-cw_out out 0 10f ; wire load estimate, counter clock spine
+* the ring output's loads and wires as the pll has them. the block under test is the divider's
+* first stage, and its output the divider's net half, which clocks the counter set to 16
 vrn rn_src 0 pwl(0 0 0.3n 0 0.4n {vdd})
 rrn rn_src rn 5k
 rm0 vdd m0 10k
 rm1 vdd m1 10k
 rm2 vdd m2 10k
-xcount vdd 0 out rn m0 m1 m2 fb counter
-cw_fb fb 0 15f ; wire load estimate
+ren vdd pre_en 10k
+xloads vdd 0 in rn m0 m1 m2 pre_en clk_out fb mon ring_loads
+cclk clk_out 0 0.5p
+xfbload vdd 0 vdd fb vdd fb_q dffr
+cmon mon 0 5f
 
-.options method=trap
+* a 10 gohm shunt from every node to ground lets the operating point converge without gmin
+* stepping, which took most of each run's op; it leaks 0.18 na at 1.8 v
+.options method=trap rshunt=1e10
 
 .control
 set num_threads=1
@@ -65,14 +63,14 @@ while step ge 50e6
     let tmax = 1 / (50 * f)
     tran $&tmax $&tstop 0 $&tmax
     let mhz = floor(f / 1e6 + 0.5)
-    wrdata divide_{$&mhz}.dat v(in) v(out)
+    wrdata divide_{$&mhz}.dat v(in) v(xloads.xdivider.half)
 
     let npt = length(time)
     let half = v(vdd)[0] / 2
     let late = time[1,npt-1] gt 16 / f
     let xi = v(in) gt half
-    let xo = v(out) gt half
-    let xl = v(out) gt 0.6 * half
+    let xo = v(xloads.xdivider.half) gt half
+    let xl = v(xloads.xdivider.half) gt 0.6 * half
     let ni = mean((xi[1,npt-1] gt xi[0,npt-2]) * late) * (npt - 1)
     let no = mean((xo[1,npt-1] gt xo[0,npt-2]) * late) * (npt - 1)
     let nl = mean((xl[1,npt-1] gt xl[0,npt-2]) * late) * (npt - 1)

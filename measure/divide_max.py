@@ -21,6 +21,7 @@ def arguments():
     parser.add_argument("--start-mhz", type=float, default=1200)
     parser.add_argument("--top-mhz", type=float, default=3600)
     parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--output", default="v(out)", help="column of the divided clock")
     return parser.parse_args()
 
 
@@ -47,18 +48,18 @@ def judge_run(t, v_in, v_out, f_hz, threshold, ratio, settle):
     return expected, divides
 
 
-def read_runs(folder, threshold, ratio, settle):
+def read_runs(folder, threshold, ratio, settle, output="v(out)"):
     runs = []
     for path in sorted(folder.glob("divide_*.dat")):
         match = NAME.fullmatch(path.name)
         if not match:
             raise ValueError(f"{path.name}: name is not divide_<MHz>.dat")
         waves = load(path)
-        for name in ("time", "v(in)", "v(out)"):
+        for name in ("time", "v(in)", output):
             if name not in waves:
                 raise ValueError(f"{path.name}: no column {name}")
         f_hz = int(match[1]) * 1e6
-        judged, divides = judge_run(waves["time"], waves["v(in)"], waves["v(out)"], f_hz,
+        judged, divides = judge_run(waves["time"], waves["v(in)"], waves[output], f_hz,
                                     threshold, ratio, settle)
         runs.append((f_hz, judged, divides))
     if not runs:
@@ -107,7 +108,7 @@ def main():
         start = check_number(options.start_mhz, "start", positive=True) * 1e6
         top = check_number(options.top_mhz, "top", positive=True) * 1e6
 
-        runs = read_runs(folder, vdd / 2, options.ratio, options.settle)
+        runs = read_runs(folder, vdd / 2, options.ratio, options.settle, options.output)
         f_max, f_fail = divide_max(runs, options.periods, step, start, top)
     except (OSError, ValueError) as error:
         print(f"measure.divide_max: {error}", file=sys.stderr)

@@ -190,39 +190,31 @@ def sampled_white(sigma, f_ref=loop.F_REF):
 # decks
 
 def _header_lines(header, netlist):
-    return [f".include {header}", f".include {netlist}", f".include {ROOT}/circuits/divider.spice"]
+    return [f".include {header}", f".include {netlist}"] + [f".include {ROOT}/circuits/{name}.spice" for name in
+                                                             ("divider", "ring_loads", "tuning", "oscillator")]
 
 
 def oscillator_subcircuit():
-    return """.subckt oscillator vdd vctrl_src band0_src band1_src band2_src out
+    # the pll's oscillator level with its sources, the pump's input device, the filter on vctrl
+    # and the loads outside the oscillator
+    return """.subckt kicked_oscillator vdd vctrl_src band0_src band1_src band2_src out
 ren vdd en 5k
-xbias vdd 0 en tail_nbias tail_pbias vmid bias
 rvc vctrl_src vctrl 100k
 xfilter vctrl 0 filter
-xvtoi vdd 0 vctrl tail_nbias ring_pbias ring_nbias itune vtoi
 xpump_in itune itune 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5
 rb0 band0_src band0 2k
 rb1 band1_src band1 2k
 rb2 band2_src band2 2k
-xring vdd 0 ring_pbias ring_nbias band0 band1 band2 out ring
-xoutbuf vdd 0 out clk_out outbuf
-cclk clk_out 0 0.5p
 rrn vdd rn 5k
 rm0 vdd m0 5k
 rm1 vdd m1 5k
 rm2 vdd m2 5k
-xdiv vdd 0 out rn m0 m1 m2 fb divider
-cfb fb 0 5f
 rpre vdd pre_en 5k
-xpre vdd 0 out pre_en pre_out prescaler
-cpre pre_out 0 5f
-cw_out out 0 15f
-cw_ring_pbias ring_pbias 0 15f
-cw_ring_nbias ring_nbias 0 15f
-cw_itune itune 0 20f
-cw_tail_nbias tail_nbias 0 30f
-cw_vctrl vctrl 0 20f
-.ends oscillator"""
+xosc vdd vdd vdd 0 en vctrl tail_nbias vmid itune band0 band1 band2 rn m0 m1 m2 pre_en out clk_out fb mon oscillator
+cclk clk_out 0 0.5p
+xfbload vdd 0 vdd fb vdd fb_q dffr
+cmon mon 0 5f
+.ends kicked_oscillator"""
 
 
 def kick_times(period, start=KICK_START, spacing=KICK_SPACING, kicks=KICKS):
@@ -245,20 +237,20 @@ def isf_deck(header, netlist, vdd, vctrl, band, period, kicks):
     lines += [oscillator_subcircuit(),
               f"vsup vdd 0 {vdd}", f"vvc vctrl_src 0 {vctrl:.5f}",
               f"vb0 b0 0 {bits[0]}", f"vb1 b1 0 {bits[1]}", f"vb2 b2 0 {bits[2]}",
-              "xbase vdd vctrl_src b0 b1 b2 out_base oscillator",
-              "xkick vdd vctrl_src b0 b1 b2 out_kick oscillator",
+              "xbase vdd vctrl_src b0 b1 b2 out_base kicked_oscillator",
+              "xkick vdd vctrl_src b0 b1 b2 out_kick kicked_oscillator",
               # both copies carry the same pulse source, so both see the same breakpoints
-              "ibase 0 xbase.xring.n1 pwl(" + " ".join(points).replace(f" {current:.6e}", " 0") + ")",
-              "ikick 0 xkick.xring.n1 pwl(" + " ".join(points) + ")",
-              ".ic v(xbase.xring.n1)={vdd} v(xkick.xring.n1)={vdd}",
+              "ibase 0 xbase.xosc.xring.n1 pwl(" + " ".join(points).replace(f" {current:.6e}", " 0") + ")",
+              "ikick 0 xkick.xosc.xring.n1 pwl(" + " ".join(points) + ")",
+              ".ic v(xbase.xosc.xring.n1)={vdd} v(xkick.xosc.xring.n1)={vdd}",
               ".options method=trap",
               ".control", "set num_threads=1",
-              "save v(out_base) v(out_kick) v(xbase.xring.n1) v(xbase.xring.n2) v(xbase.xring.n3)"
-              " v(xbase.ring_nbias) v(xbase.ring_pbias)",
+              "save v(out_base) v(out_kick) v(xbase.xosc.xring.n1) v(xbase.xosc.xring.n2) v(xbase.xosc.xring.n3)"
+              " v(xbase.xosc.ring_nbias) v(xbase.xosc.ring_pbias)",
               f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
               "set wr_singlescale", "set wr_vecnames",
-              "wrdata isf.dat v(out_base) v(out_kick) v(xbase.xring.n1) v(xbase.xring.n2) v(xbase.xring.n3)"
-              " v(xbase.ring_nbias) v(xbase.ring_pbias)",
+              "wrdata isf.dat v(out_base) v(out_kick) v(xbase.xosc.xring.n1) v(xbase.xosc.xring.n2)"
+              " v(xbase.xosc.xring.n3) v(xbase.xosc.ring_nbias) v(xbase.xosc.ring_pbias)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -280,22 +272,19 @@ def noise_deck(header, netlist, vdd, vctrl, band, nbias, pbias, node_points):
         "hn1 sense_n1 0 vn1 1",
         # V-to-I and bias driving a copy of the ring held at mid-swing
         "ren vdd en 5k",
-        "xbias vdd 0 en tail_nbias tail_pbias vmid bias",
         f"vvc vctrl 0 {vctrl:.5f} ac 1",
-        "xvtoi vdd 0 vctrl tail_nbias ring_pbias ring_nbias itune vtoi",
+        "xtuning vdd 0 en vctrl tail_nbias vmid itune ring_pbias ring_nbias tuning",
         "xpump_in itune itune 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5",
         "xload vdd 0 ring_pbias ring_nbias rb0 rb1 rb2 lout ring",
         "clout lout 0 20f",
         f"vl1 xload.n1 0 {vdd / 2:.4f}", f"vl2 xload.n2 0 {vdd / 2:.4f}", f"vl3 xload.n3 0 {vdd / 2:.4f}",
-        "cw_ring_pbias ring_pbias 0 15f", "cw_ring_nbias ring_nbias 0 15f", "cw_tail_nbias tail_nbias 0 30f",
         # ring current change, dI_n/I_n + dI_p/I_p over gm/I of the nmos, from the ring's unit devices
         "emix_n mix 0 ring_nbias 0 1",
         "emix_p current_mix mix ring_pbias 0 -1",
         # pump with both sources steered onto Vctrl, as in the reset overlap
         "ren2 vdd en2 5k",
-        "xbias2 vdd 0 en2 tail_nbias2 tail_pbias2 vmid2 bias",
         f"vvc2 vctrl2 0 {vctrl:.5f}",
-        "xvtoi2 vdd 0 vctrl2 tail_nbias2 ring_pbias2 ring_nbias2 itune2 vtoi",
+        "xtuning2 vdd 0 en2 vctrl2 tail_nbias2 vmid2 itune2 ring_pbias2 ring_nbias2 tuning",
         "cw_rp2 ring_pbias2 0 300f", "cw_rn2 ring_nbias2 0 300f",
         f"vup up 0 {vdd}", "vupb upb 0 0", f"vdn dn 0 {vdd}", "vdnb dnb 0 0",
         f"vt0 t0 0 {trim[0]}", f"vt1 t1 0 {trim[1]}", f"vt2 t2 0 {trim[2]}", "vpin pin 0 0",
@@ -309,8 +298,10 @@ def noise_deck(header, netlist, vdd, vctrl, band, nbias, pbias, node_points):
         ".options sparse",
         ".control", "set num_threads=1", "set filetype=ascii",
         "op",
-        "let gm_n = @m.xvtoi.xdn.msky130_fd_pr__nfet_01v8[gm] / @m.xvtoi.xdn.msky130_fd_pr__nfet_01v8[id]",
-        "let gm_p = @m.xvtoi.xdp.msky130_fd_pr__pfet_01v8[gm] / @m.xvtoi.xdp.msky130_fd_pr__pfet_01v8[id]",
+        "let gm_n = @m.xtuning.xvtoi.xdn.msky130_fd_pr__nfet_01v8[gm]"
+        " / @m.xtuning.xvtoi.xdn.msky130_fd_pr__nfet_01v8[id]",
+        "let gm_p = @m.xtuning.xvtoi.xdp.msky130_fd_pr__pfet_01v8[gm]"
+        " / @m.xtuning.xvtoi.xdp.msky130_fd_pr__pfet_01v8[id]",
         "let ratio = -abs(gm_p / gm_n)",
         "print gm_n gm_p ratio",
         "alter emix_p gain = ratio",
@@ -406,8 +397,10 @@ def device_spectra(raw):
 
 
 def group(devices, instances):
-    # devices inside the named top-level instances
-    selected = [entry for name, entry in devices.items() if "." in name and name.split(".")[1] in instances]
+    # devices inside the named instances, each a path from the top level such as xtuning.xbias
+    paths = [tuple(instance.split(".")) for instance in instances]
+    selected = [entry for name, entry in devices.items()
+                if any(tuple(name.split(".")[1:1 + len(path)]) == path for path in paths)]
     if not selected:
         raise ValueError(f"no device under {instances}")
     return sum(entry["total"] for entry in selected), sum(entry["flicker"] for entry in selected)
@@ -462,18 +455,18 @@ def estimate(folder, header, netlist, vdd, params, simulate=True):
     f_ring = 1 / measured
     if abs(f_ring / F_OUT - 1) > 0.1:
         raise ValueError(f"ring runs at {f_ring / 1e6:.0f} MHz at the lock point of the parameter set")
-    rises = rising_edges(t, waves["v(xbase.xring.n1)"], vdd / 2)
+    rises = rising_edges(t, waves["v(xbase.xosc.xring.n1)"], vdd / 2)
     isf_phases, isf = isf_from_edges(base, kicked, kicks + KICK_WIDTH / 2, rises, KICK_CHARGE, measured)
     check_coverage(isf_phases)
 
     # node voltages at the noise phases, over one cycle before the first kick
     reference = rises[rises < kicks[0] - measured][-1]
     phases = (numpy.arange(NOISE_PHASES) + 0.5) / NOISE_PHASES
-    node_points = [tuple(float(numpy.interp(reference + phase * measured, t, waves[f"v(xbase.xring.n{k})"]))
+    node_points = [tuple(float(numpy.interp(reference + phase * measured, t, waves[f"v(xbase.xosc.xring.n{k})"]))
                          for k in (1, 2, 3)) for phase in phases]
     window = (t >= reference - 4 * measured) & (t < reference)
-    nbias = float(numpy.mean(waves["v(xbase.ring_nbias)"][window]))
-    pbias = float(numpy.mean(waves["v(xbase.ring_pbias)"][window]))
+    nbias = float(numpy.mean(waves["v(xbase.xosc.ring_nbias)"][window]))
+    pbias = float(numpy.mean(waves["v(xbase.xosc.ring_pbias)"][window]))
 
     if simulate:
         run_ngspice(folder, "noise", noise_deck(header, netlist, vdd, point["vctrl"], band, nbias, pbias,
@@ -497,12 +490,12 @@ def estimate(folder, header, netlist, vdd, params, simulate=True):
     vtoi_devices = device_spectra(raw)
     gain = math.sqrt(raw["onoise_spectrum"][0] / raw["inoise_spectrum"][0])
     conversion = point["kv_hz_per_v"] ** 2 / gain ** 2 / F_OUT ** 2 / (2 * math.pi * frequencies) ** 2
-    vtoi_total, _ = group(vtoi_devices, ["xvtoi", "xpump_in"])
-    bias_total, _ = group(vtoi_devices, ["xbias"])
+    vtoi_total, _ = group(vtoi_devices, ["xtuning.xvtoi", "xpump_in"])
+    bias_total, _ = group(vtoi_devices, ["xtuning.xbias"])
 
     # pump
     pump_devices = device_spectra(read_raw(folder / "noise_pump.raw"))
-    pump_total, pump_flicker = group(pump_devices, ["xpump", "xvtoi2", "xbias2"])
+    pump_total, pump_flicker = group(pump_devices, ["xpump", "xtuning2"])
     duty = params["pfd_reset_s"] * loop.F_REF
     pump_theta = pump_density(pump_total - pump_flicker, pump_flicker, duty, point["icp_a"])
 

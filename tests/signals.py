@@ -25,7 +25,8 @@ def square(t, frequency, low=0.0, high=1.8, ramp=0.1, delay=0.0):
 def write_wrdata(path, columns):
     names = list(columns)
     table = numpy.column_stack([columns[name] for name in names])
-    header = "".join(f"{name:<20}" for name in names)
+    # ngspice leaves a space after each padded name, even a long one
+    header = "".join(f"{name:<19} " for name in names)
     numpy.savetxt(path, table, fmt="%.12e", delimiter="  ", header=header, comments="")
 
 

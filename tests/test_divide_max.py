@@ -25,7 +25,7 @@ def edges_wave(t, rises, period, high=1.8, ramp=0.1):
     return numpy.interp(t, points, levels)
 
 
-def write_run(folder, mhz, ratio=2, periods=FULL, spans=None, input_mhz=None, seed=0):
+def write_run(folder, mhz, ratio=2, periods=FULL, spans=None, input_mhz=None, seed=0, output="v(out)"):
     """One run of the sweep: input clock at mhz, output rising every spans[k] input periods."""
     f_hz = (input_mhz or mhz) * 1e6
     t = jittered_grid(periods / f_hz, 1 / (50 * f_hz), seed=seed)
@@ -36,10 +36,10 @@ def write_run(folder, mhz, ratio=2, periods=FULL, spans=None, input_mhz=None, se
     rises = first + numpy.concatenate(([0], numpy.cumsum(spans))) / f_hz
     rises = rises[rises < t[-1]]
     v_out = edges_wave(t, rises, 1 / f_hz)
-    write_wrdata(folder / f"divide_{mhz}.dat", {"time": t, "v(in)": v_in, "v(out)": v_out})
+    write_wrdata(folder / f"divide_{mhz}.dat", {"time": t, "v(in)": v_in, output: v_out})
 
 
-def write_sweep(folder, fail_mhz, ratio=2, short=SHORT, full=FULL):
+def write_sweep(folder, fail_mhz, ratio=2, short=SHORT, full=FULL, output="v(out)"):
     """The deck's steps for a block that divides below fail_mhz and divides by ratio + 1 from it."""
     coarse = [mhz for mhz in range(1200, 4801, 400) if mhz < fail_mhz + 400]
     last = max([mhz for mhz in coarse if mhz < fail_mhz], default=None)
@@ -50,14 +50,27 @@ def write_sweep(folder, fail_mhz, ratio=2, short=SHORT, full=FULL):
     fine = [] if fine_start is None else list(range(fine_start, fail_mhz + 1, 50))
     for mhz in sorted(set(coarse + medium) - set(fine)):
         spans = None if mhz < fail_mhz else [ratio + 1] * (short // (ratio + 1))
-        write_run(folder, mhz, ratio, short, spans, seed=mhz)
+        write_run(folder, mhz, ratio, short, spans, seed=mhz, output=output)
     for mhz in fine:
         spans = None if mhz < fail_mhz else [ratio + 1] * (full // (ratio + 1))
-        write_run(folder, mhz, ratio, full, spans, seed=mhz)
+        write_run(folder, mhz, ratio, full, spans, seed=mhz, output=output)
 
 
 def run_divide(folder, *options):
     return run_post("measure.divide_max", folder, "--vdd", "1.8", *options)
+
+
+def test_output_column_named_by_option(tmp_path):
+    # the divide-by-2 inside the divider writes its output under the hierarchical name of its net
+    write_sweep(tmp_path, 2750, output="v(xloads.xdivider.half)")
+    code, figures, errors = run_divide(tmp_path, "--ratio", "2", "--output", "v(xloads.xdivider.half)")
+    assert code == 0, errors
+    assert figures == {"f_max_mhz": 2700, "f_fail_mhz": 2750}
+    # the default column is not there, and a missing named column fails too
+    for options in ([], ["--output", "v(half)"]):
+        code, figures, errors = run_divide(tmp_path, "--ratio", "2", *options)
+        assert code != 0 and figures == {}
+        assert "no column" in errors
 
 
 @pytest.mark.parametrize("settle, short, full", [(2, SHORT, FULL), (8, 23, 51)])

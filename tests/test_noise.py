@@ -180,6 +180,24 @@ def test_noise_summary_by_device():
         noise.group(devices, ["xb"])
 
 
+def test_noise_group_follows_instance_paths():
+    one = numpy.array([1.0, 2.0])
+    devices = {"m.xtuning.xvtoi.m1": {"total": 3 * one, "flicker": one},
+               "m.xtuning.xbias.m2": {"total": 5 * one, "flicker": 0 * one},
+               "m.xtuning2.xvtoi.m1": {"total": 7 * one, "flicker": 2 * one},
+               "m.xpump_in": {"total": 11 * one, "flicker": 0 * one}}
+    total, flicker = noise.group(devices, ["xtuning.xvtoi", "xpump_in"])
+    assert total == pytest.approx(14 * one)
+    assert flicker == pytest.approx(one)
+    # a path names whole instances: xtuning does not take in xtuning2
+    total, _ = noise.group(devices, ["xtuning"])
+    assert total == pytest.approx(8 * one)
+    total, flicker = noise.group(devices, ["xtuning2"])
+    assert total == pytest.approx(7 * one) and flicker == pytest.approx(2 * one)
+    with pytest.raises(ValueError):
+        noise.group(devices, ["xtuning.xpump"])
+
+
 def test_bad_noise_files_fail():
     with pytest.raises(ValueError, match="do not add up"):
         noise.device_spectra(noise.read_raw(CASES / "noise_unbalanced.txt"))

@@ -111,10 +111,10 @@ def write_divider_edges(folder, ring_hz=1.2e9):
     t = numpy.linspace(0, 40e-9, 16001)
     first = 0.5e-9
     columns = {"time": t, "v(ring)": clock(t, first, 1 / ring_hz)}
-    columns["v(xd7.half)"] = clock(t, first + 90e-12, 2 / ring_hz)
+    columns["v(xloads.xdivider.half)"] = clock(t, first + 90e-12, 2 / ring_hz)
     columns["v(fb7)"] = clock(t, first + 300e-12, 16 / ring_hz)
     for stage in range(1, 5):
-        columns[f"v(xpre.ck{stage})"] = clock(t, first + stage * 60e-12, 2 ** stage / ring_hz)
+        columns[f"v(xloads.xprescaler.ck{stage})"] = clock(t, first + stage * 60e-12, 2 ** stage / ring_hz)
     columns["v(mon)"] = clock(t, first + 320e-12, 16 / ring_hz)
     write_wrdata(folder / "divider_edges.dat", columns)
 

@@ -218,6 +218,10 @@ The first complete clean-clone run with every bench in place (revision f24c58b, 
 
 The project then moved to a machine whose cores take about 2.3 times as long for the same simulation (the ring bench at tt took 23.4 minutes of CPU alone against 9.9). The loop bench now measures only what its band choice and the model comparison need (every band at vmid, then the picked band over the grid: 331 s of CPU for its blocks at tt against 1203 s), and its transistor run stops at 0.8 us. With the three newly drawn cells, the temperature hold at every N and the temperature-set rows, the clean-clone run of revision 684a4b2 took 4904 s on 8 cores and 432.6 core-minutes, so a two-core run would take about 3.6 hours, over CI's 120 minutes. Not fixed. The ring bench holds the most (about 40 minutes a corner), then the loop bench (31 to 37), the model bench (22 to 24) and the filter fault's three model runs (27 minutes of wall time). The next cuts to try are in the ring bench, whose 16 end runs at 0 and 1.5 V (60 cycles at 30 points each, for the divider rows) hold about 60 % of its time steps and its 40 mid-range runs (10 cycles at 48 points) the other 40 %, as counted from its deck, and a circuit fault aimed at a shorter bench than the model bench.
 
+## Operating points found by gmin stepping
+
+Each transient run starts from a DC operating point, and in every deck with the TSPC dividers, the counter or the detector's flip-flop, whose dynamic and latch nodes have no DC path, Newton's method failed and ngspice fell back to dynamic gmin stepping. In one run of the model bench's oscillator deck at tt (revision f55a610's netlist, one core), the operating point took 1414 iterations and about 7.6 s, more than the 450-point ring run after it, and the pump and support decks stepped gmin at each of their 89 and 166 DC sweep points. Not raising Newton's limit (300 or 1000 iterations) nor a larger gmin helped. Fix: the decks that start many runs (ring, model and loop oscillator and support decks, pump, detector, divider and the drawn cells' own benches) add `rshunt=1e10`, a 10 Gohm shunt from every node to ground, which leaks 0.18 nA at 1.8 V, four orders under the smallest current that the benches measure. The operating point then took 215 iterations and 0.4 s, two ring runs moved by under 6 ppm (1052.9248 against 1052.9184 MHz, 1594.9518 against 1594.9490 MHz), and the model bench's block measurements at tt took 440 s of CPU against 714 to 843 s in the 8-core CI run of revision 684a4b2, with `fit_drift_pct` at 0.028 %. The closed-loop deck keeps no shunt, since it starts one run and its Vctrl node integrates any leak, and so do the duty and noise decks.
+
 ## Settling ratio under 0.5 at ff and 125 C
 
 After the band search and the lock detector each gained two reference cycles, the model's settling ratio moved from 0.63 to 0.58 at ff and from 0.50 to 0.43 with the set fitted at ff and 125 C (`make fit`), which is not a CI corner. The ratio depends on the reference's phase at CLOSE, which the two cycles moved, and a ratio under 1 means the loop settles faster than the formula predicts. Fixed: the model bench now reads the ratio from a frequency step with the phase aligned, as the formula assumes (the model closes at vmid in the searched band with its first reference edge on the first feedback edge), which gives 1.35 to 1.68 over the nine committed sets, 1.47 with the ff, 125 C set.
