@@ -165,8 +165,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
    * - RV-10
      - The ring bench states lighter wires on the bias nets (10, 10, 5 and 10 fF) than ``circuits/pll.spice`` (15, 15, 20 and 30 fF), so the range rows and the loop run on different netlists.
      - low
-     - Open. Each wire between blocks is to be stated once, in a parent that the benches instantiate.
-     - The range rows and the loop on the same netlist.
+     - Each wire between blocks is stated once, in a level that the PLL instantiates: ``tuning`` (bias and V-to-I, with tail_nbias 30, tail_pbias 10, vmid 20, itune 20, ring_pbias 15 and ring_nbias 15 fF), ``ring_loads`` (output buffer, divider and prescaler, with the ring's output 15, fb 15 and mon 10 fF) and ``oscillator`` (tuning, ring and loads, with supply pins of its own for the tuning level and the ring). The PLL netlist, the ring, duty, model, loop, temperature-set and impulse-sensitivity decks and the cells' own benches instantiate these levels. Only the phase detector's wires and Vctrl's stay in the PLL netlist.
+     - The range rows, the loop rows, the duty row and the cells' rows, all on the same levels.
    * - RV-11
      - The ``temperature`` bench judges N = 16 alone. At ss, N = 10 searched at 125 C locks in band 2 at 1.061 V and needs 1.340 V at -40 C, 10 mV inside the window.
      - medium

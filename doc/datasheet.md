@@ -82,6 +82,8 @@ The count starts after a guard of 4 reference cycles that lets the enabled presc
 | `outbuf` | tapered inverter chain into 0.5 pF, first-stage pull-up 2.6 times its pull-down so that each edge takes as long; drawn (see Layout) | duty cycle at clk_out 49.03 to 51.78 % over 20 mismatch samples at tt (`duty` bench, extracted cells); 51.04, 53.41, 49.73 % for a 50 % input and slower edge 90.5, 108.4, 75.3 ps (tt, ss, ff, `outbuf_alone`, extracted); 116 to 173 ps rise into 0.5 pF over the crossings (divider bench, extracted) |
 | `bias` | beta multiplier with start-up, 10 uA tail units, vmid from a resistor divider | 69, 68, 73 uA (tt, ss, ff, `ring` bench); currents within 5 % 26, 31, 22 ns after `bias_en` (model bench); schematic |
 
+The blocks join in three levels, each holding the estimated wires between its blocks, and every bench that runs the oscillator instantiates them rather than stating wires of its own. `tuning` is the bias and the V-to-I (tail_nbias 30 fF, tail_pbias 10, vmid 20, itune 20, ring_pbias and ring_nbias 15 each). `ring_loads` is what the ring's output drives, the output buffer, the feedback divider and the monitor prescaler (the ring's output 15 fF, fb 15, mon 10). `oscillator` is the tuning level, the ring and its loads, with supply pins of its own for the tuning level and the ring, which the PLL ties to vdd and the ring bench meters. The PLL netlist adds the reference buffer, the phase detector, the pump and the filter with the wires of the detector's outputs and of Vctrl.
+
 ## Layout
 
 The ring, the divide-by-2, the monitor prescaler and the output buffer are drawn, and every bench of the PLL simulates their extracted netlists. The ring is the largest. `layout/ring.py` writes it with klayout.db into `build/layout/ring.gds` (`make layout`), and `doc/layout_plot.py` draws `doc/ring_layout.png` from that file. The three stages are identical columns 14.7 um apart. Each column stacks, from the bottom, its band switches, the vss rail, the NMOS starving and input devices, the node's met1 comb, the PMOS input and starving devices and the vdd rail, with the dummy or output inverter at its right. The column's bank of seven 5 × 5 um MIM units lies over the devices: four units on band 2's plate, two on band 1's and one on band 0's, with met4 as the common top plate. The node reaches its top plate through a via stack in the bank's eighth slot. The three node tracks, the band lines and `ring_nbias` run along the bottom edge, with each node track between two quiet lines, and `ring_pbias` runs along the top edge. The starving devices are drawn as 12 fingers of 4 um (PMOS) and 2 um (NMOS), the input devices as 8 fingers of 3.5 um and 1.75 um, and each band switch as one finger of 1.5 um per unit.
@@ -190,7 +192,7 @@ The table holds every row of the specification, the project's own rows and the r
 
 ### Loop on transistors
 
-The `loop` bench runs the ring in every band at vmid and picks the band from those counts as the band search does, then measures that band over the Vctrl grid and fits the parameter set, in which the other bands' tables are those of the committed set, since the loop never leaves the picked band. It starts the whole transistor PLL at N = 16 in that band, with Vctrl 20 mV above the lock point and about 1.65 ns of phase error, and runs it for 0.8 us. The fit gives the lock point and Kv.
+The `loop` bench runs the ring in every band at vmid and picks the band from those counts as the band search does, then measures that band over the Vctrl grid and fits the parameter set, in which the other bands' tables are those of the committed set, since the loop never leaves the picked band. It starts the whole transistor PLL at N = 16 in that band, with Vctrl 20 mV above the lock point and about 1.65 ns of phase error, and runs it for 0.7 us. The fit gives the lock point and Kv.
 
 | Loop at N = 16, 1200 MHz (`loop` bench; transistors, extracted drawn cells and other blocks' schematics) | tt | ss | ff |
 |---|---|---|---|
@@ -381,7 +383,7 @@ note: mismatch was not simulated
 Every row of the specification that has its bench, the four drawn cells' rows and the project's own rows are met at every corner, with the two stretch rows (jitter 5.85 ps at ss, duty cycle 49.03 to 51.78 % over 20 samples). What stands beside that, and why:
 
 - `signoff/pending` holds `supply_pushing` and `supply_tone`, whose benches come with the oscillator's regulator, and the rows of the pump's and the phase detector's flip-flop's configurations, which are not drawn yet.
-- The ring, the divide-by-2, the monitor prescaler and the output buffer are drawn. The other blocks are simulated as their schematics with estimated wire loads, and the extraction has capacitance only. The wires between blocks are still stated in several decks with unequal figures (the ring bench's bias nets carry 10, 10, 5 and 10 fF, the parent netlist 15, 15, 20 and 30 fF). One shared oscillator level is planned (review finding RV-10).
+- The ring, the divide-by-2, the monitor prescaler and the output buffer are drawn. The other blocks are simulated as their schematics with estimated wire loads, and the extraction has capacitance only. Each wire between blocks is stated once, in the `tuning`, `ring_loads` and `oscillator` levels or in the PLL netlist, and every bench that runs the oscillator instantiates those levels (review finding RV-10).
 - The drawn cells were not checked against the antenna or density rules, and their configurations run no mismatch. In the PLL's configuration the duty bench is the one mismatch run, at tt, with the drawn cells among its devices.
 - The margins are thinnest on the duty cycle (0.22 % under its upper limit in sample 15), on the slow corner's hold slack (+0.075 ns) and, outside the rows, on the output buffer at ss, which turns a 50 % input into 53.41 %.
 - The band search keeps the faster band within a fifth over the target, which holds every temperature case of the committed sets at least 138 mV inside the control window, and at least 85 mV on tables mixed between the corner sets (`doc/band_rule_mix.py`, model, not a simulation of an intermediate die). A band plan with smaller steps would widen that margin.

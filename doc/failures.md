@@ -222,6 +222,10 @@ The project then moved to a machine whose cores take about 2.3 times as long for
 
 Each transient run starts from a DC operating point, and in every deck with the TSPC dividers, the counter or the detector's flip-flop, whose dynamic and latch nodes have no DC path, Newton's method failed and ngspice fell back to dynamic gmin stepping. In one run of the model bench's oscillator deck at tt (revision f55a610's netlist, one core), the operating point took 1414 iterations and about 7.6 s, more than the 450-point ring run after it, and the pump and support decks stepped gmin at each of their 89 and 166 DC sweep points. Not raising Newton's limit (300 or 1000 iterations) nor a larger gmin helped. Fix: the decks that start many runs (ring, model and loop oscillator and support decks, pump, detector, divider and the drawn cells' own benches) add `rshunt=1e10`, a 10 Gohm shunt from every node to ground, which leaks 0.18 nA at 1.8 V, four orders under the smallest current that the benches measure. The operating point then took 215 iterations and 0.4 s, two ring runs moved by under 6 ppm (1052.9248 against 1052.9184 MHz, 1594.9518 against 1594.9490 MHz), and the model bench's block measurements at tt took 440 s of CPU against 714 to 843 s in the 8-core CI run of revision 684a4b2, with `fit_drift_pct` at 0.028 %. The closed-loop deck keeps no shunt, since it starts one run and its Vctrl node integrates any leak, and so do the duty and noise decks.
 
+## Divide-by-2 bench out of time on two cores
+
+The first two-core run of revision cba1dfd (`taskset -c 0,1`) stopped the divide-by-2's bench at ss after its 10 minutes: the five configurations start side by side, so at first up to ten simulations shared the two cores, and the sweep's wall time grew several times over its CPU time. The check failed rather than passing. The time-outs are wall-clock limits and now allow for that sharing: 30 minutes for the divide-by-2 and prescaler benches, 15 and 20 for the output buffer and ring benches, and in the PLL's configuration 90 for the ring and loop benches, 60 for the model bench and the flow, 40 for the temperature bench, 30 for the logic and temperature-set benches and 20 for each duty sample. No bench or row changed.
+
 ## Settling ratio under 0.5 at ff and 125 C
 
 After the band search and the lock detector each gained two reference cycles, the model's settling ratio moved from 0.63 to 0.58 at ff and from 0.50 to 0.43 with the set fitted at ff and 125 C (`make fit`), which is not a CI corner. The ratio depends on the reference's phase at CLOSE, which the two cycles moved, and a ratio under 1 means the loop settles faster than the formula predicts. Fixed: the model bench now reads the ratio from a frequency step with the phase aligned, as the formula assumes (the model closes at vmid in the searched band with its first reference edge on the first feedback edge), which gives 1.35 to 1.68 over the nine committed sets, 1.47 with the ff, 125 C set.
