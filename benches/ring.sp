@@ -22,7 +22,9 @@ vb2 band2_src 0 0
 rb0 band0_src band0 2k
 rb1 band1_src band1 2k
 rb2 band2_src band2 2k
-vrn rn_src 0 {vdd}
+* the divider's reset is released at 0.3 ns, as the logic releases it, so that fb's first
+* edge comes at the same count in every run rather than where the operating point left it
+vrn rn_src 0 pwl(0 0 0.3n 0 0.4n {vdd})
 rrn rn_src rn 5k
 rm0 vdd m0 5k
 rm1 vdd m1 5k
@@ -116,8 +118,8 @@ foreach b 0 1 2 3 4 5 6 7
 
     * 8 cycles for frequency, of which the reader skips the first two; the
     * two ends only count edges, so they take 30 points a cycle and hold fb's
-    * start-up edge, which comes by the fifth ring edge, and three more at 16
-    * cycles apart: 53 cycles, and 57 are asked for
+    * first edge after the reset, at the 4th or 5th ring edge, and three more
+    * at 16 cycles apart: 53 cycles, and 57 are asked for
     let cycles = 8
     let points = 48
     if ($mv = 0 | $mv = 1500)
@@ -133,18 +135,31 @@ foreach b 0 1 2 3 4 5 6 7
     meas tran ta when v(out)=$&th rise=2 > /dev/null
     meas tran tb when v(out)=$&th rise=7 > /dev/null
 
-    * an end run slower than its guess holds too few fb edges, so below 55
-    * cycles it runs again for its cycles at the frequency it measured
+    * an end run slower than its guess, below 55 cycles, runs again for its
+    * cycles at the frequency it measured, and one that holds fewer than four
+    * fb edges runs again 30 % longer
     if ($mv = 0 | $mv = 1500)
+      let npt = length(time)
+      let xf = v(fb) gt th
+      let nfb = floor(mean(xf[1,npt-1] gt xf[0,npt-2]) * (npt - 1) + 0.5)
+      let again = 0
+      let tnew = tstop
       if tb > ta
         let fend = 5/(tb - ta)
         if tstop*fend < 0.965*cycles
-          let tstop = 1.04*cycles/fend
+          let again = 1
+          let tnew = 1.04*cycles/fend
           let tmax = 1/(points*fend)
-          set short = "$curplot"
-          tran $&tmax $&tstop 0 $&tmax
-          destroy $short
         end
+      end
+      if nfb < 4
+        let again = 1
+        let tnew = 1.3*tnew
+      end
+      if again
+        set short = "$curplot"
+        tran $&tmax $&tnew 0 $&tmax
+        destroy $short
       end
     end
     set wr_singlescale

@@ -222,6 +222,10 @@ The project then moved to a machine whose cores take about 2.3 times as long for
 
 Each transient run starts from a DC operating point, and in every deck with the TSPC dividers, the counter or the detector's flip-flop, whose dynamic and latch nodes have no DC path, Newton's method failed and ngspice fell back to dynamic gmin stepping. In one run of the model bench's oscillator deck at tt (revision f55a610's netlist, one core), the operating point took 1414 iterations and about 7.6 s, more than the 450-point ring run after it, and the pump and support decks stepped gmin at each of their 89 and 166 DC sweep points. Not raising Newton's limit (300 or 1000 iterations) nor a larger gmin helped. Fix: the decks that start many runs (ring, model and loop oscillator and support decks, pump, detector, divider and the drawn cells' own benches) add `rshunt=1e10`, a 10 Gohm shunt from every node to ground, which leaks 0.18 nA at 1.8 V, four orders under the smallest current that the benches measure. The operating point then took 215 iterations and 0.4 s, two ring runs moved by under 6 ppm (1052.9248 against 1052.9184 MHz, 1594.9518 against 1594.9490 MHz), and the model bench's block measurements at tt took 440 s of CPU against 714 to 843 s in the 8-core CI run of revision 684a4b2, with `fit_drift_pct` at 0.028 %. The closed-loop deck keeps no shunt, since it starts one run and its Vctrl node integrates any leak, and so do the duty and noise decks.
 
+## fb's first edge left to the operating point
+
+With the ring bench's end runs cut to 57 cycles, `make crossings` on revision cba1dfd printed `fb_divides_high = 0` at `ff_hot`, although every fb period in every band spanned 16 ring periods. The bench held the divider's reset high from the start, so the counter began where the operating point had left it, and fb's first edge came at the 15th or 16th ring edge there (and at 0 V at ss in the CI run of revision c16520d) instead of the 3rd or 4th, which left three fb edges in the window where the measurement needs four. The check failed rather than passing. Fix: the ring bench releases the divider's reset at 0.3 ns, as the logic does, so that fb's first edge comes at the 4th or 5th ring edge in every run (ss: bands 0 at 0 V and 1.5 V), and an end run that holds fewer than four fb edges runs again 30 % longer.
+
 ## Divide-by-2 bench out of time on two cores
 
 The first two-core run of revision cba1dfd (`taskset -c 0,1`) stopped the divide-by-2's bench at ss after its 10 minutes: the five configurations start side by side, so at first up to ten simulations shared the two cores, and the sweep's wall time grew several times over its CPU time. The check failed rather than passing. The time-outs are wall-clock limits and now allow for that sharing: 30 minutes for the divide-by-2 and prescaler benches, 15 and 20 for the output buffer and ring benches, and in the PLL's configuration 90 for the ring and loop benches, 60 for the model bench and the flow, 40 for the temperature bench, 30 for the logic and temperature-set benches and 20 for each duty sample. No bench or row changed.
