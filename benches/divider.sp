@@ -32,8 +32,8 @@ xd3 vdd 0 ring rn m7 m7 mlo fb3 divider
 xl3 vdd 0 vdd fb3 vdd fq3 dffr
 cw_fb3 fb3 0 15f ; as the divider's fb wire
 
-* a 10 gohm shunt from every node to ground lets the operating point converge without gmin
-* stepping, which took most of each run's op; it leaks 0.18 na at 1.8 v
+* a 10 gohm shunt from every node to ground lets the operating point's gmin stepping end in a
+* few hundred iterations instead of about 1400; it leaks 0.18 na at 1.8 v
 .options method=trap rshunt=1e10 noinit
 
 .control

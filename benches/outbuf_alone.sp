@@ -33,8 +33,8 @@ xfbload vdd 0 vdd fb vdd fb_q dffr
 cmon mon 0 5f
 cload clk_out 0 0.5p
 
-* a 10 gohm shunt from every node to ground lets the operating point converge without gmin
-* stepping, which took most of each run's op; it leaks 0.18 na at 1.8 v
+* a 10 gohm shunt from every node to ground lets the operating point's gmin stepping end in a
+* few hundred iterations instead of about 1400; it leaks 0.18 na at 1.8 v
 .options method=trap rshunt=1e10
 .control
 set num_threads=1

@@ -174,7 +174,7 @@ def oscillator_lines(vdd, title):
         "cmon mon 0 5f",
         "cwvctrl vctrl 0 20f",
         ".ic v(xosc.xring.n1)=0",
-        # a 10 gohm shunt on every node lets each run's operating point converge without gmin stepping
+        # a 10 gohm shunt on every node lets each run's gmin stepping end in a few hundred iterations
         ".options method=trap rshunt=1e10",
         ".control",
         "set num_threads=1",
@@ -224,7 +224,7 @@ def support_deck(vdd, vtop):
         "xstuning vdd 0 sen svctrl stail_nbias svmid situne sring_pbias sring_nbias tuning",
         "vsitune situne situne_pump 0",
         "xspumpin situne_pump situne_pump 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        # a 10 gohm shunt on every node lets each run's operating point converge without gmin stepping
+        # a 10 gohm shunt on every node lets each run's gmin stepping end in a few hundred iterations
         ".options method=trap rshunt=1e10",
         ".control",
         "set num_threads=1",

@@ -2,8 +2,8 @@ pump testbench
 
 .param itune = 47u
 .csparam itune_a = {itune}
-* a 10 gohm shunt from every node to ground lets the operating point converge without gmin
-* stepping, which took most of each run's op; it leaks 0.18 na at 1.8 v
+* a 10 gohm shunt from every node to ground lets the operating point's gmin stepping end in a
+* few hundred iterations instead of about 1400; it leaks 0.18 na at 1.8 v
 .options method=trap rshunt=1e10
 
 * supplies, the idle copy has its own for current

@@ -42,8 +42,8 @@ cmon mon 0 5f
 * high their evaluate nodes rest on gmin at ss and -40 c, and the operating point failed there
 .ic v(xosc.xring.n1)={vdd}
 
-* a 10 gohm shunt from every node to ground lets the operating point converge without gmin
-* stepping, which took most of each run's op; it leaks 0.18 na at 1.8 v
+* a 10 gohm shunt from every node to ground lets the operating point's gmin stepping end in a
+* few hundred iterations instead of about 1400; it leaks 0.18 na at 1.8 v
 .options method=trap rshunt=1e10
 .control
 op

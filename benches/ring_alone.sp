@@ -40,8 +40,8 @@ cmon mon 0 5f
 * start the ring low, so the divider's tspc stages begin in precharge
 .ic v(xosc.xring.n1)={vdd}
 
-* a 10 gohm shunt from every node to ground lets the operating point converge without gmin
-* stepping, which took most of each run's op; it leaks 0.18 na at 1.8 v
+* a 10 gohm shunt from every node to ground lets the operating point's gmin stepping end in a
+* few hundred iterations instead of about 1400; it leaks 0.18 na at 1.8 v
 .options method=trap rshunt=1e10
 .tran 10p 14n 0 10p
 .meas tran t_first when v(out)={vdd/2} rise=4

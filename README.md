@@ -13,27 +13,27 @@ A type-II charge-pump PLL for the transmit side of a die-to-die link, designed a
 
 ## Results
 
-The table holds every row of the specification, the project's own rows and the rows of the four drawn cells (`ring_top`, `tspc2_top`, `prescaler_top`, `outbuf_edge`), on the extracted netlists of the ring, the divide-by-2, the monitor prescaler and the output buffer (drawn by the scripts in `layout/`, extracted by Magic with capacitance only) with the schematics of the other blocks and their estimated wire loads. `doc/results.py` generates it from the `spec/values.csv` files of the clean-clone run of `.ci/run` on 8 cores of revision 684a4b2, which runs `signoff run` on `signoff/pll.toml` and on the four drawn cells' configurations. The PLL's configuration ended SIGNOFF OPEN, with 37 of its 39 rows met at every corner, the two supply rows open on the pending list and its four faults caught. The configurations of the ring, the divide-by-2, the prescaler and the output buffer ended SIGNOFF PASS, with no DRC violation and an LVS match for each. The logic's figures come from the `flow` bench (stock OpenROAD flow, timed at the slow and fast corners) and the `logic` bench, and stand in the tt column because those benches run once. The duty cycle spans the 20 mismatch samples at tt. `signoff/pending` lists the two supply rows, whose benches come with the oscillator's regulator, and the rows of the pump and the phase detector's flip-flop, which are not drawn yet.
+The table holds every row of the specification, the project's own rows and the rows of the four drawn cells (`ring_top`, `tspc2_top`, `prescaler_top`, `outbuf_edge`), on the extracted netlists of the ring, the divide-by-2, the monitor prescaler and the output buffer (drawn by the scripts in `layout/`, extracted by Magic with capacitance only) with the schematics of the other blocks and the estimated wires of the shared `tuning`, `ring_loads` and `oscillator` levels. `doc/results.py` generates it from the `spec/values.csv` files of the clean-clone run of `.ci/run` on 8 cores of revision 1d2f01b, which runs `signoff run` on `signoff/pll.toml` and on the four drawn cells' configurations. The PLL's configuration ended SIGNOFF OPEN, with 37 of its 39 rows met at every corner, the two supply rows open on the pending list and its four faults caught. The configurations of the ring, the divide-by-2, the prescaler and the output buffer ended SIGNOFF PASS, with no DRC violation and an LVS match for each. The logic's figures come from the `flow` bench (stock OpenROAD flow, timed at the slow and fast corners) and the `logic` bench, and stand in the tt column because those benches run once. The duty cycle spans the 20 mismatch samples at tt. `signoff/pending` lists the two supply rows, whose benches come with the oscillator's regulator, and the rows of the pump and the phase detector's flip-flop, which are not drawn yet.
 
 | Row | Limit | Unit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| range_low | ≤ 600 | MHz | 261.954 | 201.219 | 359.41 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
-| range_high | ≥ 1200 | MHz | 1790.85 | 1413.18 | 2338.59 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
-| band_overlap | ≥ 10 | % | 52.2221 | 49.8602 | 58.0589 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
-| loop_bw | ≥ 2.5 and ≤ 6 | MHz | 4.85897 | 4.8007 | 5.12934 | model | model fitted to the extracted cells and the schematics | met |
-| peaking | ≤ 2 | dB | 1.15458 | 1.08624 | 1.30359 | model | model fitted to the extracted cells and the schematics | met |
-| jitter | ≤ 12 | ps |  | 5.85188 |  | model | estimate from the extracted cells and the schematics | met |
-| jitter_stretch | ≤ 9 | ps |  | 5.85188 |  | model | estimate from the extracted cells and the schematics | met (stretch) |
+| range_low | ≤ 600 | MHz | 261.976 | 201.184 | 359.464 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
+| range_high | ≥ 1200 | MHz | 1795.66 | 1417.89 | 2341.18 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
+| band_overlap | ≥ 10 | % | 51.8979 | 49.3035 | 57.8669 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
+| loop_bw | ≥ 2.5 and ≤ 6 | MHz | 4.85961 | 4.80176 | 5.12861 | model | model fitted to the extracted cells and the schematics | met |
+| peaking | ≤ 2 | dB | 1.1551 | 1.0867 | 1.30457 | model | model fitted to the extracted cells and the schematics | met |
+| jitter | ≤ 12 | ps |  | 5.8537 |  | model | estimate from the extracted cells and the schematics | met |
+| jitter_stretch | ≤ 9 | ps |  | 5.8537 |  | model | estimate from the extracted cells and the schematics | met (stretch) |
 | lock_time | ≤ 16 | us | 8.22 | 8.22 | 8.22 | model | model fitted to the extracted cells and the schematics | met |
-| settling_formula | ≥ 0.5 and ≤ 2 |  | 1.43022 | 1.62823 | 1.35302 | model | model fitted to the extracted cells and the schematics | met |
-| lock_typical | ≤ 300 | ps | 13.2352 |  |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
-| lock_corners | ≤ 300 | ps | 13.2352 | 17.2092 | 24.7641 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
-| lock_settled | ≤ 50 | ps | 4.03966 | 12.0093 | 2.88059 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| settling_formula | ≥ 0.5 and ≤ 2 |  | 1.43015 | 1.62795 | 1.35269 | model | model fitted to the extracted cells and the schematics | met |
+| lock_typical | ≤ 300 | ps | 12.1609 |  |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| lock_corners | ≤ 300 | ps | 12.1609 | 26.3972 | 25.7012 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| lock_settled | ≤ 50 | ps | 5.79441 | 17.5901 | 2.8614 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
 | loop_start | ≥ 1000 | ps | 1656.31 | 1680.94 | 1637.01 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
-| model_agreement | ≤ 20 | % | 2.63205 | 7.92629 | 4.21848 | loop | model and transistors with the extracted cells | met |
-| ref_spur | ≤ -35 | dBc |  | -53.2084 |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
-| power | ≤ 15 | mW | 10.2991 |  |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
-| duty_cycle | ≥ 48 and ≤ 52 | % | 49.0306 to 51.7806 (20 samples) |  |  | duty | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, mismatch samples | met (stretch) |
+| model_agreement | ≤ 20 | % | 2.63339 | 7.92853 | 4.20656 | loop | model and transistors with the extracted cells | met |
+| ref_spur | ≤ -35 | dBc |  | -51.2039 |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| power | ≤ 15 | mW | 10.3029 |  |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| duty_cycle | ≥ 48 and ≤ 52 | % | 48.4755 to 51.7693 (20 samples) |  |  | duty | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, mismatch samples | met (stretch) |
 | logic_checks | ≤ 0 |  | 0 |  |  | logic | model | met |
 | calibration_fail_case | ≥ 1 |  | 1 |  |  | logic | model | met |
 | monitor_count | ≤ 1 | counts | 0 |  |  | logic | model | met |
@@ -50,14 +50,14 @@ The table holds every row of the specification, the project's own rows and the r
 | fb_divides_low | ≥ 1 |  | 1 | 1 | 1 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
 | fb_divides_high | ≥ 1 |  | 1 | 1 | 1 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
 | monitor_locked | ≥ 15 and ≤ 17 |  | 16 | 16 | 16 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
-| fit_current | ≤ 1 | % | 0.0108119 | 0.017752 | 0.0168993 | model | model fitted to the extracted cells and the schematics | met |
+| fit_current | ≤ 1 | % | 0.028155 | 0.0259371 | 0.0275943 | model | model fitted to the extracted cells and the schematics | met |
 | divider_ratios | ≤ 0 |  | 0 | 0 | 0 | model | model fitted to the extracted cells and the schematics | met |
-| temperature_low | ≥ 0.45 | V | 0.5885 |  |  | temperature | model | met |
-| temperature_high | ≤ 1.35 | V | 1.1093 |  |  | temperature | model | met |
+| temperature_low | ≥ 0.45 | V | 0.5857 |  |  | temperature | model | met |
+| temperature_high | ≤ 1.35 | V | 1.1175 |  |  | temperature | model | met |
 | temperature_no_search | ≤ 0 |  | 0 |  |  | temperature | model | met |
-| temperature_sets_tt | ≤ 1 | % | 0.0104451 at -40 C; 0.00356453 at 125 C |  |  | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
-| temperature_set_ss_cold | ≤ 1 | % |  | 0.0141404 at -40 C |  | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
-| temperature_set_ff_hot | ≤ 1 | % |  |  | 0.00145762 at 125 C | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
+| temperature_sets_tt | ≤ 1 | % | 0.0184791 at -40 C; 0.00372494 at 125 C |  |  | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
+| temperature_set_ss_cold | ≤ 1 | % |  | 0.00791276 at -40 C |  | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
+| temperature_set_ff_hot | ≤ 1 | % |  |  | 0.00158225 at 125 C | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
 | ring_top | ≥ 1200 | MHz | 1784.38 | 1407.12 | 2329.63 | ring_alone | extracted ring | met |
 | tspc2_top | ≥ 1800 | MHz | 3900 | 3000 | 4800 | tspc2_alone | extracted divide-by-2 | met |
 | prescaler_top | ≥ 1800 | MHz | 3250 | 2600 | 4150 | prescaler_alone | extracted prescaler | met |
@@ -67,26 +67,27 @@ The `loop` bench runs the ring in every band at vmid, picks the band from those 
 
 Further documents: `doc/datasheet.md` (pins, registers, start-up and self-test, blocks, layout, the logic's implementation, performance at every corner, crossings and the release status), `doc/design_review.rst` (the reviews of the plan, of the first loop, of the layout and of the logic's flow, and what covers each finding), and `doc/failures.md` (design failures met, and where the circuits moved the plan).
 
-CI time of `.ci/run` on a clean clone, with CI=true and an empty HOME, on this project's current machine, whose cores take about 2.3 times as long for the same simulation as those of the machine of the earlier runs:
+CI time of `.ci/run` on a clean clone, with CI=true and an empty HOME, on this project's current machine, whose cores take about 2.3 times as long for the same simulation as those of the machine of the earlier runs, and whose speed moved by about a factor of two during the day of the runs of revision 1d2f01b (the ring bench at tt took 15 minutes of wall time at 15:20, one of about seven runs on six cores, and 30 minutes in the 8-core CI run at 17:50):
 
 | Revision | Cores | Wall time of `make test` | CPU time of `make test` | Verdicts |
 |---|---|---|---|---|
-| 684a4b2 | 8 | 4904 s (82 minutes) | 432.6 core-minutes | PLL SIGNOFF OPEN (the supply rows pending); ring, divide-by-2, prescaler and output buffer SIGNOFF PASS |
-| c16520d (documents and one bench variable name changed since 684a4b2) | 8 | 3866 s (64 minutes) | 342.4 core-minutes | the same verdicts, with every value of the results table the same to the last digit |
-| 684a4b2 | 2 (`taskset -c 0,1`) | not run: about 216 minutes from its CPU time, over CI's limit of 120 | | |
+| 1d2f01b | 8 | 4432 s (74 minutes) | 378.0 core-minutes | PLL SIGNOFF OPEN (the supply rows pending, 37 of 39 rows met, 4 of 4 faults caught); ring, divide-by-2, prescaler and output buffer SIGNOFF PASS |
+| 1d2f01b | 2 (`taskset -c 0,1`) | not measured: the run alone on cores 0 and 1 was stopped after 48 minutes, when the ring benches at tt and ss had 40 of their 56 runs each, since it could not end within the session | | |
+| c16520d | 8 | 3866 s (64 minutes) | 342.4 core-minutes | the same verdicts |
+| 684a4b2 | 8 | 4904 s (82 minutes) | 432.6 core-minutes | the same verdicts |
 | a04bbde (earlier machine, ring alone drawn) | 8 | 2792 s (47 minutes) | 219.7 core-minutes | SIGNOFF PASS on both configurations |
 | a04bbde (earlier machine, ring alone drawn) | 2 (`taskset -c 0,1`) | 6192 s (103 minutes) | 191.2 core-minutes | SIGNOFF PASS on both configurations |
 
-The two-core run of revision 684a4b2 was not made: on this machine it would take about 3.6 hours, from the 432.6 core-minutes of the 8-core run, far over both the 90 minutes that the project aims at and CI's limit of 120. That miss is open. In the 8-core run the PLL's spec check took 53 minutes and its faults 27, beside the drawn cells' configurations (under 10 minutes each). The spec check's nine long runs share eight slots, and its critical path at each corner is:
+Revision 1d2f01b cuts the benches' work without touching a row or a check (a 10 Gohm node shunt that ends each operating point's gmin stepping in a few hundred iterations instead of about 1400, ring windows sized from each band's own points, a 10 us temperature ramp and a 0.7 us transistor loop), but its 8-core run on the slower machine of that evening took longer than the run of revision c16520d, so the wall times of the two do not measure the cut. The two-core time of this revision is not measured and stays open: three earlier two-core runs shared their cores with simulations of stopped runs, and the last was stopped (see `doc/failures.md`). In the 8-core run the PLL's spec check took 47 minutes and its faults 25, beside the drawn cells' configurations. The spec check's nine long runs share eight slots, and its critical path at each corner is:
 
-| Corner | Longest runs (minutes of wall time, 8 cores) |
+| Corner | Longest runs (minutes of wall time, 8 cores, revision 1d2f01b) |
 |---|---|
-| tt | `ring` 38.8, `loop` 37.4, `model` 22.7 |
-| ss | `ring` 37.2, `loop` 35.1, `model` 22.0 |
-| ff | `ring` 48.8, `loop` 30.7 (started at 22.0 minutes, once the ss model run freed a slot), `model` 23.5 |
-| once | `flow` 21.9 (started at 31.3 minutes, behind the 20 duty samples), `temperature` 13.6 (30 holds, two at a time), `logic` 3.2, `tempset` 1.3 to 2.0 a temperature |
+| tt | `loop` 31.3, `ring` 30.2, `model` 21.9 |
+| ss | `ring` 36.7, `loop` 31.0, `model` 23.7 |
+| ff | `ring` 36.2, `model` 24.4, `loop` 22.1 (started at 21.9 minutes, once the tt model run freed a slot) |
+| once | `flow` 14.1 (started at 30.2 minutes, behind the 20 duty samples), `temperature` 6.9 (30 holds, two at a time), `logic` 3.0, `tempset` 0.9 to 1.4 a temperature |
 
-The check ends with the loop bench at ff (52.7 minutes) and the flow (53.2). The faults' 27 minutes are the filter fault's three model runs. The counter, logic and stale-set faults take 3, 3 and 2 minutes. On two cores the ring benches alone hold about 125 core-minutes, the loop and model benches about 170 and the faults about 70 (wall times of single-threaded runs, read from the run folders), so the ring bench's three corners and the model runs of the circuit faults are where the time must come from (see `doc/failures.md`).
+The check ends with the flow (44.3 minutes) and the loop bench at ff (44.0). The faults' 25 minutes are the filter fault's three model runs, each of which repeats the model bench at its corner.
 
 ## Use
 

@@ -2,7 +2,7 @@
 
 The PLL multiplies a 75 MHz reference by N = 8, 10, 12, 14 or 16 and forwards a 600 to 1200 MHz clock. It is a type-II charge-pump loop with a three-stage current-starved ring on SKY130 at 1.8 V, brought up from reset by its own control logic. The pump current is an eighth of the ring's tuning current, taken by a mirror from the V-to-I converter, so that I_CP·K_v/N follows neither N nor Vctrl, and the unity-gain frequency depends mainly on the ratio R_Z/R_v of two resistors of one kind. An eight-band capacitor bank sets the range, and a monitor that counts the prescaled output picks the band at start-up and lets the chip test its own clock.
 
-Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. The ring, the divide-by-2, the monitor prescaler and the output buffer are drawn, and every transistor run of the PLL simulates their extracted netlists (Magic, capacitance only) with the schematics of the other blocks and their estimated wire loads. The model is fitted to those same netlists. Unless stated otherwise, the figures come from the clean-clone run of `.ci/run` on 8 cores of revision 684a4b2, which ran `signoff run` on `signoff/pll.toml` and on the four drawn cells' configurations (named under Status), and each table names the bench that printed its figures.
+Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. The ring, the divide-by-2, the monitor prescaler and the output buffer are drawn, and every transistor run of the PLL simulates their extracted netlists (Magic, capacitance only) with the schematics of the other blocks and the estimated wires of the shared levels. The model is fitted to those same netlists. Unless stated otherwise, the figures come from the clean-clone run of `.ci/run` on 8 cores of revision 1d2f01b, which ran `signoff run` on `signoff/pll.toml` and on the four drawn cells' configurations (named under Status), and each table names the bench that printed its figures.
 
 ## Pins
 
@@ -75,12 +75,12 @@ The count starts after a guard of 4 reference cycles that lets the enabled presc
 | `pfd` | two `dffr`, NAND reset through one inverter and a NOR with the enable | reset overlap 356 ps (tt), 462 ps (ss), 273 ps (ff), from the model bench's fit at each corner (schematic); 483 ps at ss and -40 C in the crossings |
 | `pump` | cascoded NMOS banks copied from `itune`, cascoded PMOS mirror for UP, current steering, unity-gain buffer holding the idle branch at Vctrl | I_UP/itune 1.000, 1.059, 0.962 and I_DN/itune 1.002, 1.060, 0.965 at Vctrl 1.05 V (tt, ss, ff); output range 0.20 to 1.63 V at tt (model bench's fit, schematic) |
 | `filter` | R_Z (res_high_po) in series with C_Z, shunted by C_I (cap_mim_m3_1) | R_Z 9.80, 11.63, 8.27 kohm; C_Z 24.8, 27.9, 22.0 pF; C_I 0.371, 0.419, 0.325 pF (tt, ss, ff, AC run of the model bench, schematic) |
-| `vtoi` | low-threshold NMOS pair driving a PMOS pass device onto R_v = 4.2 kohm, I_x = (VDD/2)/(3 R_v) from a resistor divider; ring bias through separate low-flicker mirror chains into an NMOS reference of eight starving units and a PMOS reference of two; itune = I_ring/8 | 2.11, 1.74, 2.58 mA at Vctrl = 0.9 V; pole from Vctrl to ring current 273, 202, 365 MHz (tt, ss, ff; `ring` bench and model bench, schematic V-to-I with the extracted ring as its load) |
-| `ring` | three current-starved stages, starving devices at L = 0.3 um, binary MIM bank of 52 fF units on each node, buffered output; drawn (see Layout) | 1.25, 0.98, 1.63 mA (tt, ss, ff, `ring` bench at 0.9 V in band 0, extracted) |
+| `vtoi` | low-threshold NMOS pair driving a PMOS pass device onto R_v = 4.2 kohm, I_x = (VDD/2)/(3 R_v) from a resistor divider; ring bias through separate low-flicker mirror chains into an NMOS reference of eight starving units and a PMOS reference of two; itune = I_ring/8 | 2.18, 1.80, 2.65 mA with the bias, at Vctrl = 0.9 V; pole from Vctrl to ring current 273, 202, 365 MHz (tt, ss, ff; `ring` bench and model bench, schematic V-to-I with the extracted ring as its load) |
+| `ring` | three current-starved stages, starving devices at L = 0.3 um, binary MIM bank of 52 fF units on each node, buffered output; drawn (see Layout) | 1.24, 0.99, 1.63 mA (tt, ss, ff, `ring` bench at 0.9 V in band 0, extracted) |
 | `tspc2`, `counter` | TSPC divide-by-2, drawn (see Layout), then a static divide-by-(m+1) from `dffr` | ring edge to fb 577, 759, 449 ps (tt, ss, ff, model bench, extracted divide-by-2 and schematic counter) |
 | `prescaler` | four TSPC divide-by-2 stages, gated by `mon_en`; drawn (see Layout) | divides 1200 MHz by 16 at every corner and crossing; ring edge to `mon` 968, 1348, 726 ps (tt, ss, ff, model bench, extracted) |
-| `outbuf` | tapered inverter chain into 0.5 pF, first-stage pull-up 2.6 times its pull-down so that each edge takes as long; drawn (see Layout) | duty cycle at clk_out 49.03 to 51.78 % over 20 mismatch samples at tt (`duty` bench, extracted cells); 51.04, 53.41, 49.73 % for a 50 % input and slower edge 90.5, 108.4, 75.3 ps (tt, ss, ff, `outbuf_alone`, extracted); 116 to 173 ps rise into 0.5 pF over the crossings (divider bench, extracted) |
-| `bias` | beta multiplier with start-up, 10 uA tail units, vmid from a resistor divider | 69, 68, 73 uA (tt, ss, ff, `ring` bench); currents within 5 % 26, 31, 22 ns after `bias_en` (model bench); schematic |
+| `outbuf` | tapered inverter chain into 0.5 pF, first-stage pull-up 2.6 times its pull-down so that each edge takes as long; drawn (see Layout) | duty cycle at clk_out 48.48 to 51.77 % over 20 mismatch samples at tt (`duty` bench, extracted cells); 50.95, 53.41, 49.64 % for a 50 % input and slower edge 90.5, 108.4, 75.3 ps (tt, ss, ff, `outbuf_alone`, extracted); 116 to 173 ps rise into 0.5 pF over the crossings (divider bench, extracted) |
+| `bias` | beta multiplier with start-up, 10 uA tail units, vmid from a resistor divider | current metered with the V-to-I's (its row); 69, 68, 73 uA alone in the `ring` bench of revision 684a4b2; currents within 5 % 26, 31, 22 ns after `bias_en` (model bench); schematic |
 
 The blocks join in three levels, each holding the estimated wires between its blocks, and every bench that runs the oscillator instantiates them rather than stating wires of its own. `tuning` is the bias and the V-to-I (tail_nbias 30 fF, tail_pbias 10, vmid 20, itune 20, ring_pbias and ring_nbias 15 each). `ring_loads` is what the ring's output drives, the output buffer, the feedback divider and the monitor prescaler (the ring's output 15 fF, fb 15, mon 10). `oscillator` is the tuning level, the ring and its loads, with supply pins of its own for the tuning level and the ring, which the PLL ties to vdd and the ring bench meters. The PLL netlist adds the reference buffer, the phase detector, the pump and the filter with the wires of the detector's outputs and of Vctrl.
 
@@ -90,7 +90,7 @@ The ring, the divide-by-2, the monitor prescaler and the output buffer are drawn
 
 | Figure | Value | Run |
 |---|---|---|
-| area | 1197 um² (43.9 × 27.3 um) | `signoff run signoff/ring.toml` in the CI run of revision 684a4b2, LVS |
+| area | 1197 um² (43.9 × 27.3 um) | `signoff run signoff/ring.toml` in the CI run of revision 1d2f01b, LVS |
 | wiring capacitance, all nets | 353 fF | same run, Magic extraction, capacitance only |
 | wiring capacitance of each ring node | 54 fF, of which 23 fF to the node's own bottom plates | extracted netlist of that run |
 | coupling between two ring nodes | 1.3 to 1.9 fF | extracted netlist of that run |
@@ -108,14 +108,14 @@ The divide-by-2, the monitor prescaler and the output buffer are drawn too, each
 | `prescaler` | 623.2 um² | 88.9 fF | clean in KLayout and Magic; LVS match | `prescaler_top`: divides by 16 up to 3250 / 2600 / 4150 MHz, limit 1800 |
 | `outbuf` | 162.6 um² | 39.3 fF | clean in KLayout and Magic; LVS match | `outbuf_edge`: slower 20 to 80 % edge 90.5 / 108.4 / 75.3 ps into 0.5 pF at 1200 MHz, limit 200 |
 
-Each figure comes from the cell's own configuration (`signoff/tspc2.toml`, `signoff/prescaler.toml`, `signoff/outbuf.toml`) in the clean-clone CI run of revision 684a4b2 (the same figures as the run of revision 7ec9778, where these cells were first drawn, except the duty cycles). The `tspc2_alone` bench drives the divide-by-2 from an inverter of the ring's output size, with the output buffer and the prescaler beside it on that node and the feedback counter as its load, and steps the frequency up from 1.2 GHz until a run fails. The `prescaler_alone` bench does the same with 40 fF in place of the divide-by-2's counter and 10 fF on `mon`. The `outbuf_alone` bench also prints the rise and fall times and the duty cycle at `clk_out`. Its driver's edges are uneven, so the bench first trims the high time of the driver's source in two runs until the buffer's input, measured over five cycles, runs at 50 %.
+Each figure comes from the cell's own configuration (`signoff/tspc2.toml`, `signoff/prescaler.toml`, `signoff/outbuf.toml`) in the clean-clone CI run of revision 1d2f01b (the same frequencies and edges as the run of revision 7ec9778, where these cells were first drawn). The `tspc2_alone` and `prescaler_alone` benches drive the `ring_loads` level (output buffer, feedback divider and prescaler with their wires, as the PLL has them) from an inverter of the ring's output size, and step the frequency up from 1.2 GHz until a run fails; the divide-by-2's output is the divider's net `half`, and the prescaler's is `mon`. Before the shared level, the prescaler's bench stood 40 fF in for the divider's counter. The `outbuf_alone` bench also prints the rise and fall times and the duty cycle at `clk_out`. Its driver's edges are uneven, so the bench first trims the high time of the driver's source in two runs until the buffer's input, measured over five cycles, runs at 50 %.
 
 | `outbuf_alone` (extracted) | tt | ss | ff |
 |---|---|---|---|
 | rise, 20 to 80 % (ps) | 90.5 | 108.4 | 75.3 |
 | fall, 20 to 80 % (ps) | 78.8 | 106.5 | 62.3 |
-| duty cycle at the buffer's input, over ten cycles (%) | 49.96 | 49.95 | 49.96 |
-| duty cycle at `clk_out` (%) | 51.04 | 53.41 | 49.73 |
+| duty cycle at the buffer's input, over ten cycles (%) | 50.04 | 49.95 | 50.04 |
+| duty cycle at `clk_out` (%) | 50.95 | 53.41 | 49.64 |
 
 For a 50 % input the buffer adds 1.0 % (tt), 3.4 % (ss) and -0.3 % (ff) to the duty cycle. Its skew is largest at ss and 125 C, which the duty row, judged at tt under mismatch, does not see. At ss its 53.41 % for a 50 % input lies 1.41 % above the stretch row's 52 %. Should the duty row one day be judged at every corner, the first stage's pull-up ratio would need a setting for ss, or a duty-cycle corrector would follow the buffer.
 
@@ -144,23 +144,23 @@ The table holds every row of the specification, the project's own rows and the r
 
 | Row | Limit | Unit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| range_low | ≤ 600 | MHz | 261.954 | 201.219 | 359.41 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
-| range_high | ≥ 1200 | MHz | 1790.85 | 1413.18 | 2338.59 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
-| band_overlap | ≥ 10 | % | 52.2221 | 49.8602 | 58.0589 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
-| loop_bw | ≥ 2.5 and ≤ 6 | MHz | 4.85897 | 4.8007 | 5.12934 | model | model fitted to the extracted cells and the schematics | met |
-| peaking | ≤ 2 | dB | 1.15458 | 1.08624 | 1.30359 | model | model fitted to the extracted cells and the schematics | met |
-| jitter | ≤ 12 | ps |  | 5.85188 |  | model | estimate from the extracted cells and the schematics | met |
-| jitter_stretch | ≤ 9 | ps |  | 5.85188 |  | model | estimate from the extracted cells and the schematics | met (stretch) |
+| range_low | ≤ 600 | MHz | 261.976 | 201.184 | 359.464 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
+| range_high | ≥ 1200 | MHz | 1795.66 | 1417.89 | 2341.18 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
+| band_overlap | ≥ 10 | % | 51.8979 | 49.3035 | 57.8669 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
+| loop_bw | ≥ 2.5 and ≤ 6 | MHz | 4.85961 | 4.80176 | 5.12861 | model | model fitted to the extracted cells and the schematics | met |
+| peaking | ≤ 2 | dB | 1.1551 | 1.0867 | 1.30457 | model | model fitted to the extracted cells and the schematics | met |
+| jitter | ≤ 12 | ps |  | 5.8537 |  | model | estimate from the extracted cells and the schematics | met |
+| jitter_stretch | ≤ 9 | ps |  | 5.8537 |  | model | estimate from the extracted cells and the schematics | met (stretch) |
 | lock_time | ≤ 16 | us | 8.22 | 8.22 | 8.22 | model | model fitted to the extracted cells and the schematics | met |
-| settling_formula | ≥ 0.5 and ≤ 2 |  | 1.43022 | 1.62823 | 1.35302 | model | model fitted to the extracted cells and the schematics | met |
-| lock_typical | ≤ 300 | ps | 13.2352 |  |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
-| lock_corners | ≤ 300 | ps | 13.2352 | 17.2092 | 24.7641 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
-| lock_settled | ≤ 50 | ps | 4.03966 | 12.0093 | 2.88059 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| settling_formula | ≥ 0.5 and ≤ 2 |  | 1.43015 | 1.62795 | 1.35269 | model | model fitted to the extracted cells and the schematics | met |
+| lock_typical | ≤ 300 | ps | 12.1609 |  |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| lock_corners | ≤ 300 | ps | 12.1609 | 26.3972 | 25.7012 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| lock_settled | ≤ 50 | ps | 5.79441 | 17.5901 | 2.8614 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
 | loop_start | ≥ 1000 | ps | 1656.31 | 1680.94 | 1637.01 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
-| model_agreement | ≤ 20 | % | 2.63205 | 7.92629 | 4.21848 | loop | model and transistors with the extracted cells | met |
-| ref_spur | ≤ -35 | dBc |  | -53.2084 |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
-| power | ≤ 15 | mW | 10.2991 |  |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
-| duty_cycle | ≥ 48 and ≤ 52 | % | 49.0306 to 51.7806 (20 samples) |  |  | duty | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, mismatch samples | met (stretch) |
+| model_agreement | ≤ 20 | % | 2.63339 | 7.92853 | 4.20656 | loop | model and transistors with the extracted cells | met |
+| ref_spur | ≤ -35 | dBc |  | -51.2039 |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| power | ≤ 15 | mW | 10.3029 |  |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| duty_cycle | ≥ 48 and ≤ 52 | % | 48.4755 to 51.7693 (20 samples) |  |  | duty | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, mismatch samples | met (stretch) |
 | logic_checks | ≤ 0 |  | 0 |  |  | logic | model | met |
 | calibration_fail_case | ≥ 1 |  | 1 |  |  | logic | model | met |
 | monitor_count | ≤ 1 | counts | 0 |  |  | logic | model | met |
@@ -177,14 +177,14 @@ The table holds every row of the specification, the project's own rows and the r
 | fb_divides_low | ≥ 1 |  | 1 | 1 | 1 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
 | fb_divides_high | ≥ 1 |  | 1 | 1 | 1 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
 | monitor_locked | ≥ 15 and ≤ 17 |  | 16 | 16 | 16 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
-| fit_current | ≤ 1 | % | 0.0108119 | 0.017752 | 0.0168993 | model | model fitted to the extracted cells and the schematics | met |
+| fit_current | ≤ 1 | % | 0.028155 | 0.0259371 | 0.0275943 | model | model fitted to the extracted cells and the schematics | met |
 | divider_ratios | ≤ 0 |  | 0 | 0 | 0 | model | model fitted to the extracted cells and the schematics | met |
-| temperature_low | ≥ 0.45 | V | 0.5885 |  |  | temperature | model | met |
-| temperature_high | ≤ 1.35 | V | 1.1093 |  |  | temperature | model | met |
+| temperature_low | ≥ 0.45 | V | 0.5857 |  |  | temperature | model | met |
+| temperature_high | ≤ 1.35 | V | 1.1175 |  |  | temperature | model | met |
 | temperature_no_search | ≤ 0 |  | 0 |  |  | temperature | model | met |
-| temperature_sets_tt | ≤ 1 | % | 0.0104451 at -40 C; 0.00356453 at 125 C |  |  | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
-| temperature_set_ss_cold | ≤ 1 | % |  | 0.0141404 at -40 C |  | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
-| temperature_set_ff_hot | ≤ 1 | % |  |  | 0.00145762 at 125 C | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
+| temperature_sets_tt | ≤ 1 | % | 0.0184791 at -40 C; 0.00372494 at 125 C |  |  | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
+| temperature_set_ss_cold | ≤ 1 | % |  | 0.00791276 at -40 C |  | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
+| temperature_set_ff_hot | ≤ 1 | % |  |  | 0.00158225 at 125 C | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
 | ring_top | ≥ 1200 | MHz | 1784.38 | 1407.12 | 2329.63 | ring_alone | extracted ring | met |
 | tspc2_top | ≥ 1800 | MHz | 3900 | 3000 | 4800 | tspc2_alone | extracted divide-by-2 | met |
 | prescaler_top | ≥ 1800 | MHz | 3250 | 2600 | 4150 | prescaler_alone | extracted prescaler | met |
@@ -200,15 +200,15 @@ The `loop` bench runs the ring in every band at vmid and picks the band from tho
 | Vctrl at lock (V) | 1.030 | 0.918 | 0.987 |
 | Kv at lock (MHz/V) | 642 | 573 | 762 |
 | initial phase error (ps) | 1656 | 1681 | 1637 |
-| largest phase error, last 20 reference cycles (ps) | 13.2 | 17.2 | 24.8 |
-| drift of the phase error across those cycles (ps) | 4.0 | 12.0 | 2.9 |
+| largest phase error, last 20 reference cycles (ps) | 12.2 | 26.4 | 25.7 |
+| drift of the phase error across those cycles (ps) | 5.8 | 17.6 | 2.9 |
 | largest model-to-transistor difference of the phase error, share of the initial error (%) | 2.6 | 7.9 | 4.2 |
-| Vctrl ripple at 75 MHz, locked (mV) | 0.227 | 0.572 | 0.099 |
-| reference spur from that ripple and Kv (dBc) | -60.2 | -53.2 | -66.0 |
+| Vctrl ripple at 75 MHz, locked (mV) | 0.293 | 0.720 | 0.111 |
+| reference spur from that ripple and Kv (dBc) | -58.0 | -51.2 | -65.0 |
 | supply power, locked, clk_out into 0.5 pF (mW) | 10.30 | 8.03 | 12.40 |
 | prescaled count over 16 locked reference cycles | 16 | 16 | 16 |
 
-The phase errors are those of a noiseless transient, so they hold no random jitter. The transistor loop settles to a static offset of up to 25 ps, which the model does not show, because the parameter set has no term for the switch charge of the pump. At ss the loop is still settling by 12 ps across its last 20 cycles of the 0.8 us run, and the ripple read over them holds part of that settling, so the spur is an upper bound. With the run stopped at 1.2 us instead (the clean-clone run of revision f24c58b, extracted ring and schematic dividers) the figures at ss were 2.6 ps, 4.3 ps of drift, 0.27 mV and -59.8 dBc. With the drawn divide-by-2, prescaler and buffer the locked power rose from 10.13 to 10.30 mW at tt and the ss spur bound from -55.1 to -53.2 dBc, both within their rows.
+The phase errors are those of a noiseless transient, so they hold no random jitter. The transistor loop settles to a static offset of up to 26 ps, which the model does not show, because the parameter set has no term for the switch charge of the pump. At ss the loop is still settling by 17.6 ps across its last 20 cycles of the 0.7 us run (12.0 ps in the 0.8 us run of revision 684a4b2), and the ripple read over them holds part of that settling, so the spur is an upper bound. With the run stopped at 1.2 us instead (the clean-clone run of revision f24c58b, extracted ring and schematic dividers) the figures at ss were 2.6 ps, 4.3 ps of drift, 0.27 mV and -59.8 dBc. With the drawn divide-by-2, prescaler and buffer the locked power rose from 10.13 to 10.30 mW at tt and the ss spur bound from -55.1 to -53.2 dBc, both within their rows, and stopping the run at 0.7 us instead of 0.8 moved the ss spur bound to -51.2 dBc.
 
 ### Loop dynamics and start-up (model)
 
@@ -218,10 +218,10 @@ The phase errors are those of a noiseless transient, so they hold no random jitt
 | peaking, worst N (dB) | 1.15 | 1.09 | 1.30 |
 | lock from reset release at N = 16, band search included (us) | 8.22 | 8.22 | 8.22 |
 | settling time over ln(Δf/f_err)/(ζω_n), phase-aligned frequency step | 1.43 | 1.63 | 1.35 |
-| fit against the committed parameter set (%) | 0.011 | 0.018 | 0.017 |
+| fit against the committed parameter set (%) | 0.028 | 0.026 | 0.028 |
 | N of 8 to 16 at which fb does not divide by N | 0 | 0 | 0 |
 
-Lock takes 2.13 us of BIAS, four search windows of about 0.9 us and about 2.2 us from CLOSE to the lock detector's fourth agreeing window. The settling ratio is read from a frequency step, as the formula assumes: the model closes the loop at vmid in the searched band with its first reference edge on the first feedback edge, so that it starts with no phase error, and the ring's frequency is read from each feedback period. Read from the run from reset instead, it followed the reference's phase at CLOSE (0.63 and 0.58 at ff for two search lengths, 0.43 with the set fitted at ff and 125 C). From the step, the committed parameter sets give 1.43, 1.63 and 1.35 at tt, ss and ff, and 1.42, 1.68, 1.53, 1.63, 1.35 and 1.47 with the sets fitted at tt -40 C, tt 125 C, ss -40 C, ss 125 C, ff -40 C and ff 125 C (the bench's function run on the committed sets of revision 684a4b2, model; the CI run's fresh fits gave the same 1.43, 1.63 and 1.35). The plot `doc/lock_from_reset.png` shows the band code, Vctrl and the sequencer state of the tt run.
+Lock takes 2.13 us of BIAS, four search windows of about 0.9 us and about 2.2 us from CLOSE to the lock detector's fourth agreeing window. The settling ratio is read from a frequency step, as the formula assumes: the model closes the loop at vmid in the searched band with its first reference edge on the first feedback edge, so that it starts with no phase error, and the ring's frequency is read from each feedback period. Read from the run from reset instead, it followed the reference's phase at CLOSE (0.63 and 0.58 at ff for two search lengths, 0.43 with the set fitted at ff and 125 C). From the step, the committed parameter sets give 1.43, 1.63 and 1.35 at tt, ss and ff, and 1.42, 1.68, 1.53, 1.63, 1.35 and 1.47 with the sets fitted at tt -40 C, tt 125 C, ss -40 C, ss 125 C, ff -40 C and ff 125 C (the bench's function run on the committed sets of revision 684a4b2, model; the CI runs' fresh fits gave the same 1.43, 1.63 and 1.35). The plot `doc/lock_from_reset.png` shows the band code, Vctrl and the sequencer state of the tt run.
 
 ### Random jitter (estimate)
 
@@ -245,7 +245,7 @@ The logic bench runs the RTL in Icarus around the block models with the committe
 
 ### Temperature (`temperature` bench, model)
 
-The model searches with the parameter set fitted at one temperature extreme, locks at each N, and ramps the ring and V-to-I tables to the set fitted at the other extreme while holding lock: 30 holds, for three processes, two directions and five ratios. Over all 30 holds the locked Vctrl stays within 0.589 V (tt, N = 12, searched at -40 C and warmed to 125 C) and 1.109 V, at least 138 mV inside the window of 0.45 to 1.35 V, and the loop neither searches again nor loses lock. Before the search's rule changed, ss at N = 10 searched at 125 C locked in band 2 and cooled to 1.353 V in this bench (design failures). `doc/band_rule_mix.py` repeats the static check on tables mixed between the tt set and the ss or ff set in steps of 5 % (model): the smallest margin of any mix is 85 mV with the search's rule, where the nearer count alone would have fallen to -40 mV at 90 % of the way to ss.
+The model searches with the parameter set fitted at one temperature extreme, locks at each N, and ramps the ring and V-to-I tables to the set fitted at the other extreme while holding lock: 30 holds, for three processes, two directions and five ratios. The tables move over 10 us, far faster than a die warms, and the hold goes on 2 us after the ramp. Over all 30 holds the locked Vctrl stays within 0.586 V (tt, N = 12, searched at -40 C and warmed to 125 C) and 1.118 V (ss, N = 12, searched at 125 C and cooled to -40 C), at least 136 mV inside the window of 0.45 to 1.35 V, and the loop neither searches again nor loses lock. With the 20 us ramp of revision 684a4b2 the extremes were 0.589 and 1.109 V. Before the search's rule changed, ss at N = 10 searched at 125 C locked in band 2 and cooled to 1.353 V in this bench (design failures). `doc/band_rule_mix.py` repeats the static check on tables mixed between the tt set and the ss or ff set in steps of 5 % (model): the smallest margin of any mix is 85 mV with the search's rule, where the nearer count alone would have fallen to -40 mV at 90 % of the way to ss.
 
 The `tempset` bench holds each temperature set to its circuit: it runs the ring (extracted, with the schematic V-to-I and bias) in every band at 1.05 V at the set's temperature and prints the largest difference from the set's table there (rows `temperature_sets_tt`, `temperature_set_ss_cold` and `temperature_set_ff_hot`, at most 1 %). The sets at ss and 125 C and at ff and -40 C are the corners' own sets, which `fit_current` holds. A set that kept the 27 C ring tables as its 125 C tables differs by 3.44 % at 125 C, and the planted fault of that case fails `temperature_sets_tt` (fault run of the CI run named at the top).
 
@@ -311,81 +311,79 @@ Every block holds what its design needs at every crossing, and fb divides by 16 
 | `doc/ring_layout.png` | the drawn ring | `layout/ring.py`, drawn by `doc/layout_plot.py` |
 | `doc/tspc2_layout.png`, `doc/prescaler_layout.png`, `doc/outbuf_layout.png` | the drawn divide-by-2, prescaler and output buffer | `layout/tspc2.py`, `layout/prescaler.py`, `layout/outbuf.py`, drawn by `doc/layout_plot.py` |
 
-`doc/plots.py` draws the first four from the run folders of a `signoff run` (`make plots RUN=...`), which also redraws every layout. The first four committed plots come from the clean-clone CI run of revision 684a4b2 named under Status (`doc/plots.py` with `--ring`, `--loop`, `--model` and `--noise` pointed at its run folders). The layout plots come from the scripts of that revision.
+`doc/plots.py` draws the first four from the run folders of a `signoff run` (`make plots RUN=...`), which also redraws every layout. The first four committed plots come from the clean-clone CI run of revision 1d2f01b named under Status (`doc/plots.py` with `--ring`, `--loop`, `--model` and `--noise` pointed at its run folders). The layout plots come from the scripts of that revision, unchanged since revision 684a4b2.
 
 ## Status
 
-The clean-clone run of `.ci/run` of revision 684a4b2 on 8 cores ran `signoff run` on each configuration side by side, after `make layout` and the unit tests (369 passed), and exited 0. The PLL's configuration ended SIGNOFF OPEN: its spec check met 37 of its 39 rows at every corner, and the two rows left are `supply_pushing` and `supply_tone`, on the pending list as not built yet. The four drawn cells' configurations ended SIGNOFF PASS. `signoff run --release` was not run on this revision: it would fail on the two open supply rows, and it repeats the whole run. The last release run, of revision a04bbde with the ring alone drawn and no supply rows in the specification yet, ended SIGNOFF PASS for both configurations of that time. The lines of each run, without the notes that give each row's corner reason, were these.
+The clean-clone run of `.ci/run` of revision 1d2f01b on 8 cores ran `signoff run` on each configuration side by side, after `make layout` and the unit tests (374 passed), and exited 0 after 4432 s. The PLL's configuration ended SIGNOFF OPEN: its spec check met 37 of its 39 rows at every corner, the two rows left are `supply_pushing` and `supply_tone`, on the pending list as not built yet, and its four faults were caught. The four drawn cells' configurations ended SIGNOFF PASS. `signoff run --release` was not run on this revision: it would fail on the two open supply rows, and it repeats the whole run. The last release run, of revision a04bbde with the ring alone drawn and no supply rows in the specification yet, ended SIGNOFF PASS for both configurations of that time. The two-core time of this revision was not measured (README). The lines of each run, without the notes that give each row's corner reason, were these.
 
 ```
 signoff 1.6c: pll (models, sky130); logs in build/signoff/pll
 N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
-N/A   reference    no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
 N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
-N/A   rebuilt      no [[rebuilt]] view is listed
 N/A   logic        no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
+N/A   reference    no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
 PASS  lock         2 of 2 items passed, 0 s
-OPEN  spec         37 of 39 items passed, 3183 s
+OPEN  spec         37 of 39 items passed, 2845 s
         fail supply_pushing: there is no [[bench]] named supply yet [open: not built yet: the supply bench (ring pushing from 1.71 to 1.89 V at the N = 16 lock point) comes with the oscillator's regulator]
         fail supply_tone: there is no [[bench]] named supply_tone yet [open: not built yet: the supply-tone bench (10 mV at 10 MHz on the supply, locked at 1200 MHz) comes with the oscillator's regulator]
-N/A   goals        no [[goal]] has a bound
-PASS  faults       4 of 4 items passed, 1638 s
+PASS  faults       4 of 4 items passed, 1504 s
 SIGNOFF OPEN pll (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 signoff 1.6c: ring (analog, sky130); logs in build/signoff/ring
 PASS  lock         2 of 2 items passed, 0 s
-PASS  pex          1 of 1 items passed, 3 s
-PASS  lvs          1 of 1 items passed, 3 s
-PASS  drc          1 of 1 items passed, 31 s
-PASS  spec         2 of 2 items passed, 94 s
-PASS  faults       1 of 1 items passed, 8 s
+PASS  pex          1 of 1 items passed, 2 s
+PASS  lvs          1 of 1 items passed, 2 s
+PASS  drc          1 of 1 items passed, 45 s
+PASS  spec         2 of 2 items passed, 124 s
+PASS  faults       1 of 1 items passed, 10 s
 figures: ring.area_um2=1197.2
 SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals
 signoff 1.6c: tspc2 (analog, sky130); logs in build/signoff/tspc2
 PASS  lock         2 of 2 items passed, 0 s
-PASS  pex          1 of 1 items passed, 2 s
 PASS  lvs          1 of 1 items passed, 2 s
-PASS  drc          1 of 1 items passed, 26 s
-PASS  spec         2 of 2 items passed, 335 s
+PASS  pex          1 of 1 items passed, 2 s
+PASS  drc          1 of 1 items passed, 32 s
+PASS  spec         2 of 2 items passed, 460 s
 figures: tspc2.area_um2=110.37
 SIGNOFF PASS tspc2: 5 passed; not applicable: lef, rebuilt, goals, faults
 signoff 1.6c: prescaler (analog, sky130); logs in build/signoff/prescaler
 PASS  lock         2 of 2 items passed, 0 s
 PASS  pex          1 of 1 items passed, 2 s
 PASS  lvs          1 of 1 items passed, 2 s
-PASS  drc          1 of 1 items passed, 28 s
-PASS  spec         2 of 2 items passed, 279 s
+PASS  drc          1 of 1 items passed, 33 s
+PASS  spec         2 of 2 items passed, 1068 s
 figures: prescaler.area_um2=623.21
 SIGNOFF PASS prescaler: 5 passed; not applicable: lef, rebuilt, goals, faults
 signoff 1.6c: outbuf (analog, sky130); logs in build/signoff/outbuf
 PASS  lock         2 of 2 items passed, 0 s
 PASS  pex          1 of 1 items passed, 2 s
 PASS  lvs          1 of 1 items passed, 2 s
-PASS  drc          1 of 1 items passed, 26 s
-PASS  spec         2 of 2 items passed, 88 s
+PASS  drc          1 of 1 items passed, 36 s
+PASS  spec         2 of 2 items passed, 450 s
 figures: outbuf.area_um2=162.6
 SIGNOFF PASS outbuf: 5 passed; not applicable: lef, rebuilt, goals, faults
 ```
 
-The N/A lines of the drawn cells (no LEF, no rebuilt view, no goals, no faults for the three newest) are left out above. Of the notes that the runs print, these say what the sign-off leaves out.
+The N/A lines for a missing LEF, rebuilt view, goal or fault are left out above. Of the notes that the runs print, these say what the sign-off leaves out.
 
 ```
 note: refbuf, dffr, pump, filter, vtoi and 2 more: simulated from the SPICE netlist, with no layout extracted
-note: bias, vtoi, counter: simulated from the SPICE netlist, with no layout extracted
+note: dffr, bias, vtoi, counter: simulated from the SPICE netlist, with no layout extracted
 note: wire resistance is extracted only where parasitics = "rc"
 note: density rules run only on cells with density = true
 note: antenna rules are not run
-note: decks with kit devices that are in no layout: ring_alone (208), tspc2_alone (144), prescaler_alone (19), outbuf_alone (67)
+note: decks with kit devices that are in no layout: ring_alone (208), tspc2_alone (144), prescaler_alone (101), outbuf_alone (149)
 note: mismatch was not simulated
 ```
 
-Every row of the specification that has its bench, the four drawn cells' rows and the project's own rows are met at every corner, with the two stretch rows (jitter 5.85 ps at ss, duty cycle 49.03 to 51.78 % over 20 samples). What stands beside that, and why:
+Every row of the specification that has its bench, the four drawn cells' rows and the project's own rows are met at every corner, with the two stretch rows (jitter 5.85 ps at ss, duty cycle 48.48 to 51.77 % over 20 samples). What stands beside that, and why:
 
 - `signoff/pending` holds `supply_pushing` and `supply_tone`, whose benches come with the oscillator's regulator, and the rows of the pump's and the phase detector's flip-flop's configurations, which are not drawn yet.
 - The ring, the divide-by-2, the monitor prescaler and the output buffer are drawn. The other blocks are simulated as their schematics with estimated wire loads, and the extraction has capacitance only. Each wire between blocks is stated once, in the `tuning`, `ring_loads` and `oscillator` levels or in the PLL netlist, and every bench that runs the oscillator instantiates those levels (review finding RV-10).
 - The drawn cells were not checked against the antenna or density rules, and their configurations run no mismatch. In the PLL's configuration the duty bench is the one mismatch run, at tt, with the drawn cells among its devices.
-- The margins are thinnest on the duty cycle (0.22 % under its upper limit in sample 15), on the slow corner's hold slack (+0.075 ns) and, outside the rows, on the output buffer at ss, which turns a 50 % input into 53.41 %.
-- The band search keeps the faster band within a fifth over the target, which holds every temperature case of the committed sets at least 138 mV inside the control window, and at least 85 mV on tables mixed between the corner sets (`doc/band_rule_mix.py`, model, not a simulation of an intermediate die). A band plan with smaller steps would widen that margin.
-- The reference spur at ss is read from the last 20 cycles of a 0.8 us run in which the loop still moves by 12 ps, so -53.2 dBc is an upper bound.
+- The margins are thinnest on the duty cycle (0.23 % under its upper limit in sample 19; over revision 684a4b2's 49.03 to 51.78 % the span moved with the shared levels, which added the detector's flip-flop and the monitor's wire as loads and put the devices in another order for each fixed-seed sample, and which of the two moved it was not separated), on the slow corner's hold slack (+0.075 ns) and, outside the rows, on the output buffer at ss, which turns a 50 % input into 53.41 %.
+- The band search keeps the faster band within a fifth over the target, which holds every temperature case of the committed sets at least 136 mV inside the control window through a 10 us ramp (138 mV through the 20 us ramp of revision 684a4b2), and at least 85 mV on tables mixed between the corner sets (`doc/band_rule_mix.py`, model, not a simulation of an intermediate die). A band plan with smaller steps would widen that margin.
+- The reference spur at ss is read from the last 20 cycles of a 0.7 us run in which the loop still moves by 17.6 ps, so -51.2 dBc is an upper bound.
 - The logic's power is the flow's estimate at the unlocked clock rates, not a simulation. With the fast corner's estimate the macro and the logic together would reach 15.5 mW, over the power row's 15 mW, which judges the macro alone.
-- The clean-clone CI run takes 82 minutes on 8 cores here, and a two-core run would take about 3.6 hours, over CI's limit of 120 minutes (see the README). It was not run.
+- The clean-clone CI run took 74 minutes on 8 cores here, on a machine whose speed moved by about a factor of two during the day. The two-core time of this revision was not measured (README), so CI's limit of 120 minutes on two cores is not shown to hold.
 - A duty-cycle monitor for the self-test is later work, as the specification says.

@@ -218,9 +218,11 @@ The first complete clean-clone run with every bench in place (revision f24c58b, 
 
 The project then moved to a machine whose cores take about 2.3 times as long for the same simulation (the ring bench at tt took 23.4 minutes of CPU alone against 9.9). The loop bench now measures only what its band choice and the model comparison need (every band at vmid, then the picked band over the grid: 331 s of CPU for its blocks at tt against 1203 s), and its transistor run stops at 0.8 us. With the three newly drawn cells, the temperature hold at every N and the temperature-set rows, the clean-clone run of revision 684a4b2 took 4904 s on 8 cores and 432.6 core-minutes, so a two-core run would take about 3.6 hours, over CI's 120 minutes. Not fixed. The ring bench holds the most (about 40 minutes a corner), then the loop bench (31 to 37), the model bench (22 to 24) and the filter fault's three model runs (27 minutes of wall time). The next cuts to try are in the ring bench, whose 16 end runs at 0 and 1.5 V (60 cycles at 30 points each, for the divider rows) hold about 60 % of its time steps and its 40 mid-range runs (10 cycles at 48 points) the other 40 %, as counted from its deck, and a circuit fault aimed at a shorter bench than the model bench.
 
-## Operating points found by gmin stepping
+Revision 1d2f01b cut the work of the benches without touching a row or a check: every operating point's gmin stepping ends quickly (the 10 Gohm shunt of the note below; in the model bench's oscillator deck 215 iterations instead of 1414 for each of its 45 runs), the ring bench reads each mid-range frequency over 8 cycles and sizes each end run from its own band's nearest point (57 cycles, from about 65 and up to 93), the temperature ramp takes 10 us instead of 20, and the transistor loop stops at 0.7 us. Counted from the decks and the run folders, the ring bench's time steps fell from about 61,000 to 54,000 a corner (53,638 to 55,622 in the 8-core run), with as many operating points as runs. Wall times on this machine did not show the same cut, because the machine's own speed moved by about a factor of two during the day: the ring bench at tt took 15 minutes of wall time with a core to itself at 15:20 and 30 minutes in the 8-core CI run at 17:50, and two identical ngspice runs of the same deck took 25 to 36 s of CPU at different times. The two-core run was started four times and finished none. The first three shared cores 0 and 1 with earlier runs whose simulations outlived their stop (stopping `.ci/run` left its `signoff run` processes, which went on starting benches), and in one of them the divide-by-2's bench ran out of its 10 minutes (note below). The fourth, alone on those cores, was stopped after 48 minutes, when the ring benches at tt and ss had 40 of their 56 runs each, so that it could not have ended within the session, and the 8-core run was made instead. The two-core time of this revision is therefore not measured, and the miss stays open. The next cuts, in order of size: run the configurations one after another where the machine has few cores, and let the model and loop benches' two simulations and the temperature bench's two holds follow the cores they are given; aim the filter fault at a row that the model bench judges at one corner; and measure the two-core time on a quiet machine, reading the CPU time of each bench rather than the wall time alone.
 
-Each transient run starts from a DC operating point, and in every deck with the TSPC dividers, the counter or the detector's flip-flop, whose dynamic and latch nodes have no DC path, Newton's method failed and ngspice fell back to dynamic gmin stepping. In one run of the model bench's oscillator deck at tt (revision f55a610's netlist, one core), the operating point took 1414 iterations and about 7.6 s, more than the 450-point ring run after it, and the pump and support decks stepped gmin at each of their 89 and 166 DC sweep points. Not raising Newton's limit (300 or 1000 iterations) nor a larger gmin helped. Fix: the decks that start many runs (ring, model and loop oscillator and support decks, pump, detector, divider and the drawn cells' own benches) add `rshunt=1e10`, a 10 Gohm shunt from every node to ground, which leaks 0.18 nA at 1.8 V, four orders under the smallest current that the benches measure. The operating point then took 215 iterations and 0.4 s, two ring runs moved by under 6 ppm (1052.9248 against 1052.9184 MHz, 1594.9518 against 1594.9490 MHz), and the model bench's block measurements at tt took 440 s of CPU against 714 to 843 s in the 8-core CI run of revision 684a4b2, with `fit_drift_pct` at 0.028 %. The closed-loop deck keeps no shunt, since it starts one run and its Vctrl node integrates any leak, and so do the duty and noise decks.
+## Operating points found by slow gmin stepping
+
+Each transient run starts from a DC operating point, and in every deck with the TSPC dividers, the counter or the detector's flip-flop, whose dynamic and latch nodes have no DC path, Newton's method failed and ngspice fell back to dynamic gmin stepping. In one run of the model bench's oscillator deck at tt (revision f55a610's netlist, one core), the operating point took 1414 iterations and about 7.6 s, more than the 450-point ring run after it, and the pump and support decks stepped gmin at each of their 89 and 166 DC sweep points. Not raising Newton's limit (300 or 1000 iterations) nor a larger gmin helped. Fix: the decks that start many runs (ring, model and loop oscillator and support decks, pump, detector, divider and the drawn cells' own benches) add `rshunt=1e10`, a 10 Gohm shunt from every node to ground, which leaks 0.18 nA at 1.8 V, four orders under the smallest current that the benches measure. ngspice still falls back to gmin stepping, but the operating point then took 215 iterations and 0.4 s in all, two ring runs moved by under 6 ppm (1052.9248 against 1052.9184 MHz, 1594.9518 against 1594.9490 MHz), and the model bench's block measurements at tt took 440 s of CPU against 714 to 843 s in the 8-core CI run of revision 684a4b2, with `fit_drift_pct` at 0.028 %. The closed-loop deck keeps no shunt, since it starts one run and its Vctrl node integrates any leak, and so do the duty and noise decks.
 
 ## fb's first edge left to the operating point
 
