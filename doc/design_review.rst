@@ -160,7 +160,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
    * - RV-9
      - The ``loop`` bench repeated the ``model`` bench's block measurement (about 10 minutes a corner) before its 21-minute transistor run, and the faults rerun the ``model`` bench at every corner, so CI took 47 minutes on 8 cores.
      - medium
-     - The ``loop`` bench runs every band at vmid, searches on those counts and measures only the picked band over the Vctrl grid (331 s of CPU for its blocks at tt against 1203 s, on a loaded machine), and its transistor run stops at 0.8 us. The duty bench runs at 100 points a cycle instead of 200. The configurations are signed off side by side. The README names the longest runs at each corner: on 8 cores the spec check ends with the loop bench at ff and the flow (53 minutes), and the filter fault sets the faults' 27. Revision 1d2f01b lets every operating point's gmin stepping end in a few hundred iterations (a 10 Gohm node shunt), sizes the ring bench's windows from each band's own points, ramps the temperature hold over 10 us and stops the transistor loop at 0.7 us. Open: the two-core time, not measured on this revision, since no two-core run could end within the session (design failures).
+     - The ``loop`` bench runs every band at vmid, searches on those counts and measures only the picked band over the Vctrl grid (331 s of CPU for its blocks at tt against 1203 s, on a loaded machine), and its transistor run stops at 0.8 us. The duty bench runs at 100 points a cycle instead of 200. The configurations are signed off side by side. The README names the longest runs at each corner: on 8 cores the spec check of revision 684a4b2 ended with the loop bench at ff and the flow (53 minutes), and that of revision 1d2f01b with the flow and the loop bench at ff (44 minutes), and the filter fault sets the faults' 25 to 27. Revision 1d2f01b lets every operating point's gmin stepping end in a few hundred iterations (a 10 Gohm node shunt), sizes the ring bench's windows from each band's own points, ramps the temperature hold over 10 us and stops the transistor loop at 0.7 us. Open: the two-core time, not measured on this revision, since no two-core run could end within the session (design failures).
      - The CI times in the README.
    * - RV-10
      - The ring bench states lighter wires on the bias nets (10, 10, 5 and 10 fF) than ``circuits/pll.spice`` (15, 15, 20 and 30 fF), so the range rows and the loop run on different netlists.
