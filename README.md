@@ -72,7 +72,7 @@ CI time of `.ci/run` on a clean clone, with CI=true and an empty HOME, on this p
 | Revision | Cores | Wall time of `make test` | CPU time of `make test` | Verdicts |
 |---|---|---|---|---|
 | 1d2f01b | 8 | 4432 s (74 minutes) | 378.0 core-minutes | PLL SIGNOFF OPEN (the supply rows pending, 37 of 39 rows met, 4 of 4 faults caught); ring, divide-by-2, prescaler and output buffer SIGNOFF PASS |
-| 1d2f01b | 2 (`taskset -c 0,1`) | not measured: the run alone on cores 0 and 1 was stopped after 48 minutes, when the ring benches at tt and ss had 40 of their 56 runs each, since it could not end within the session | | |
+| 1d2f01b | 2 (`taskset -c 0,1`) | not measured: the run alone on cores 0 and 1 was stopped after 48 minutes, when the ring benches at tt and ss had 40 of their 56 runs each, since it could not end within the session. The 378.0 core-minutes of the 8-core run would need at least 189 minutes on two of that evening's cores, over CI's limit of 120 | | |
 | c16520d | 8 | 3866 s (64 minutes) | 342.4 core-minutes | the same verdicts |
 | 684a4b2 | 8 | 4904 s (82 minutes) | 432.6 core-minutes | the same verdicts |
 | a04bbde (earlier machine, ring alone drawn) | 8 | 2792 s (47 minutes) | 219.7 core-minutes | SIGNOFF PASS on both configurations |

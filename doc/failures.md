@@ -218,7 +218,7 @@ The first complete clean-clone run with every bench in place (revision f24c58b, 
 
 The project then moved to a machine whose cores take about 2.3 times as long for the same simulation (the ring bench at tt took 23.4 minutes of CPU alone against 9.9). The loop bench now measures only what its band choice and the model comparison need (every band at vmid, then the picked band over the grid: 331 s of CPU for its blocks at tt against 1203 s), and its transistor run stops at 0.8 us. With the three newly drawn cells, the temperature hold at every N and the temperature-set rows, the clean-clone run of revision 684a4b2 took 4904 s on 8 cores and 432.6 core-minutes, so a two-core run would take about 3.6 hours, over CI's 120 minutes. Not fixed. The ring bench holds the most (about 40 minutes a corner), then the loop bench (31 to 37), the model bench (22 to 24) and the filter fault's three model runs (27 minutes of wall time). The next cuts to try are in the ring bench, whose 16 end runs at 0 and 1.5 V (60 cycles at 30 points each, for the divider rows) hold about 60 % of its time steps and its 40 mid-range runs (10 cycles at 48 points) the other 40 %, as counted from its deck, and a circuit fault aimed at a shorter bench than the model bench.
 
-Revision 1d2f01b cut the work of the benches without touching a row or a check: every operating point's gmin stepping ends quickly (the 10 Gohm shunt of the note below; in the model bench's oscillator deck 215 iterations instead of 1414 for each of its 45 runs), the ring bench reads each mid-range frequency over 8 cycles and sizes each end run from its own band's nearest point (57 cycles, from about 65 and up to 93), the temperature ramp takes 10 us instead of 20, and the transistor loop stops at 0.7 us. Counted from the decks and the run folders, the ring bench's time steps fell from about 61,000 to 54,000 a corner (53,638 to 55,622 in the 8-core run), with as many operating points as runs. Wall times on this machine did not show the same cut, because the machine's own speed moved by about a factor of two during the day: the ring bench at tt took 15 minutes of wall time with a core to itself at 15:20 and 30 minutes in the 8-core CI run at 17:50, and two identical ngspice runs of the same deck took 25 to 36 s of CPU at different times. The two-core run was started four times and finished none. The first three shared cores 0 and 1 with earlier runs whose simulations outlived their stop (stopping `.ci/run` left its `signoff run` processes, which went on starting benches), and in one of them the divide-by-2's bench ran out of its 10 minutes (note below). The fourth, alone on those cores, was stopped after 48 minutes, when the ring benches at tt and ss had 40 of their 56 runs each, so that it could not have ended within the session, and the 8-core run was made instead. The two-core time of this revision is therefore not measured, and the miss stays open. The next cuts, in order of size: run the configurations one after another where the machine has few cores, and let the model and loop benches' two simulations and the temperature bench's two holds follow the cores they are given; aim the filter fault at a row that the model bench judges at one corner; and measure the two-core time on a quiet machine, reading the CPU time of each bench rather than the wall time alone.
+Revision 1d2f01b cut the work of the benches without touching a row or a check: every operating point's gmin stepping ends quickly (the 10 Gohm shunt of the note below; in the model bench's oscillator deck 215 iterations instead of 1414 for each of its 45 runs), the ring bench reads each mid-range frequency over 8 cycles and sizes each end run from its own band's nearest point (57 cycles, from about 65 and up to 93), the temperature ramp takes 10 us instead of 20, and the transistor loop stops at 0.7 us. Counted from the decks and the run folders, the ring bench's time steps fell from about 61,000 to 54,000 a corner (53,638 to 55,622 in the 8-core run), with as many operating points as runs. Wall times on this machine did not show the same cut, because the machine's own speed moved by about a factor of two during the day: the ring bench at tt took 15 minutes of wall time with a core to itself at 15:20 and 30 minutes in the 8-core CI run at 17:50, and two identical ngspice runs of the same deck took 25 to 36 s of CPU at different times. The two-core run was started four times and finished none. The first three shared cores 0 and 1 with earlier runs whose simulations outlived their stop (stopping `.ci/run` left its `signoff run` processes, which went on starting benches), and in one of them the divide-by-2's bench ran out of its 10 minutes (note below). The fourth, alone on those cores, was stopped after 48 minutes, when the ring benches at tt and ss had 40 of their 56 runs each, so that it could not have ended within the session, and the 8-core run was made instead. The two-core time of this revision is therefore not measured, and the miss stays open: the 8-core run's 378.0 core-minutes would need at least 189 minutes on two of that evening's cores. The next cuts, in order of size: run the configurations one after another where the machine has few cores, and let the model and loop benches' two simulations and the temperature bench's two holds follow the cores they are given; aim the filter fault at a row that the model bench judges at one corner; and measure the two-core time on a quiet machine, reading the CPU time of each bench rather than the wall time alone.
 
 ## Operating points found by slow gmin stepping
 
