@@ -77,10 +77,10 @@ The count starts after a guard of 4 reference cycles that lets the enabled presc
 | `filter` | R_Z (res_high_po) in series with C_Z, shunted by C_I (cap_mim_m3_1) | R_Z 9.80, 11.63, 8.27 kohm; C_Z 24.8, 27.9, 22.0 pF; C_I 0.371, 0.419, 0.325 pF (tt, ss, ff, AC run of the model bench, schematic) |
 | `vtoi` | low-threshold NMOS pair driving a PMOS pass device onto R_v = 4.2 kohm, I_x = (VDD/2)/(3 R_v) from a resistor divider; ring bias through separate low-flicker mirror chains into an NMOS reference of eight starving units and a PMOS reference of two; itune = I_ring/8 | 2.18, 1.80, 2.65 mA with the bias, at Vctrl = 0.9 V; pole from Vctrl to ring current 273, 202, 365 MHz (tt, ss, ff; `ring` bench and model bench, schematic V-to-I with the extracted ring as its load) |
 | `ring` | three current-starved stages, starving devices at L = 0.3 um, binary MIM bank of 52 fF units on each node, buffered output; drawn (see Layout) | 1.24, 0.99, 1.63 mA (tt, ss, ff, `ring` bench at 0.9 V in band 0, extracted) |
-| `tspc2`, `counter` | TSPC divide-by-2, drawn (see Layout), then a static divide-by-(m+1) from `dffr` | ring edge to fb 577, 759, 449 ps (tt, ss, ff, model bench, extracted divide-by-2 and schematic counter) |
-| `prescaler` | four TSPC divide-by-2 stages, gated by `mon_en`; drawn (see Layout) | divides 1200 MHz by 16 at every corner and crossing; ring edge to `mon` 968, 1348, 726 ps (tt, ss, ff, model bench, extracted) |
+| `tspc2`, `counter` | TSPC divide-by-2, drawn (see Layout), then a static divide-by-(m+1) from `dffr` | ring edge to fb 593, 778, 464 ps (tt, ss, ff, model bench, extracted divide-by-2 and schematic counter) |
+| `prescaler` | four TSPC divide-by-2 stages, gated by `mon_en`; drawn (see Layout) | divides 1200 MHz by 16 at every corner and crossing; ring edge to `mon` 1002, 1391, 755 ps (tt, ss, ff, model bench, extracted) |
 | `outbuf` | tapered inverter chain into 0.5 pF, first-stage pull-up 2.6 times its pull-down so that each edge takes as long; drawn (see Layout) | duty cycle at clk_out 48.48 to 51.77 % over 20 mismatch samples at tt (`duty` bench, extracted cells); 50.95, 53.41, 49.64 % for a 50 % input and slower edge 90.5, 108.4, 75.3 ps (tt, ss, ff, `outbuf_alone`, extracted); 116 to 173 ps rise into 0.5 pF over the crossings (divider bench, extracted) |
-| `bias` | beta multiplier with start-up, 10 uA tail units, vmid from a resistor divider | current metered with the V-to-I's (its row); 69, 68, 73 uA alone in the `ring` bench of revision 684a4b2; currents within 5 % 26, 31, 22 ns after `bias_en` (model bench); schematic |
+| `bias` | beta multiplier with start-up, 10 uA tail units, vmid from a resistor divider | current metered with the V-to-I's (its row); 69, 68, 73 uA alone in the `ring` bench of revision 684a4b2; currents within 5 % 23, 31, 16 ns after `bias_en` (model bench); schematic |
 
 The blocks join in three levels, each holding the estimated wires between its blocks, and every bench that runs the oscillator instantiates them rather than stating wires of its own. `tuning` is the bias and the V-to-I (tail_nbias 30 fF, tail_pbias 10, vmid 20, itune 20, ring_pbias and ring_nbias 15 each). `ring_loads` is what the ring's output drives, the output buffer, the feedback divider and the monitor prescaler (the ring's output 15 fF, fb 15, mon 10). `oscillator` is the tuning level, the ring and its loads, with supply pins of its own for the tuning level and the ring, which the PLL ties to vdd and the ring bench meters. The PLL netlist adds the reference buffer, the phase detector, the pump and the filter with the wires of the detector's outputs and of Vctrl.
 

@@ -228,6 +228,14 @@ Each transient run starts from a DC operating point, and in every deck with the 
 
 With the ring bench's end runs cut to 57 cycles, `make crossings` on revision cba1dfd printed `fb_divides_high = 0` at `ff_hot`, although every fb period in every band spanned 16 ring periods. The bench held the divider's reset high from the start, so the counter began where the operating point had left it, and fb's first edge came at the 15th or 16th ring edge there (and at 0 V at ss in the CI run of revision c16520d) instead of the 3rd or 4th, which left three fb edges in the window where the measurement needs four. The check failed rather than passing. Fix: the ring bench releases the divider's reset at 0.3 ns, as the logic does, so that fb's first edge comes at the 4th or 5th ring edge in every run (ss: bands 0 at 0 V and 1.5 V), and an end run that holds fewer than four fb edges runs again 30 % longer.
 
+## Shared levels missing from two decks
+
+The first runs of the model and loop benches on the shared levels stopped with `unknown subckt`: the support deck included no `tuning` level, and the closed-loop deck took its parents from a default list in `benches/spice.py` that still named only the detector, the divider and the PLL. The checks failed rather than passing. The support deck now includes the tuning level, and the default list names the divider, `ring_loads`, `tuning`, `oscillator` and the PLL. No CI run saw either.
+
+## Stopped runs that went on simulating
+
+Stopping a clean-clone `.ci/run` with `pkill -f` on its folder's name killed only the processes whose command line held that name. The `signoff run` processes, started from the folder with relative paths, went on starting benches on the same two cores, so three two-core runs of this session shared their cores with up to two earlier runs. Their times are not used. A run is now stopped by killing every process whose working folder lies in the run's folder.
+
 ## Divide-by-2 bench out of time on two cores
 
 The first two-core run of revision cba1dfd (`taskset -c 0,1`) stopped the divide-by-2's bench at ss after its 10 minutes: the five configurations start side by side, so at first up to ten simulations shared the two cores, and the sweep's wall time grew several times over its CPU time. The check failed rather than passing. The time-outs are wall-clock limits and now allow for that sharing: 30 minutes for the divide-by-2 and prescaler benches, 15 and 20 for the output buffer and ring benches, and in the PLL's configuration 90 for the ring and loop benches, 60 for the model bench and the flow, 40 for the temperature bench, 30 for the logic and temperature-set benches and 20 for each duty sample. No bench or row changed.
