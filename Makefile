@@ -53,12 +53,17 @@ test: layout unit signoff
 unit: | $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-# the configurations run side by side, since the PLL's sets the wall time and the drawn cells'
-# are short; each verdict is read once all have ended
+# the PLL's configuration sets the wall time, so it runs beside the drawn cells', which run one
+# after another: on two cores, all five side by side would leave each bench about a sixth of a
+# core at the start, which stretches a cell bench towards its time-out. Each takes the cores that
+# the machine gives this job (nproc follows taskset). Each verdict is read from its log once all
+# have ended, so an exit status is no verdict here
+CELL_CONFIGS := $(filter-out signoff/pll.toml,$(CONFIGS))
 signoff:
 	mkdir -p build/test
-	for config in $(CONFIGS); do \
-	    signoff run $$config > build/test/$$(basename $$config .toml).log 2>&1 & \
+	signoff run -j $(JOBS) signoff/pll.toml > build/test/pll.log 2>&1 & \
+	for config in $(CELL_CONFIGS); do \
+	    signoff run -j $(JOBS) $$config > build/test/$$(basename $$config .toml).log 2>&1 || true; \
 	done; wait
 	status=0; \
 	for config in $(CONFIGS); do \

@@ -22,7 +22,9 @@ F_REF = 75e6
 RATIOS = (8, 10, 12, 14, 16)
 BANDS = range(8)
 GRID_V = (0.0, 0.45, 0.75, 1.05, 1.35)
-POINTS_PER_CYCLE = 50
+# 35 points a ring cycle read band 0 at 0.45 V at tt 0.25 % below a run of 100 points (50 points: 0.12 %),
+# and moved the transistor loop's final phase at tt by 0.2 ps and its drift by 0.8 ps against 50 points
+POINTS_PER_CYCLE = 35
 SKIP_EDGES = 3
 SETTLE_S = 4e-9
 PERIODS = 2

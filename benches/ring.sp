@@ -116,15 +116,17 @@ foreach b 0 1 2 3 4 5 6 7
       end
     end
 
-    * 8 cycles for frequency, of which the reader skips the first two; the
-    * two ends only count edges, so they take 30 points a cycle and hold fb's
-    * first edge after the reset, at the 4th or 5th ring edge, and three more
-    * at 16 cycles apart: 53 cycles, and 57 are asked for
+    * 8 cycles for frequency, of which the reader skips the first two, at 35
+    * points a cycle, which read band 0 at 0.45 v at tt 0.25 % below a run of
+    * 100 points. the two ends only count edges, so they take 20 points a cycle
+    * (0.7 % low in frequency) and hold fb's first edge after the reset, at the
+    * 4th or 5th ring edge, and three more at 16 cycles apart: 53 cycles, and
+    * 57 are asked for
     let cycles = 8
-    let points = 48
+    let points = 35
     if ($mv = 0 | $mv = 1500)
       let cycles = 57
-      let points = 30
+      let points = 20
     end
     let tmax = 1/(points*fast)
     let tstop = cycles/slow

@@ -35,7 +35,7 @@ def test_committed_set_follows_corner_and_temperature():
 
 def test_window_holds_the_settling_time_and_the_periods():
     fast = window(2e9, 0.9, 1.12, 0)
-    assert fast["tmax"] == pytest.approx(1 / (50 * 2e9))
+    assert fast["tmax"] == pytest.approx(1 / (35 * 2e9))
     assert fast["tstop"] >= pll_model.SETTLE_S + (pll_model.PERIODS + 2) / 2e9
     slow = window(1e8, 0.9, 1.12, 0)
     assert slow["tstop"] == pytest.approx((pll_model.SKIP_EDGES + pll_model.PERIODS + 1) / (0.9 * 1e8))
