@@ -80,7 +80,8 @@ signoff:
 # the committed parameter sets, from model bench runs at each corner and at both temperature ends.
 # ss already runs at 125 C and ff at -40 C, so those runs give ss_hot and ff_cold too. A run misses
 # its drift row while a set is stale, so its exit status is no verdict here, and model/fit.py fails
-# when a run left no measurements
+# when a run left no measurements. The stale-set fault's patch holds lines of tt_hot.txt, so after a
+# refit it is made again from the new set (its tables replaced by tt.txt's)
 FITS := tt:tt: ss:ss: ff:ff: tt:tt_cold:-40 tt:tt_hot:125 ss:ss_cold:-40 ff:ff_hot:125
 
 fit: layout | build
