@@ -13,31 +13,31 @@ A type-II charge-pump PLL for the transmit side of a die-to-die link, designed a
 
 ## Results
 
-The table holds every row of the specification, the project's own rows and the rows of the four drawn cells (`ring_top`, `tspc2_top`, `prescaler_top`, `outbuf_edge`), on the extracted netlists of the ring, the divide-by-2, the monitor prescaler and the output buffer (drawn by the scripts in `layout/`, extracted by Magic with capacitance only) with the schematics of the other blocks and the estimated wires of the shared `tuning`, `ring_loads` and `oscillator` levels. `doc/results.py` generates it from the `spec/values.csv` files of the clean-clone run of `.ci/run` on 8 cores of revision 1d2f01b, which runs `signoff run` on `signoff/pll.toml` and on the four drawn cells' configurations. The PLL's configuration ended SIGNOFF OPEN, with 37 of its 39 rows met at every corner, the two supply rows open on the pending list and its four faults caught. The configurations of the ring, the divide-by-2, the prescaler and the output buffer ended SIGNOFF PASS, with no DRC violation and an LVS match for each. The logic's figures come from the `flow` bench (stock OpenROAD flow, timed at the slow and fast corners) and the `logic` bench, and stand in the tt column because those benches run once. The duty cycle spans the 20 mismatch samples at tt. `signoff/pending` lists the two supply rows, whose benches come with the oscillator's regulator, and the rows of the pump and the phase detector's flip-flop, which are not drawn yet.
+The table holds every row of the specification, the project's own rows and the rows of the four drawn cells (`ring_top`, `tspc2_top`, `prescaler_top`, `outbuf_edge`), on the extracted netlists of the ring, the divide-by-2, the monitor prescaler and the output buffer (drawn by the scripts in `layout/`, extracted by Magic with capacitance only) with the schematics of the other blocks and the estimated wires of the shared `tuning`, `ring_loads` and `oscillator` levels. `doc/results.py` generates it from the `spec/values.csv` files of the clean-clone run of `.ci/run` on 8 cores of revision b3e0c26, which runs `signoff run` on `signoff/pll.toml` and on the four drawn cells' configurations; the two-core clean-clone run of revision 2a2d00a gave the same figures. In that run the PLL's configuration ended SIGNOFF OPEN, with 37 of its 39 rows met at every corner, the two supply rows open on the pending list and its four faults caught (in the 8-core run of revision b3e0c26 the stale-set fault's patch did not apply, see the CI times below). The configurations of the ring, the divide-by-2, the prescaler and the output buffer ended SIGNOFF PASS, with no DRC violation and an LVS match for each. The logic's figures come from the `flow` bench (stock OpenROAD flow, timed at the slow and fast corners) and the `logic` bench, and stand in the tt column because those benches run once. The duty cycle spans the 20 mismatch samples at tt. `signoff/pending` lists the two supply rows, whose benches come with the oscillator's regulator, and the rows of the pump and the phase detector's flip-flop, which are not drawn yet.
 
 | Row | Limit | Unit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| range_low | ≤ 600 | MHz | 261.976 | 201.184 | 359.464 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
-| range_high | ≥ 1200 | MHz | 1795.66 | 1417.89 | 2341.18 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
-| band_overlap | ≥ 10 | % | 51.8979 | 49.3035 | 57.8669 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
-| loop_bw | ≥ 2.5 and ≤ 6 | MHz | 4.85961 | 4.80176 | 5.12861 | model | model fitted to the extracted cells and the schematics | met |
-| peaking | ≤ 2 | dB | 1.1551 | 1.0867 | 1.30457 | model | model fitted to the extracted cells and the schematics | met |
-| jitter | ≤ 12 | ps |  | 5.8537 |  | model | estimate from the extracted cells and the schematics | met |
-| jitter_stretch | ≤ 9 | ps |  | 5.8537 |  | model | estimate from the extracted cells and the schematics | met (stretch) |
+| range_low | ≤ 600 | MHz | 261.731 | 200.991 | 359.146 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
+| range_high | ≥ 1200 | MHz | 1794.14 | 1416.64 | 2339.06 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
+| band_overlap | ≥ 10 | % | 51.8737 | 49.2922 | 57.8457 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
+| loop_bw | ≥ 2.5 and ≤ 6 | MHz | 4.85639 | 4.80105 | 5.12575 | model | model fitted to the extracted cells and the schematics | met |
+| peaking | ≤ 2 | dB | 1.15613 | 1.08773 | 1.30588 | model | model fitted to the extracted cells and the schematics | met |
+| jitter | ≤ 12 | ps |  | 5.83916 |  | model | estimate from the extracted cells and the schematics | met |
+| jitter_stretch | ≤ 9 | ps |  | 5.83916 |  | model | estimate from the extracted cells and the schematics | met (stretch) |
 | lock_time | ≤ 16 | us | 8.22 | 8.22 | 8.22 | model | model fitted to the extracted cells and the schematics | met |
-| settling_formula | ≥ 0.5 and ≤ 2 |  | 1.43015 | 1.62795 | 1.35269 | model | model fitted to the extracted cells and the schematics | met |
-| lock_typical | ≤ 300 | ps | 12.1609 |  |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
-| lock_corners | ≤ 300 | ps | 12.1609 | 26.3972 | 25.7012 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
-| lock_settled | ≤ 50 | ps | 5.79441 | 17.5901 | 2.8614 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
-| loop_start | ≥ 1000 | ps | 1656.31 | 1680.94 | 1637.01 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
-| model_agreement | ≤ 20 | % | 2.63339 | 7.92853 | 4.20656 | loop | model and transistors with the extracted cells | met |
-| ref_spur | ≤ -35 | dBc |  | -51.2039 |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
-| power | ≤ 15 | mW | 10.3029 |  |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| settling_formula | ≥ 0.5 and ≤ 2 |  | 1.42547 | 1.61608 | 1.34255 | model | model fitted to the extracted cells and the schematics | met |
+| lock_typical | ≤ 300 | ps | 12.3296 |  |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| lock_corners | ≤ 300 | ps | 12.3296 | 26.2155 | 28.7269 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| lock_settled | ≤ 50 | ps | 5.15156 | 18.4616 | 3.70885 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| loop_start | ≥ 1000 | ps | 1655.93 | 1681.14 | 1636.31 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| model_agreement | ≤ 20 | % | 2.80862 | 8.00503 | 4.07235 | loop | model and transistors with the extracted cells | met |
+| ref_spur | ≤ -35 | dBc |  | -51.37 |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| power | ≤ 15 | mW | 10.3148 |  |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
 | duty_cycle | ≥ 48 and ≤ 52 | % | 48.4755 to 51.7693 (20 samples) |  |  | duty | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, mismatch samples | met (stretch) |
 | logic_checks | ≤ 0 |  | 0 |  |  | logic | model | met |
 | calibration_fail_case | ≥ 1 |  | 1 |  |  | logic | model | met |
 | monitor_count | ≤ 1 | counts | 0 |  |  | logic | model | met |
-| loss_of_lock | ≤ 2 | us | 0.380547 |  |  | logic | model | met |
+| loss_of_lock | ≤ 2 | us | 0.380644 |  |  | logic | model | met |
 | reset_unknowns | ≤ 0 |  | 0 |  |  | logic | model | met |
 | route_violations | ≤ 0 |  | 0 |  |  | flow | routed logic, stock OpenROAD flow | met |
 | setup_slack_slow | ≥ 0 | ns | 0.3619 |  |  | flow | routed logic, stock OpenROAD flow | met |
@@ -50,14 +50,14 @@ The table holds every row of the specification, the project's own rows and the r
 | fb_divides_low | ≥ 1 |  | 1 | 1 | 1 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
 | fb_divides_high | ≥ 1 |  | 1 | 1 | 1 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
 | monitor_locked | ≥ 15 and ≤ 17 |  | 16 | 16 | 16 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
-| fit_current | ≤ 1 | % | 0.028155 | 0.0259371 | 0.0275943 | model | model fitted to the extracted cells and the schematics | met |
+| fit_current | ≤ 1 | % | 0.154504 | 0.113085 | 0.103703 | model | model fitted to the extracted cells and the schematics | met |
 | divider_ratios | ≤ 0 |  | 0 | 0 | 0 | model | model fitted to the extracted cells and the schematics | met |
-| temperature_low | ≥ 0.45 | V | 0.5857 |  |  | temperature | model | met |
-| temperature_high | ≤ 1.35 | V | 1.1175 |  |  | temperature | model | met |
+| temperature_low | ≥ 0.45 | V | 0.5871 |  |  | temperature | model | met |
+| temperature_high | ≤ 1.35 | V | 1.1199 |  |  | temperature | model | met |
 | temperature_no_search | ≤ 0 |  | 0 |  |  | temperature | model | met |
-| temperature_sets_tt | ≤ 1 | % | 0.0184791 at -40 C; 0.00372494 at 125 C |  |  | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
-| temperature_set_ss_cold | ≤ 1 | % |  | 0.00791276 at -40 C |  | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
-| temperature_set_ff_hot | ≤ 1 | % |  |  | 0.00158225 at 125 C | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
+| temperature_sets_tt | ≤ 1 | % | 0.0185211 at -40 C; 0.030248 at 125 C |  |  | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
+| temperature_set_ss_cold | ≤ 1 | % |  | 0.0302582 at -40 C |  | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
+| temperature_set_ff_hot | ≤ 1 | % |  |  | 0.0191172 at 125 C | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
 | ring_top | ≥ 1200 | MHz | 1784.38 | 1407.12 | 2329.63 | ring_alone | extracted ring | met |
 | tspc2_top | ≥ 1800 | MHz | 3900 | 3000 | 4800 | tspc2_alone | extracted divide-by-2 | met |
 | prescaler_top | ≥ 1800 | MHz | 3250 | 2600 | 4150 | prescaler_alone | extracted prescaler | met |
@@ -67,27 +67,29 @@ The `loop` bench runs the ring in every band at vmid, picks the band from those 
 
 Further documents: `doc/datasheet.md` (pins, registers, start-up and self-test, blocks, layout, the logic's implementation, performance at every corner, crossings and the release status), `doc/design_review.rst` (the reviews of the plan, of the first loop, of the layout and of the logic's flow, and what covers each finding), and `doc/failures.md` (design failures met, and where the circuits moved the plan).
 
-CI time of `.ci/run` on a clean clone, with CI=true and an empty HOME, on this project's current machine, whose cores take about 2.3 times as long for the same simulation as those of the machine of the earlier runs, and whose speed moved by about a factor of two during the day of the runs of revision 1d2f01b (the ring bench at tt took 15 minutes of wall time at 15:20, one of about seven runs on six cores, and 30 minutes in the 8-core CI run at 17:50):
+CI time of `.ci/run` on a clean clone, with CI=true and an empty HOME, on this project's current machine, whose cores take about 2.3 times as long for the same simulation as those of the machine of the earlier runs, and whose speed moved by about a factor of two during the day of the runs of revision 1d2f01b (the ring bench at tt took 15 minutes of wall time at 15:20, one of about seven runs on six cores, and 30 minutes in the 8-core CI run at 17:50). The runs of revisions b3e0c26 and 2a2d00a were made one after the other on a quiet machine, with no other run beside them:
 
 | Revision | Cores | Wall time of `make test` | CPU time of `make test` | Verdicts |
 |---|---|---|---|---|
+| 2a2d00a | 2 (`taskset -c 0,1`) | 7064 s (118 minutes; 1:57:45 for the whole `.ci/run`) | 229.2 core-minutes | PLL SIGNOFF OPEN (the supply rows pending, 37 of 39 rows met, 4 of 4 faults caught); ring, divide-by-2, prescaler and output buffer SIGNOFF PASS |
+| b3e0c26 | 8 | 3030 s (51 minutes) | 280.3 core-minutes | PLL SIGNOFF FAIL on its faults check alone: the stale-set fault's patch no longer applied to the refitted 125 C set (fixed in 2a2d00a, which changes only that patch and a comment); its spec check met 37 of 39 rows (the supply rows pending) and 3 of its 4 faults were caught; ring, divide-by-2, prescaler and output buffer SIGNOFF PASS |
 | 1d2f01b | 8 | 4432 s (74 minutes) | 378.0 core-minutes | PLL SIGNOFF OPEN (the supply rows pending, 37 of 39 rows met, 4 of 4 faults caught); ring, divide-by-2, prescaler and output buffer SIGNOFF PASS |
-| 1d2f01b | 2 (`taskset -c 0,1`) | not measured: the run alone on cores 0 and 1 was stopped after 48 minutes, when the ring benches at tt and ss had 40 of their 56 runs each, since it could not end within the session. The 378.0 core-minutes of the 8-core run would need at least 189 minutes on two of that evening's cores, over CI's limit of 120 | | |
+| 1d2f01b | 2 (`taskset -c 0,1`) | not measured: the run alone on cores 0 and 1 was stopped after 48 minutes, since it could not end within the session | | |
 | c16520d | 8 | 3866 s (64 minutes) | 342.4 core-minutes | the same verdicts |
 | 684a4b2 | 8 | 4904 s (82 minutes) | 432.6 core-minutes | the same verdicts |
 | a04bbde (earlier machine, ring alone drawn) | 8 | 2792 s (47 minutes) | 219.7 core-minutes | SIGNOFF PASS on both configurations |
 | a04bbde (earlier machine, ring alone drawn) | 2 (`taskset -c 0,1`) | 6192 s (103 minutes) | 191.2 core-minutes | SIGNOFF PASS on both configurations |
 
-Revision 1d2f01b cuts the benches' work without touching a row or a check (a 10 Gohm node shunt that ends each operating point's gmin stepping in a few hundred iterations instead of about 1400, ring windows sized from each band's own points, a 10 us temperature ramp and a 0.7 us transistor loop), but its 8-core run on the slower machine of that evening took longer than the run of revision c16520d, so the wall times of the two do not measure the cut. The two-core time of this revision is not measured and stays open: three earlier two-core runs shared their cores with simulations of stopped runs, and the last was stopped (see `doc/failures.md`). In the 8-core run the PLL's spec check took 47 minutes and its faults 25, beside the drawn cells' configurations. The spec check's nine long runs share eight slots, and its critical path at each corner is:
+Revision b3e0c26 cuts the benches' time steps and runs, with every row and check in place: the model and loop benches take 35 points a ring cycle instead of 50 (25 moved the transistor loop's figures too far, see `doc/failures.md`), the ring bench 35 in its mid runs and 20 in its end runs, which only count edges; the filter fault is caught by the jitter row at ss, so that it runs the model bench once instead of three times; and the drawn cells' configurations run one after another beside the PLL's, each with the cores that the job is given (`nproc`), so that on two cores a cell bench does not share them with nine other runs. Alone at tt on a quiet machine a bench takes, in seconds of CPU: loop 977, ring 893, model about 800, flow 955, temperature 722, duty 607 (20 samples), prescaler_alone 309, tempset 215 (four temperatures), logic 147, tspc2_alone 95 and outbuf_alone 87 (the loop, ring and model at the 35 points of revision b3e0c26, the others as in revision ceec57f, `signoff sim ... --corner tt` under `/usr/bin/time`). The two-core run of revision 2a2d00a ended within CI's limit of 120 minutes by 2 minutes, which leaves no margin for a slower machine, and it took well over 90 minutes, so the two-core time stays open and the next cuts are listed in `doc/failures.md`. On two cores the PLL's spec check took 100.2 minutes and its faults 16.5, and the drawn cells' configurations ended within 40 minutes beside it. Its rows' figures equal those of the 8-core run of revision b3e0c26 (the two `spec/values.csv` files are identical). In the 8-core run the PLL's spec check took 41.5 minutes and its faults 8.1, beside the drawn cells' configurations, which ended within 19 minutes. The spec check's nine long runs share eight slots, and its critical path at each corner is:
 
-| Corner | Longest runs (minutes of wall time, 8 cores, revision 1d2f01b) |
+| Corner | Longest runs (minutes of wall time, 8 cores, revision b3e0c26) |
 |---|---|
-| tt | `loop` 31.3, `ring` 30.2, `model` 21.9 |
-| ss | `ring` 36.7, `loop` 31.0, `model` 23.7 |
-| ff | `ring` 36.2, `model` 24.4, `loop` 22.1 (started at 21.9 minutes, once the tt model run freed a slot) |
-| once | `flow` 14.1 (started at 30.2 minutes, behind the 20 duty samples), `temperature` 6.9 (30 holds, two at a time), `logic` 3.0, `tempset` 0.9 to 1.4 a temperature |
+| tt | `ring` 26.1, `loop` 25.1, `model` 17.3 |
+| ss | `ring` 30.7, `loop` 23.1, `model` 19.8 |
+| ff | `ring` 32.2, `model` 20.0, `loop` 19.1 (started at 17.3 minutes, once the tt model run freed a slot) |
+| once | `flow` 12.4 (started at 25.1 minutes, behind the 20 duty samples), `temperature` 7.2 (30 holds, two at a time), `logic` 2.9, `tempset` 0.8 to 1.5 a temperature |
 
-The check ends with the flow (44.3 minutes) and the loop bench at ff (44.0). The faults' 25 minutes are the filter fault's three model runs, each of which repeats the model bench at its corner.
+The check ends with the flow (37.5 minutes) and the loop bench at ff (36.4). The faults' 8.1 minutes are the filter fault's model run at ss.
 
 ## Use
 
@@ -95,8 +97,8 @@ The check ends with the flow (44.3 minutes) and the loop bench at ff (44.0). The
 |---|---|
 | `make` | runs the `loop`, `model`, `flow`, `ring`, `logic`, `temperature`, `tempset` and `duty` benches at tt in one `signoff sim` call on every core (`JOBS=N` sets the count), then writes the tt results table |
 | `make layout` | writes the GDS of the drawn cells (`ring`, `tspc2`, `prescaler`, `outbuf`) into `build/layout/` from their scripts in `layout/` |
-| `make test` | draws the cells, runs the unit tests of the measurement scripts and models, then `signoff run` on every configuration in `signoff/` side by side (`pll.toml` for the PLL, one for each drawn cell), and fails on SIGNOFF FAIL or ERROR |
-| `make fit` | regenerates the committed parameter sets in `model/params/` from model-bench runs at tt, ss and ff and at -40 and 125 C; run it after any circuit change, because the `fit_current` row and the temperature-set rows fail on a stale set |
+| `make test` | draws the cells, runs the unit tests of the measurement scripts and models, then `signoff run` on every configuration in `signoff/` (`pll.toml` for the PLL beside the drawn cells' configurations, which run one after another, each with the cores that `nproc` gives the job), and fails on SIGNOFF FAIL or ERROR |
+| `make fit` | regenerates the committed parameter sets in `model/params/` from model-bench runs at tt, ss and ff and at -40 and 125 C; run it after any circuit change, because the `fit_current` row and the temperature-set rows fail on a stale set, and make the stale-set fault's patch again from the new 125 C set |
 | `make crossings` | runs each block's shortest bench at the crossing corners of `crossings/crossings.toml`, outside CI, on every core (`JOBS=N`); on this machine 40 minutes with 3 jobs on 3 cores beside other runs |
 | `make plots` | draws the plots in `doc/` and prints the jitter by source from the run folders of the last `signoff run` (or of `RUN=...`), and draws each layout |
 | `make distclean` | removes `build/` and `.venv/` |

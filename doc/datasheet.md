@@ -2,7 +2,7 @@
 
 The PLL multiplies a 75 MHz reference by N = 8, 10, 12, 14 or 16 and forwards a 600 to 1200 MHz clock. It is a type-II charge-pump loop with a three-stage current-starved ring on SKY130 at 1.8 V, brought up from reset by its own control logic. The pump current is an eighth of the ring's tuning current, taken by a mirror from the V-to-I converter, so that I_CP·K_v/N follows neither N nor Vctrl, and the unity-gain frequency depends mainly on the ratio R_Z/R_v of two resistors of one kind. An eight-band capacitor bank sets the range, and a monitor that counts the prescaled output picks the band at start-up and lets the chip test its own clock.
 
-Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. The ring, the divide-by-2, the monitor prescaler and the output buffer are drawn, and every transistor run of the PLL simulates their extracted netlists (Magic, capacitance only) with the schematics of the other blocks and the estimated wires of the shared levels. The model is fitted to those same netlists. Unless stated otherwise, the figures come from the clean-clone run of `.ci/run` on 8 cores of revision 1d2f01b, which ran `signoff run` on `signoff/pll.toml` and on the four drawn cells' configurations (named under Status), and each table names the bench that printed its figures.
+Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. The ring, the divide-by-2, the monitor prescaler and the output buffer are drawn, and every transistor run of the PLL simulates their extracted netlists (Magic, capacitance only) with the schematics of the other blocks and the estimated wires of the shared levels. The model is fitted to those same netlists. Unless stated otherwise, the figures come from the clean-clone runs of `.ci/run` on 8 cores of revision b3e0c26 and on 2 cores of revision 2a2d00a, which gave the same figures and ran `signoff run` on `signoff/pll.toml` and on the four drawn cells' configurations (named under Status), and each table names the bench that printed its figures. The drawn cells' own figures and the layout figures are also those of the run of revision 1d2f01b, whose cells and cell benches these revisions keep.
 
 ## Pins
 
@@ -144,27 +144,27 @@ The table holds every row of the specification, the project's own rows and the r
 
 | Row | Limit | Unit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| range_low | ≤ 600 | MHz | 261.976 | 201.184 | 359.464 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
-| range_high | ≥ 1200 | MHz | 1795.66 | 1417.89 | 2341.18 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
-| band_overlap | ≥ 10 | % | 51.8979 | 49.3035 | 57.8669 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
-| loop_bw | ≥ 2.5 and ≤ 6 | MHz | 4.85961 | 4.80176 | 5.12861 | model | model fitted to the extracted cells and the schematics | met |
-| peaking | ≤ 2 | dB | 1.1551 | 1.0867 | 1.30457 | model | model fitted to the extracted cells and the schematics | met |
-| jitter | ≤ 12 | ps |  | 5.8537 |  | model | estimate from the extracted cells and the schematics | met |
-| jitter_stretch | ≤ 9 | ps |  | 5.8537 |  | model | estimate from the extracted cells and the schematics | met (stretch) |
+| range_low | ≤ 600 | MHz | 261.731 | 200.991 | 359.146 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
+| range_high | ≥ 1200 | MHz | 1794.14 | 1416.64 | 2339.06 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
+| band_overlap | ≥ 10 | % | 51.8737 | 49.2922 | 57.8457 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
+| loop_bw | ≥ 2.5 and ≤ 6 | MHz | 4.85639 | 4.80105 | 5.12575 | model | model fitted to the extracted cells and the schematics | met |
+| peaking | ≤ 2 | dB | 1.15613 | 1.08773 | 1.30588 | model | model fitted to the extracted cells and the schematics | met |
+| jitter | ≤ 12 | ps |  | 5.83916 |  | model | estimate from the extracted cells and the schematics | met |
+| jitter_stretch | ≤ 9 | ps |  | 5.83916 |  | model | estimate from the extracted cells and the schematics | met (stretch) |
 | lock_time | ≤ 16 | us | 8.22 | 8.22 | 8.22 | model | model fitted to the extracted cells and the schematics | met |
-| settling_formula | ≥ 0.5 and ≤ 2 |  | 1.43015 | 1.62795 | 1.35269 | model | model fitted to the extracted cells and the schematics | met |
-| lock_typical | ≤ 300 | ps | 12.1609 |  |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
-| lock_corners | ≤ 300 | ps | 12.1609 | 26.3972 | 25.7012 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
-| lock_settled | ≤ 50 | ps | 5.79441 | 17.5901 | 2.8614 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
-| loop_start | ≥ 1000 | ps | 1656.31 | 1680.94 | 1637.01 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
-| model_agreement | ≤ 20 | % | 2.63339 | 7.92853 | 4.20656 | loop | model and transistors with the extracted cells | met |
-| ref_spur | ≤ -35 | dBc |  | -51.2039 |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
-| power | ≤ 15 | mW | 10.3029 |  |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| settling_formula | ≥ 0.5 and ≤ 2 |  | 1.42547 | 1.61608 | 1.34255 | model | model fitted to the extracted cells and the schematics | met |
+| lock_typical | ≤ 300 | ps | 12.3296 |  |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| lock_corners | ≤ 300 | ps | 12.3296 | 26.2155 | 28.7269 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| lock_settled | ≤ 50 | ps | 5.15156 | 18.4616 | 3.70885 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| loop_start | ≥ 1000 | ps | 1655.93 | 1681.14 | 1636.31 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| model_agreement | ≤ 20 | % | 2.80862 | 8.00503 | 4.07235 | loop | model and transistors with the extracted cells | met |
+| ref_spur | ≤ -35 | dBc |  | -51.37 |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
+| power | ≤ 15 | mW | 10.3148 |  |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
 | duty_cycle | ≥ 48 and ≤ 52 | % | 48.4755 to 51.7693 (20 samples) |  |  | duty | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, mismatch samples | met (stretch) |
 | logic_checks | ≤ 0 |  | 0 |  |  | logic | model | met |
 | calibration_fail_case | ≥ 1 |  | 1 |  |  | logic | model | met |
 | monitor_count | ≤ 1 | counts | 0 |  |  | logic | model | met |
-| loss_of_lock | ≤ 2 | us | 0.380547 |  |  | logic | model | met |
+| loss_of_lock | ≤ 2 | us | 0.380644 |  |  | logic | model | met |
 | reset_unknowns | ≤ 0 |  | 0 |  |  | logic | model | met |
 | route_violations | ≤ 0 |  | 0 |  |  | flow | routed logic, stock OpenROAD flow | met |
 | setup_slack_slow | ≥ 0 | ns | 0.3619 |  |  | flow | routed logic, stock OpenROAD flow | met |
@@ -177,14 +177,14 @@ The table holds every row of the specification, the project's own rows and the r
 | fb_divides_low | ≥ 1 |  | 1 | 1 | 1 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
 | fb_divides_high | ≥ 1 |  | 1 | 1 | 1 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
 | monitor_locked | ≥ 15 and ≤ 17 |  | 16 | 16 | 16 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
-| fit_current | ≤ 1 | % | 0.028155 | 0.0259371 | 0.0275943 | model | model fitted to the extracted cells and the schematics | met |
+| fit_current | ≤ 1 | % | 0.154504 | 0.113085 | 0.103703 | model | model fitted to the extracted cells and the schematics | met |
 | divider_ratios | ≤ 0 |  | 0 | 0 | 0 | model | model fitted to the extracted cells and the schematics | met |
-| temperature_low | ≥ 0.45 | V | 0.5857 |  |  | temperature | model | met |
-| temperature_high | ≤ 1.35 | V | 1.1175 |  |  | temperature | model | met |
+| temperature_low | ≥ 0.45 | V | 0.5871 |  |  | temperature | model | met |
+| temperature_high | ≤ 1.35 | V | 1.1199 |  |  | temperature | model | met |
 | temperature_no_search | ≤ 0 |  | 0 |  |  | temperature | model | met |
-| temperature_sets_tt | ≤ 1 | % | 0.0184791 at -40 C; 0.00372494 at 125 C |  |  | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
-| temperature_set_ss_cold | ≤ 1 | % |  | 0.00791276 at -40 C |  | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
-| temperature_set_ff_hot | ≤ 1 | % |  |  | 0.00158225 at 125 C | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
+| temperature_sets_tt | ≤ 1 | % | 0.0185211 at -40 C; 0.030248 at 125 C |  |  | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
+| temperature_set_ss_cold | ≤ 1 | % |  | 0.0302582 at -40 C |  | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
+| temperature_set_ff_hot | ≤ 1 | % |  |  | 0.0191172 at 125 C | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
 | ring_top | ≥ 1200 | MHz | 1784.38 | 1407.12 | 2329.63 | ring_alone | extracted ring | met |
 | tspc2_top | ≥ 1800 | MHz | 3900 | 3000 | 4800 | tspc2_alone | extracted divide-by-2 | met |
 | prescaler_top | ≥ 1800 | MHz | 3250 | 2600 | 4150 | prescaler_alone | extracted prescaler | met |
@@ -197,31 +197,31 @@ The `loop` bench runs the ring in every band at vmid and picks the band from tho
 | Loop at N = 16, 1200 MHz (`loop` bench; transistors, extracted drawn cells and other blocks' schematics) | tt | ss | ff |
 |---|---|---|---|
 | band | 1 | 0 | 2 |
-| Vctrl at lock (V) | 1.030 | 0.918 | 0.987 |
-| Kv at lock (MHz/V) | 642 | 573 | 762 |
-| initial phase error (ps) | 1656 | 1681 | 1637 |
-| largest phase error, last 20 reference cycles (ps) | 12.2 | 26.4 | 25.7 |
-| drift of the phase error across those cycles (ps) | 5.8 | 17.6 | 2.9 |
-| largest model-to-transistor difference of the phase error, share of the initial error (%) | 2.6 | 7.9 | 4.2 |
-| Vctrl ripple at 75 MHz, locked (mV) | 0.293 | 0.720 | 0.111 |
-| reference spur from that ripple and Kv (dBc) | -58.0 | -51.2 | -65.0 |
-| supply power, locked, clk_out into 0.5 pF (mW) | 10.30 | 8.03 | 12.40 |
+| Vctrl at lock (V) | 1.032 | 0.921 | 0.989 |
+| Kv at lock (MHz/V) | 641 | 571 | 759 |
+| initial phase error (ps) | 1656 | 1681 | 1636 |
+| largest phase error, last 20 reference cycles (ps) | 12.3 | 26.2 | 28.7 |
+| drift of the phase error across those cycles (ps) | 5.2 | 18.5 | 3.7 |
+| largest model-to-transistor difference of the phase error, share of the initial error (%) | 2.8 | 8.0 | 4.1 |
+| Vctrl ripple at 75 MHz, locked (mV) | 0.279 | 0.710 | 0.118 |
+| reference spur from that ripple and Kv (dBc) | -58.5 | -51.4 | -64.5 |
+| supply power, locked, clk_out into 0.5 pF (mW) | 10.31 | 8.04 | 12.42 |
 | prescaled count over 16 locked reference cycles | 16 | 16 | 16 |
 
-The phase errors are those of a noiseless transient, so they hold no random jitter. The transistor loop settles to a static offset of up to 26 ps, which the model does not show, because the parameter set has no term for the switch charge of the pump. At ss the loop is still settling by 17.6 ps across its last 20 cycles of the 0.7 us run (12.0 ps in the 0.8 us run of revision 684a4b2), and the ripple read over them holds part of that settling, so the spur is an upper bound. With the run stopped at 1.2 us instead (the clean-clone run of revision f24c58b, extracted ring and schematic dividers) the figures at ss were 2.6 ps, 4.3 ps of drift, 0.27 mV and -59.8 dBc. With the drawn divide-by-2, prescaler and buffer the locked power rose from 10.13 to 10.30 mW at tt and the ss spur bound from -55.1 to -53.2 dBc, both within their rows, and stopping the run at 0.7 us instead of 0.8 moved the ss spur bound to -51.2 dBc.
+The phase errors are those of a noiseless transient, so they hold no random jitter. The transistor loop settles to a static offset of up to 29 ps, which the model does not show, because the parameter set has no term for the switch charge of the pump. At ss the loop is still settling by 18.5 ps across its last 20 cycles of the 0.7 us run (12.0 ps in the 0.8 us run of revision 684a4b2), and the ripple read over them holds part of that settling, so the spur is an upper bound. With the run stopped at 1.2 us instead (the clean-clone run of revision f24c58b, extracted ring and schematic dividers) the figures at ss were 2.6 ps, 4.3 ps of drift, 0.27 mV and -59.8 dBc. With the drawn divide-by-2, prescaler and buffer the locked power rose from 10.13 to 10.30 mW at tt and the ss spur bound from -55.1 to -53.2 dBc, both within their rows, stopping the run at 0.7 us instead of 0.8 moved the ss spur bound to -51.2 dBc, and a time step of 35 points a ring cycle instead of 50 (revision b3e0c26) to -51.4 dBc. With 35 points the figures of this table moved by at most 3.0 ps of final phase (ff), 0.9 ps of drift and 0.6 dB of spur against 50 points (the 8-core runs of revisions 1d2f01b and b3e0c26). With 25 points they moved by far more (final phase 23.8 ps instead of 12.3 at tt, spur -85.7 dBc instead of -51.4 at ss, single `loop` runs), so 35 is the coarsest step used.
 
 ### Loop dynamics and start-up (model)
 
 | `model` bench | tt | ss | ff |
 |---|---|---|---|
 | -3 dB bandwidth, the N of 8 to 16 nearest a limit (MHz) | 4.86 | 4.80 | 5.13 |
-| peaking, worst N (dB) | 1.15 | 1.09 | 1.30 |
+| peaking, worst N (dB) | 1.16 | 1.09 | 1.31 |
 | lock from reset release at N = 16, band search included (us) | 8.22 | 8.22 | 8.22 |
-| settling time over ln(Δf/f_err)/(ζω_n), phase-aligned frequency step | 1.43 | 1.63 | 1.35 |
-| fit against the committed parameter set (%) | 0.028 | 0.026 | 0.028 |
+| settling time over ln(Δf/f_err)/(ζω_n), phase-aligned frequency step | 1.43 | 1.62 | 1.34 |
+| fit against the committed parameter set (%) | 0.155 | 0.113 | 0.104 |
 | N of 8 to 16 at which fb does not divide by N | 0 | 0 | 0 |
 
-Lock takes 2.13 us of BIAS, four search windows of about 0.9 us and about 2.2 us from CLOSE to the lock detector's fourth agreeing window. The settling ratio is read from a frequency step, as the formula assumes: the model closes the loop at vmid in the searched band with its first reference edge on the first feedback edge, so that it starts with no phase error, and the ring's frequency is read from each feedback period. Read from the run from reset instead, it followed the reference's phase at CLOSE (0.63 and 0.58 at ff for two search lengths, 0.43 with the set fitted at ff and 125 C). From the step, the committed parameter sets give 1.43, 1.63 and 1.35 at tt, ss and ff, and 1.42, 1.68, 1.53, 1.63, 1.35 and 1.47 with the sets fitted at tt -40 C, tt 125 C, ss -40 C, ss 125 C, ff -40 C and ff 125 C (the bench's function run on the committed sets of revision 684a4b2, model; the CI runs' fresh fits gave the same 1.43, 1.63 and 1.35). The plot `doc/lock_from_reset.png` shows the band code, Vctrl and the sequencer state of the tt run.
+Lock takes 2.13 us of BIAS, four search windows of about 0.9 us and about 2.2 us from CLOSE to the lock detector's fourth agreeing window. The settling ratio is read from a frequency step, as the formula assumes: the model closes the loop at vmid in the searched band with its first reference edge on the first feedback edge, so that it starts with no phase error, and the ring's frequency is read from each feedback period. Read from the run from reset instead, it followed the reference's phase at CLOSE (0.63 and 0.58 at ff for two search lengths, 0.43 with the set fitted at ff and 125 C). From the step, the model bench runs of `make fit` that made the parameter sets committed in revision b3e0c26 give 1.43, 1.62 and 1.34 at tt, ss and ff, and 1.42, 1.66, 1.52, 1.62, 1.34 and 1.47 at tt -40 C, tt 125 C, ss -40 C, ss 125 C, ff -40 C and ff 125 C (model); the CI run's fresh fits gave 1.43, 1.62 and 1.34. The plot `doc/lock_from_reset.png` shows the band code, Vctrl and the sequencer state of the tt run.
 
 ### Random jitter (estimate)
 
@@ -229,13 +229,13 @@ Integrated from 100 kHz to 37.5 MHz at 1200 MHz, N = 16, in the band the search 
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| ring | 1.80 | 2.07 | 1.42 |
-| V-to-I | 4.39 | 5.29 | 4.10 |
+| ring | 1.69 | 2.08 | 1.55 |
+| V-to-I | 4.38 | 5.27 | 4.09 |
 | bias | 0.18 | 0.23 | 0.17 |
 | pump | 0.80 | 1.02 | 0.68 |
-| R_Z | 0.77 | 0.95 | 0.68 |
+| R_Z | 0.76 | 0.95 | 0.68 |
 | PFD and dividers | 0.06 | 0.07 | 0.06 |
-| total | 4.88 | 5.85 | 4.45 |
+| total | 4.83 | 5.84 | 4.48 |
 
 The V-to-I's ring bias dominates. Its reference devices set the current of every starving device of the ring together, so their flicker noise is not averaged the way the ring's own is. On the extracted ring the search picks band 0 at ss with the lock point at 0.92 V. The schematic with estimated wire loads locked at 0.65 V there and gave 9.20 ps in all, 8.32 ps of it from the V-to-I. The plot `doc/phase_noise.png` shows the phase noise by source at ss.
 
@@ -245,7 +245,7 @@ The logic bench runs the RTL in Icarus around the block models with the committe
 
 ### Temperature (`temperature` bench, model)
 
-The model searches with the parameter set fitted at one temperature extreme, locks at each N, and ramps the ring and V-to-I tables to the set fitted at the other extreme while holding lock: 30 holds, for three processes, two directions and five ratios. The tables move over 10 us, far faster than a die warms, and the hold goes on 2 us after the ramp. Over all 30 holds the locked Vctrl stays within 0.586 V (tt, N = 12, searched at -40 C and warmed to 125 C) and 1.118 V (ss, N = 12, searched at 125 C and cooled to -40 C), at least 136 mV inside the window of 0.45 to 1.35 V, and the loop neither searches again nor loses lock. With the 20 us ramp of revision 684a4b2 the extremes were 0.589 and 1.109 V. Before the search's rule changed, ss at N = 10 searched at 125 C locked in band 2 and cooled to 1.353 V in this bench (design failures). `doc/band_rule_mix.py` repeats the static check on tables mixed between the tt set and the ss or ff set in steps of 5 % (model): the smallest margin of any mix is 85 mV with the search's rule, where the nearer count alone would have fallen to -40 mV at 90 % of the way to ss.
+The model searches with the parameter set fitted at one temperature extreme, locks at each N, and ramps the ring and V-to-I tables to the set fitted at the other extreme while holding lock: 30 holds, for three processes, two directions and five ratios. The tables move over 10 us, far faster than a die warms, and the hold goes on 2 us after the ramp. Over all 30 holds the locked Vctrl stays within 0.587 V (tt, N = 12, searched at -40 C and warmed to 125 C) and 1.120 V (ss, N = 12, searched at 125 C and cooled to -40 C), at least 137 mV inside the window of 0.45 to 1.35 V, and the loop neither searches again nor loses lock. With the 20 us ramp of revision 684a4b2 the extremes were 0.589 and 1.109 V. Before the search's rule changed, ss at N = 10 searched at 125 C locked in band 2 and cooled to 1.353 V in this bench (design failures). `doc/band_rule_mix.py` repeats the static check on tables mixed between the tt set and the ss or ff set in steps of 5 % (model): the smallest margin of any mix is 86 mV with the search's rule (60 % of the way to ss, N = 10 searched at -40 C), where the nearer count alone would keep 7 mV at 85 % of the way to ss (on the sets of revision 684a4b2 it fell to -40 mV at 90 %).
 
 The `tempset` bench holds each temperature set to its circuit: it runs the ring (extracted, with the schematic V-to-I and bias) in every band at 1.05 V at the set's temperature and prints the largest difference from the set's table there (rows `temperature_sets_tt`, `temperature_set_ss_cold` and `temperature_set_ff_hot`, at most 1 %). The sets at ss and 125 C and at ff and -40 C are the corners' own sets, which `fit_current` holds. A set that kept the 27 C ring tables as its 125 C tables differs by 3.44 % at 125 C, and the planted fault of that case fails `temperature_sets_tt` (fault run of the CI run named at the top).
 
@@ -311,55 +311,55 @@ Every block holds what its design needs at every crossing, and fb divides by 16 
 | `doc/ring_layout.png` | the drawn ring | `layout/ring.py`, drawn by `doc/layout_plot.py` |
 | `doc/tspc2_layout.png`, `doc/prescaler_layout.png`, `doc/outbuf_layout.png` | the drawn divide-by-2, prescaler and output buffer | `layout/tspc2.py`, `layout/prescaler.py`, `layout/outbuf.py`, drawn by `doc/layout_plot.py` |
 
-`doc/plots.py` draws the first four from the run folders of a `signoff run` (`make plots RUN=...`), which also redraws every layout. The first four committed plots come from the clean-clone CI run of revision 1d2f01b named under Status (`doc/plots.py` with `--ring`, `--loop`, `--model` and `--noise` pointed at its run folders). The layout plots come from the scripts of that revision, unchanged since revision 684a4b2.
+`doc/plots.py` draws the first four from the run folders of a `signoff run` (`make plots RUN=...`), which also redraws every layout. The first four committed plots come from the 8-core clean-clone CI run of revision b3e0c26 (`make plots RUN=...` pointed at its run folders). The layout plots come from the scripts of that revision, unchanged since revision 684a4b2.
 
 ## Status
 
-The clean-clone run of `.ci/run` of revision 1d2f01b on 8 cores ran `signoff run` on each configuration side by side, after `make layout` and the unit tests (374 passed), and exited 0 after 4432 s. The PLL's configuration ended SIGNOFF OPEN: its spec check met 37 of its 39 rows at every corner, the two rows left are `supply_pushing` and `supply_tone`, on the pending list as not built yet, and its four faults were caught. The four drawn cells' configurations ended SIGNOFF PASS. `signoff run --release` was not run on this revision: it would fail on the two open supply rows, and it repeats the whole run. The last release run, of revision a04bbde with the ring alone drawn and no supply rows in the specification yet, ended SIGNOFF PASS for both configurations of that time. The two-core time of this revision was not measured (README). The lines of each run, without the notes that give each row's corner reason, were these.
+The clean-clone run of `.ci/run` of revision 2a2d00a on 2 cores (`taskset -c 0,1`) ran `signoff run` on the PLL's configuration beside the four drawn cells' configurations, which ran one after another, after `make layout` and the unit tests (374 passed), and exited 0 after 7064 s of `make test`. The PLL's configuration ended SIGNOFF OPEN: its spec check met 37 of its 39 rows at every corner, the two rows left are `supply_pushing` and `supply_tone`, on the pending list as not built yet, and its four faults were caught. The four drawn cells' configurations ended SIGNOFF PASS. The 8-core run of revision b3e0c26 gave the same figures for every row, and ended SIGNOFF FAIL on its faults check alone, where the stale-set fault's patch no longer applied to the refitted set (design failures; revision 2a2d00a makes that patch again and changes nothing else that runs). `signoff run --release` was not run on these revisions: it would fail on the two open supply rows, and it repeats the whole run. The last release run, of revision a04bbde with the ring alone drawn and no supply rows in the specification yet, ended SIGNOFF PASS for both configurations of that time. The lines of the two-core run, without the notes that give each row's corner reason, were these.
 
 ```
 signoff 1.6c: pll (models, sky130); logs in build/signoff/pll
-N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
 N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
 N/A   logic        no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
-N/A   reference    no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
 PASS  lock         2 of 2 items passed, 0 s
-OPEN  spec         37 of 39 items passed, 2845 s
+N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
+N/A   reference    no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
+OPEN  spec         37 of 39 items passed, 6009 s
         fail supply_pushing: there is no [[bench]] named supply yet [open: not built yet: the supply bench (ring pushing from 1.71 to 1.89 V at the N = 16 lock point) comes with the oscillator's regulator]
         fail supply_tone: there is no [[bench]] named supply_tone yet [open: not built yet: the supply-tone bench (10 mV at 10 MHz on the supply, locked at 1200 MHz) comes with the oscillator's regulator]
-PASS  faults       4 of 4 items passed, 1504 s
+PASS  faults       4 of 4 items passed, 988 s
 SIGNOFF OPEN pll (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 signoff 1.6c: ring (analog, sky130); logs in build/signoff/ring
 PASS  lock         2 of 2 items passed, 0 s
-PASS  pex          1 of 1 items passed, 2 s
-PASS  lvs          1 of 1 items passed, 2 s
-PASS  drc          1 of 1 items passed, 45 s
-PASS  spec         2 of 2 items passed, 124 s
-PASS  faults       1 of 1 items passed, 10 s
+PASS  pex          1 of 1 items passed, 4 s
+PASS  lvs          1 of 1 items passed, 4 s
+PASS  drc          1 of 1 items passed, 15 s
+PASS  spec         2 of 2 items passed, 115 s
+PASS  faults       1 of 1 items passed, 6 s
 figures: ring.area_um2=1197.2
 SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals
 signoff 1.6c: tspc2 (analog, sky130); logs in build/signoff/tspc2
 PASS  lock         2 of 2 items passed, 0 s
-PASS  lvs          1 of 1 items passed, 2 s
 PASS  pex          1 of 1 items passed, 2 s
-PASS  drc          1 of 1 items passed, 32 s
-PASS  spec         2 of 2 items passed, 460 s
+PASS  lvs          1 of 1 items passed, 2 s
+PASS  drc          1 of 1 items passed, 17 s
+PASS  spec         2 of 2 items passed, 309 s
 figures: tspc2.area_um2=110.37
 SIGNOFF PASS tspc2: 5 passed; not applicable: lef, rebuilt, goals, faults
 signoff 1.6c: prescaler (analog, sky130); logs in build/signoff/prescaler
 PASS  lock         2 of 2 items passed, 0 s
-PASS  pex          1 of 1 items passed, 2 s
-PASS  lvs          1 of 1 items passed, 2 s
-PASS  drc          1 of 1 items passed, 33 s
-PASS  spec         2 of 2 items passed, 1068 s
+PASS  pex          1 of 1 items passed, 4 s
+PASS  lvs          1 of 1 items passed, 4 s
+PASS  drc          1 of 1 items passed, 22 s
+PASS  spec         2 of 2 items passed, 1488 s
 figures: prescaler.area_um2=623.21
 SIGNOFF PASS prescaler: 5 passed; not applicable: lef, rebuilt, goals, faults
 signoff 1.6c: outbuf (analog, sky130); logs in build/signoff/outbuf
 PASS  lock         2 of 2 items passed, 0 s
-PASS  pex          1 of 1 items passed, 2 s
-PASS  lvs          1 of 1 items passed, 2 s
-PASS  drc          1 of 1 items passed, 36 s
-PASS  spec         2 of 2 items passed, 450 s
+PASS  pex          1 of 1 items passed, 1 s
+PASS  lvs          1 of 1 items passed, 1 s
+PASS  drc          1 of 1 items passed, 13 s
+PASS  spec         2 of 2 items passed, 423 s
 figures: outbuf.area_um2=162.6
 SIGNOFF PASS outbuf: 5 passed; not applicable: lef, rebuilt, goals, faults
 ```
@@ -376,14 +376,14 @@ note: decks with kit devices that are in no layout: ring_alone (208), tspc2_alon
 note: mismatch was not simulated
 ```
 
-Every row of the specification that has its bench, the four drawn cells' rows and the project's own rows are met at every corner, with the two stretch rows (jitter 5.85 ps at ss, duty cycle 48.48 to 51.77 % over 20 samples). What stands beside that, and why:
+Every row of the specification that has its bench, the four drawn cells' rows and the project's own rows are met at every corner, with the two stretch rows (jitter 5.84 ps at ss, duty cycle 48.48 to 51.77 % over 20 samples). What stands beside that, and why:
 
 - `signoff/pending` holds `supply_pushing` and `supply_tone`, whose benches come with the oscillator's regulator, and the rows of the pump's and the phase detector's flip-flop's configurations, which are not drawn yet.
 - The ring, the divide-by-2, the monitor prescaler and the output buffer are drawn. The other blocks are simulated as their schematics with estimated wire loads, and the extraction has capacitance only. Each wire between blocks is stated once, in the `tuning`, `ring_loads` and `oscillator` levels or in the PLL netlist, and every bench that runs the oscillator instantiates those levels (review finding RV-10).
 - The drawn cells were not checked against the antenna or density rules, and their configurations run no mismatch. In the PLL's configuration the duty bench is the one mismatch run, at tt, with the drawn cells among its devices.
 - The margins are thinnest on the duty cycle (0.23 % under its upper limit in sample 19; over revision 684a4b2's 49.03 to 51.78 % the span moved with the shared levels, which added the detector's flip-flop and the monitor's wire as loads and put the devices in another order for each fixed-seed sample, and which of the two moved it was not separated), on the slow corner's hold slack (+0.075 ns) and, outside the rows, on the output buffer at ss, which turns a 50 % input into 53.41 %.
-- The band search keeps the faster band within a fifth over the target, which holds every temperature case of the committed sets at least 136 mV inside the control window through a 10 us ramp (138 mV through the 20 us ramp of revision 684a4b2), and at least 85 mV on tables mixed between the corner sets (`doc/band_rule_mix.py`, model, not a simulation of an intermediate die). A band plan with smaller steps would widen that margin.
-- The reference spur at ss is read from the last 20 cycles of a 0.7 us run in which the loop still moves by 17.6 ps, so -51.2 dBc is an upper bound.
+- The band search keeps the faster band within a fifth over the target, which holds every temperature case of the committed sets at least 137 mV inside the control window through a 10 us ramp (138 mV through the 20 us ramp of revision 684a4b2), and at least 86 mV on tables mixed between the corner sets (`doc/band_rule_mix.py`, model, not a simulation of an intermediate die). A band plan with smaller steps would widen that margin.
+- The reference spur at ss is read from the last 20 cycles of a 0.7 us run in which the loop still moves by 18.5 ps, so -51.4 dBc is an upper bound.
 - The logic's power is the flow's estimate at the unlocked clock rates, not a simulation. With the fast corner's estimate the macro and the logic together would reach 15.5 mW, over the power row's 15 mW, which judges the macro alone.
-- The clean-clone CI run took 74 minutes on 8 cores here, on a machine whose speed moved by about a factor of two during the day. The two-core time of this revision was not measured (README), so CI's limit of 120 minutes on two cores is not shown to hold.
+- The clean-clone CI run took 51 minutes on 8 cores (revision b3e0c26) and 118 minutes on 2 cores (revision 2a2d00a), within CI's limit of 120 minutes on two cores by 2 minutes, with no margin for a slower machine, and over the 90 minutes beyond which the benches are to be shortened further (README, design failures).
 - A duty-cycle monitor for the self-test is later work, as the specification says.
