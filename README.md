@@ -80,7 +80,7 @@ CI time of `.ci/run` on a clean clone, with CI=true and an empty HOME, on this p
 | a04bbde (earlier machine, ring alone drawn) | 8 | 2792 s (47 minutes) | 219.7 core-minutes | SIGNOFF PASS on both configurations |
 | a04bbde (earlier machine, ring alone drawn) | 2 (`taskset -c 0,1`) | 6192 s (103 minutes) | 191.2 core-minutes | SIGNOFF PASS on both configurations |
 
-Revision b3e0c26 cuts the benches' time steps and runs, with every row and check in place: the model and loop benches take 35 points a ring cycle instead of 50 (25 moved the transistor loop's figures too far, see `doc/failures.md`), the ring bench 35 in its mid runs and 20 in its end runs, which only count edges; the filter fault is caught by the jitter row at ss, so that it runs the model bench once instead of three times; and the drawn cells' configurations run one after another beside the PLL's, each with the cores that the job is given (`nproc`), so that on two cores a cell bench does not share them with nine other runs. Alone at tt on a quiet machine a bench takes, in seconds of CPU: loop 977, ring 893, model 952, flow 955, temperature 722, duty 607 (20 samples), prescaler_alone 309, tempset 215 (four temperatures), logic 147, tspc2_alone 95 and outbuf_alone 87 (the loop and ring with the steps of revision b3e0c26, the others as in revision ceec57f, the model at 50 points a cycle, `signoff sim ... --corner tt` under `/usr/bin/time`; at 35 points the model bench's block measurements took 385 s of CPU at tt in the two-core run, against 615 s alone at 50). The two-core run of revision 2a2d00a ended within CI's limit of 120 minutes by 2 minutes, which leaves no margin for a slower machine, and it took well over 90 minutes, so the two-core time stays open and the next cuts are listed in `doc/failures.md`. On two cores the PLL's spec check took 100.2 minutes and its faults 16.5, and the drawn cells' configurations ended within 40 minutes beside it. Its rows' figures equal those of the 8-core run of revision b3e0c26 (the two `spec/values.csv` files are identical). In the 8-core run the PLL's spec check took 41.5 minutes and its faults 8.1, beside the drawn cells' configurations, which ended within 19 minutes. The spec check's nine long runs share eight slots, and its critical path at each corner is:
+Revision b3e0c26 cuts the benches' time steps and runs, with every row and check in place: the model and loop benches take 35 points a ring cycle instead of 50 (25 moved the transistor loop's figures too far, see `doc/failures.md`), the ring bench 35 in its mid runs and 20 in its end runs, which only count edges; the filter fault is caught by the jitter row at ss, so that it runs the model bench once instead of three times; and the drawn cells' configurations run one after another beside the PLL's, each with the cores that the job is given (`nproc`), so that on two cores a cell bench does not share them with nine other runs. Alone at tt on a quiet machine a bench takes, in seconds of CPU: loop 977, ring 893, model 952, flow 955, temperature 722, duty 607 (20 samples), prescaler_alone 309, tempset 215 (four temperatures), logic 147, tspc2_alone 95 and outbuf_alone 87 (the loop and ring with the steps of revision b3e0c26, each on cores of its own but beside other runs, the others as in revision ceec57f, the model at 50 points a cycle, `signoff sim ... --corner tt` under `/usr/bin/time`; at 35 points the model bench's block measurements took 385 s of CPU at tt in the two-core run, against 615 s alone at 50). The two-core run of revision 2a2d00a ended within CI's limit of 120 minutes by 2 minutes, which leaves no margin for a slower machine, and it took well over 90 minutes, so the two-core time stays open and the next cuts are listed in `doc/failures.md`. On two cores the PLL's spec check took 100.2 minutes and its faults 16.5, and the drawn cells' configurations ended within 40 minutes beside it. Its rows' figures equal those of the 8-core run of revision b3e0c26 (the two `spec/values.csv` files are identical). In the 8-core run the PLL's spec check took 41.5 minutes and its faults 8.1, beside the drawn cells' configurations, which ended within 19 minutes. The spec check's nine long runs share eight slots, and its critical path at each corner is:
 
 | Corner | Longest runs (minutes of wall time, 8 cores, revision b3e0c26) |
 |---|---|

@@ -220,7 +220,7 @@ The project then moved to a machine whose cores take about 2.3 times as long for
 
 Revision 1d2f01b cut the work of the benches without touching a row or a check: every operating point's gmin stepping ends quickly (the 10 Gohm shunt of the note below; in the model bench's oscillator deck 215 iterations instead of 1414 for each of its 45 runs), the ring bench reads each mid-range frequency over 8 cycles and sizes each end run from its own band's nearest point (57 cycles, from about 65 and up to 93), the temperature ramp takes 10 us instead of 20, and the transistor loop stops at 0.7 us. Counted from the decks and the run folders, the ring bench's time steps fell from about 61,000 to 54,000 a corner (53,638 to 55,622 in the 8-core run), with as many operating points as runs. Wall times on this machine did not show the same cut, because the machine's own speed moved by about a factor of two during the day: the ring bench at tt took 15 minutes of wall time with a core to itself at 15:20 and 30 minutes in the 8-core CI run at 17:50, and two identical ngspice runs of the same deck took 25 to 36 s of CPU at different times. The two-core run was started four times and finished none. The first three shared cores 0 and 1 with earlier runs whose simulations outlived their stop (stopping `.ci/run` left its `signoff run` processes, which went on starting benches), and in one of them the divide-by-2's bench ran out of its 10 minutes (note below). The fourth, alone on those cores, was stopped after 48 minutes, when the ring benches at tt and ss had 40 of their 56 runs each, so that it could not have ended within the session, and the 8-core run was made instead. The two-core time of this revision is therefore not measured, and the miss stays open: the 8-core run's 378.0 core-minutes would need at least 189 minutes on two of that evening's cores. The next cuts, in order of size: run the configurations one after another where the machine has few cores, and let the model and loop benches' two simulations and the temperature bench's two holds follow the cores they are given; aim the filter fault at a row that the model bench judges at one corner; and measure the two-core time on a quiet machine, reading the CPU time of each bench rather than the wall time alone.
 
-The CPU time of each bench was then read on a quiet machine, each bench alone at tt with a core or two of its own under `/usr/bin/time` (`signoff sim signoff/pll.toml BENCH --corner tt`, revision ceec57f): ring 1139 s, loop 1215 s (16 minutes of it the transistor run), model 952 s (its oscillator sweep 537 s and the ring's impulse-sensitivity run 190 s), flow 955 s, temperature 722 s, duty 607 s for its 20 samples, prescaler_alone 309 s, tempset 215 s for its four temperatures, logic 147 s, tspc2_alone 95 s and outbuf_alone 87 s. Over the corners, and with the filter fault's three model runs, that is about 280 core-minutes, or 140 minutes on two cores. Every time step of the oscillator costs about 20 ms of CPU (the extracted ring alone holds 153 transistor fingers, each a device of its own, and its loads about 150 more devices), so the cuts went at the number of time steps and runs. In revision b3e0c26 the model and loop benches take 35 points a ring cycle instead of 50: band 0 at 0.45 V and tt then reads 0.25 % below a run of 100 points, against 0.12 % with 50, and the transistor loop's figures moved by at most 3.0 ps of final phase, 0.9 ps of drift and 0.6 dB of spur. With 25 points they moved far more (23.8 ps of final phase instead of 12.3 at tt, a spur of -85.7 dBc instead of -51.4 at ss), so 35 is the coarsest step used. The parameter sets were fitted again from the bench as it now runs (`make fit`). The ring bench takes 35 points a cycle in its mid runs and 20 in its end runs, which only count edges (0.7 % low in frequency). The filter fault became R_Z's decimal slip, a tenth of its resistance, which the jitter row catches at ss alone (16.1 ps against 12 in a single model run at ss), so the fault runs the model bench once instead of three times. The drawn cells' configurations run one after another beside the PLL's, each with the cores that the job is given, so that on two cores no cell bench shares them with nine others. Alone at tt, the loop bench took 977 s of CPU with 35 points, against 1215 s, and the ring bench 893 s, against 1139 s, beside other runs. The 8-core clean-clone run of revision b3e0c26 took 3030 s and 280.3 core-minutes, against 4432 s and 378.0 for revision 1d2f01b. Its spec check met every row that it met before, and its faults check failed on the stale-set fault, whose patch no longer applied (note below). The two-core clean-clone run of revision 2a2d00a, alone on cores 0 and 1 of a quiet machine, exited 0 after 7064 s of `make test` (1:57:45 for the whole `.ci/run`) and 229.2 core-minutes, with the same figures as the 8-core run and its four faults caught. That is within CI's limit of 120 minutes by 2 minutes, with no margin for a slower machine, and over 90 minutes, so the miss stays open. The next cuts, with their CPU at tt alone: the flow's 955 s, of which the global route's repair pass over 2373 nets that repaired nothing took 200 s and the detailed router's pin access 212 s and four passes from 1054 violations about 400 s; the temperature bench's 722 s, where the model spends about 1.3 s of CPU for each microsecond of the ramp against 0.5 s before it; the ring's impulse-sensitivity run, 190 s at each corner of the model bench (two copies of the oscillator with its loads at 100 points a cycle); the 8 s in which ngspice reads the kit's models for each of about 120 decks; and the prescaler's sweep, whose two long runs near its top hold about half of its 309 s.
+The CPU time of each bench was then read on a quiet machine, each bench alone at tt with a core or two of its own under `/usr/bin/time` (`signoff sim signoff/pll.toml BENCH --corner tt`, revision ceec57f): ring 1139 s, loop 1215 s (16 minutes of it the transistor run), model 952 s (its oscillator sweep 537 s and the ring's impulse-sensitivity run 190 s), flow 955 s, temperature 722 s, duty 607 s for its 20 samples, prescaler_alone 309 s, tempset 215 s for its four temperatures, logic 147 s, tspc2_alone 95 s and outbuf_alone 87 s. Over the corners, and with the filter fault's three model runs, that is about 280 core-minutes, or 140 minutes on two cores. Every time step of the oscillator costs about 20 ms of CPU (the extracted ring alone holds 153 transistor fingers, each a device of its own, and its loads about 150 more devices), so the cuts went at the number of time steps and runs. In revision b3e0c26 the model and loop benches take 35 points a ring cycle instead of 50: band 0 at 0.45 V and tt then reads 0.25 % below a run of 100 points, against 0.12 % with 50, and the transistor loop's figures moved by at most 3.0 ps of final phase, 0.9 ps of drift and 0.6 dB of spur. With 25 points they moved far more (23.8 ps of final phase instead of 12.3 at tt, a spur of -85.7 dBc instead of -51.4 at ss), so 35 is the coarsest step used. The parameter sets were fitted again from the bench as it now runs (`make fit`). The ring bench takes 35 points a cycle in its mid runs and 20 in its end runs, which only count edges (0.7 % low in frequency). The filter fault became R_Z's decimal slip, a tenth of its resistance, which the jitter row catches at ss alone (16.1 ps against 12 in a single model run at ss), so the fault runs the model bench once instead of three times. The drawn cells' configurations run one after another beside the PLL's, each with the cores that the job is given, so that on two cores no cell bench shares them with nine others. At tt, each on cores of its own but beside other runs, the loop bench took 977 s of CPU with 35 points, against 1215 s, and the ring bench 893 s, against 1139 s. The 8-core clean-clone run of revision b3e0c26 took 3030 s and 280.3 core-minutes, against 4432 s and 378.0 for revision 1d2f01b. Its spec check met every row that it met before, and its faults check failed on the stale-set fault, whose patch no longer applied (note below). The two-core clean-clone run of revision 2a2d00a, alone on cores 0 and 1 of a quiet machine, exited 0 after 7064 s of `make test` (1:57:45 for the whole `.ci/run`) and 229.2 core-minutes, with the same figures as the 8-core run and its four faults caught. That is within CI's limit of 120 minutes by 2 minutes, with no margin for a slower machine, and over 90 minutes, so the miss stays open. The next cuts, with their CPU at tt alone: the flow's 955 s, of which the global route's repair pass over 2373 nets that repaired nothing took 200 s and the detailed router's pin access 212 s and four passes from 1054 violations about 400 s; the temperature bench's 722 s, where the model spends about 1.3 s of CPU for each microsecond of the ramp against 0.5 s before it; the ring's impulse-sensitivity run, 190 s at each corner of the model bench (two copies of the oscillator with its loads at 100 points a cycle); the 8 s in which ngspice reads the kit's models for each of about 120 decks; and the prescaler's sweep, whose two long runs near its top hold about half of its 309 s.
 
 ## Operating points found by slow gmin stepping
 
