@@ -286,6 +286,10 @@ The first `make crossings` on the four drawn cells ran five jobs beside the temp
 
 The 8-core run of revision b3e0c26 ended SIGNOFF FAIL on the PLL's faults check: `make fit` had rewritten `model/params/tt_hot.txt`, and the patch of the stale-set fault, whose hunk holds that file's band tables, no longer applied. The check failed rather than passing. Revision 2a2d00a makes the patch again from the refitted set, with its band tables replaced by those of `tt.txt` as before. Applied by hand to a copy, it fails `temperature_sets_tt` with 3.44 % at 125 C (`signoff sim signoff/pll.toml tempset --corner tt --at temp=125`). The Makefile's `fit` target now says that a refit needs this patch made again.
 
+## Fit drift left by the refit
+
+Right after `make fit` on the bench of revision b3e0c26, the CI runs' fresh fits differed from the new sets by 0.155, 0.113 and 0.104 % (tt, ss, ff), against about 0.03 % before, always at Vctrl = 0 V (band 7 at tt and ss, band 5 at ff). The bench sizes each run's window from the committed set, so the refit's runs, windowed from the old sets, and the CI runs, windowed from the new ones, settled over slightly different spans at 0 V, where the ring is slowest. The row allows 1 %, so nothing was changed. A second `make fit` would bring the sets and the bench together again.
+
 # Where the circuits moved the plan
 
 | Plan figure | Circuit | Reason and action |
