@@ -11,4 +11,6 @@ report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 report_checks -path_delay max -format end -group_path_count 3
 report_checks -path_delay min -format end -group_path_count 3
+# the logic's power at the constraints' clock rates and the tool's default activity, for the datasheet; no row reads it
+report_power -digits 4
 write_sdc -no_timestamp $::env(CORNER_SDC)
