@@ -160,7 +160,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
    * - RV-9
      - The ``loop`` bench repeated the ``model`` bench's block measurement (about 10 minutes a corner) before its 21-minute transistor run, and the faults rerun the ``model`` bench at every corner, so CI took 47 minutes on 8 cores.
      - medium
-     - The ``loop`` bench runs every band at vmid, searches on those counts and measures only the picked band over the Vctrl grid (331 s of CPU for its blocks at tt against 1203 s, on a loaded machine), and its transistor run stops at 0.8 us. The duty bench runs at 100 points a cycle instead of 200. The configurations are signed off side by side. The README names the longest runs at each corner: on 8 cores the spec check of revision 684a4b2 ended with the loop bench at ff and the flow (53 minutes), and that of revision 1d2f01b with the flow and the loop bench at ff (44 minutes), and the filter fault sets the faults' 25 to 27. Revision 1d2f01b lets every operating point's gmin stepping end in a few hundred iterations (a 10 Gohm node shunt), sizes the ring bench's windows from each band's own points, ramps the temperature hold over 10 us and stops the transistor loop at 0.7 us. Revision b3e0c26 runs the model and loop benches at 35 points a ring cycle and the ring bench at 35 and 20, aims the filter fault at the jitter row at ss (one model run instead of three) and runs the drawn cells' configurations one after another beside the PLL's: 8 cores 3030 s and 280.3 core-minutes, its spec check ending with the flow (37.5 minutes) and the loop bench at ff (36.4). The two-core run of revision 2a2d00a took 7064 s and 229.2 core-minutes, within 120 minutes by 2. Open: the two-core time, over 90 minutes and with no margin on 120 (design failures list the next cuts).
+     - The ``loop`` bench runs every band at vmid, searches on those counts and measures only the picked band over the Vctrl grid (331 s of CPU for its blocks at tt against 1203 s, on a loaded machine), and its transistor run stops at 0.8 us. The duty bench runs at 100 points a cycle instead of 200. The configurations are signed off side by side. The README names the longest runs at each corner: on 8 cores the spec check of revision 684a4b2 ended with the loop bench at ff and the flow (53 minutes), and that of revision 1d2f01b with the flow and the loop bench at ff (44 minutes), and the filter fault sets the faults' 25 to 27. Revision 1d2f01b lets every operating point's gmin stepping end in a few hundred iterations (a 10 Gohm node shunt), sizes the ring bench's windows from each band's own points, ramps the temperature hold over 10 us and stops the transistor loop at 0.7 us. Revision b3e0c26 runs the model and loop benches at 35 points a ring cycle and the ring bench at 35 and 20, aims the filter fault at the jitter row at ss (one model run instead of three) and runs the drawn cells' configurations one after another beside the PLL's: 8 cores 3030 s and 280.3 core-minutes, its spec check ending with the flow (37.5 minutes) and the loop bench at ff (36.4). The two-core run of revision 2a2d00a took 7064 s and 229.2 core-minutes, within 120 minutes by 2. Revisions f433406 to e277e7c cut the ring bench's Kv runs, the duty bench's step, the model bench's divide runs, the impulse-sensitivity kicks, the dividers' sweeps, the temperature model's work and the flow's routing time (8 cores: 2416 s and 214.7 core-minutes for revision e277e7c). On the project's faster machine of 22 December 2026 the 8-core run of revision 06aef57 took 910 s and 78.4 core-minutes, its spec check ending with the loop bench at ff and the flow, and the two-core run of revision bb7f30c 2299 s, under 90 minutes.
      - The CI times in the README.
    * - RV-10
      - The ring bench states lighter wires on the bias nets (10, 10, 5 and 10 fF) than ``circuits/pll.spice`` (15, 15, 20 and 30 fF), so the range rows and the loop run on different netlists.

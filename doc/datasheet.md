@@ -2,7 +2,7 @@
 
 The PLL multiplies a 75 MHz reference by N = 8, 10, 12, 14 or 16 and forwards a 600 to 1200 MHz clock. It is a type-II charge-pump loop with a three-stage current-starved ring on SKY130 at 1.8 V, brought up from reset by its own control logic. The pump current is an eighth of the ring's tuning current, taken by a mirror from the V-to-I converter, so that I_CP·K_v/N follows neither N nor Vctrl, and the unity-gain frequency depends mainly on the ratio R_Z/R_v of two resistors of one kind. An eight-band capacitor bank sets the range, and a monitor that counts the prescaled output picks the band at start-up and lets the chip test its own clock.
 
-Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. The ring, the divide-by-2, the monitor prescaler and the output buffer are drawn, and every transistor run of the PLL simulates their extracted netlists (Magic, capacitance only) with the schematics of the other blocks and the estimated wires of the shared levels. The model is fitted to those same netlists. Unless stated otherwise, the figures come from the clean-clone runs of `.ci/run` on 8 cores of revision b3e0c26 and on 2 cores of revision 2a2d00a, which gave the same figures and ran `signoff run` on `signoff/pll.toml` and on the four drawn cells' configurations (named under Status), and each table names the bench that printed its figures. The drawn cells' own figures and the layout figures are also those of the run of revision 1d2f01b, whose cells and cell benches these revisions keep.
+Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. The ring, the divide-by-2, the monitor prescaler and the output buffer are drawn, and every transistor run of the PLL simulates their extracted netlists (Magic, capacitance only) with the schematics of the other blocks and the estimated wires of the shared levels. The model is fitted to those same netlists. Unless stated otherwise, the figures come from the clean-clone runs of `.ci/run` on 8 cores of revision 06aef57 and on 2 cores of revision bb7f30c, which gave the same figures and ran `signoff run` on `signoff/pll.toml` and on the four drawn cells' configurations (named under Status), and each table names the bench that printed its figures. The drawn cells' own figures are also those of the run of revision 1d2f01b, whose cells these revisions keep.
 
 ## Pins
 
@@ -108,9 +108,9 @@ The divide-by-2, the monitor prescaler and the output buffer are drawn too, each
 | `prescaler` | 623.2 um² | 88.9 fF | clean in KLayout and Magic; LVS match | `prescaler_top`: divides by 16 up to 3250 / 2600 / 4150 MHz, limit 1800 |
 | `outbuf` | 162.6 um² | 39.3 fF | clean in KLayout and Magic; LVS match | `outbuf_edge`: slower 20 to 80 % edge 90.5 / 108.4 / 75.3 ps into 0.5 pF at 1200 MHz, limit 200 |
 
-Each figure comes from the cell's own configuration (`signoff/tspc2.toml`, `signoff/prescaler.toml`, `signoff/outbuf.toml`) in the clean-clone CI run of revision 1d2f01b (the same frequencies and edges as the run of revision 7ec9778, where these cells were first drawn). The `tspc2_alone` and `prescaler_alone` benches drive the `ring_loads` level (output buffer, feedback divider and prescaler with their wires, as the PLL has them) from an inverter of the ring's output size, and step the frequency up from 1.2 GHz until a run fails; the divide-by-2's output is the divider's net `half`, and the prescaler's is `mon`. Before the shared level, the prescaler's bench stood 40 fF in for the divider's counter. The `outbuf_alone` bench also prints the rise and fall times and the duty cycle at `clk_out`. Its driver's edges are uneven, so the bench first trims the high time of the driver's source in two runs until the buffer's input, measured over five cycles, runs at 50 %.
+Each figure comes from the cell's own configuration (`signoff/tspc2.toml`, `signoff/prescaler.toml`, `signoff/outbuf.toml`) in the clean-clone CI run of revision 1d2f01b (the same frequencies and edges as the run of revision 7ec9778, where these cells were first drawn), and the runs of revisions 06aef57 and bb7f30c gave the same areas, frequencies and edges with the shorter sweeps described next. The `tspc2_alone` and `prescaler_alone` benches drive the `ring_loads` level (output buffer, feedback divider and prescaler with their wires, as the PLL has them) from an inverter of the ring's output size. Each sweep steps up from 1.2 GHz in steps of 400 MHz, in short runs (21 input periods for the divide-by-2, 49 for the prescaler) that each judge at least one output period as the row does, to the first failure or to the sweep's top of 4.8 GHz; a bisection on the 50 MHz grid then finds the last frequency below that failure at which a short run passes, and that run goes on to the full length (51 and 291 input periods, 17 judged output periods), which must pass too, or the sweep steps down in full runs. The divide-by-2's output is the divider's net `half`, and the prescaler's is `mon`. Before the shared level, the prescaler's bench stood 40 fF in for the divider's counter. The `outbuf_alone` bench also prints the rise and fall times and the duty cycle at `clk_out`. Its driver's edges are uneven, so the bench first trims the high time of the driver's source until the buffer's input, measured over five cycles, runs at 50 % within 0.01 %: the first run stops at 8 ns, once those five cycles are measured, and a whole run that needs no further trim is the one measured (at most four runs, or the bench fails).
 
-| `outbuf_alone` (extracted) | tt | ss | ff |
+| `outbuf_alone` (extracted; runs of revisions 1d2f01b and 06aef57) | tt | ss | ff |
 |---|---|---|---|
 | rise, 20 to 80 % (ps) | 90.5 | 108.4 | 75.3 |
 | fall, 20 to 80 % (ps) | 78.8 | 106.5 | 62.3 |
@@ -121,20 +121,20 @@ For a 50 % input the buffer adds 1.0 % (tt), 3.4 % (ss) and -0.3 % (ff) to the d
 
 ## Logic implementation
 
-The `flow` bench (`flow/run.sh`) takes `rtl/` through the kit's stock OpenROAD flow on sky130hd, from synthesis to detailed routing and extraction, with the slow and the fast Liberty in the flow's repair (ss at -40 C and ff at -40 C). Each corner is then timed in an OpenROAD session of its own on the routed database, the flow's parasitics and `flow/constraints.sdc` with the clock tree built and a 5 % on-chip derate. The constraints run the reference at 75 MHz, fb at 350 MHz and the prescaled clock at 175 MHz, the rates they reach while unlocked, and bound each crossing into its synchroniser's first stage. The slow figures are the worse of ss at 100 C and at -40 C, both at 1.60 V, and the fast ones come from ff at -40 C and 1.95 V.
+The `flow` bench (`flow/run.sh`) takes `rtl/` through the kit's stock OpenROAD flow on sky130hd, from synthesis to detailed routing and extraction, with the slow and the fast Liberty in the flow's repair (ss at -40 C and ff at -40 C). The core is 25 % full with a free site on each side of a cell, the global router takes a fifth of met1's horizontal capacity off for the rails and pin vias, the detailed router reuses the access points that global routing stored, and antennas are repaired after routing by the flow's own commands (`flow/post_route.tcl`), with the access points found again for any diode added. OpenROAD runs on jemalloc where the machine has it. Each corner is then timed in an OpenROAD session of its own on the routed database, the flow's parasitics and `flow/constraints.sdc` with the clock tree built and a 5 % on-chip derate. The constraints run the reference at 75 MHz, fb at 350 MHz and the prescaled clock at 175 MHz, the rates they reach while unlocked, and bound each crossing into its synchroniser's first stage. The slow figures are the worse of ss at 100 C and at -40 C, both at 1.60 V, and the fast ones come from ff at -40 C and 1.95 V.
 
 | Figure | Value | Where |
 |---|---|---|
 | route violations (detailed-route DRC and antenna) | 0 | route log |
-| setup slack, slow | +0.36 ns | ss at -40 C (+0.63 ns at 100 C) |
-| hold slack, slow | +0.075 ns | ss at -40 C (+0.185 ns at 100 C) |
-| setup slack, fast | +2.04 ns | ff at -40 C |
-| hold slack, fast | +0.081 ns | ff at -40 C |
-| standard cells | 2354, of which 356 flip-flops, and 1070 tap cells | flow report |
-| cell area | 24537 um², 30 % of the core | flow report |
-| logic power | 3.5 mW (slow), 5.2 mW (fast, 1.95 V) | the flow's estimate at its default activity and the constraint clock rates |
+| setup slack, slow | +0.30 ns | ss at -40 C (+0.53 ns at 100 C) |
+| hold slack, slow | +0.072 ns | ss at -40 C (+0.185 ns at 100 C) |
+| setup slack, fast | +2.05 ns | ff at -40 C |
+| hold slack, fast | +0.082 ns | ff at -40 C |
+| standard cells | 2351, of which 356 flip-flops, 1657 other logic cells, 104 inverters, 153 repair buffers and 81 clock buffers and inverters, besides 1070 tap cells | the flow's `6_report.json` |
+| cell area | 24497 um² with the tap cells, 30 % of the 81979 um² that all cells cover with the fill cells | the flow's `6_report.json` |
+| logic power | 3.51 mW (ss, 100 C), 3.39 mW (ss, -40 C), 5.16 mW (ff, -40 C, 1.95 V) | OpenSTA's `report_power` in each corner's timing session, at its default activity and the constraints' clock rates |
 
-The figures come from the `flow` bench of the CI run named at the top, after the band search's rule gained its comparison with a fifth of the target. The flow's power estimate assumes fb at 350 MHz and the prescaled clock at 175 MHz, where in lock at 1200 MHz both run at 75 MHz, so it bounds the logic's share from above. The power row judges the analog macro on transistors (10.30 mW at tt). The logic's power was not simulated. With the flow's fast-corner estimate the macro and the logic together reach 15.5 mW, over the row's 15 mW, but that estimate runs fb and the prescaled clock at their unlocked rates, twice to four times their rates in lock. With the slow corner's estimate they reach 13.8 mW.
+The figures come from the `flow` bench of the 8-core CI run named at the top (the 2-core run of revision bb7f30c gave the same slacks and had no power report yet). The cell counts and area are read from the flow's own report of that run, which the bench does not parse. The power estimate assumes fb at 350 MHz and the prescaled clock at 175 MHz, where in lock at 1200 MHz both run at 75 MHz, so it bounds the logic's share from above. The power row judges the analog macro on transistors (10.31 mW at tt). The logic's power was not simulated. With the fast corner's estimate the macro and the logic together reach 15.5 mW, over the row's 15 mW, but that estimate runs fb and the prescaled clock at their unlocked rates, twice to four times their rates in lock. With the slow corner's estimate they reach 13.8 mW.
 
 The logic bench also synthesises the logic with Yosys, maps it to sky130hd cells with the tt Liberty and runs the register and reset case of its testbench on that netlist with the kit's cell models, so that a synthesis which changes the behaviour at reset fails the `reset_unknowns` row.
 
@@ -149,10 +149,10 @@ The table holds every row of the specification, the project's own rows and the r
 | band_overlap | ≥ 10 | % | 51.8737 | 49.2922 | 57.8457 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
 | loop_bw | ≥ 2.5 and ≤ 6 | MHz | 4.85639 | 4.80105 | 5.12575 | model | model fitted to the extracted cells and the schematics | met |
 | peaking | ≤ 2 | dB | 1.15613 | 1.08773 | 1.30588 | model | model fitted to the extracted cells and the schematics | met |
-| jitter | ≤ 12 | ps |  | 5.83916 |  | model | estimate from the extracted cells and the schematics | met |
-| jitter_stretch | ≤ 9 | ps |  | 5.83916 |  | model | estimate from the extracted cells and the schematics | met (stretch) |
+| jitter | ≤ 12 | ps |  | 5.82665 |  | model | estimate from the extracted cells and the schematics | met |
+| jitter_stretch | ≤ 9 | ps |  | 5.82665 |  | model | estimate from the extracted cells and the schematics | met (stretch) |
 | lock_time | ≤ 16 | us | 8.22 | 8.22 | 8.22 | model | model fitted to the extracted cells and the schematics | met |
-| settling_formula | ≥ 0.5 and ≤ 2 |  | 1.42547 | 1.61608 | 1.34255 | model | model fitted to the extracted cells and the schematics | met |
+| settling_formula | ≥ 0.5 and ≤ 2 |  | 1.42547 | 1.61586 | 1.34256 | model | model fitted to the extracted cells and the schematics | met |
 | lock_typical | ≤ 300 | ps | 12.3296 |  |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
 | lock_corners | ≤ 300 | ps | 12.3296 | 26.2155 | 28.7269 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
 | lock_settled | ≤ 50 | ps | 5.15156 | 18.4616 | 3.70885 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
@@ -160,20 +160,22 @@ The table holds every row of the specification, the project's own rows and the r
 | model_agreement | ≤ 20 | % | 2.80862 | 8.00503 | 4.07235 | loop | model and transistors with the extracted cells | met |
 | ref_spur | ≤ -35 | dBc |  | -51.37 |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
 | power | ≤ 15 | mW | 10.3148 |  |  | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
-| duty_cycle | ≥ 48 and ≤ 52 | % | 48.4755 to 51.7693 (20 samples) |  |  | duty | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, mismatch samples | met (stretch) |
+| duty_cycle | ≥ 48 and ≤ 52 | % | 48.4623 to 51.7536 (20 samples) |  |  | duty | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, mismatch samples | met (stretch) |
 | logic_checks | ≤ 0 |  | 0 |  |  | logic | model | met |
 | calibration_fail_case | ≥ 1 |  | 1 |  |  | logic | model | met |
 | monitor_count | ≤ 1 | counts | 0 |  |  | logic | model | met |
 | loss_of_lock | ≤ 2 | us | 0.380644 |  |  | logic | model | met |
 | reset_unknowns | ≤ 0 |  | 0 |  |  | logic | model | met |
 | route_violations | ≤ 0 |  | 0 |  |  | flow | routed logic, stock OpenROAD flow | met |
-| setup_slack_slow | ≥ 0 | ns | 0.3619 |  |  | flow | routed logic, stock OpenROAD flow | met |
-| hold_slack_slow | ≥ 0 | ns | 0.0753 |  |  | flow | routed logic, stock OpenROAD flow | met |
-| setup_slack_fast | ≥ 0 | ns | 2.0423 |  |  | flow | routed logic, stock OpenROAD flow | met |
-| hold_slack_fast | ≥ 0 | ns | 0.0807 |  |  | flow | routed logic, stock OpenROAD flow | met |
+| setup_slack_slow | ≥ 0 | ns | 0.2972 |  |  | flow | routed logic, stock OpenROAD flow | met |
+| hold_slack_slow | ≥ 0 | ns | 0.072 |  |  | flow | routed logic, stock OpenROAD flow | met |
+| setup_slack_fast | ≥ 0 | ns | 2.05 |  |  | flow | routed logic, stock OpenROAD flow | met |
+| hold_slack_fast | ≥ 0 | ns | 0.0819 |  |  | flow | routed logic, stock OpenROAD flow | met |
 | flow_derate | ≥ 5 | % | 5 |  |  | flow | routed logic, stock OpenROAD flow | met |
 | supply_pushing | ≤ 0.1 |  |  |  |  | supply |  | not measured |
 | supply_tone | ≤ 10 | ps |  |  |  | supply_tone |  | not measured |
+| duty_monitor_error | ≤ 0.5 | % |  |  |  | dcm |  | not measured |
+| duty_monitor_mismatch | ≤ 0.5 | % |  |  |  | dcm_mismatch |  | not measured |
 | fb_divides_low | ≥ 1 |  | 1 | 1 | 1 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
 | fb_divides_high | ≥ 1 |  | 1 | 1 | 1 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
 | monitor_locked | ≥ 15 and ≤ 17 |  | 16 | 16 | 16 | loop | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | met |
@@ -229,15 +231,17 @@ Integrated from 100 kHz to 37.5 MHz at 1200 MHz, N = 16, in the band the search 
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| ring | 1.69 | 2.08 | 1.55 |
+| ring | 1.67 | 2.04 | 1.55 |
 | V-to-I | 4.38 | 5.27 | 4.09 |
 | bias | 0.18 | 0.23 | 0.17 |
 | pump | 0.80 | 1.02 | 0.68 |
 | R_Z | 0.76 | 0.95 | 0.68 |
 | PFD and dividers | 0.06 | 0.07 | 0.06 |
-| total | 4.83 | 5.84 | 4.48 |
+| total | 4.82 | 5.83 | 4.48 |
 
 The V-to-I's ring bias dominates. Its reference devices set the current of every starving device of the ring together, so their flicker noise is not averaged the way the ring's own is. On the extracted ring the search picks band 0 at ss with the lock point at 0.92 V. The schematic with estimated wire loads locked at 0.65 V there and gave 9.20 ps in all, 8.32 ps of it from the V-to-I. The plot `doc/phase_noise.png` shows the phase noise by source at ss.
+
+The ring's own share comes from its impulse sensitivity, read by 20 charge kicks of 2 fC spread over the cycle in steps of the golden fraction of a period, each against an unkicked copy of the oscillator on the same time grid. Until revision 709c39b the run held 24 kicks, which read the ring's share at tt 1.5 % higher and the total 0.2 % higher (single model runs at tt), for 15 % more time steps. The committed parameter sets keep the ring's per-cycle jitter read with 24 kicks. The logic and temperature benches' oscillator model adds that jitter to each edge, and no row compares it with a fresh fit.
 
 ### Logic (`logic` bench, model)
 
@@ -311,55 +315,108 @@ Every block holds what its design needs at every crossing, and fb divides by 16 
 | `doc/ring_layout.png` | the drawn ring | `layout/ring.py`, drawn by `doc/layout_plot.py` |
 | `doc/tspc2_layout.png`, `doc/prescaler_layout.png`, `doc/outbuf_layout.png` | the drawn divide-by-2, prescaler and output buffer | `layout/tspc2.py`, `layout/prescaler.py`, `layout/outbuf.py`, drawn by `doc/layout_plot.py` |
 
-`doc/plots.py` draws the first four from the run folders of a `signoff run` (`make plots RUN=...`), which also redraws every layout. The first four committed plots come from the 8-core clean-clone CI run of revision b3e0c26 (`make plots RUN=...` pointed at its run folders). The layout plots come from the scripts of that revision, unchanged since revision 684a4b2.
+`doc/plots.py` draws the first four from the run folders of a `signoff run` (`make plots RUN=...`), which also redraws every layout. The first four committed plots come from the 8-core clean-clone CI run of revision 06aef57 (`make plots RUN=...` pointed at its run folders); redrawn from that run, the lock plots came out byte for byte as those of revision b3e0c26. The layout plots come from the scripts of revision 06aef57, unchanged since revision 684a4b2.
 
 ## Status
 
-The clean-clone run of `.ci/run` of revision 2a2d00a on 2 cores (`taskset -c 0,1`) ran `signoff run` on the PLL's configuration beside the four drawn cells' configurations, which ran one after another, after `make layout` and the unit tests (374 passed), and exited 0 after 7064 s of `make test`. The PLL's configuration ended SIGNOFF OPEN: its spec check met 37 of its 39 rows at every corner, the two rows left are `supply_pushing` and `supply_tone`, on the pending list as not built yet, and its four faults were caught. The four drawn cells' configurations ended SIGNOFF PASS. The 8-core run of revision b3e0c26 gave the same figures for every row, and ended SIGNOFF FAIL on its faults check alone, where the stale-set fault's patch no longer applied to the refitted set (design failures; revision 2a2d00a makes that patch again and changes nothing else that runs). `signoff run --release` was not run on these revisions: it would fail on the two open supply rows, and it repeats the whole run. The last release run, of revision a04bbde with the ring alone drawn and no supply rows in the specification yet, ended SIGNOFF PASS for both configurations of that time. The lines of the two-core run, without the notes that give each row's corner reason, were these.
+The clean-clone run of `.ci/run` of revision 06aef57 on 8 cores ran `signoff run` on the PLL's configuration beside the four drawn cells' configurations, which ran one after another, after `make layout` and the unit tests (378 passed), and exited 0 after 910 s of `make test`. The PLL's configuration ended SIGNOFF OPEN: its spec check met 37 of its 41 rows at every corner, the four rows left are `supply_pushing`, `supply_tone`, `duty_monitor_error` and `duty_monitor_mismatch`, on the pending list as not built yet, and its four faults were caught. The four drawn cells' configurations ended SIGNOFF PASS. The two-core run of revision bb7f30c (`taskset -c 0,1`, 2299 s) gave the same figures for every row and the same verdicts; it ran beside no `../shared/lock`, so its lock checks were not applicable there. The lines of the 8-core run, without the notes that give each row's corner reason, were these.
 
 ```
 signoff 1.6c: pll (models, sky130); logs in build/signoff/pll
+N/A   reference    no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
 N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
+N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
 N/A   logic        no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
 PASS  lock         2 of 2 items passed, 0 s
-N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
-N/A   reference    no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
-OPEN  spec         37 of 39 items passed, 6009 s
+OPEN  spec         37 of 41 items passed, 650 s
         fail supply_pushing: there is no [[bench]] named supply yet [open: not built yet: the supply bench (ring pushing from 1.71 to 1.89 V at the N = 16 lock point) comes with the oscillator's regulator]
         fail supply_tone: there is no [[bench]] named supply_tone yet [open: not built yet: the supply-tone bench (10 mV at 10 MHz on the supply, locked at 1200 MHz) comes with the oscillator's regulator]
-PASS  faults       4 of 4 items passed, 988 s
+        fail duty_monitor_error: there is no [[bench]] named dcm yet [open: not built yet: the duty-cycle monitor of the self-test (slicer, averaging filter, resistor string and comparator) and its dcm bench do not exist]
+        fail duty_monitor_mismatch: there is no [[bench]] named dcm_mismatch yet [open: not built yet: the duty-cycle monitor and its dcm_mismatch bench with 20 fixed-seed samples do not exist]
+PASS  faults       4 of 4 items passed, 230 s
 SIGNOFF OPEN pll (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 signoff 1.6c: ring (analog, sky130); logs in build/signoff/ring
 PASS  lock         2 of 2 items passed, 0 s
-PASS  pex          1 of 1 items passed, 4 s
-PASS  lvs          1 of 1 items passed, 4 s
-PASS  drc          1 of 1 items passed, 15 s
-PASS  spec         2 of 2 items passed, 115 s
-PASS  faults       1 of 1 items passed, 6 s
+PASS  pex          1 of 1 items passed, 1 s
+PASS  lvs          1 of 1 items passed, 1 s
+PASS  drc          1 of 1 items passed, 6 s
+PASS  spec         2 of 2 items passed, 15 s
+PASS  faults       1 of 1 items passed, 2 s
 figures: ring.area_um2=1197.2
 SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals
 signoff 1.6c: tspc2 (analog, sky130); logs in build/signoff/tspc2
 PASS  lock         2 of 2 items passed, 0 s
-PASS  pex          1 of 1 items passed, 2 s
-PASS  lvs          1 of 1 items passed, 2 s
-PASS  drc          1 of 1 items passed, 17 s
-PASS  spec         2 of 2 items passed, 309 s
+PASS  lvs          1 of 1 items passed, 0 s
+PASS  pex          1 of 1 items passed, 0 s
+PASS  drc          1 of 1 items passed, 6 s
+PASS  spec         2 of 2 items passed, 58 s
 figures: tspc2.area_um2=110.37
 SIGNOFF PASS tspc2: 5 passed; not applicable: lef, rebuilt, goals, faults
 signoff 1.6c: prescaler (analog, sky130); logs in build/signoff/prescaler
 PASS  lock         2 of 2 items passed, 0 s
-PASS  pex          1 of 1 items passed, 4 s
-PASS  lvs          1 of 1 items passed, 4 s
-PASS  drc          1 of 1 items passed, 22 s
-PASS  spec         2 of 2 items passed, 1488 s
+PASS  pex          1 of 1 items passed, 1 s
+PASS  lvs          1 of 1 items passed, 1 s
+PASS  drc          1 of 1 items passed, 7 s
+PASS  spec         2 of 2 items passed, 187 s
+figures: prescaler.area_um2=623.21
+SIGNOFF PASS prescaler: 5 passed; not applicable: lef, rebuilt, goals, faults
+signoff 1.6c: outbuf (analog, sky130); logs in build/signoff/outbuf
+PASS  lock         2 of 2 items passed, 0 s
+PASS  pex          1 of 1 items passed, 0 s
+PASS  lvs          1 of 1 items passed, 0 s
+PASS  drc          1 of 1 items passed, 6 s
+PASS  spec         2 of 2 items passed, 42 s
+figures: outbuf.area_um2=162.6
+SIGNOFF PASS outbuf: 5 passed; not applicable: lef, rebuilt, goals, faults
+```
+
+`signoff run --release` ran on each configuration of revision 06aef57 in a clean clone (`make layout`, then one configuration after another with 8 jobs). The release allows nothing open, so the PLL's configuration ended SIGNOFF FAIL on the same four rows, whose benches are not built yet, with every other row met and its four faults caught (the same `values.csv` as the CI run). The ring, the divide-by-2, the prescaler and the output buffer ended SIGNOFF PASS. The release run's lines were these.
+
+```
+signoff 1.6c: pll (models, sky130); logs in build/signoff/pll
+N/A   logic        no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
+N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
+N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
+N/A   reference    no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
+PASS  lock         2 of 2 items passed, 0 s
+FAIL  spec         37 of 41 items passed, 695 s
+        fail supply_pushing: there is no [[bench]] named supply yet [open: not built yet: the supply bench (ring pushing from 1.71 to 1.89 V at the N = 16 lock point) comes with the oscillator's regulator]
+        fail supply_tone: there is no [[bench]] named supply_tone yet [open: not built yet: the supply-tone bench (10 mV at 10 MHz on the supply, locked at 1200 MHz) comes with the oscillator's regulator]
+        fail duty_monitor_error: there is no [[bench]] named dcm yet [open: not built yet: the duty-cycle monitor of the self-test (slicer, averaging filter, resistor string and comparator) and its dcm bench do not exist]
+        fail duty_monitor_mismatch: there is no [[bench]] named dcm_mismatch yet [open: not built yet: the duty-cycle monitor and its dcm_mismatch bench with 20 fixed-seed samples do not exist]
+PASS  faults       4 of 4 items passed, 261 s
+SIGNOFF FAIL pll (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+signoff 1.6c: ring (analog, sky130); logs in build/signoff/ring
+PASS  lock         2 of 2 items passed, 0 s
+PASS  pex          1 of 1 items passed, 1 s
+PASS  lvs          1 of 1 items passed, 1 s
+PASS  drc          1 of 1 items passed, 5 s
+PASS  spec         2 of 2 items passed, 11 s
+PASS  faults       1 of 1 items passed, 3 s
+figures: ring.area_um2=1197.2
+SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals
+signoff 1.6c: tspc2 (analog, sky130); logs in build/signoff/tspc2
+PASS  lock         2 of 2 items passed, 0 s
+PASS  lvs          1 of 1 items passed, 1 s
+PASS  pex          1 of 1 items passed, 1 s
+PASS  drc          1 of 1 items passed, 4 s
+PASS  spec         2 of 2 items passed, 44 s
+figures: tspc2.area_um2=110.37
+SIGNOFF PASS tspc2: 5 passed; not applicable: lef, rebuilt, goals, faults
+signoff 1.6c: prescaler (analog, sky130); logs in build/signoff/prescaler
+PASS  lock         2 of 2 items passed, 0 s
+PASS  pex          1 of 1 items passed, 1 s
+PASS  lvs          1 of 1 items passed, 1 s
+PASS  drc          1 of 1 items passed, 4 s
+PASS  spec         2 of 2 items passed, 113 s
 figures: prescaler.area_um2=623.21
 SIGNOFF PASS prescaler: 5 passed; not applicable: lef, rebuilt, goals, faults
 signoff 1.6c: outbuf (analog, sky130); logs in build/signoff/outbuf
 PASS  lock         2 of 2 items passed, 0 s
 PASS  pex          1 of 1 items passed, 1 s
 PASS  lvs          1 of 1 items passed, 1 s
-PASS  drc          1 of 1 items passed, 13 s
-PASS  spec         2 of 2 items passed, 423 s
+PASS  drc          1 of 1 items passed, 4 s
+PASS  spec         2 of 2 items passed, 30 s
 figures: outbuf.area_um2=162.6
 SIGNOFF PASS outbuf: 5 passed; not applicable: lef, rebuilt, goals, faults
 ```
@@ -376,14 +433,14 @@ note: decks with kit devices that are in no layout: ring_alone (208), tspc2_alon
 note: mismatch was not simulated
 ```
 
-Every row of the specification that has its bench, the four drawn cells' rows and the project's own rows are met at every corner, with the two stretch rows (jitter 5.84 ps at ss, duty cycle 48.48 to 51.77 % over 20 samples). What stands beside that, and why:
+Every row of the specification that has its bench, the four drawn cells' rows and the project's own rows are met at every corner, with the two stretch rows (jitter 5.83 ps at ss, duty cycle 48.46 to 51.75 % over 20 samples). What stands beside that, and why:
 
-- `signoff/pending` holds `supply_pushing` and `supply_tone`, whose benches come with the oscillator's regulator, and the rows of the pump's and the phase detector's flip-flop's configurations, which are not drawn yet.
+- `signoff/pending` holds `supply_pushing` and `supply_tone`, whose benches come with the oscillator's regulator, `duty_monitor_error` and `duty_monitor_mismatch`, whose benches come with the duty-cycle monitor of the self-test, and the rows of the pump's and the phase detector's flip-flop's configurations, which are not drawn yet. No row stands open as out of reach.
 - The ring, the divide-by-2, the monitor prescaler and the output buffer are drawn. The other blocks are simulated as their schematics with estimated wire loads, and the extraction has capacitance only. Each wire between blocks is stated once, in the `tuning`, `ring_loads` and `oscillator` levels or in the PLL netlist, and every bench that runs the oscillator instantiates those levels (review finding RV-10).
 - The drawn cells were not checked against the antenna or density rules, and their configurations run no mismatch. In the PLL's configuration the duty bench is the one mismatch run, at tt, with the drawn cells among its devices.
-- The margins are thinnest on the duty cycle (0.23 % under its upper limit in sample 19; over revision 684a4b2's 49.03 to 51.78 % the span moved with the shared levels, which added the detector's flip-flop and the monitor's wire as loads and put the devices in another order for each fixed-seed sample, and which of the two moved it was not separated), on the slow corner's hold slack (+0.075 ns) and, outside the rows, on the output buffer at ss, which turns a 50 % input into 53.41 %.
+- The margins are thinnest on the duty cycle (0.25 % under its upper limit in sample 19; the span moved from revision 684a4b2's 49.03 to 51.78 % with the shared levels, which added the detector's flip-flop and the monitor's wire as loads and put the devices in another order for each fixed-seed sample, and which of the two moved it was not separated, and by 0.015 % at most with the duty bench's step of 16 ps instead of 8), on the slow corner's hold slack (+0.072 ns) and, outside the rows, on the output buffer at ss, which turns a 50 % input into 53.41 %.
 - The band search keeps the faster band within a fifth over the target, which holds every temperature case of the committed sets at least 137 mV inside the control window through a 10 us ramp (138 mV through the 20 us ramp of revision 684a4b2), and at least 86 mV on tables mixed between the corner sets (`doc/band_rule_mix.py`, model, not a simulation of an intermediate die). A band plan with smaller steps would widen that margin.
 - The reference spur at ss is read from the last 20 cycles of a 0.7 us run in which the loop still moves by 18.5 ps, so -51.4 dBc is an upper bound.
-- The logic's power is the flow's estimate at the unlocked clock rates, not a simulation. With the fast corner's estimate the macro and the logic together would reach 15.5 mW, over the power row's 15 mW, which judges the macro alone.
-- The clean-clone CI run took 51 minutes on 8 cores (revision b3e0c26) and 118 minutes on 2 cores (revision 2a2d00a), within CI's limit of 120 minutes on two cores by 2 minutes, with no margin for a slower machine, and over the 90 minutes beyond which the benches are to be shortened further (README, design failures).
-- A duty-cycle monitor for the self-test is later work, as the specification says.
+- The logic's power is OpenSTA's estimate at the unlocked clock rates, not a simulation. With the fast corner's estimate the macro and the logic together would reach 15.5 mW, over the power row's 15 mW, which judges the macro alone.
+- The clean-clone CI run took 15 minutes on 8 cores (revision 06aef57) and 38 minutes on 2 cores (revision bb7f30c), on the project's machine of 22 December 2026, which runs the same benches about 2.7 times faster than the machine of the earlier runs (README, design failures).
+- A duty-cycle monitor for the self-test is later work, as the specification says; its two rows are locked and pending.
