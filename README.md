@@ -76,7 +76,7 @@ CI time of `.ci/run` on a clean clone, with CI=true and an empty HOME, each run 
 | 06aef57 | 8 | 910 s (15 minutes) | 78.4 core-minutes | 650 s and 230 s | PLL SIGNOFF OPEN (37 of 41 rows met, the four others not built yet and pending, 4 of 4 faults caught); ring, divide-by-2, prescaler and output buffer SIGNOFF PASS |
 | bb7f30c | 2 (`taskset -c 0,1`) | 2299 s (38 minutes) | 74.8 core-minutes | 1996 s and 271 s | the same verdicts and figures |
 
-Of what runs, revision 06aef57 differs from bb7f30c only in the flow bench's power report in each corner's timing session, which no row reads. The earlier runs were made on a machine about 2.7 times slower for the same benches (revision e277e7c took 2416 s and 214.7 core-minutes on 8 cores there); their times and the cuts that they led to are in the design failures. The longest runs of the PLL's spec check at each corner, in the 8-core run of revision 06aef57, whose nine long runs share eight slots:
+Of what runs, revision 06aef57 differs from bb7f30c only in the flow bench's power report in each corner's timing session, which no row reads. The earlier runs were made on a machine about 2.7 times slower for the same benches (revision e277e7c took 2416 s and 214.7 core-minutes on 8 cores there). Their times and the cuts that they led to are in the design failures. The longest runs of the PLL's spec check at each corner, in the 8-core run of revision 06aef57, whose nine long runs share eight slots:
 
 | Corner | Longest runs (minutes of wall time) |
 |---|---|
@@ -91,11 +91,11 @@ The spec check ends with the loop bench at ff (10.8 minutes) and the flow (10.5)
 
 | Command | What it does |
 |---|---|
-| `make` | runs the `loop`, `model`, `flow`, `ring`, `logic`, `temperature`, `tempset` and `duty` benches at tt in one `signoff sim` call on every core (`JOBS=N` sets the count), then writes the tt results table; 392 s of wall time on 8 cores from a fresh clone of revision 06aef57, making `.venv` included |
+| `make` | runs the `loop`, `model`, `flow`, `ring`, `logic`, `temperature`, `tempset` and `duty` benches at tt in one `signoff sim` call on every core (`JOBS=N` sets the count), then writes the tt results table (392 s of wall time on 8 cores from a fresh clone of revision 06aef57, making `.venv` included) |
 | `make layout` | writes the GDS of the drawn cells (`ring`, `tspc2`, `prescaler`, `outbuf`) into `build/layout/` from their scripts in `layout/` |
 | `make test` | draws the cells, runs the unit tests of the measurement scripts and models, then `signoff run` on every configuration in `signoff/` (`pll.toml` for the PLL beside the drawn cells' configurations, which run one after another, each with the cores that `nproc` gives the job), and fails on SIGNOFF FAIL or ERROR |
 | `make fit` | regenerates the committed parameter sets in `model/params/` from model-bench runs at tt, ss and ff and at -40 and 125 C; run it after any circuit change, because the `fit_current` row and the temperature-set rows fail on a stale set, and make the stale-set fault's patch again from the new 125 C set |
-| `make crossings` | runs each block's shortest bench at the crossing corners of `crossings/crossings.toml`, outside CI, on every core (`JOBS=N`); on the earlier, slower machine 40 minutes with 3 jobs on 3 cores beside other runs |
+| `make crossings` | runs each block's shortest bench at the crossing corners of `crossings/crossings.toml`, outside CI, on every core (`JOBS=N`), in 40 minutes with 3 jobs on 3 cores of the earlier, slower machine beside other runs |
 | `make plots` | draws the plots in `doc/` and prints the jitter by source from the run folders of the last `signoff run` (or of `RUN=...`), and draws each layout |
 | `make distclean` | removes `build/` and `.venv/` |
 

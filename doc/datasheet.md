@@ -108,7 +108,7 @@ The divide-by-2, the monitor prescaler and the output buffer are drawn too, each
 | `prescaler` | 623.2 um² | 88.9 fF | clean in KLayout and Magic; LVS match | `prescaler_top`: divides by 16 up to 3250 / 2600 / 4150 MHz, limit 1800 |
 | `outbuf` | 162.6 um² | 39.3 fF | clean in KLayout and Magic; LVS match | `outbuf_edge`: slower 20 to 80 % edge 90.5 / 108.4 / 75.3 ps into 0.5 pF at 1200 MHz, limit 200 |
 
-Each figure comes from the cell's own configuration (`signoff/tspc2.toml`, `signoff/prescaler.toml`, `signoff/outbuf.toml`) in the clean-clone CI run of revision 1d2f01b (the same frequencies and edges as the run of revision 7ec9778, where these cells were first drawn), and the runs of revisions 06aef57 and bb7f30c gave the same areas, frequencies and edges with the shorter sweeps described next. The `tspc2_alone` and `prescaler_alone` benches drive the `ring_loads` level (output buffer, feedback divider and prescaler with their wires, as the PLL has them) from an inverter of the ring's output size. Each sweep steps up from 1.2 GHz in steps of 400 MHz, in short runs (21 input periods for the divide-by-2, 49 for the prescaler) that each judge at least one output period as the row does, to the first failure or to the sweep's top of 4.8 GHz; a bisection on the 50 MHz grid then finds the last frequency below that failure at which a short run passes, and that run goes on to the full length (51 and 291 input periods, 17 judged output periods), which must pass too, or the sweep steps down in full runs. The divide-by-2's output is the divider's net `half`, and the prescaler's is `mon`. Before the shared level, the prescaler's bench stood 40 fF in for the divider's counter. The `outbuf_alone` bench also prints the rise and fall times and the duty cycle at `clk_out`. Its driver's edges are uneven, so the bench first trims the high time of the driver's source until the buffer's input, measured over five cycles, runs at 50 % within 0.01 %: the first run stops at 8 ns, once those five cycles are measured, and a whole run that needs no further trim is the one measured (at most four runs, or the bench fails).
+Each figure comes from the cell's own configuration (`signoff/tspc2.toml`, `signoff/prescaler.toml`, `signoff/outbuf.toml`) in the clean-clone CI run of revision 1d2f01b (the same frequencies and edges as the run of revision 7ec9778, where these cells were first drawn), and the runs of revisions 06aef57 and bb7f30c gave the same areas, frequencies and edges with the shorter sweeps described next. The `tspc2_alone` and `prescaler_alone` benches drive the `ring_loads` level (output buffer, feedback divider and prescaler with their wires, as the PLL has them) from an inverter of the ring's output size. Each sweep steps up from 1.2 GHz in steps of 400 MHz, in short runs (21 input periods for the divide-by-2, 49 for the prescaler) that each judge at least one output period as the row does, to the first failure or to the sweep's top of 4.8 GHz. A bisection on the 50 MHz grid then finds the last frequency below that failure at which a short run passes, and that run goes on to the full length (51 and 291 input periods, 17 judged output periods), which must pass too, or the sweep steps down in full runs. The divide-by-2's output is the divider's net `half`, and the prescaler's is `mon`. Before the shared level, the prescaler's bench stood 40 fF in for the divider's counter. The `outbuf_alone` bench also prints the rise and fall times and the duty cycle at `clk_out`. Its driver's edges are uneven, so the bench first trims the high time of the driver's source until the buffer's input, measured over five cycles, runs at 50 % within 0.01 %. The first run stops at 8 ns, once those five cycles are measured, and a whole run that needs no further trim is the one measured. Where four runs do not reach that, the bench fails.
 
 | `outbuf_alone` (extracted; runs of revisions 1d2f01b and 06aef57) | tt | ss | ff |
 |---|---|---|---|
@@ -121,7 +121,7 @@ For a 50 % input the buffer adds 1.0 % (tt), 3.4 % (ss) and -0.3 % (ff) to the d
 
 ## Logic implementation
 
-The `flow` bench (`flow/run.sh`) takes `rtl/` through the kit's stock OpenROAD flow on sky130hd, from synthesis to detailed routing and extraction, with the slow and the fast Liberty in the flow's repair (ss at -40 C and ff at -40 C). The core is 25 % full with a free site on each side of a cell, the global router takes a fifth of met1's horizontal capacity off for the rails and pin vias, the detailed router reuses the access points that global routing stored, and antennas are repaired after routing by the flow's own commands (`flow/post_route.tcl`), with the access points found again for any diode added. OpenROAD runs on jemalloc where the machine has it. Each corner is then timed in an OpenROAD session of its own on the routed database, the flow's parasitics and `flow/constraints.sdc` with the clock tree built and a 5 % on-chip derate. The constraints run the reference at 75 MHz, fb at 350 MHz and the prescaled clock at 175 MHz, the rates they reach while unlocked, and bound each crossing into its synchroniser's first stage. The slow figures are the worse of ss at 100 C and at -40 C, both at 1.60 V, and the fast ones come from ff at -40 C and 1.95 V.
+The `flow` bench (`flow/run.sh`) takes `rtl/` through the kit's stock OpenROAD flow on sky130hd, from synthesis to detailed routing and extraction, with the slow and the fast Liberty in the flow's repair (ss at -40 C and ff at -40 C). The core is 25 % full with a free site on each side of a cell, the global router counts only a fifth of met1's capacity (the platform's default keeps four fifths of every layer), since the rails and the pins' vias crowd met1, the detailed router reuses the access points that global routing stored, and antennas are repaired after routing by the flow's own commands (`flow/post_route.tcl`), with the access points found again for any diode added. OpenROAD runs on jemalloc where the machine has it. Each corner is then timed in an OpenROAD session of its own on the routed database, the flow's parasitics and `flow/constraints.sdc` with the clock tree built and a 5 % on-chip derate. The constraints run the reference at 75 MHz, fb at 350 MHz and the prescaled clock at 175 MHz, the rates they reach while unlocked, and bound each crossing into its synchroniser's first stage. The slow figures are the worse of ss at 100 C and at -40 C, both at 1.60 V, and the fast ones come from ff at -40 C and 1.95 V.
 
 | Figure | Value | Where |
 |---|---|---|
@@ -443,4 +443,4 @@ Every row of the specification that has its bench, the four drawn cells' rows an
 - The reference spur at ss is read from the last 20 cycles of a 0.7 us run in which the loop still moves by 18.5 ps, so -51.4 dBc is an upper bound.
 - The logic's power is OpenSTA's estimate at the unlocked clock rates, not a simulation. With the fast corner's estimate the macro and the logic together would reach 15.5 mW, over the power row's 15 mW, which judges the macro alone.
 - The clean-clone CI run took 15 minutes on 8 cores (revision 06aef57) and 38 minutes on 2 cores (revision bb7f30c), on the project's machine of 22 December 2026, which runs the same benches about 2.7 times faster than the machine of the earlier runs (README, design failures).
-- A duty-cycle monitor for the self-test is later work, as the specification says; its two rows are locked and pending.
+- A duty-cycle monitor for the self-test is later work, as the specification says. Its two rows are locked and pending.

@@ -282,7 +282,7 @@ The first run of the temperature bench with two holds at a time stopped with `iv
 
 The first `make crossings` on the four drawn cells ran five jobs beside the temperature and flow benches, and the ring bench ran out of its 30 minutes at `ff_rc_high` and `ss_rc_low_cold`, where it needs about 40 minutes of CPU on this machine. The crossings' ring bench now has an hour, as in the PLL's configuration, and those two corners were run again.
 
-Revisions f433406 to e277e7c cut the benches again, each cut read alone at tt against the bench before it, with every row and check in place and every figure unchanged except where stated. The ring bench measures Kv in band 0 alone, at 0.75 and 1.05 V (38,200 time steps at tt instead of 40,900). The duty bench steps at 16 ps instead of 8 (about 264 s of CPU for its 20 samples instead of 768; one sample moved by 0.015 %, and the span went from 48.48 to 51.77 % to 48.46 to 51.75 %). The model bench's divide runs below N = 16 take 20 points a ring cycle (1750 fewer time steps), and its divider deck runs first, so that the counter fault ends the bench early. The loop bench's first-edge run stops at 15 ns and runs to 40 ns only where fb has not yet risen. The temperature-set bench runs its eight bands in one deck. The impulse-sensitivity run holds 20 kicks instead of 24 (15 % fewer time steps; the ring's jitter share at tt 1.5 % lower, the total 0.2 %). The dividers' sweeps bisect their last 400 MHz in the shortest runs that their judgement takes, and the output buffer's first trim run stops at 8 ns (about a third less CPU for the three cell benches, the same figures at every corner). The temperature bench's oscillator model merges both temperature sets onto one table and takes the phase over a Vctrl ramp in closed form (about 250 s of CPU instead of about 770, with the logic bench's logs byte for byte the same). The flow runs OpenROAD on jemalloc with a free site beside each cell, met1's horizontal capacity eased in global routing and the detailed router reusing global routing's access points (about 580 s of CPU instead of 1170, no violation, the slacks of the datasheet). The 8-core clean-clone run of revision e277e7c then took 2416 s and 214.7 core-minutes on that machine, against 3030 s and 280.3 for revision b3e0c26. The cuts tried and dropped: the transistor loop stopped at 0.6 us instead of 0.7 (at ss the phase error still decays from -50 ps at 0.33 us to -8 ps at 0.69 us, so the drift row would read about 37 ps against its 50), a shorter settling time after the ring bench's start-up kick (at 0 V the ring is still 1.7 % slow 7.8 ns after it), looser ngspice tolerances (no fewer Newton iterations, about 4.4 a time point), a node shunt in the duty deck (no gain), and the first kick 6 cycles after start instead of 8 (the bias window moved into the start-up). The project then moved to a machine about 2.7 times faster for the same benches. There the clean-clone run of revision 06aef57 took 910 s and 78.4 core-minutes on 8 cores, and that of revision bb7f30c, whose benches differ only in the flow's power report, 2299 s (38 minutes) and 74.8 core-minutes on two (`taskset -c 0,1`), under the 90 minutes aimed at and within CI's 120 with a margin of about three times. The two-core time of these revisions was not measured on the earlier machine. From its 8-core CPU time there and the ratio of two-core to 8-core CPU time seen before (0.82), it would have been about 90 minutes, an estimate, not a run.
+Revisions f433406 to e277e7c cut the benches again, each cut read alone at tt against the bench before it, with every row and check in place and every figure unchanged except where stated. The ring bench measures Kv in band 0 alone, at 0.75 and 1.05 V (38,200 time steps at tt instead of 40,900). The duty bench steps at 16 ps instead of 8 (about 264 s of CPU for its 20 samples instead of 768, with one sample moved by 0.015 %, so that the span went from 48.48 to 51.77 % to 48.46 to 51.75 %). The model bench's divide runs below N = 16 take 20 points a ring cycle (1750 fewer time steps), and its divider deck runs first, so that the counter fault ends the bench early. The loop bench's first-edge run stops at 15 ns and runs to 40 ns only where fb has not yet risen. The temperature-set bench runs its eight bands in one deck. The impulse-sensitivity run holds 20 kicks instead of 24 (15 % fewer time steps, with the ring's jitter share at tt 1.5 % lower and the total 0.2 % lower). The dividers' sweeps bisect their last 400 MHz in the shortest runs that their judgement takes, and the output buffer's first trim run stops at 8 ns (about a third less CPU for the three cell benches, the same figures at every corner). The temperature bench's oscillator model merges both temperature sets onto one table and takes the phase over a Vctrl ramp in closed form (about 250 s of CPU instead of about 770, with the logic bench's logs byte for byte the same). The flow runs OpenROAD on jemalloc with a free site beside each cell, only a fifth of met1's capacity counted in global routing and the detailed router reusing global routing's access points (about 580 s of CPU instead of 1170, no violation, the slacks of the datasheet). The 8-core clean-clone run of revision e277e7c then took 2416 s and 214.7 core-minutes on that machine, against 3030 s and 280.3 for revision b3e0c26. The cuts tried and dropped: the transistor loop stopped at 0.6 us instead of 0.7 (at ss the phase error still decays from -50 ps at 0.33 us to -8 ps at 0.69 us, so the drift row would read about 37 ps against its 50), a shorter settling time after the ring bench's start-up kick (at 0 V the ring is still 1.7 % slow 7.8 ns after it), looser ngspice tolerances (no fewer Newton iterations, about 4.4 a time point), a node shunt in the duty deck (no gain), and the first kick 6 cycles after start instead of 8 (the bias window moved into the start-up). The project then moved to a machine about 2.7 times faster for the same benches. There the clean-clone run of revision 06aef57 took 910 s and 78.4 core-minutes on 8 cores, and that of revision bb7f30c, whose benches differ only in the flow's power report, 2299 s (38 minutes) and 74.8 core-minutes on two (`taskset -c 0,1`), under the 90 minutes aimed at and within CI's 120 with a margin of about three times. The two-core time of these revisions was not measured on the earlier machine. From its 8-core CPU time there and the ratio of two-core to 8-core CPU time seen before (0.82), it would have been about 90 minutes, an estimate, not a run.
 
 ## Stale-set fault's patch broken by a refit
 
