@@ -595,10 +595,14 @@ def operating_point(env_params, band):
 
 # transistor loop
 
-def loop_deck(vdd, band, vctrl_start, ref_delay, stop, name):
+def loop_deck(vdd, band, vctrl_start, ref_delay, stop, name, tone=None, signals=()):
     lines = ["closed loop at N = 16 from a preset band and control voltage"] + corner_includes()
     lines += parent_includes()
-    lines += ["vdd vdd 0 {vdd}", ".options method=trap"]
+    supply = "vdd vdd 0 {vdd}"
+    if tone is not None:
+        amplitude, frequency = tone
+        supply = f"vdd vdd 0 sin({{vdd}} {amplitude:.6g} {frequency:.9g})"
+    lines += [supply, ".options method=trap"]
     controls = {"bias_en": 1, "pin": 0, "mon_en": 1}
     controls.update(bits(N_LOOP // 2 - 1, ["m0", "m1", "m2"]))
     controls.update(bits(TRIM_CODE, ["trim0", "trim1", "trim2"]))
@@ -606,6 +610,7 @@ def loop_deck(vdd, band, vctrl_start, ref_delay, stop, name):
     lines += source_lines(controls, vdd)
     period = 1 / F_REF
     step = 1 / (POINTS_PER_CYCLE * F_REF * N_LOOP)
+    vectors = " ".join(["v(xpll.ref)", "v(fb)", "v(vctrl)", "v(mon)", "i(vdd)"] + list(signals))
     lines += [
         # enable and divider reset released together, once the ring runs
         f"vrns rns 0 pwl(0 0 {LOOP_RELEASE_S:.4g} 0 {LOOP_RELEASE_S + 100e-12:.4g} {vdd})",
@@ -625,15 +630,26 @@ def loop_deck(vdd, band, vctrl_start, ref_delay, stop, name):
         f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
         ".control",
         "set num_threads=1",
-        "save time v(xpll.ref) v(fb) v(vctrl) v(mon) i(vdd)",
+        f"save time {vectors}",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {name}.dat v(xpll.ref) v(fb) v(vctrl) v(mon) i(vdd)",
+        f"wrdata {name}.dat {vectors}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def first_feedback_edge(folder, vdd, band, vctrl_start, name, **options):
+    # the reference stays low through these runs
+    for stop in FIRST_EDGE_STOPS_S:
+        run_deck(loop_deck(vdd, band, vctrl_start, 1.0, stop, name, **options), folder, name)
+        start = waveform.load(folder / f"{name}.dat")
+        first_fb = waveform.rising_edges(start["time"], start["v(fb)"], vdd / 2)
+        if first_fb.size:
+            return first_fb
+    raise BenchError("the divider gave no feedback edge after reset release")
 
 
 def transistor_loop(env, band):
@@ -644,14 +660,7 @@ def transistor_loop(env, band):
           file=sys.stderr)
 
     vctrl_start = vctrl_lock + PRESET_OFFSET_V
-    for stop in FIRST_EDGE_STOPS_S:
-        run_deck(loop_deck(vdd, band, vctrl_start, 1.0, stop, "loop_start"), folder, "loop_start")
-        start = waveform.load(folder / "loop_start.dat")
-        first_fb = waveform.rising_edges(start["time"], start["v(fb)"], threshold)
-        if first_fb.size:
-            break
-    else:
-        raise BenchError("the divider gave no feedback edge after reset release")
+    first_fb = first_feedback_edge(folder, vdd, band, vctrl_start, "loop_start")
     ref_delay = first_fb[0] + PHASE_OFFSET_S
 
     run_deck(loop_deck(vdd, band, vctrl_start, ref_delay, LOOP_STOP_S, "loop"), folder, "loop")

@@ -5,7 +5,7 @@ import pytest
 
 from benches import pll_model
 from benches.pll_model import BenchError, DivideError, committed_path, window
-from signals import jittered_grid, square, write_wrdata
+from signals import ROOT, jittered_grid, square, write_wrdata
 from test_drift import parameter_set
 
 PUMP_LOG = """i_up_ua = 47.02
@@ -558,3 +558,19 @@ def test_set_drift_rejects_bad_input(change, message):
         point = 2
     with pytest.raises(BenchError, match=message):
         pll_model.set_drift_pct(fresh, committed, point)
+
+
+def test_loop_deck_without_options_is_the_loop_benchs(monkeypatch):
+    deck_includes(monkeypatch)
+    stored = (ROOT / "tests" / "cases" / "loop_deck.sp").read_text().replace("$ROOT", str(ROOT))
+    assert pll_model.loop_deck(1.8, 3, 0.9123, 7.3e-9, 0.7e-6, "loop") == stored
+
+
+def test_loop_deck_tone_and_extra_signal(monkeypatch):
+    deck_includes(monkeypatch)
+    deck = pll_model.loop_deck(1.8, 3, 0.9123, 7.3e-9, 0.7e-6, "tone", tone=(0.01, 10e6), signals=["v(clk_out)"])
+    lines = deck.splitlines()
+    assert "vdd vdd 0 sin({vdd} 0.01 10000000)" in lines
+    assert "vdd vdd 0 {vdd}" not in lines
+    assert "save time v(xpll.ref) v(fb) v(vctrl) v(mon) i(vdd) v(clk_out)" in lines
+    assert "wrdata tone.dat v(xpll.ref) v(fb) v(vctrl) v(mon) i(vdd) v(clk_out)" in lines
