@@ -30,7 +30,7 @@ STACKS = {
 }
 NAMED = ("xdp_xnc", "xdn_xpn", "ring")
 OUTPUTS = {"xdp_id": "i_pref", "xdn_id": "i_nref", "pump_id": "i_tune"}
-OP_NAMES = {"rail", "vctrl", "trip", "trip2", "trip3", "i_tune_level", "xdp_vdsat", "xdn_vdsat",
+OP_NAMES = {"rail", "vctrl", "x", "trip", "trip2", "trip3", "i_tune_level", "xdp_vdsat", "xdn_vdsat",
             *OUTPUTS}
 for terms in STACKS.values():
     for device, kind in terms or []:
@@ -237,14 +237,14 @@ def summary(points, target=TARGET_MV / 1000):
 def table(points, floors, margin):
     lines = [f"spare in mV (a current source holds its vdsat and {1000 * margin:.0f} mV), "
              f"limiting device in brackets; currents in uA, falls from the {REFERENCE_RAIL} V "
-             "rail in %", ""]
+             "rail in %; V(x) is the control voltage as the converter puts it across r_v", ""]
     stacks = list(STACKS)
     for vctrl_mv, rows in sorted(points.items()):
         lines.append(f"Vctrl = {vctrl_mv / 1000:.3f} V")
         lines.append("")
         lines.append("| rail V | " + " | ".join(stacks) +
-                     " | ring MHz | I_ring | I_tune | I_pref | I_nref | tuning level |")
-        lines.append("|" + "---|" * (len(stacks) + 7))
+                     " | ring MHz | I_ring | I_tune | I_pref | I_nref | tuning level | V(x) |")
+        lines.append("|" + "---|" * (len(stacks) + 8))
         for mv in sorted(rows):
             row = rows[mv]
             values = row["values"]
@@ -254,7 +254,7 @@ def table(points, floors, margin):
                       f"{1e6 * values['pump_id']:.1f} ({row['i_tune_fall_pct']:+.1f})",
                       f"{1e6 * values['xdp_id']:.0f} ({row['i_pref_fall_pct']:+.1f})",
                       f"{1e6 * values['xdn_id']:.0f} ({row['i_nref_fall_pct']:+.1f})",
-                      f"{1e6 * values['i_tune_level']:.0f}"]
+                      f"{1e6 * values['i_tune_level']:.0f}", f"{values['x']:.3f}"]
             lines.append(f"| {mv / 1000:.2f} | " + " | ".join(cells) + " |")
         lines.append("")
         needed = ", ".join(

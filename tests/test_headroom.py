@@ -17,7 +17,7 @@ BASE = {
     "xdn_vgs": 0.9, "xdn_vdsat": 0.15, "xpn_vdsat": 0.24,
     "xpa_vdsat": 0.15, "xpr_vgs": 0.8, "xnm_vdsat": 0.1,
     "xpad_vdsat": 0.1, "xdr_vgs": 0.7, "xpac_vdsat": 0.1, "xnr_vgs": 0.7,
-    "xpat_vdsat": 0.1, "pump_vgs": 0.7, "i_tune_level": 2e-3,
+    "xpat_vdsat": 0.1, "pump_vgs": 0.7, "i_tune_level": 2e-3, "x": 0.9,
 }
 
 
