@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON)
 
-.PHONY: all layout sim results plots test unit signoff fit crossings clean distclean
+.PHONY: all layout sim results plots test unit signoff fit crossings headroom clean distclean
 
 all: sim results
 
@@ -101,6 +101,14 @@ fit: layout | build
 # each block's shortest bench at the crossing corners, outside CI
 crossings: layout | build
 	signoff sim crossings/crossings.toml ring pump pfd divider -j $(JOBS) --out build/signoff/crossings | tee build/crossings.log
+
+# the spare voltage of the v-to-i's and the ring's stacks on a lower rail, outside CI, at ss and
+# -40 C and at tt for comparison; the table of each run lies beside its figures
+HEADROOM := build/signoff/headroom
+headroom: layout | build
+	signoff sim crossings/crossings.toml headroom --corner ss_cold --out $(HEADROOM)/ss_cold | tee build/headroom.log
+	signoff sim crossings/typical.toml headroom --corner tt --out $(HEADROOM)/tt | tee -a build/headroom.log
+	cat $(HEADROOM)/ss_cold/spec/headroom/ss_cold/headroom_table.md $(HEADROOM)/tt/spec/headroom/tt/headroom_table.md
 
 clean:
 	rm -rf build
