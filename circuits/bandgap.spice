@@ -1,0 +1,41 @@
+.subckt bandgap vdd vss en vref
+
+* enable
+xie enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
+xiep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice xie
+
+* core mirror, 6 ua a branch at 27 c
+xp1 va pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 ; w/l 4 keeps 0.27 v of overdrive under 0.5 v of headroom
+xp2 vb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 ; matched to xp1
+xp3 vref pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 ; matched to xp1, its error moves vref most
+xp4 nt pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 ; amplifier tail bias
+
+* bipolars, 8 to 1
+xq1 vss vss va sky130_fd_pr__pnp_05v5_W3p40L3p40 ; unit
+xq2 vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8 ; eight units around xq1 and xq3
+xq3 vss vss vq sky130_fd_pr__pnp_05v5_W3p40L3p40 ; unit, output branch
+xr1 vb ve vss sky130_fd_pr__res_high_po w=1 l=27 ; delta vbe of 54 mv over 9.2 kohm sets 6 ua
+xr2 vref vq vss sky130_fd_pr__res_high_po w=1 l=260 ; ratio to xr1 cancels vbe's slope
+
+* amplifier, nmos input for a common mode from 0.5 to 0.9 v
+xa1 pa vb ns vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 ; low vt for 0.5 v at 125 c, large area for offset
+xa2 pg va ns vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 ; matched to xa1
+xa3 pa pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; half of xp1, so pa sits at pg's level
+xa4 pg pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matched to xa3
+xa5 nt nt vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; tail mirror input
+xa6 ns nt vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; tail, 6 ua, low overdrive for a tail node near 0.25 v
+
+* start-up, pulls pg down until vref rises
+xsp st enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, well under 1 ua
+xsn st vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; outruns xsp once vref passes a threshold
+xsd st enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds start-up off while disabled
+xsi pg st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; a few ua into the core
+
+* shut-down
+xop pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; shut-down switches, minimum size
+xon nt enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xov vref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* compensation
+xc pg vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; dominant pole, and pg follows vdd
+.ends bandgap
