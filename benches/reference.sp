@@ -31,9 +31,23 @@ wrdata supply.dat v(vref) i(vsup)
 ac dec 20 1k 100meg
 wrdata tone.dat vm(vref)
 
+* disabled
+alter vstep dc=0
+dc vsup 1.71 1.89 0.01
+wrdata off.dat v(vref) i(vsup)
+alter vstep dc=1
+
 * start-up from en rising at 100 ns, last, since a transient leaves the bipolars' temperature
 * wrong for a later temperature sweep
 tran 1n 2u
 wrdata start.dat v(en) v(vref)
+
+* start-up at both ends of the temperature range
+option temp=-40
+tran 1n 2u
+wrdata start_cold.dat v(en) v(vref)
+option temp=125
+tran 1n 2u
+wrdata start_hot.dat v(en) v(vref)
 .endc
 .end

@@ -5,25 +5,24 @@ xie enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xiep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice xie
 
 * core mirror, 6 ua a branch at 27 c
-xp1 va pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 ; w/l 4 keeps 0.27 v of overdrive under 0.5 v of headroom
-xp2 vb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 ; matched to xp1
-xp3 vref pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 ; matched to xp1, its error moves vref most
-xp4 nt pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 ; amplifier tail bias
+xp1 vref pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 ; w/l 4 keeps 0.25 v of overdrive under 0.5 v of headroom
+xp2 db pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 ; matched to xp1
+xp3 nt pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 ; amplifier tail bias
 
-* bipolars, 8 to 1
-xq1 vss vss va sky130_fd_pr__pnp_05v5_W3p40L3p40 ; unit
-xq2 vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8 ; eight units around xq1 and xq3
-xq3 vss vss vq sky130_fd_pr__pnp_05v5_W3p40L3p40 ; unit, output branch
-xr1 vb ve vss sky130_fd_pr__res_high_po w=1 l=27 ; delta vbe of 54 mv over 9.2 kohm sets 6 ua
-xr2 vref vq vss sky130_fd_pr__res_high_po w=1 l=260 ; ratio to xr1 cancels vbe's slope
+* bipolars, 24 to 1; vref is the top of xr2 over xq1, so no third mirror branch adds its error
+xq1 vss vss va sky130_fd_pr__pnp_05v5_W3p40L3p40 ; unit, centre of a 5 by 5 array
+xq2 vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40 m=24 ; the ring around xq1; 82 mv of delta vbe keeps the amplifier's offset gain to vref near 6
+xr1 vb ve vss sky130_fd_pr__res_high_po w=1 l=41 ; 13.7 kohm sets 6 ua
+xr2 vref va vss sky130_fd_pr__res_high_po w=1 l=254 ; ratio to xr1 cancels vbe's slope
+xr3 db vb vss sky130_fd_pr__res_high_po w=1 l=254 ; copy of xr2 holds xp2 at xp1's drain voltage, so that the supply moves both alike
 
 * amplifier, nmos input for a common mode from 0.5 to 0.9 v
-xa1 pa vb ns vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 ; low vt for 0.5 v at 125 c, large area for offset
+xa1 pa vb ns vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 ; low vt for 0.5 v at 125 c; 160 um2 for offset, and few enough gates that vb's pole stays near 10 mhz
 xa2 pg va ns vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 ; matched to xa1
 xa3 pa pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; half of xp1, so pa sits at pg's level
 xa4 pg pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matched to xa3
-xa5 nt nt vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; tail mirror input
-xa6 ns nt vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; tail, 6 ua, low overdrive for a tail node near 0.25 v
+xa5 nt nt vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; tail mirror input
+xa6 ns nt vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; tail, 6 ua; wide for the 0.14 v left to it at 125 c
 
 * start-up, pulls pg down until vref rises
 xsp st enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, well under 1 ua
@@ -37,5 +36,6 @@ xon nt enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xov vref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * compensation
-xc pg vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; dominant pole, and pg follows vdd
+xc pz vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pf dominant pole, and pg follows vdd
+xrz pg pz vss sky130_fd_pr__res_high_po w=1 l=122 ; 40 kohm, its zero near 5 mhz offsets vb's pole
 .ends bandgap

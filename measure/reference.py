@@ -59,6 +59,12 @@ def supply_figures(sweep, vref, current, vdd):
     }
 
 
+def off_figures(sweep, vref, current):
+    sweep, vref = check_trace(sweep, vref)
+    sweep, current = check_trace(sweep, current)
+    return {"off_current_na": max(0.0, -current.min()) * 1e9, "off_vref_mv": abs(vref).max() * 1e3}
+
+
 def tone_figures(frequency, gain, tone):
     frequency, gain = check_trace(frequency, gain)
     tone = check_number(tone, "tone", positive=True)
@@ -131,16 +137,15 @@ def measure(options):
     figures = supply_figures(column(waves, "v-sweep", path), column(waves, "v(vref)", path),
                              column(waves, "i(vsup)", path), vdd)
 
+    path = folder / "off.dat"
+    waves = load(path)
+    figures.update(off_figures(column(waves, "v-sweep", path), column(waves, "v(vref)", path),
+                               column(waves, "i(vsup)", path)))
+
     path = folder / "tone.dat"
     waves = load(path)
     figures.update(tone_figures(column(waves, "frequency", path),
                                 column(waves, "vm(vref)", path), options.tone))
-
-    path = folder / "start.dat"
-    waves = load(path)
-    figures["start_ns"] = 1e9 * start_time(
-        column(waves, "time", path), column(waves, "v(en)", path),
-        column(waves, "v(vref)", path), vdd, figures["vref_v"], options.band)
 
     sweeps = []
     for name in ("drift_low.dat", "drift_high.dat"):
@@ -148,6 +153,19 @@ def measure(options):
         waves = load(path)
         sweeps.append((column(waves, "temp-sweep", path), column(waves, "v(vref)", path)))
     figures.update(drift_figures(sweeps, options.nominal))
+
+    # each start-up run must end where the sweeps put vref at its temperature
+    runs = [("start.dat", figures["vref_v"])]
+    for name, end in (("start_cold.dat", 0), ("start_hot.dat", -1)):
+        runs.append((name, numpy.mean([vref[end] for _, vref in sweeps])))
+    times = []
+    for name, settled in runs:
+        path = folder / name
+        waves = load(path)
+        times.append(1e9 * start_time(column(waves, "time", path), column(waves, "v(en)", path),
+                                      column(waves, "v(vref)", path), vdd, settled, options.band))
+    figures["start_ns"] = times[0]
+    figures["start_worst_ns"] = max(times)
     return figures
 
 

@@ -4,7 +4,7 @@ import shutil
 import numpy
 import pytest
 
-from measure.reference import drift_figures, start_time, supply_figures, tone_figures
+from measure.reference import drift_figures, off_figures, start_time, supply_figures, tone_figures
 from signals import jittered_grid, run_post, write_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -51,6 +51,17 @@ def test_supply_figures_fail():
         supply_figures(SUPPLY, vref, -current, 1.8)
     with pytest.raises(ValueError, match="vref is 0"):
         supply_figures(SUPPLY, 0 * vref, current, 1.8)
+
+
+def test_off_figures_known():
+    # the largest leakage and the furthest vref from zero, whichever end of the sweep holds them
+    rising = -1e-9 * (1 + 10 * (SUPPLY - 1.71))
+    for current in (rising, rising[::-1]):
+        found = off_figures(SUPPLY, 1e-3 * (SUPPLY - 1.8), current)
+        assert found["off_current_na"] == pytest.approx(2.8, rel=1e-9)
+        assert found["off_vref_mv"] == pytest.approx(0.09, rel=1e-6)
+    with pytest.raises(ValueError, match="points"):
+        off_figures(SUPPLY, numpy.zeros(SUPPLY.size), numpy.zeros(3))
 
 
 def test_tone_figures_known():
@@ -127,10 +138,16 @@ def write_run(folder, vdd=1.8):
     write_wrdata(folder / "supply.dat", {"v-sweep": SUPPLY,
                                          "v(vref)": 1.2 + 0.001 * (SUPPLY - 1.8),
                                          "i(vsup)": numpy.full(SUPPLY.size, -30e-6)})
+    write_wrdata(folder / "off.dat", {"v-sweep": SUPPLY, "v(vref)": numpy.full(SUPPLY.size, 2e-3),
+                                      "i(vsup)": numpy.full(SUPPLY.size, -5e-9)})
     write_wrdata(folder / "tone.dat", {"frequency": FREQUENCY,
                                        "vm(vref)": 0.01 * numpy.ones(FREQUENCY.size)})
     write_wrdata(folder / "start.dat", {"time": T, "v(en)": enable(T, vdd),
                                         "v(vref)": settling(T)})
+    write_wrdata(folder / "start_cold.dat", {"time": T, "v(en)": enable(T, vdd),
+                                             "v(vref)": settling(T, final=1.1985, tau=60e-9)})
+    write_wrdata(folder / "start_hot.dat", {"time": T, "v(en)": enable(T, vdd),
+                                            "v(vref)": settling(T, final=1.1985, tau=40e-9)})
     write_wrdata(folder / "drift_low.dat", {"temp-sweep": TEMPERATURE,
                                             "v(vref)": numpy.full(TEMPERATURE.size, 1.194)})
     write_wrdata(folder / "drift_high.dat", {"temp-sweep": TEMPERATURE,
@@ -149,6 +166,9 @@ EXPECTED = {
     "psrr_10mhz_db": (40, 1e-3),
     "tone_1mhz_uv": (100, 1e-3),
     "start_ns": (50 * numpy.log(100), 0.3),
+    "start_worst_ns": (60 * numpy.log(100), 0.3),
+    "off_current_na": (5, 1e-6),
+    "off_vref_mv": (2, 1e-6),
 }
 
 
@@ -178,11 +198,22 @@ def stuck_at_zero(folder):
     write_wrdata(folder / "start.dat", {"time": T, "v(en)": enable(T), "v(vref)": numpy.zeros(T.size)})
 
 
+def stuck_when_hot(folder):
+    write_wrdata(folder / "start_hot.dat", {"time": T, "v(en)": enable(T),
+                                            "v(vref)": numpy.zeros(T.size)})
+
+
+def no_cold_start(folder):
+    (folder / "start_cold.dat").unlink()
+
+
 BAD_RUNS = [
     (no_file, ["--vdd", "1.8"], "cannot read"),
     (ragged_file, ["--vdd", "1.8"], "row"),
     (no_current, ["--vdd", "1.8"], "no column i(vsup)"),
     (stuck_at_zero, ["--vdd", "1.8"], "operating point"),
+    (stuck_when_hot, ["--vdd", "1.8"], "operating point"),
+    (no_cold_start, ["--vdd", "1.8"], "start_cold.dat: cannot read"),
     (None, [], "no supply voltage"),
     (None, ["--vdd", "1.8 V"], "not a number"),
 ]
