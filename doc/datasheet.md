@@ -253,6 +253,46 @@ The model searches with the parameter set fitted at one temperature extreme, loc
 
 The `tempset` bench holds each temperature set to its circuit: it runs the ring (extracted, with the schematic V-to-I and bias) in every band at 1.05 V at the set's temperature and prints the largest difference from the set's table there (rows `temperature_sets_tt`, `temperature_set_ss_cold` and `temperature_set_ff_hot`, at most 1 %). The sets at ss and 125 C and at ff and -40 C are the corners' own sets, which `fit_current` holds. A set that kept the 27 C ring tables as its 125 C tables differs by 3.44 % at 125 C, and the planted fault of that case fails `temperature_sets_tt` (fault run of the CI run named at the top).
 
+## Oscillator supply
+
+The ring, the V-to-I and the bias run from vdd, so a supply tone above the loop's bandwidth reaches the ring's phase unsuppressed. Two rows beyond the specification judge this, `supply_pushing` and `supply_tone`, and both are measured on the current design, where they miss by about tenfold. A regulator for the oscillator's rail, with a bandgap reference of its own, is designed and judged alone below. The ring and the V-to-I move onto that rail in the next design step, which the headroom table at the end of this section shows to need a V-to-I and a ring redesigned for the lower rail.
+
+### Supply rows on the current design
+
+| `supply` bench (transistors, extracted cells and schematics) | tt | ss | ff |
+|---|---|---|---|
+| band at N = 16 (search on the committed set) | 1 | 0 | 2 |
+| Vctrl held at the N = 16 lock point (V) | 1.032 | 0.921 | 0.989 |
+| clk_out at vdd = 1.71, 1.80 and 1.89 V (MHz) | 1121.5, 1198.5, 1260.9 | 1197.6, 1257.6, 1307.0 | 1061.2, 1139.0, 1199.0 |
+| pushing, relative frequency change over relative supply change (limit 0.1) | 1.16 | 0.87 | 1.21 |
+
+The `supply` bench runs the PLL's netlist with Vctrl held by a source at the N = 16 lock point of the corner's committed parameter set and the phase detector disabled, at the three supplies with the corner's process and temperature. It reads clk_out over 16 cycles (one fb period) from 10 ns, at 35 points a ring cycle, and prints ((f(1.89 V) - f(1.71 V))/f(1.80 V))/(0.18/1.80). At each corner's own supply the ring lies within 0.2 % of 1200 MHz, so the committed lock points hold. The figures come from single runs of the bench at each corner on revision 3931e5b, whose netlists are those of the CI runs named at the top.
+
+| `supply_tone` bench (transistors, extracted cells and schematics) | tt | ss |
+|---|---|---|
+| 10 MHz component of clk_out's edge-time error, peak (limit 10 ps) | 125.0 ps | 109.3 ps |
+| the same, rms | 88.4 ps | 77.3 ps |
+| 75 MHz component, peak | 1.3 ps | 1.4 ps |
+| residual of the fit, rms | 4.3 ps | 3.7 ps |
+
+The `supply_tone` bench starts the transistor PLL in lock at N = 16, with the band and Vctrl of the committed set, the filter preset there and the reference's first edge on fb's first edge, and adds 10 mV peak at 10 MHz to vdd. It fits an offset, a drift and the 10 and 75 MHz components to clk_out's edge-time error against the reference's ideal grid, over 400 ns (four tone periods and 30 reference cycles) that start 10 reference cycles after the first reference edge. With no tone the fit reads 0.28 ps at tt, and with 22 cycles of settling instead of 10 the figure moved by under 0.5 ps. The ring's pushing alone predicts about 100 ps at tt (1.16 × 1200 MHz/1.8 V × 10 mV, over 2π × 10 MHz, as time at 1200 MHz), and the loop's own response at 10 MHz, about twice its bandwidth, is left out of that estimate. The figures come from single runs at tt and ss on revision 2b455ad, each about 200 s of CPU.
+
+### Reference
+
+`bandgap` (`circuits/bandgap.spice`, ports vdd, vss, en, vref) is a bandgap on the kit's PNP (`sky130_fd_pr__pnp_05v5_W3p40L3p40`) in a ratio of 24 to 1, with a 5 by 5 array around the unit device. One PMOS source drives vref, and from vref two equal res_high_po resistors feed the unit PNP and the 24 PNP behind R1, so that no mirror ratio enters vref. An NMOS amplifier (low-threshold, 160 um² a side for its offset) holds the two resistor ends equal. A weak start-up pull-down acts on the source's gate until vref rises, and `en` (the bias enable) turns every source off and pulls vref to vss. The `reference` bench sweeps temperature from -40 to 125 C at 1.71 and 1.89 V, measures the rejection and starts the block from `en` at the corner's temperature and at -40 and 125 C.
+
+| `reference` bench (schematic) | tt | ss | ff |
+|---|---|---|---|
+| vref at the corner's temperature and supply (V) | 1.2315 | 1.2288 | 1.2261 |
+| largest deviation from 1.2315 V, -40 to 125 C, 1.71 and 1.89 V (row `reference_drift`, limit 2 %) | 0.36 % | 0.27 % | 0.48 % |
+| supply sensitivity (ppm/V) | 147 | 204 | 154 |
+| rejection at DC, 1 MHz and 10 MHz (dB) | 74.8, 38.3, 13.7 | 70.8, 31.9, 11.8 | 74.8, 41.8, 15.9 |
+| start to within 1 % after `en`, worst of -40 C, the corner's temperature and 125 C (ns) | 428 | 503 | 363 |
+| supply current (uA) | 25.7 | 27.8 | 24.4 |
+
+The figures come from single runs of the bench on revision b0a6040. The spread is the kit's corner models', which move the PNP's base-emitter voltage little, and there is no trim. Under mismatch, 24 fixed-seed samples at tt of a scratch copy of the bench gave a standard deviation of 8.2 mV (0.67 %), mostly from the amplifier's low-threshold PMOS loads. No row judges mismatch. The rejection at 10 MHz is poor, so the regulator filters its reference.
+
+
 ## Crossings
 
 Each block's shortest bench was run once at the crossing corners, outside CI, by `make crossings` (`signoff sim crossings/crossings.toml ring pump pfd divider`, 5 jobs on 8 cores) on revision 36750a7, whose circuits, levels and decks are those of the CI runs below. The crossings ran on the extracted ring, divide-by-2, monitor prescaler and output buffer, the schematics of the other blocks and the wires of the shared levels. The ring bench's rows include the divider's: `fb_divides_low` and `fb_divides_high` count the ring edges in each fb period in every band at 0 V and at 1.5 V. The first run of this series, on revision f433406, printed `fb_divides_low = 0` at `ff_rc_high`, where the counter miscounted at 0 V in bands 5 to 7 with the end runs' 385 ps steps and counted right with steps of 300 ps and less. The ring bench now holds those steps to 200 ps (design failures), and the figures below come from the run with that deck.

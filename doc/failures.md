@@ -296,6 +296,30 @@ Right after `make fit` on the bench of revision b3e0c26, the CI runs' fresh fits
 
 `make crossings` on revision f433406 printed `fb_divides_low = 0` at `ff_rc_high` (ff, 1.89 V, -40 C, res and cap high). At Vctrl = 0 V the fb periods of band 5 spanned 16, 12 and 16 ring periods, those of band 7 32, 4 and 18, and band 6 gave a single fb edge. The divide-by-2 divided every time, and the counter behind it, clocked at 67 MHz there, miscounted. Run again alone with the same deck and corner, bands 6 and 7 counted right with 50 and 100 points a cycle and with the step held to 150, 200, 250 or 300 ps, and miscounted with 20 points a cycle, which let the step grow to 385 ps. The miss was the integration's, not the circuit's: revision b3e0c26 had cut the end runs from 30 to 20 points a cycle, and their step follows the ring's period, which is longest at 0 V in the slow bands. The check failed rather than passing. Fix: the ring bench holds its end runs' step to 200 ps.
 
+## Supply bench read the ring before it settled
+
+The first `supply` bench read clk_out over 16 cycles from 4 ns, the model bench's settling time, and read 0.04 % fast at 1.71 and at 1.89 V against 120 ns runs at tt. From 10 ns on the reading stayed within 0.005 % of the later frequency, so the window now starts at 10 ns. The tt figure moved from 1.1620 to 1.1629.
+
+## Bandgap's temperature sweep after a transient
+
+The reference bench's first run printed a drift of 48.7 %: a `.dc temp` sweep that followed a transient gave vref = 1.65 V at -40 C, with the 24-unit emitter at 0.35 V. After a transient, ngspice kept the bipolars at the wrong temperature for the later sweep. The bench now runs its temperature sweeps first and its transients last.
+
+## Bandgap followed the supply
+
+With a PMOS mirror feeding the two bipolar branches, the output branch's mirror device sat at a lower drain voltage than its partner, and vref moved by 6900 to 13500 ppm/V. Equal drain resistors, then a single source that drives vref and splits between two equal resistors, brought it to 147 to 204 ppm/V. A resistor-fed amplifier tail gave about 4000 ppm/V and was reverted to a copy of the core source.
+
+## Bandgap start-up and stability
+
+A strong start-up device overshot, and the self-biased amplifier then starved, so start-up took 1.24 us at ss and -40 C. A weaker device starts it in 322 to 544 ns at every corner, temperature and supply. With six fingers in each input device the loop rang near 5.5 MHz, and four fingers with a 40 kohm and 0.8 pF zero on the amplifier's output cured it. With amplifier loads weaker than half the tail source the core held a state with vref near vdd, which the bench caught as a wrong operating point. Loads of the tail source's type, at half its current, removed that state.
+
+## Mismatch overstated on devices written with m
+
+The kit's mismatch model scales each device's random shift by its `mult` parameter and not by ngspice's `m`, so a schematic device written as `m=4` gets one full-size draw shared by its four fingers. A first 20-sample run of the bandgap gave a standard deviation of 21 mV, of which the mirror ratio and the amplifier's offset were most. The bandgap writes `mult` beside `m` and, with a single core source and a 24 to 1 ratio, gives 8.2 mV over 24 fixed-seed samples. The drawn cells' extracted netlists hold each finger as a device of its own, so the duty bench draws their mismatch finger by finger, but the schematic V-to-I and bias in that bench still write `m` alone, so their share of the duty spread is overstated. Not changed yet.
+
+## No lower rail closes the headroom table with today's V-to-I
+
+The plan puts the oscillator's rail near 1.35 to 1.40 V, where each stack of the V-to-I and the ring keeps 100 mV. The `headroom` bench (`make headroom`, ss at -40 C, Vctrl at the pump's upper limit of 1.552 V) shows that no rail up to 1.71 V does so with today's circuits. The PMOS reference branch (xdp over xnc) lacks 146 mV at 1.71 V and 300 mV at 1.50 V, because xdp needs 1.31 to 1.55 V of gate drive at its current. The ring's stack, read at each switching crossing over a transient, keeps no spare over its starving devices' saturation voltages and a 50 mV margin at any rail, and that spare shrinks as the rail rises, since ring_pbias stays 40 to 170 mV above ground. The converter's input stage (xpa over R_v) holds the voltage across R_v about 0.22 V below the rail, so on a 1.40 V rail any Vctrl above about 1.18 V has no effect. The rail is therefore chosen from the regulator's ceiling, and the V-to-I and the ring are to be redesigned for it. That redesign needs about 0.55 V less gate drive in the PMOS reference unit, about 0.2 V less in the NMOS one, and the converter's input either on vdd or fed a scaled Vctrl.
+
 # Where the circuits moved the plan
 
 | Plan figure | Circuit | Reason and action |
