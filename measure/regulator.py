@@ -1,0 +1,251 @@
+import argparse
+import os
+import sys
+
+import numpy
+
+from .figures import report, run_inputs
+from .waveform import check_number, check_trace, load, rising_edges
+
+LOADS = ("0.6", "9")
+TONE_POINTS = {"1mhz": 1e6, "10mhz": 10e6}
+BAND_TOP = 10e6
+DC_POINT = 1e3
+RATIO = 9 / 8
+
+
+def arguments():
+    parser = argparse.ArgumentParser(prog="python3 -m measure.regulator")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--band", type=float, default=0.01, help="settling band, share of final")
+    parser.add_argument("--drop", type=float, default=0.01,
+                        help="fall of vreg that marks dropout, share of its regulated value")
+    return parser.parse_args()
+
+
+def column(waves, name, path):
+    if name not in waves:
+        raise ValueError(f"{path.name}: no column {name}")
+    return waves[name]
+
+
+def read_point(path):
+    # an operating point as wrdata writes it: a header and one row
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error.strerror})") from error
+    if len(lines) != 2:
+        raise ValueError(f"{path}: expected a header and one row, found {len(lines)} lines")
+    names, values = lines
+    if len(names) != len(values):
+        raise ValueError(f"{path}: {len(values)} values under {len(names)} names")
+    try:
+        numbers = [float(value) for value in values]
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from error
+    if not all(numpy.isfinite(numbers)):
+        raise ValueError(f"{path}: non-finite value")
+    return dict(zip(names, numbers))
+
+
+def operating_figures(point, load_amps):
+    vreg = point["v(vreg)"]
+    vref = point["v(vref)"]
+    if vref <= 0:
+        raise ValueError(f"vref is {vref:g} V")
+    # a second operating point with the pass device fully on would sit far from the ratio
+    if abs(vreg / vref - RATIO) > 0.05 * RATIO:
+        raise ValueError(f"vreg {vreg:.4g} V is not {RATIO:.4f} x vref {vref:.4g} V")
+    # the sources' currents are negative while they deliver power
+    own = -point["i(vsup)"] - point["i(vbg_i)"] - load_amps
+    if own <= 0:
+        raise ValueError(f"the regulator draws {own:g} A")
+    return vreg, own
+
+
+def loop_gain(voltage_run, current_run):
+    # double injection at the break: run 1 drives the series source, run 2 the shunt current.
+    # at the break, v_fb = h v_fbin - z i and i + i_inj = y v_fbin, with i from fb to fbin
+    d1, l1, i1 = voltage_run
+    d2, l2, i2 = current_run
+    if numpy.any(l1 == 0):
+        raise ValueError("voltage injection leaves fbin at zero")
+    admittance = i1 / l1
+    determinant = -l1 * i2 + i1 * l2
+    if numpy.any(determinant == 0):
+        raise ValueError("double injection runs are not independent")
+    forward = (-d1 * i2 + i1 * d2) / determinant
+    source = (l1 * d2 - d1 * l2) / determinant
+    return -forward / (1 + source * admittance)
+
+
+def phase_margin(frequency, gain):
+    frequency, magnitude = check_trace(frequency, numpy.abs(gain))
+    if magnitude[0] <= 1:
+        raise ValueError(f"loop gain is {20 * numpy.log10(magnitude[0]):.1f} dB at "
+                         f"{frequency[0]:g} Hz, under unity")
+    below = numpy.flatnonzero(magnitude <= 1)
+    if below.size == 0:
+        raise ValueError(f"loop gain stays above unity up to {frequency[-1]:g} Hz")
+    k = below[0]
+    # log-linear crossing, then the phase there unwrapped from the start of the sweep
+    span = numpy.log(magnitude[k - 1]) - numpy.log(magnitude[k])
+    share = numpy.log(magnitude[k - 1]) / span
+    crossing = numpy.exp(numpy.log(frequency[k - 1]) + share *
+                         (numpy.log(frequency[k]) - numpy.log(frequency[k - 1])))
+    phase = numpy.degrees(numpy.unwrap(numpy.angle(gain)))
+    phase -= 360 * numpy.round(phase[0] / 360)
+    # in this form a negative-feedback loop starts near 0 degrees
+    if abs(phase[0]) > 90:
+        raise ValueError(f"loop phase is {phase[0]:.0f} degrees at {frequency[0]:g} Hz; "
+                         "the feedback is not negative")
+    at_crossing = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return 180 + at_crossing, crossing
+
+
+def log_interp(frequency, values, point):
+    if not frequency[0] <= point <= frequency[-1]:
+        raise ValueError(f"ac sweep {frequency[0]:g}..{frequency[-1]:g} Hz misses {point:g} Hz")
+    return numpy.exp(numpy.interp(numpy.log(point), numpy.log(frequency), numpy.log(values)))
+
+
+def rejection_figures(frequency, gain):
+    frequency, gain = check_trace(frequency, gain)
+    if numpy.any(gain <= 0):
+        raise ValueError("supply-to-vreg gain is not positive")
+    if frequency[0] > DC_POINT * 1.001:
+        raise ValueError(f"ac sweep starts at {frequency[0]:g} Hz, above {DC_POINT:g} Hz")
+    figures = {"dc": -20 * numpy.log10(gain[0])}
+    for name, point in TONE_POINTS.items():
+        figures[name] = -20 * numpy.log10(log_interp(frequency, gain, point))
+    inside = frequency <= BAND_TOP * 1.001
+    figures["band"] = -20 * numpy.log10(gain[inside].max())
+    return figures
+
+
+def dropout(supply, vreg, vdd, drop):
+    supply, vreg = check_trace(supply, vreg)
+    if abs(supply[-1] - vdd) > 1e-3:
+        raise ValueError(f"supply sweep ends at {supply[-1]:g} V, not at {vdd:g} V")
+    regulated = vreg[-1]
+    limit = (1 - drop) * regulated
+    low = numpy.flatnonzero(vreg < limit)
+    if low.size == 0:
+        raise ValueError(f"vreg never falls {100 * drop:g} % below {regulated:.4g} V in the sweep")
+    k = low[-1]
+    if k == supply.size - 1:
+        raise ValueError("vreg is out of regulation at the corner's own supply")
+    share = (limit - vreg[k]) / (vreg[k + 1] - vreg[k])
+    edge = supply[k] + share * (supply[k + 1] - supply[k])
+    return edge - limit
+
+
+def settle_after(t, v, start, end, band):
+    # time from start until v stays within band of its value at end, and the largest excursion
+    window = (t >= start) & (t <= end)
+    if numpy.count_nonzero(window) < 3:
+        raise ValueError(f"no samples between {start:g} and {end:g} s")
+    final = numpy.interp(end, t, v)
+    times, values = t[window], v[window]
+    outside = numpy.flatnonzero(abs(values - final) > band * abs(final))
+    peak = abs(values - final).max()
+    if outside.size == 0:
+        return 0.0, peak
+    last = outside[-1]
+    if last == times.size - 1:
+        raise ValueError(f"vreg still outside its band at {end:g} s")
+    if times[-1] - times[last] < 0.2 * (end - start):
+        raise ValueError(f"vreg still moves at {times[last]:g} s, near {end:g} s")
+    return times[last + 1] - start, peak
+
+
+def step_figures(t, enable, vreg, load_set, vdd, band):
+    t, vreg = check_trace(t, vreg)
+    t, enable = check_trace(t, enable)
+    t, load_set = check_trace(t, load_set)
+    rises = rising_edges(t, enable, vdd / 2)
+    if rises.size != 1:
+        raise ValueError(f"en rises {rises.size} times, expected once")
+    middle = (load_set.max() + load_set.min()) / 2
+    falls = rising_edges(t, -load_set, -middle)
+    climbs = rising_edges(t, load_set, middle)
+    if falls.size != 1 or climbs.size != 1 or not falls[0] < climbs[0]:
+        raise ValueError("the load must step down once and then up once")
+    # each step settles before the next one, so the sample before a step is the level it left
+    guard = 5e-9
+    start, _ = settle_after(t, vreg, rises[0], falls[0] - guard, band)
+    down, down_peak = settle_after(t, vreg, falls[0], climbs[0] - guard, band)
+    up, up_peak = settle_after(t, vreg, climbs[0], t[-1], band)
+    return {
+        "start_ns": 1e9 * start,
+        "settle_ns": 1e9 * max(down, up),
+        "step_peak_mv": 1e3 * max(down_peak, up_peak),
+    }
+
+
+def loop_run(path):
+    waves = load(path)
+    frequency = column(waves, "frequency", path)
+    parts = []
+    for name in ("fb", "fbin", "probe"):
+        parts.append(column(waves, f"{name}_re", path) + 1j * column(waves, f"{name}_im", path))
+    return frequency, parts
+
+
+def measure(options):
+    folder, vdd = run_inputs(options)
+    band = check_number(options.band, "band", positive=True)
+    drop = check_number(options.drop, "drop", positive=True)
+    figures = {}
+    rejections = []
+    margins = []
+    for load_ma in LOADS:
+        suffix = "light" if load_ma == LOADS[0] else "heavy"
+        path = folder / f"op_{load_ma}.dat"
+        vreg, own = operating_figures(read_point(path), float(load_ma) * 1e-3)
+        figures[f"vreg_{suffix}_v"] = vreg
+        figures[f"own_{suffix}_ua"] = own * 1e6
+
+        voltage_path = folder / f"loop_v_{load_ma}.dat"
+        current_path = folder / f"loop_i_{load_ma}.dat"
+        frequency, voltage_run = loop_run(voltage_path)
+        frequency_too, current_run = loop_run(current_path)
+        if frequency.size != frequency_too.size or numpy.any(frequency != frequency_too):
+            raise ValueError("the two injection runs have different frequencies")
+        margin, crossing = phase_margin(frequency, loop_gain(voltage_run, current_run))
+        figures[f"phase_margin_{suffix}_deg"] = margin
+        figures[f"crossover_{suffix}_mhz"] = crossing / 1e6
+        margins.append(margin)
+
+        path = folder / f"tone_{load_ma}.dat"
+        waves = load(path)
+        rejection = rejection_figures(column(waves, "frequency", path),
+                                      column(waves, "vm(vreg)", path))
+        rejections.append(rejection)
+
+    for name in ("dc", "1mhz", "10mhz", "band"):
+        figures[f"rejection_{name}_db"] = min(rejection[name] for rejection in rejections)
+    figures["rejection_db"] = min(figures[f"rejection_{name}_db"]
+                                  for name in ("dc", "1mhz", "10mhz", "band"))
+    figures["phase_margin_deg"] = min(margins)
+    figures["vreg_v"] = figures["vreg_heavy_v"]
+    figures["load_regulation_mv"] = 1e3 * (figures["vreg_light_v"] - figures["vreg_heavy_v"])
+
+    path = folder / "dropout.dat"
+    waves = load(path)
+    figures["dropout_mv"] = 1e3 * dropout(column(waves, "v-sweep", path),
+                                          column(waves, "v(vreg)", path), vdd, drop)
+
+    path = folder / "steps.dat"
+    waves = load(path)
+    figures.update(step_figures(column(waves, "time", path), column(waves, "v(en)", path),
+                                column(waves, "v(vreg)", path), column(waves, "v(set)", path),
+                                vdd, band))
+    return figures
+
+
+if __name__ == "__main__":
+    arguments_given = arguments()
+    sys.exit(report("measure.regulator", lambda: measure(arguments_given)))
