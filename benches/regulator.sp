@@ -1,6 +1,9 @@
 oscillator's regulator on the bandgap at the corner: rejection, loop gain, dropout, start-up and load steps
 vsup vdd 0 dc {vdd} ac 0
-vbg_i vdd vdd_bg 0
+* the bandgap follows vdd, tone included, except in the dropout sweep, where it holds the
+* corner's supply so that the sweep finds the regulator's dropout rather than the reference's
+vfollow follow 0 dc 1
+bbg vdd_bg 0 v=v(vdd)*v(follow)+{vdd}*(1-v(follow))
 vstep step 0 dc 1 pwl(0 0 20n 0 21n 1)
 ben en 0 v=v(vdd)*v(step)
 xref vdd_bg 0 en vref bandgap
@@ -28,7 +31,7 @@ foreach load 0.6 9
   alter vset dc=$load
   op
   let iload = 1e-3*$load
-  wrdata op_{$load}.dat v(vreg) v(vref) i(vsup) i(vbg_i) iload
+  wrdata op_{$load}.dat v(vreg) v(vref) i(vsup) iload
   destroy $curplot
 
   * loop gain by the double injection at fb
@@ -65,9 +68,11 @@ end
 
 * dropout at the heaviest load
 alter vset dc=9
+alter vfollow dc=0
 dc vsup 1.2 $&vnominal 0.005
-wrdata dropout.dat v(vreg)
+wrdata dropout.dat v(vreg) v(vref)
 destroy $curplot
+alter vfollow dc=1
 alter vsup dc=$&vnominal
 
 * start-up from en at 20 ns with the heavy load on, then steps to the light end and back

@@ -58,8 +58,8 @@ def operating_figures(point, load_amps):
     # a second operating point with the pass device fully on would sit far from the ratio
     if abs(vreg / vref - RATIO) > 0.05 * RATIO:
         raise ValueError(f"vreg {vreg:.4g} V is not {RATIO:.4f} x vref {vref:.4g} V")
-    # the sources' currents are negative while they deliver power
-    own = -point["i(vsup)"] - point["i(vbg_i)"] - load_amps
+    # the source's current is negative while it delivers power; the bandgap has its own
+    own = -point["i(vsup)"] - load_amps
     if own <= 0:
         raise ValueError(f"the regulator draws {own:g} A")
     return vreg, own

@@ -143,7 +143,7 @@ def test_step_that_never_settles_fails():
 
 
 def test_operating_point_checks_the_ratio_and_current():
-    point = {"v(vreg)": 1.35, "v(vref)": 1.2, "i(vsup)": -9.7e-3, "i(vbg_i)": 30e-6}
+    point = {"v(vreg)": 1.35, "v(vref)": 1.2, "i(vsup)": -9.67e-3}
     vreg, own = regulator.operating_figures(point, 9e-3)
     assert vreg == 1.35
     assert own == pytest.approx(670e-6)
@@ -169,8 +169,8 @@ def write_run(folder, loops, rejections):
     for load, loop, rejection in zip(regulator.LOADS, loops, rejections):
         current = float(load) * 1e-3
         write_table(folder / f"op_{load}.dat",
-                    ["vdd", "v(vreg)", "v(vref)", "i(vsup)", "i(vbg_i)", "iload"],
-                    [[1.8, 1.35, 1.2, -(current + 130e-6 + 30e-6), 30e-6, current]])
+                    ["vdd", "v(vreg)", "v(vref)", "i(vsup)", "iload"],
+                    [[1.8, 1.35, 1.2, -(current + 130e-6), current]])
         for name, run in zip(("v", "i"), injection_runs(loop)):
             columns = [FREQUENCY]
             for part in run:
