@@ -3,7 +3,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/pll.sim
 CORNERS := tt ss ff
-BENCHES := loop model flow ring logic temperature tempset duty
+BENCHES := loop model flow ring logic temperature tempset duty supply supply_tone reference regulator
 JOBS ?= $(shell nproc)
 
 # the python packages live in .venv, made from requirements.txt on first use; the benches that

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan and worked concrete cases through it by arithmetic. A second reading of the plan and the specification added three cases (R2-1 to R2-3), with no simulation behind them. The first transistor loop was then read as a design review, with its netlists, benches, plots and clean-clone CI run, which gave five more cases (RV-1 to RV-5). The drawn ring's first extraction gave three more (LY-1 to LY-3), and the logic's first runs through the stock flow and the first duty-cycle bench three more (LG-1, LG-2 and DC-1). The complete loop was read again once every row was met, which gave seven more (RV-6 to RV-12), and the drawings of the divide-by-2, the monitor prescaler and the output buffer three more (LY-4 to LY-6). Rows whose fix column begins with "Open" are not fixed yet. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan and worked concrete cases through it by arithmetic. A second reading of the plan and the specification added three cases (R2-1 to R2-3), with no simulation behind them. The first transistor loop was then read as a design review, with its netlists, benches, plots and clean-clone CI run, which gave five more cases (RV-1 to RV-5). The drawn ring's first extraction gave three more (LY-1 to LY-3), and the logic's first runs through the stock flow and the first duty-cycle bench three more (LG-1, LG-2 and DC-1). The complete loop was read again once every row was met, which gave seven more (RV-6 to RV-12), and the drawings of the divide-by-2, the monitor prescaler and the output buffer three more (LY-4 to LY-6). The plan for the oscillator's supply rejection was reviewed by arithmetic before its circuits (SR-1 to SR-5), and the regulator's first design gave one more (LDO-1). Rows whose fix column begins with "Open" are not fixed yet. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,33 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - low
      - Rails and output strap are 1.2 um of met1, twice the width that the technology LEF's average and rms figures need, and the last stage's NMOS is drawn as eight fingers so that each strip stays under the rms figure.
      - The sizing in ``layout/outbuf.py``, from the extracted cell's currents at ff (not a signoff check), and ``outbuf_edge`` at every corner.
+   * - SR-1
+     - I_x comes from vdd/2 across three R_v units, so even with an ideal regulator the ring would move by (Kv/f)·vdd/6 per unit of relative supply change, 0.14 to 0.21 over the corners against the pushing row's 0.1.
+     - high
+     - Open. I_x moves onto the regulated rail or its reference when the V-to-I is redesigned for that rail, and the 0.1 is split between the regulator's path and the rest. On today's design, with everything on vdd, the ``supply`` bench measures a pushing of 1.16, 0.87 and 1.21 (tt, ss, ff).
+     - ``supply_pushing`` at every corner (``supply`` bench), pending with those figures.
+   * - SR-2
+     - A rail near 1.45 V would sit 10 mV from the regulator's dropout at 1.71 V, so a tone's trough or a reference error of 0.7 % reaches dropout, and a tone row at tt alone would not see it.
+     - high
+     - The reference is a bandgap within 0.27 to 0.48 % over -40 to 125 C and 1.71 to 1.89 V at each corner (row ``reference_drift``), and the regulator's dropout at 9 mA is measured at every corner (73 to 91 mV), which puts vreg's ceiling near 1.57 V. The tone is judged at tt and ss.
+     - ``reference_drift`` (``reference`` bench), the ``regulator`` bench's dropout, ``supply_tone`` at tt and ss and ``supply_pushing`` at 1.71 V.
+   * - SR-3
+     - On a rail 0.26 V lower the V-to-I's PMOS reference branch leaves saturation above about 0.7 V of Vctrl at ss and -40 C, and band 0 falls under 1200 MHz.
+     - high
+     - The headroom table was measured first (``headroom`` bench, ss at -40 C, Vctrl at the pump's upper limit): no rail up to 1.71 V leaves 100 mV in every stack with today's V-to-I and ring, so the rail is chosen from the regulator's ceiling and the V-to-I and ring are redesigned for it (open, with the figures that redesign needs in the design failures).
+     - The headroom table in the datasheet (``make headroom``), and the range rows once the ring is on its rail.
+   * - SR-4
+     - The regulator's load follows Vctrl and not the band, from about 0.6 mA (ss, Vctrl = 0 V) to about 9 mA (ff, -40 C, the pump's upper limit).
+     - medium
+     - The pass device is sized for 9 mA at dropout, and the ``regulator`` bench measures the rejection and the loop's phase margin at both ends of the load and a step between them at every corner.
+     - ``regulator_rejection`` and ``regulator_phase_margin`` at every corner (``regulator`` bench).
+   * - SR-5
+     - At the spur row's -35 dBc the 75 MHz ripple alone gives 4.7 ps of peak error at 1200 MHz, so a peak edge error would count the spur against the tone, and the tone cannot share the loop bench's run.
+     - medium
+     - The ``supply_tone`` bench starts its own run in lock and fits an offset, a drift and the 10 and 75 MHz components over 400 ns after 10 reference cycles, and prints the 10 MHz amplitude. Its known-answer tests mix a 10 and a 75 MHz modulation of known sizes in both orders.
+     - ``supply_tone`` (125.0 ps at tt, 109.3 ps at ss on today's design, pending), and ``tests/test_tone.py``.
+   * - LDO-1
+     - LDO1_FINDING
+     - high
+     - LDO1_FIX
+     - ``regulator_rejection`` and ``regulator_phase_margin`` at every corner.

@@ -293,6 +293,26 @@ The `supply_tone` bench starts the transistor PLL in lock at N = 16, with the ba
 The figures come from single runs of the bench on revision b0a6040. The spread is the kit's corner models', which move the PNP's base-emitter voltage little, and there is no trim. Under mismatch, 24 fixed-seed samples at tt of a scratch copy of the bench gave a standard deviation of 8.2 mV (0.67 %), mostly from the amplifier's low-threshold PMOS loads. No row judges mismatch. The rejection at 10 MHz is poor, so the regulator filters its reference.
 
 
+### Regulator
+
+REGULATOR_TEXT
+
+### Headroom on a lower rail
+
+The `headroom` bench (`make headroom`, outside CI) puts the tuning level and the ring on a rail of their own, while the ring's loads and the pump stay on vdd, and reads what each stack needs: a diode-connected device its gate-source voltage, a current source its saturation voltage and 50 mV, and R_v the voltage across it. The V-to-I's stacks come from operating points, and the ring's from its starving devices at each switching crossing over a 20 ns transient in band 0, since a running ring has no static operating point. Each figure is the rail less what the stack needs, at ss and -40 C (1.71 V on the loads), with Vctrl at the pump's upper limit there (1.552 V).
+
+| Rail (V) | xdp over xnc (mV) | xdn over xpn (mV) | ring stage (mV) | xpa over R_v (mV) | band 0 (MHz) | ring current (uA) | tuning level current (uA) |
+|---|---|---|---|---|---|---|---|
+| 1.30 | -226 | -52 | -157 | -499 | 461 | 272 | 1756 |
+| 1.35 | -223 | -35 | -149 | -455 | 583 | 360 | 1957 |
+| 1.40 | -217 | -15 | -141 | -411 | 707 | 455 | 2152 |
+| 1.45 | -209 | 7 | -152 | -365 | 832 | 556 | 2336 |
+| 1.50 | -200 | 31 | -167 | -320 | 956 | 663 | 2514 |
+| 1.71 | -146 | 147 | -220 | -124 | 1465 | 1164 | 3218 |
+
+The figures come from the `headroom` bench of revision 145c504 (schematic V-to-I and bias, extracted ring). No rail up to 1.71 V leaves 100 mV in every stack. The PMOS reference branch fails first, because xdp needs 1.31 to 1.55 V of gate drive at its current and leaves xnc in triode even on vdd, where the V-to-I's comment already places it at the edge of saturation. The ring's starving devices need more than the rail gives them during each edge at any rail, and the converter's input (xpa over R_v) holds the voltage across R_v about 0.22 V below its rail, so on a 1.40 V rail any Vctrl above about 1.18 V has no effect. At Vctrl = 1.35 V the figures are within a few millivolts of these for the first three stacks, and at tt they are worse. The floor for vreg therefore comes from a V-to-I and a ring redesigned for the lower rail, with about 0.55 V less gate drive in the PMOS reference unit and the ring's starving PMOS, about 0.2 V less in the NMOS reference unit, and the converter's input on vdd or fed a scaled Vctrl. The rail is therefore chosen from the regulator's ceiling, given in the section above.
+
+
 ## Crossings
 
 Each block's shortest bench was run once at the crossing corners, outside CI, by `make crossings` (`signoff sim crossings/crossings.toml ring pump pfd divider`, 5 jobs on 8 cores) on revision 36750a7, whose circuits, levels and decks are those of the CI runs below. The crossings ran on the extracted ring, divide-by-2, monitor prescaler and output buffer, the schematics of the other blocks and the wires of the shared levels. The ring bench's rows include the divider's: `fb_divides_low` and `fb_divides_high` count the ring edges in each fb period in every band at 0 V and at 1.5 V. The first run of this series, on revision f433406, printed `fb_divides_low = 0` at `ff_rc_high`, where the counter miscounted at 0 V in bands 5 to 7 with the end runs' 385 ps steps and counted right with steps of 300 ps and less. The ring bench now holds those steps to 200 ps (design failures), and the figures below come from the run with that deck.

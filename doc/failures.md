@@ -320,6 +320,18 @@ The kit's mismatch model scales each device's random shift by its `mult` paramet
 
 The plan puts the oscillator's rail near 1.35 to 1.40 V, where each stack of the V-to-I and the ring keeps 100 mV. The `headroom` bench (`make headroom`, ss at -40 C, Vctrl at the pump's upper limit of 1.552 V) shows that no rail up to 1.71 V does so with today's circuits. The PMOS reference branch (xdp over xnc) lacks 146 mV at 1.71 V and 300 mV at 1.50 V, because xdp needs 1.31 to 1.55 V of gate drive at its current. The ring's stack, read at each switching crossing over a transient, keeps no spare over its starving devices' saturation voltages and a 50 mV margin at any rail, and that spare shrinks as the rail rises, since ring_pbias stays 40 to 170 mV above ground. The converter's input stage (xpa over R_v) holds the voltage across R_v about 0.22 V below the rail, so on a 1.40 V rail any Vctrl above about 1.18 V has no effect. The rail is therefore chosen from the regulator's ceiling, and the V-to-I and the ring are to be redesigned for it. That redesign needs about 0.55 V less gate drive in the PMOS reference unit, about 0.2 V less in the NMOS one, and the converter's input either on vdd or fed a scaled Vctrl.
 
+## Regulator's first level and drive
+
+The regulator's first divider was wired two units over six, so vreg came out at 1.52 V, in dropout, and it now takes one unit over eight (vreg = 9/8 of the reference). At ff and -40 C the pfet_01v8's threshold of about 1.04 V and a bias follower of 2.5 uA limited the gate drive to exactly 9 mA, so vreg fell to 0.71 V at the heaviest load. A sink mirror ratio of 12 instead of 6 and a 70 kohm bias resistor instead of 120 kohm fixed it. The integrator's output follows vdd, and with source degeneration its gain of about 8 gave only 15 to 28 dB of rejection at DC and vreg 1 % low. An undegenerated pair at L = 2 with wide, long low-threshold loads gives 36 to 38 dB.
+
+## Regulator's latched states
+
+With the integrator on vreg instead of vdd, vi followed vreg in a positive-feedback path, and at ff the regulator latched with vreg at 0.65 V. The integrator went back to vdd, with a start-up pull-up on vi that is on only while enabled. The operating point still has a second solution with vi at vdd, so the bench sets a node guess, fails any operating point more than 5 % off the 9/8 ratio, and judges start-up from the transient. An ideal current load drove vreg to -24 V while the regulator was off, and the bench's load now fades to zero near 0 V.
+
+## Regulator's dropout read through a collapsing reference
+
+The first dropout sweep lowered the bandgap's supply with the regulator's, and read 140 to 206 mV because the reference fell first. The bench holds the bandgap at the corner's supply during that sweep and reads 73 to 91 mV.
+
 # Where the circuits moved the plan
 
 | Plan figure | Circuit | Reason and action |
