@@ -6,7 +6,7 @@ xiep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 
 * reference filter
 xrf vref_in vrf vss sky130_fd_pr__res_xhigh_po w=0.35 l=5.3 ; about 30 kohm
-xcf vrf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 10 pf, a corner near 500 khz; the reference's own ripple rises above 1 mhz, and the pair's gate-drain overlap from da, which follows vdd, must stay well under it
+xcf vrf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 m=3 ; 30 pf, a corner near 170 khz; the reference's own ripple rises above 300 khz, and the pair's gate-drain overlap from da, which follows vdd, must stay well under it
 
 * bias, 5 ua from the filtered reference
 xbf pb vrf bs vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; follower, vgs near 0.6 v at 5 ua
@@ -32,7 +32,7 @@ xa1 da vrf ta vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.
 xa2 gate fbin ta vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=20 ; matched to xa1
 xla da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 m=20 ; lvt and wide, so the output stays saturated up to vdd less 0.2 v; long, since its gds over the pair's gm sets the rejection at dc
 xlb gate da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 m=20 ; matched to xla
-xcg vss gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=200 ; about 180 pf of gate oxide, the loop's dominant pole; seventy times the follower's gate-drain overlap, so vdd reaches the gate 37 db down
+xcg vss gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=300 ; about 270 pf of gate oxide, the loop's dominant pole; seventy times the follower's gate-drain overlap, so vdd reaches the gate 37 db down
 
 * start-up kick, lifts the gate until vreg passes a threshold
 xkp kick enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up
