@@ -18,7 +18,7 @@ bload vreg 0 i=1e-3*v(set)*tanh(max(v(vreg),0)/0.1)
 iinj 0 xldo.fbin dc 0 ac 0
 
 * the operating point has a second solution with vi at vdd; start-up is judged by the transient
-.nodeset v(vreg)=1.27 v(xldo.gate)=1.5
+.nodeset v(vreg)=1.3 v(xldo.gate)=1.5
 .options method=trap
 .control
 set num_threads=1

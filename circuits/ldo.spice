@@ -20,8 +20,8 @@ xob pb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 xon nb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xog gate enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds the follower off
 
-* feedback divider, vreg = 33/32 vref
-xrd1 vreg fb vss sky130_fd_pr__res_high_po w=1 l=50 m=2 ; two units in parallel above fb and sixteen below; the follower's gate leaves the amplifier only 0.25 v at ss, so vreg goes no higher
+* feedback divider, vreg = 17/16 vref
+xrd1 vreg fb vss sky130_fd_pr__res_high_po w=1 l=50 ; one unit above fb and sixteen below; the follower's gate leaves the amplifier only 0.23 v at ss, so vreg goes no higher
 xrd2 fb d2 vss sky130_fd_pr__res_high_po w=1 l=50 ; unit of about 18 kohm
 xrd3 d2 d3 vss sky130_fd_pr__res_high_po w=1 l=50
 xrd4 d3 d4 vss sky130_fd_pr__res_high_po w=1 l=50
@@ -43,12 +43,12 @@ xrd17 d16 vss vss sky130_fd_pr__res_high_po w=1 l=50
 vbreak fb fbin 0
 
 * error amplifier
-xta ta nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=40 ; 200 ua tail, for 1.5 ms of pair gm against the gate's 200 pf
-xa1 da vrf ta vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=20 ; input pair, wide for weak inversion
-xa2 gate fbin ta vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=20 ; matched to xa1
-xla da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 m=20 ; lvt and wide, so the output stays saturated up to vdd less 0.2 v; long, since its gds over the pair's gm sets the rejection at dc
-xlb gate da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 m=20 ; matched to xla
-xcg vss gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=300 ; about 270 pf of gate oxide, the loop's dominant pole; fifty times the follower's gate-drain overlap, so vdd reaches the gate 34 db down
+xta ta nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=60 ; 300 ua tail, for 2.2 ms of pair gm against the gate's 360 pf
+xa1 da vrf ta vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=30 ; input pair, wide for weak inversion
+xa2 gate fbin ta vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=30 ; matched to xa1
+xla da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 m=30 ; lvt and wide, so the output stays saturated up to vdd less 0.2 v; long, since its gds over the pair's gm sets the rejection at dc
+xlb gate da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 m=30 ; matched to xla
+xcg vss gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=400 ; about 360 pf of gate oxide, the loop's dominant pole; fifty times the follower's gate-drain overlap, so vdd reaches the gate 34 db down
 
 * start-up kick, lifts the gate until vreg passes a threshold
 xkp kick enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up
@@ -65,7 +65,7 @@ xlin early late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xlip early late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice xlin
 
 * pass device, native nmos follower in its own pwell, body at vreg
-xpass vdd gate vreg vreg sky130_fd_pr__nfet_05v0_nvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1200 ; long for gm/gds above 100, wide for vgs near 0.2 v at 9 ma, ss
+xpass vdd gate vreg vreg sky130_fd_pr__nfet_05v0_nvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1600 ; long for gm/gds above 100, wide for vgs near 0.18 v at 9 ma, ss
 
 * decoupling
 xco vreg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=250 ; 460 pf, carries the ring's edge currents

@@ -11,7 +11,7 @@ LOADS = ("0.6", "9")
 TONE_POINTS = {"1mhz": 1e6, "10mhz": 10e6}
 BAND_TOP = 10e6
 DC_POINT = 1e3
-RATIO = 33 / 32
+RATIO = 17 / 16
 
 
 def arguments():

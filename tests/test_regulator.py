@@ -143,9 +143,9 @@ def test_step_that_never_settles_fails():
 
 
 def test_operating_point_checks_the_ratio_and_current():
-    point = {"v(vreg)": 1.22, "v(vref)": 1.2, "i(vsup)": -9.67e-3}
+    point = {"v(vreg)": 1.275, "v(vref)": 1.2, "i(vsup)": -9.67e-3}
     vreg, own = regulator.operating_figures(point, 9e-3)
-    assert vreg == 1.22
+    assert vreg == 1.275
     assert own == pytest.approx(670e-6)
     with pytest.raises(ValueError, match="not"):
         regulator.operating_figures(dict(point, **{"v(vreg)": 1.4}), 9e-3)
@@ -170,7 +170,7 @@ def write_run(folder, loops, rejections):
         current = float(load) * 1e-3
         write_table(folder / f"op_{load}.dat",
                     ["vdd", "v(vreg)", "v(vref)", "i(vsup)", "iload"],
-                    [[1.8, 1.22, 1.2, -(current + 130e-6), current]])
+                    [[1.8, 1.275, 1.2, -(current + 130e-6), current]])
         for name, run in zip(("v", "i"), injection_runs(loop)):
             columns = [FREQUENCY]
             for part in run:
