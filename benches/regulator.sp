@@ -17,7 +17,7 @@ bload vreg 0 i=1e-3*v(set)*tanh(max(v(vreg),0)/0.1)
 * loop-gain probe, current side
 iinj 0 xldo.fbin dc 0 ac 0
 
-* the operating point has a second solution with vi at vdd; start-up is judged by the transient
+* the operating point starts near regulation, with the gate high; start-up is judged by the transient
 .nodeset v(vreg)=1.3 v(xldo.gate)=1.5
 .options method=trap
 .control
