@@ -200,7 +200,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
    * - SR-2
      - A rail near 1.45 V would sit 10 mV from the regulator's dropout at 1.71 V, so a tone's trough or a reference error of 0.7 % reaches dropout, and a tone row at tt alone would not see it.
      - high
-     - The reference is a bandgap within 0.27 to 0.48 % over -40 to 125 C and 1.71 to 1.89 V at each corner (row ``reference_drift``), and the regulator's dropout at 9 mA is measured at every corner (73 to 91 mV), which puts vreg's ceiling near 1.57 V. The tone is judged at tt and ss.
+     - The reference is a bandgap within 0.27 to 0.48 % over -40 to 125 C and 1.71 to 1.89 V at each corner (row ``reference_drift``), and the regulator's dropout at 9 mA is measured at every corner (280 to 324 mV). At ss vreg's highest value (1.33 V with the reference's 2 %), that dropout and the tone need 1.62 V, 90 mV inside 1.71 V. The tone is judged at tt and ss.
      - ``reference_drift`` (``reference`` bench), the ``regulator`` bench's dropout, ``supply_tone`` at tt and ss and ``supply_pushing`` at 1.71 V.
    * - SR-3
      - On a rail 0.26 V lower the V-to-I's PMOS reference branch leaves saturation above about 0.7 V of Vctrl at ss and -40 C, and band 0 falls under 1200 MHz.
@@ -210,7 +210,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
    * - SR-4
      - The regulator's load follows Vctrl and not the band, from about 0.6 mA (ss, Vctrl = 0 V) to about 9 mA (ff, -40 C, the pump's upper limit).
      - medium
-     - The pass device is sized for 9 mA at dropout, and the ``regulator`` bench measures the rejection and the loop's phase margin at both ends of the load and a step between them at every corner.
+     - The pass device is sized for 9 mA at dropout, and the ``regulator`` bench measures the rejection and the loop's phase margin at both ends of the load and a step between them at every corner: at least 30.5 dB and 62 deg, and 207 to 578 ns of settling. The bench's load has no GHz edge currents yet.
      - ``regulator_rejection`` and ``regulator_phase_margin`` at every corner (``regulator`` bench).
    * - SR-5
      - At the spur row's -35 dBc the 75 MHz ripple alone gives 4.7 ps of peak error at 1200 MHz, so a peak edge error would count the spur against the tone, and the tone cannot share the loop bench's run.
@@ -218,7 +218,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - The ``supply_tone`` bench starts its own run in lock and fits an offset, a drift and the 10 and 75 MHz components over 400 ns after 10 reference cycles, and prints the 10 MHz amplitude. Its known-answer tests mix a 10 and a 75 MHz modulation of known sizes in both orders.
      - ``supply_tone`` (125.0 ps at tt, 109.3 ps at ss on today's design, pending), and ``tests/test_tone.py``.
    * - LDO-1
-     - LDO1_FINDING
+     - The plan's PMOS pass device has about 0.3 V across it at ss and 9 mA, where its gm is only about 24 times its gds, and vdd also leaks through the mirror chain that drives its gate (5 to 9 mS in all). Its first design gave 16.5 to 17.8 dB of rejection between 1 and 10 MHz, and cascodes on that chain, more loop transconductance and a low-impedance divider reached only 19.8, 24.5 and 26.3 dB (ss, tt, ff).
      - high
-     - LDO1_FIX
+     - The pass device is a native 5 V NMOS follower with its body on vreg, whose drain is the only path from vdd, with 360 pF on its gate. It gives 30.5 to 33.0 dB and at least 62 deg at every corner, at vreg = 1.30 V instead of the plan's 1.35 to 1.40 V, since the follower's gate must stay 0.23 V under vdd at ss. Open: the isolated p-well around a native device is not checked against the kit's rules, the cell is not drawn, and the bench's load has no edge currents.
      - ``regulator_rejection`` and ``regulator_phase_margin`` at every corner.

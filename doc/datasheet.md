@@ -80,6 +80,8 @@ The count starts after a guard of 4 reference cycles that lets the enabled presc
 | `tspc2`, `counter` | TSPC divide-by-2, drawn (see Layout), then a static divide-by-(m+1) from `dffr` | ring edge to fb 593, 778, 464 ps (tt, ss, ff, model bench, extracted divide-by-2 and schematic counter) |
 | `prescaler` | four TSPC divide-by-2 stages, gated by `mon_en`; drawn (see Layout) | divides 1200 MHz by 16 at every corner and crossing; ring edge to `mon` 1002, 1391, 755 ps (tt, ss, ff, model bench, extracted) |
 | `outbuf` | tapered inverter chain into 0.5 pF, first-stage pull-up 2.6 times its pull-down so that each edge takes as long; drawn (see Layout) | duty cycle at clk_out 48.48 to 51.77 % over 20 mismatch samples at tt (`duty` bench, extracted cells); 50.95, 53.41, 49.64 % for a 50 % input and slower edge 90.5, 108.4, 75.3 ps (tt, ss, ff, `outbuf_alone`, extracted); 116 to 173 ps rise into 0.5 pF over the crossings (divider bench, extracted) |
+| `bandgap` | bandgap on a 24 to 1 PNP pair, one PMOS source splitting between two equal resistors, NMOS amplifier, start-up and enable; the oscillator regulator's reference, not in the PLL yet | vref 1.2315, 1.2288, 1.2261 V, within 0.48 % over -40 to 125 C and 1.71 to 1.89 V; 24 to 28 uA (tt, ss, ff, `reference` bench, schematic) |
+| `ldo` | native NMOS follower with its body on vreg, single-stage error amplifier, 360 pF on the gate, 460 pF on vreg; the oscillator's regulator, not in the PLL yet | vreg 1.306, 1.303, 1.301 V; rejection at least 30.5 dB from 1 kHz to 10 MHz; phase margin at least 62 deg (tt, ss, ff, `regulator` bench, schematic) |
 | `bias` | beta multiplier with start-up, 10 uA tail units, vmid from a resistor divider | current metered with the V-to-I's (its row); 69, 68, 73 uA alone in the `ring` bench of revision 684a4b2; currents within 5 % 23, 31, 16 ns after `bias_en` (model bench); schematic |
 
 The blocks join in three levels, each holding the estimated wires between its blocks, and every bench that runs the oscillator instantiates them rather than stating wires of its own. `tuning` is the bias and the V-to-I (tail_nbias 30 fF, tail_pbias 10, vmid 20, itune 20, ring_pbias and ring_nbias 15 each). `ring_loads` is what the ring's output drives, the output buffer, the feedback divider and the monitor prescaler (the ring's output 15 fF, fb 15, mon 10). `oscillator` is the tuning level, the ring and its loads, with supply pins of its own for the tuning level and the ring, which the PLL ties to vdd and the ring bench meters. The PLL netlist adds the reference buffer, the phase detector, the pump and the filter with the wires of the detector's outputs and of Vctrl.
@@ -295,7 +297,22 @@ The figures come from single runs of the bench on revision b0a6040. The spread i
 
 ### Regulator
 
-REGULATOR_TEXT
+`ldo` (`circuits/ldo.spice`, ports vdd, vss, en, vref_in, vreg) regulates the oscillator's rail at 17/16 of the reference, 1.30 V at every corner. Its pass device is a native 5 V NMOS follower (`sky130_fd_pr__nfet_05v0_nvt`, 16000 um by 2 um) with its drain on vdd and its body on vreg, in a p-well of its own, so that its threshold carries no body effect and vdd reaches vreg only through the follower's drain conductance and its gate-drain overlap. A single-stage error amplifier (an NMOS pair at 300 uA with wide, long low-threshold PMOS loads) drives the gate, and about 360 pF of gate oxide on the gate sets the loop's dominant pole and keeps the overlap's coupling 34 dB down. The reference arrives through 30 kohm and 30 pF, which a transmission gate shorts for about 1 us after `en` rises, and a start-up follower lifts the gate until vreg passes a threshold. 460 pF of MIM on vreg carries the ring's edge currents. With `en` low the gate is held at vss.
+
+| `regulator` bench (schematic, reference from `bandgap`) | tt | ss | ff |
+|---|---|---|---|
+| vreg at 9 mA (V) | 1.306 | 1.303 | 1.301 |
+| rejection, worst from 1 kHz to 10 MHz at 0.6 and 9 mA (row `regulator_rejection`, at least 30 dB) | 32.7 dB | 30.5 dB | 33.0 dB |
+| rejection at DC, 1 MHz and 10 MHz (dB) | 37.0, 33.6, 33.8 | 32.2, 30.7, 33.2 | 39.7, 35.2, 33.9 |
+| phase margin at 0.6 and 9 mA (row `regulator_phase_margin`, at least 45 deg) | 63.1, 75.4 deg | 62.0, 76.8 deg | 64.3, 74.7 deg |
+| loop crossover at 0.6 and 9 mA (MHz) | 1.21, 1.23 | 0.94, 0.95 | 1.51, 1.54 |
+| dropout at 9 mA (mV) | 307 | 280 | 324 |
+| vreg from 0.6 to 9 mA (mV) | 1.3 | 2.3 | 0.9 |
+| start to within 1 % after `en`, 9 mA on (ns) | 1861 | 1755 | 1019 |
+| settling after a step between 0.6 and 9 mA (ns), and its peak (mV) | 293, 129 | 578, 166 | 207, 97 |
+| own current (uA) | 295 | 271 | 329 |
+
+The figures come from single runs of the bench on revision d6f03f8. The bench breaks the loop at the feedback tap and takes the loop gain from a voltage and a current injection there, measures the rejection from an AC source on vdd at both ends of the load, and steps a current load between 0.6 and 9 mA. That load has no GHz edge currents, so the ripple that the ring's edges leave on vreg is not measured yet. The rail's value follows from the ceiling. At ss vreg's highest value with the reference's 2 % is 1.33 V, and with the 280 mV of dropout at 9 mA and the 10 mV tone it needs 1.62 V, 90 mV inside 1.71 V. The follower's gate must stay about 0.23 V under vdd at ss for the amplifier's output device, so 17/16 of the reference is the highest ratio that holds there, and 33/32 (1.265 V) kept 2.2 dB more rejection at ss. The plan's PMOS pass device gave at most 19.8 dB at ss within the same ceiling (design failures), so the regulator uses the follower. The follower's body on vreg needs an isolated p-well in deep n-well around a native device. The cell is not drawn, and the kit's rules for that arrangement have not been checked. With its body on vss the follower would need its gate near 1.65 V, out of reach.
 
 ### Headroom on a lower rail
 

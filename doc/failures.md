@@ -332,6 +332,14 @@ With the integrator on vreg instead of vdd, vi followed vreg in a positive-feedb
 
 The first dropout sweep lowered the bandgap's supply with the regulator's, and read 140 to 206 mV because the reference fell first. The bench holds the bandgap at the corner's supply during that sweep and reads 73 to 91 mV.
 
+## Regulator's PMOS pass device rejected too little
+
+The plan's regulator has a PMOS pass device, and three designs of it missed the 30 dB of rejection from DC to 10 MHz. The first (a gate diode mirroring into the pass device, a fast current-mode loop and an integrator, 460 pF on vreg) gave 17.8, 17.5 and 16.5 dB (ss, tt, ff) with 35 to 48 deg of margin. At ss the pass device has about 0.3 V across it, where its gm is only 24 times its gds, and vdd leaked into vreg through the pass device (about 3 mS) and through the mirror chain that drives its gate (about 6 mS more, measured by quieting each group's supply in turn). Twice the capacitor gained under 1 dB. The second design put cascodes on the fast pair, the mirror and the gate sink and a 2 mA bleed on vreg, and gave 20.1, 23.7 and 25.5 dB with 39.7 deg at ff. The third cut the mirror ratio to 10 and replaced the bleed with a divider of 100 ohm units, whose impedance had put a pole at the pair's input, and gave 19.8, 24.5 and 26.3 dB with at least 51.6 deg. The loop's transconductance varies about threefold over the corners, so a crossover fast enough at ss leaves too little margin at ff. Fix: a native 5 V NMOS follower with its body on vreg, whose drain is the only path from vdd (gm over gds above 100 at L = 2 um), with 360 pF of gate oxide on its gate. It meets both rows at every corner, at vreg = 1.30 V instead of 1.385 V, because the follower's gate must stay 0.23 V under vdd at ss. The native 3.3 V device only comes at lengths up to 0.8 um, where its gm over gds is about 8, and the low-threshold 1.8 V device would need its gate near 2 V.
+
+## Native follower's first rejection
+
+The follower's first error amplifier had a narrow PMOS load in triode and gave 18 dB at ss, and a wide, long low-threshold load fixed it. The follower's gate-drain overlap then coupled vdd into the gate and held the rejection flat at 21 to 25 dB, until a gate capacitor of fifty times that overlap held it down. That capacitor was first wired drain-first, off the gate, which left 2 to 9 deg of margin. Near 1 MHz the reference path let vdd in twice, through the input pair's overlap into the 170 kohm of the reference filter and through the bandgap's own ripple, and 30 kohm with 30 pF fixed both. A two-threshold start-up detector never released when cold, so the filter's bypass stayed on and passed the bandgap's ripple peak near 1.45 MHz (23 to 24 dB at tt and ff). The bypass is now timed from `en` through an RC of about 1 us, as a transmission gate, since a PMOS switch alone was too weak under body effect to start ss in time.
+
 # Where the circuits moved the plan
 
 | Plan figure | Circuit | Reason and action |
@@ -346,3 +354,4 @@ The first dropout sweep lowered the bandgap's supply with the regulator's, and r
 | Dividers 300 uA, prescaler 200 uA, outbuf 1.6 mA | 146 uA, 73 uA, 1.49 mA at tt | Smaller than planned, so power is lower. |
 | V-to-I 450 uA, 0.8 mW | 2.11 mA at tt (`ring` bench, clean-clone run on the extracted ring) | The I_x branch and its amplifier add to the plan's figure, and the ring bias runs through low-flicker mirror chains, which brought the V-to-I's jitter share from 18.5 to 6.7 ps at tt on the schematic. Its ring-bias current was raised by 7/6 for the extracted ring's band plan. |
 | Ring bench 3 minutes of CPU | about 15 minutes a corner on the extracted ring (893 s of CPU at tt, alone, with the bench of revision b3e0c26) | Fifty-six transients with the real loads, on a netlist with about 360 more capacitors and the ring's 153 transistor fingers. The corners run in parallel. |
+| Oscillator regulator with a PMOS pass device, vreg near 1.35 to 1.40 V, 0.1 mA of its own | native NMOS follower with its body on vreg, vreg 1.30 V, 271 to 329 uA of its own | The PMOS pass device gave at most 19.8 dB of rejection at ss in three designs, and the follower meets 30 dB at every corner only with its gate 0.23 V under vdd. No rail closes the headroom table with today's V-to-I and ring, so the rail is set by the regulator's ceiling, and the V-to-I and ring are redesigned for it. |
