@@ -13,7 +13,7 @@ A type-II charge-pump PLL for the transmit side of a die-to-die link, designed a
 
 ## Results
 
-The table holds every row of the specification, the project's own rows and the rows of the four drawn cells (`ring_top`, `tspc2_top`, `prescaler_top`, `outbuf_edge`), on the extracted netlists of the ring, the divide-by-2, the monitor prescaler and the output buffer (drawn by the scripts in `layout/`, extracted by Magic with capacitance only) with the schematics of the other blocks and the estimated wires of the shared `tuning`, `ring_loads` and `oscillator` levels. `doc/results.py` generates it from the `spec/values.csv` files of the clean-clone run of `.ci/run` on 8 cores of revision 06aef57, which runs `signoff run` on `signoff/pll.toml` and on the four drawn cells' configurations; the two-core clean-clone run of revision bb7f30c gave the same figures (identical `values.csv` files). In both runs the PLL's configuration ended SIGNOFF OPEN, with 37 of its 41 rows met at every corner, the four rows left open on the pending list as not built yet, and its four faults caught. The configurations of the ring, the divide-by-2, the prescaler and the output buffer ended SIGNOFF PASS, with no DRC violation and an LVS match for each. The logic's figures come from the `flow` bench (stock OpenROAD flow, timed at the slow and fast corners) and the `logic` bench, and stand in the tt column because those benches run once. The duty cycle spans the 20 mismatch samples at tt. `signoff/pending` lists the two supply rows, whose benches come with the oscillator's regulator, the duty-cycle monitor's two rows, whose benches come with that monitor, and the rows of the pump and the phase detector's flip-flop, which are not drawn yet.
+The table holds every row of the specification, the project's own rows and the rows of the four drawn cells (`ring_top`, `tspc2_top`, `prescaler_top`, `outbuf_edge`), on the extracted netlists of the ring, the divide-by-2, the monitor prescaler and the output buffer (drawn by the scripts in `layout/`, extracted by Magic with capacitance only) with the schematics of the other blocks and the estimated wires of the shared `tuning`, `ring_loads` and `oscillator` levels. `doc/results.py` generates it from the `spec/values.csv` files of the clean-clone run of `.ci/run` on 8 cores of revision a6ccd5c, which runs `signoff run` on `signoff/pll.toml` and on the four drawn cells' configurations. In that run the PLL's configuration ended SIGNOFF OPEN, with 40 of its 44 rows met at every corner and its four faults caught. The four rows left open are on the pending list: the two supply rows, measured on today's design, where the ring still runs from vdd, and the duty-cycle monitor's two rows, whose benches come with that monitor. The configurations of the ring, the divide-by-2, the prescaler and the output buffer ended SIGNOFF PASS, with no DRC violation and an LVS match for each. The logic's figures come from the `flow` bench (stock OpenROAD flow, timed at the slow and fast corners) and the `logic` bench, and stand in the tt column because those benches run once. The duty cycle spans the 20 mismatch samples at tt. `signoff/pending` also lists the rows of the pump and the phase detector's flip-flop, which are not drawn yet. The oscillator's regulator and its reference are designed and judged alone (`reference_drift`, `regulator_rejection`, `regulator_phase_margin`), and the ring moves onto the regulated rail in the next design step.
 
 | Row | Limit | Unit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -45,8 +45,8 @@ The table holds every row of the specification, the project's own rows and the r
 | setup_slack_fast | ≥ 0 | ns | 2.05 |  |  | flow | routed logic, stock OpenROAD flow | met |
 | hold_slack_fast | ≥ 0 | ns | 0.0819 |  |  | flow | routed logic, stock OpenROAD flow | met |
 | flow_derate | ≥ 5 | % | 5 |  |  | flow | routed logic, stock OpenROAD flow | met |
-| supply_pushing | ≤ 0.1 |  |  |  |  | supply |  | not measured |
-| supply_tone | ≤ 10 | ps |  |  |  | supply_tone |  | not measured |
+| supply_pushing | ≤ 0.1 |  | 1.16291 | 0.870285 | 1.20989 | supply | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | missed |
+| supply_tone | ≤ 10 | ps | 124.963 | 109.305 |  | supply_tone | extracted ring, divide-by-2, prescaler and outbuf, other blocks' schematics | missed |
 | duty_monitor_error | ≤ 0.5 | % |  |  |  | dcm |  | not measured |
 | duty_monitor_mismatch | ≤ 0.5 | % |  |  |  | dcm_mismatch |  | not measured |
 | fb_divides_low | ≥ 1 |  | 1 | 1 | 1 | ring | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias | met |
@@ -60,6 +60,9 @@ The table holds every row of the specification, the project's own rows and the r
 | temperature_sets_tt | ≤ 1 | % | 0.0185211 at -40 C; 0.030248 at 125 C |  |  | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
 | temperature_set_ss_cold | ≤ 1 | % |  | 0.0302582 at -40 C |  | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
 | temperature_set_ff_hot | ≤ 1 | % |  |  | 0.0191172 at 125 C | tempset | extracted ring, divide-by-2, prescaler and outbuf, schematic V-to-I and bias, against the committed set | met |
+| reference_drift | ≤ 2 | % | 0.355197 | 0.265978 | 0.478737 | reference | schematic bandgap | met |
+| regulator_rejection | ≥ 30 | dB | 32.6828 | 30.5386 | 33.009 | regulator | schematic regulator and bandgap | met |
+| regulator_phase_margin | ≥ 45 | deg | 63.0909 | 62.0017 | 64.2628 | regulator | schematic regulator and bandgap | met |
 | ring_top | ≥ 1200 | MHz | 1784.38 | 1407.12 | 2329.63 | ring_alone | extracted ring | met |
 | tspc2_top | ≥ 1800 | MHz | 3900 | 3000 | 4800 | tspc2_alone | extracted divide-by-2 | met |
 | prescaler_top | ≥ 1800 | MHz | 3250 | 2600 | 4150 | prescaler_alone | extracted prescaler | met |

@@ -2,7 +2,7 @@
 
 The PLL multiplies a 75 MHz reference by N = 8, 10, 12, 14 or 16 and forwards a 600 to 1200 MHz clock. It is a type-II charge-pump loop with a three-stage current-starved ring on SKY130 at 1.8 V, brought up from reset by its own control logic. The pump current is an eighth of the ring's tuning current, taken by a mirror from the V-to-I converter, so that I_CP·K_v/N follows neither N nor Vctrl, and the unity-gain frequency depends mainly on the ratio R_Z/R_v of two resistors of one kind. An eight-band capacitor bank sets the range, and a monitor that counts the prescaled output picks the band at start-up and lets the chip test its own clock.
 
-Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. The ring, the divide-by-2, the monitor prescaler and the output buffer are drawn, and every transistor run of the PLL simulates their extracted netlists (Magic, capacitance only) with the schematics of the other blocks and the estimated wires of the shared levels. The model is fitted to those same netlists. Unless stated otherwise, the figures come from the clean-clone runs of `.ci/run` on 8 cores of revision 06aef57 and on 2 cores of revision bb7f30c, which gave the same figures and ran `signoff run` on `signoff/pll.toml` and on the four drawn cells' configurations (named under Status), and each table names the bench that printed its figures. The drawn cells' own figures are also those of the run of revision 1d2f01b, whose cells these revisions keep.
+Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. The ring, the divide-by-2, the monitor prescaler and the output buffer are drawn, and every transistor run of the PLL simulates their extracted netlists (Magic, capacitance only) with the schematics of the other blocks and the estimated wires of the shared levels. The model is fitted to those same netlists. Unless stated otherwise, the figures come from the clean-clone runs of `.ci/run` on 8 cores of revision 06aef57 and on 2 cores of revision bb7f30c, which gave the same figures and ran `signoff run` on `signoff/pll.toml` and on the four drawn cells' configurations, and each table names the bench that printed its figures. The 8-core run of revision a6ccd5c, which added the supply benches, the reference and the regulator (named under Status), gave the same figures for every earlier row. The drawn cells' own figures are also those of the run of revision 1d2f01b, whose cells these revisions keep.
 
 ## Pins
 
@@ -396,58 +396,58 @@ Every block holds what its design needs at every crossing, and fb divides by 16 
 
 ## Status
 
-The clean-clone run of `.ci/run` of revision 06aef57 on 8 cores ran `signoff run` on the PLL's configuration beside the four drawn cells' configurations, which ran one after another, after `make layout` and the unit tests (378 passed), and exited 0 after 910 s of `make test`. The PLL's configuration ended SIGNOFF OPEN: its spec check met 37 of its 41 rows at every corner, the four rows left are `supply_pushing`, `supply_tone`, `duty_monitor_error` and `duty_monitor_mismatch`, on the pending list as not built yet, and its four faults were caught. The four drawn cells' configurations ended SIGNOFF PASS. The two-core run of revision bb7f30c (`taskset -c 0,1`, 2299 s) gave the same figures for every row and the same verdicts; it ran beside no `../shared/lock`, so its lock checks were not applicable there. The lines of the 8-core run, without the notes that give each row's corner reason, were these.
+The clean-clone run of `.ci/run` of revision a6ccd5c on 8 cores ran `signoff run` on the PLL's configuration beside the four drawn cells' configurations, which ran one after another, after `make layout` and the unit tests (471 passed), and exited 0 after 988 s of `make test`. The PLL's configuration ended SIGNOFF OPEN: its spec check met 40 of its 44 rows at every corner, and its four faults were caught. The four rows left are `supply_pushing` and `supply_tone`, measured on today's design and unmet, since the ring still runs from vdd, and `duty_monitor_error` and `duty_monitor_mismatch`, not built yet, all four on the pending list. The four drawn cells' configurations ended SIGNOFF PASS. Every figure of the rows that revision 06aef57 had was the same in this run. TWOCORE_SENTENCE The lines of the 8-core run, without the notes that give each row's corner reason, were these.
 
 ```
 signoff 1.6c: pll (models, sky130); logs in build/signoff/pll
-N/A   reference    no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
 N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
 N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
+N/A   reference    no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
 N/A   logic        no Liberty is given, and [[spec]] rows judge the model: the blocks are analog, so the [[spec]] rows judge the loop model, the transistor benches and the logic instead of Liberty
 PASS  lock         2 of 2 items passed, 0 s
-OPEN  spec         37 of 41 items passed, 650 s
-        fail supply_pushing: there is no [[bench]] named supply yet [open: not built yet: the supply bench (ring pushing from 1.71 to 1.89 V at the N = 16 lock point) comes with the oscillator's regulator]
-        fail supply_tone: there is no [[bench]] named supply_tone yet [open: not built yet: the supply-tone bench (10 mV at 10 MHz on the supply, locked at 1200 MHz) comes with the oscillator's regulator]
+OPEN  spec         40 of 44 items passed, 729 s
+        fail supply_pushing: 1.20989 (at most 0.1) at ff; 3 values from 0.87028 to 1.2099, 3 outside [open: measured and unmet: 1.16 at tt, 0.87 at ss and 1.21 at ff (supply bench), since the ring, the V-to-I and the bias run from vdd until the ring moves onto the regulator's rail]
+        fail supply_tone: 124.963 ps (at most 10) at tt; 2 values from 109.31 to 124.96, 2 outside [open: measured and unmet: 125.0 ps at tt and 109.3 ps at ss (supply_tone bench), since the ring runs from vdd until it moves onto the regulator's rail]
         fail duty_monitor_error: there is no [[bench]] named dcm yet [open: not built yet: the duty-cycle monitor of the self-test (slicer, averaging filter, resistor string and comparator) and its dcm bench do not exist]
         fail duty_monitor_mismatch: there is no [[bench]] named dcm_mismatch yet [open: not built yet: the duty-cycle monitor and its dcm_mismatch bench with 20 fixed-seed samples do not exist]
-PASS  faults       4 of 4 items passed, 230 s
+PASS  faults       4 of 4 items passed, 219 s
 SIGNOFF OPEN pll (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 signoff 1.6c: ring (analog, sky130); logs in build/signoff/ring
 PASS  lock         2 of 2 items passed, 0 s
 PASS  pex          1 of 1 items passed, 1 s
 PASS  lvs          1 of 1 items passed, 1 s
 PASS  drc          1 of 1 items passed, 6 s
-PASS  spec         2 of 2 items passed, 15 s
-PASS  faults       1 of 1 items passed, 2 s
+PASS  spec         2 of 2 items passed, 13 s
+PASS  faults       1 of 1 items passed, 3 s
 figures: ring.area_um2=1197.2
 SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals
 signoff 1.6c: tspc2 (analog, sky130); logs in build/signoff/tspc2
 PASS  lock         2 of 2 items passed, 0 s
-PASS  lvs          1 of 1 items passed, 0 s
-PASS  pex          1 of 1 items passed, 0 s
+PASS  pex          1 of 1 items passed, 1 s
+PASS  lvs          1 of 1 items passed, 1 s
 PASS  drc          1 of 1 items passed, 6 s
-PASS  spec         2 of 2 items passed, 58 s
+PASS  spec         2 of 2 items passed, 68 s
 figures: tspc2.area_um2=110.37
 SIGNOFF PASS tspc2: 5 passed; not applicable: lef, rebuilt, goals, faults
 signoff 1.6c: prescaler (analog, sky130); logs in build/signoff/prescaler
 PASS  lock         2 of 2 items passed, 0 s
-PASS  pex          1 of 1 items passed, 1 s
-PASS  lvs          1 of 1 items passed, 1 s
-PASS  drc          1 of 1 items passed, 7 s
-PASS  spec         2 of 2 items passed, 187 s
+PASS  pex          1 of 1 items passed, 2 s
+PASS  lvs          1 of 1 items passed, 2 s
+PASS  drc          1 of 1 items passed, 9 s
+PASS  spec         2 of 2 items passed, 205 s
 figures: prescaler.area_um2=623.21
 SIGNOFF PASS prescaler: 5 passed; not applicable: lef, rebuilt, goals, faults
 signoff 1.6c: outbuf (analog, sky130); logs in build/signoff/outbuf
 PASS  lock         2 of 2 items passed, 0 s
-PASS  pex          1 of 1 items passed, 0 s
-PASS  lvs          1 of 1 items passed, 0 s
-PASS  drc          1 of 1 items passed, 6 s
-PASS  spec         2 of 2 items passed, 42 s
+PASS  pex          1 of 1 items passed, 1 s
+PASS  lvs          1 of 1 items passed, 1 s
+PASS  drc          1 of 1 items passed, 8 s
+PASS  spec         2 of 2 items passed, 65 s
 figures: outbuf.area_um2=162.6
 SIGNOFF PASS outbuf: 5 passed; not applicable: lef, rebuilt, goals, faults
 ```
 
-`signoff run --release` ran on each configuration of revision 06aef57 in a clean clone (`make layout`, then one configuration after another with 8 jobs). The release allows nothing open, so the PLL's configuration ended SIGNOFF FAIL on the same four rows, whose benches are not built yet, with every other row met and its four faults caught (the same `values.csv` as the CI run). The ring, the divide-by-2, the prescaler and the output buffer ended SIGNOFF PASS. The release run's lines were these.
+`signoff run --release` ran on each configuration of revision 06aef57, before the supply benches and the regulator, in a clean clone (`make layout`, then one configuration after another with 8 jobs). The release allows nothing open, so the PLL's configuration ended SIGNOFF FAIL on the same four rows, whose benches are not built yet, with every other row met and its four faults caught (the same `values.csv` as the CI run). The ring, the divide-by-2, the prescaler and the output buffer ended SIGNOFF PASS. The release run's lines were these.
 
 ```
 signoff 1.6c: pll (models, sky130); logs in build/signoff/pll
@@ -502,6 +502,7 @@ The N/A lines for a missing LEF, rebuilt view, goal or fault are left out above.
 
 ```
 note: refbuf, dffr, pump, filter, vtoi and 2 more: simulated from the SPICE netlist, with no layout extracted
+note: bandgap, ldo: simulated from the SPICE netlist, with no layout extracted
 note: dffr, bias, vtoi, counter: simulated from the SPICE netlist, with no layout extracted
 note: wire resistance is extracted only where parasitics = "rc"
 note: density rules run only on cells with density = true
@@ -512,7 +513,7 @@ note: mismatch was not simulated
 
 Every row of the specification that has its bench, the four drawn cells' rows and the project's own rows are met at every corner, with the two stretch rows (jitter 5.83 ps at ss, duty cycle 48.46 to 51.75 % over 20 samples). What stands beside that, and why:
 
-- `signoff/pending` holds `supply_pushing` and `supply_tone`, whose benches come with the oscillator's regulator, `duty_monitor_error` and `duty_monitor_mismatch`, whose benches come with the duty-cycle monitor of the self-test, and the rows of the pump's and the phase detector's flip-flop's configurations, which are not drawn yet. No row stands open as out of reach.
+- `signoff/pending` holds `supply_pushing` (1.16, 0.87 and 1.21 at tt, ss and ff) and `supply_tone` (125.0 and 109.3 ps at tt and ss), measured on today's design, where the ring, the V-to-I and the bias run from vdd, until the ring moves onto the regulator's rail, `duty_monitor_error` and `duty_monitor_mismatch`, whose benches come with the duty-cycle monitor of the self-test, and the rows of the pump's and the phase detector's flip-flop's configurations, which are not drawn yet. No row stands open as out of reach.
 - The ring, the divide-by-2, the monitor prescaler and the output buffer are drawn. The other blocks are simulated as their schematics with estimated wire loads, and the extraction has capacitance only. Each wire between blocks is stated once, in the `tuning`, `ring_loads` and `oscillator` levels or in the PLL netlist, and every bench that runs the oscillator instantiates those levels (review finding RV-10).
 - The drawn cells were not checked against the antenna or density rules, and their configurations run no mismatch. In the PLL's configuration the duty bench is the one mismatch run, at tt, with the drawn cells among its devices.
 - The margins are thinnest on the duty cycle (0.25 % under its upper limit in sample 19; the span moved from revision 684a4b2's 49.03 to 51.78 % with the shared levels, which added the detector's flip-flop and the monitor's wire as loads and put the devices in another order for each fixed-seed sample, and which of the two moved it was not separated, and by 0.015 % at most with the duty bench's step of 16 ps instead of 8), on the slow corner's hold slack (+0.072 ns) and, outside the rows, on the output buffer at ss, which turns a 50 % input into 53.41 %.
