@@ -12,6 +12,8 @@ TONE_POINTS = {"1mhz": 1e6, "10mhz": 10e6}
 BAND_TOP = 10e6
 DC_POINT = 1e3
 RATIO = 17 / 16
+RING_SHARE = 0.5
+RING_CYCLES = 10
 
 
 def arguments():
@@ -185,6 +187,45 @@ def step_figures(t, enable, vreg, load_set, vdd, band):
     }
 
 
+def running_mean(t, v, span, times):
+    # mean of v over span centred on each of times, from its cumulative trapezoid integral
+    area = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(t) * (v[1:] + v[:-1]) / 2)))
+    after = numpy.interp(times + span / 2, t, area)
+    before = numpy.interp(times - span / 2, t, area)
+    return (after - before) / span
+
+
+def ring_figures(t, vreg, out, current, share=RING_SHARE, cycles_needed=RING_CYCLES):
+    t, vreg = check_trace(t, vreg)
+    t, out = check_trace(t, out)
+    t, current = check_trace(t, current)
+    start = t[0] + (1 - share) * (t[-1] - t[0])
+    late = t >= start
+    level = vreg[late].mean()
+    edges = rising_edges(t[late], out[late], level / 2)
+    cycles = edges.size - 1
+    if cycles < cycles_needed:
+        raise ValueError(f"the ring makes {max(cycles, 0)} whole cycles after {start:g} s, "
+                         f"needs {cycles_needed}")
+    first, last = edges[0], edges[-1]
+    period = (last - first) / cycles
+
+    # vreg less its mean over one period, on the samples whose period lies between the edges
+    inner = (t >= first + period / 2) & (t <= last - period / 2)
+    if numpy.count_nonzero(inner) < 10 * (cycles - 1):
+        raise ValueError(f"fewer than 10 samples a ring cycle between {first:g} and {last:g} s")
+    ripple = vreg[inner] - running_mean(t, vreg, period, t[inner])
+
+    drawn = running_mean(t, current, last - first, numpy.array([(first + last) / 2]))[0]
+    if drawn <= 0:
+        raise ValueError(f"the oscillator draws {drawn:g} A from vreg")
+    return {
+        "ring_ripple_mv": 1e3 * numpy.ptp(ripple),
+        "ring_current_ma": 1e3 * drawn,
+        "ring_mhz": 1e-6 / period,
+    }
+
+
 def loop_run(path):
     waves = load(path)
     frequency = column(waves, "frequency", path)
@@ -243,6 +284,11 @@ def measure(options):
     figures.update(step_figures(column(waves, "time", path), column(waves, "v(en)", path),
                                 column(waves, "v(vreg)", path), column(waves, "v(set)", path),
                                 vdd, band))
+
+    path = folder / "ring.dat"
+    waves = load(path)
+    figures.update(ring_figures(column(waves, "time", path), column(waves, "v(vreg)", path),
+                                column(waves, "v(out)", path), column(waves, "i_osc", path)))
     return figures
 
 

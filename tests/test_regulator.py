@@ -153,6 +153,48 @@ def test_operating_point_checks_the_ratio_and_current():
         regulator.operating_figures(dict(point, **{"i(vsup)": -8e-3}), 9e-3)
 
 
+def ring_trace(ripple_mv=1.0, drift_mv=-8.0, frequency=800e6, stop=60e-9):
+    # vreg sags by drift_mv along the run and carries a sine of ripple_mv peak to peak in step
+    # with the ring; the oscillator draws 2 mA with 10 mA more for a tenth of each cycle
+    t = numpy.arange(0, stop, 25e-12)
+    phase = (t * frequency) % 1
+    out = numpy.where(phase < 0.5, 1.3, 0.0)
+    vreg = (1.3 + 1e-3 * drift_mv * (1 - numpy.exp(-t / 100e-9))
+            + 0.5e-3 * ripple_mv * numpy.sin(2 * numpy.pi * frequency * t))
+    current = 2e-3 + numpy.where(phase < 0.1, 10e-3, 0.0)
+    return t, vreg, out, current
+
+
+def test_ring_ripple_without_its_drift():
+    figures = regulator.ring_figures(*ring_trace())
+    assert figures["ring_ripple_mv"] == pytest.approx(1.0, abs=0.02)
+    assert figures["ring_current_ma"] == pytest.approx(3.0, abs=0.05)
+    assert figures["ring_mhz"] == pytest.approx(800, abs=0.5)
+    t, vreg, _, _ = ring_trace()
+    late = t >= 30e-9
+    assert numpy.ptp(vreg[late]) > 2e-3
+
+
+def test_ring_ripple_scales_and_follows_the_frequency():
+    figures = regulator.ring_figures(*ring_trace(ripple_mv=3.0, drift_mv=5.0, frequency=520e6))
+    assert figures["ring_ripple_mv"] == pytest.approx(3.0, abs=0.05)
+    assert figures["ring_mhz"] == pytest.approx(520, abs=0.5)
+
+
+def test_ring_with_too_few_cycles_fails():
+    with pytest.raises(ValueError, match="whole cycles"):
+        regulator.ring_figures(*ring_trace(frequency=250e6))
+    t, vreg, out, current = ring_trace()
+    with pytest.raises(ValueError, match="whole cycles"):
+        regulator.ring_figures(t, vreg, numpy.where(t < 35e-9, out, 0.0), current)
+
+
+def test_ring_drawing_no_current_fails():
+    t, vreg, out, current = ring_trace()
+    with pytest.raises(ValueError, match="draws"):
+        regulator.ring_figures(t, vreg, out, -current)
+
+
 def write_table(path, names, rows):
     lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
@@ -180,6 +222,8 @@ def write_run(folder, loops, rejections):
                          "probe_im"], numpy.column_stack(columns))
         write_table(folder / f"tone_{load}.dat", ["frequency", "vm(vreg)"],
                     numpy.column_stack([FREQUENCY, rejection]))
+    write_table(folder / "ring.dat", ["time", "v(vreg)", "v(out)", "i_osc"],
+                numpy.column_stack(ring_trace()))
 
 
 def run_post(folder):
@@ -204,6 +248,7 @@ def test_whole_run_takes_the_worst_load_in_both_orders(tmp_path):
         assert figures["rejection_db"] == pytest.approx(figures["rejection_band_db"])
         assert figures["dropout_mv"] == pytest.approx(200, abs=0.1)
         assert figures["own_heavy_ua"] == pytest.approx(130, abs=0.01)
+        assert figures["ring_ripple_mv"] == pytest.approx(1.0, abs=0.02)
 
 
 def test_whole_run_with_a_file_missing_or_garbled_fails(tmp_path):
@@ -216,5 +261,17 @@ def test_whole_run_with_a_file_missing_or_garbled_fails(tmp_path):
 
     write_run(tmp_path, loops, rejections)
     (tmp_path / "op_9.dat").write_text("vdd v(vreg)\n1.8 nonsense\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+
+    write_run(tmp_path, loops, rejections)
+    (tmp_path / "ring.dat").unlink()
+    result = run_post(tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+
+    write_run(tmp_path, loops, rejections)
+    text = (tmp_path / "ring.dat").read_text().splitlines()
+    text[500] = text[500].rsplit(" ", 1)[0]
+    (tmp_path / "ring.dat").write_text("\n".join(text) + "\n")
     result = run_post(tmp_path)
     assert result.returncode != 0 and result.stdout == ""
