@@ -115,11 +115,11 @@ wrdata steps.dat v(en) v(vreg) v(set)
 destroy $curplot
 
 * the ring on vreg, the regulator on from the start and the behavioural load off.
-* 30 ps steps give about 40 points a cycle at 800 mhz, and 60 ns hold about 50 cycles
+* 35 ps steps give about 36 points a cycle at 800 mhz, and 50 ns hold about 40 cycles
 alter @vstep[pwl] = [ 0 1 1u 1 ]
 alter von dc=0
 alter rfeed resistance=1e-3
-tran 30p 60n 0 30p
+tran 35p 50n 0 35p
 let i_osc = i(vtune_i) + i(vring_i)
 wrdata ring.dat v(vreg) v(out) i_osc
 .endc
