@@ -210,7 +210,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
    * - SR-4
      - The regulator's load follows Vctrl and not the band, from about 0.6 mA (ss, Vctrl = 0 V) to about 9 mA (ff, -40 C, the pump's upper limit).
      - medium
-     - The pass device is sized for 9 mA at dropout, and the ``regulator`` bench measures the rejection and the loop's phase margin at both ends of the load and a step between them at every corner: at least 30.5 dB and 62 deg, and 207 to 578 ns of settling. The bench's load has no GHz edge currents yet.
+     - The pass device is sized for 9 mA at dropout, and the ``regulator`` bench measures the rejection and the loop's phase margin at both ends of the load and a step between them at every corner: at least 30.5 dB and 62 deg, and 207 to 578 ns of settling. With the real oscillator on vreg, the ring's edges leave 0.07 to 0.13 mV of ripple.
      - ``regulator_rejection`` and ``regulator_phase_margin`` at every corner (``regulator`` bench).
    * - SR-5
      - At the spur row's -35 dBc the 75 MHz ripple alone gives 4.7 ps of peak error at 1200 MHz, so a peak edge error would count the spur against the tone, and the tone cannot share the loop bench's run.
@@ -220,5 +220,5 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
    * - LDO-1
      - The plan's PMOS pass device has about 0.3 V across it at ss and 9 mA, where its gm is only about 24 times its gds, and vdd also leaks through the mirror chain that drives its gate (5 to 9 mS in all). Its first design gave 16.5 to 17.8 dB of rejection between 1 and 10 MHz, and cascodes on that chain, more loop transconductance and a low-impedance divider reached only 19.8, 24.5 and 26.3 dB (ss, tt, ff).
      - high
-     - The pass device is a native 5 V NMOS follower with its body on vreg, whose drain is the only path from vdd, with 360 pF on its gate. It gives 30.5 to 33.0 dB and at least 62 deg at every corner, at vreg = 1.30 V instead of the plan's 1.35 to 1.40 V, since the follower's gate must stay 0.23 V under vdd at ss. Open: the isolated p-well around a native device is not checked against the kit's rules, the cell is not drawn, and the bench's load has no edge currents.
+     - The pass device is a native 5 V NMOS follower with its body on vreg, whose drain is the only path from vdd, with 360 pF on its gate. It gives 30.5 to 33.0 dB and at least 62 deg at every corner, at vreg = 1.30 V instead of the plan's 1.35 to 1.40 V, since the follower's gate must stay 0.23 V under vdd at ss. Open: the isolated p-well around a native device is not checked against the kit's rules, and the cell is not drawn.
      - ``regulator_rejection`` and ``regulator_phase_margin`` at every corner.

@@ -311,8 +311,9 @@ The figures come from single runs of the bench on revision b0a6040. The spread i
 | start to within 1 % after `en`, 9 mA on (ns) | 1861 | 1755 | 1019 |
 | settling after a step between 0.6 and 9 mA (ns), and its peak (mV) | 293, 129 | 578, 166 | 207, 97 |
 | own current (uA) | 295 | 271 | 329 |
+| the oscillator on vreg in band 0 at Vctrl = 1.35 V: ring (MHz), current (mA), ripple on vreg, peak to peak (mV) | 793, 2.80, 0.09 | 792, 2.56, 0.07 | 766, 3.10, 0.13 |
 
-The figures come from single runs of the bench on revision d6f03f8. The bench breaks the loop at the feedback tap and takes the loop gain from a voltage and a current injection there, measures the rejection from an AC source on vdd at both ends of the load, and steps a current load between 0.6 and 9 mA. That load has no GHz edge currents, so the ripple that the ring's edges leave on vreg is not measured yet. The rail's value follows from the ceiling. At ss vreg's highest value with the reference's 2 % is 1.33 V, and with the 280 mV of dropout at 9 mA and the 10 mV tone it needs 1.62 V, 90 mV inside 1.71 V. The follower's gate must stay about 0.23 V under vdd at ss for the amplifier's output device, so 17/16 of the reference is the highest ratio that holds there, and 33/32 (1.265 V) kept 2.2 dB more rejection at ss. The plan's PMOS pass device gave at most 19.8 dB at ss within the same ceiling (design failures), so the regulator uses the follower. The follower's body on vreg needs an isolated p-well in deep n-well around a native device. The cell is not drawn, and the kit's rules for that arrangement have not been checked. With its body on vss the follower would need its gate near 1.65 V, out of reach.
+The figures come from single runs of the bench on revision 79f5d85 (the same as those of revision d6f03f8 for every figure that both print). The bench breaks the loop at the feedback tap and takes the loop gain from a voltage and a current injection there, measures the rejection from an AC source on vdd at both ends of the load, and steps a current load between 0.6 and 9 mA. Its last transient puts the real oscillator level (tuning level and extracted ring, loads on a 1.8 V source of their own) on vreg instead, already regulating, and reads the ripple that the ring's edges leave on vreg, less its running mean over one ring period, over the last 25 ns of a 50 ns run. The ring runs near 790 MHz there, since on a 1.30 V rail it is slower (headroom table below), and draws 2.6 to 3.1 mA, of which the tuning level takes about 2.35 mA. The rail's value follows from the ceiling. At ss vreg's highest value with the reference's 2 % is 1.33 V, and with the 280 mV of dropout at 9 mA and the 10 mV tone it needs 1.62 V, 90 mV inside 1.71 V. The follower's gate must stay about 0.23 V under vdd at ss for the amplifier's output device, so 17/16 of the reference is the highest ratio that holds there, and 33/32 (1.265 V) kept 2.2 dB more rejection at ss. The plan's PMOS pass device gave at most 19.8 dB at ss within the same ceiling (design failures), so the regulator uses the follower. The follower's body on vreg needs an isolated p-well in deep n-well around a native device. The cell is not drawn, and the kit's rules for that arrangement have not been checked. With its body on vss the follower would need its gate near 1.65 V, out of reach.
 
 ### Headroom on a lower rail
 
