@@ -13,7 +13,7 @@ A type-II charge-pump PLL for the transmit side of a die-to-die link, designed a
 
 ## Results
 
-The table holds every row of the specification, the project's own rows and the rows of the four drawn cells (`ring_top`, `tspc2_top`, `prescaler_top`, `outbuf_edge`), on the extracted netlists of the ring, the divide-by-2, the monitor prescaler and the output buffer (drawn by the scripts in `layout/`, extracted by Magic with capacitance only) with the schematics of the other blocks and the estimated wires of the shared `tuning`, `ring_loads` and `oscillator` levels. `doc/results.py` generates it from the `spec/values.csv` files of the clean-clone run of `.ci/run` on 8 cores of revision a6ccd5c, which runs `signoff run` on `signoff/pll.toml` and on the four drawn cells' configurations. In that run the PLL's configuration ended SIGNOFF OPEN, with 40 of its 44 rows met at every corner and its four faults caught. The four rows left open are on the pending list: the two supply rows, measured on today's design, where the ring still runs from vdd, and the duty-cycle monitor's two rows, whose benches come with that monitor. The configurations of the ring, the divide-by-2, the prescaler and the output buffer ended SIGNOFF PASS, with no DRC violation and an LVS match for each. The logic's figures come from the `flow` bench (stock OpenROAD flow, timed at the slow and fast corners) and the `logic` bench, and stand in the tt column because those benches run once. The duty cycle spans the 20 mismatch samples at tt. `signoff/pending` also lists the rows of the pump and the phase detector's flip-flop, which are not drawn yet. The oscillator's regulator and its reference are designed and judged alone (`reference_drift`, `regulator_rejection`, `regulator_phase_margin`), and the ring moves onto the regulated rail in the next design step.
+The table holds every row of the specification, the project's own rows and the rows of the four drawn cells (`ring_top`, `tspc2_top`, `prescaler_top`, `outbuf_edge`), on the extracted netlists of the ring, the divide-by-2, the monitor prescaler and the output buffer (drawn by the scripts in `layout/`, extracted by Magic with capacitance only) with the schematics of the other blocks and the estimated wires of the shared `tuning`, `ring_loads` and `oscillator` levels. `doc/results.py` generates it from the `spec/values.csv` files of the clean-clone run of `.ci/run` on 8 cores of revision fbfd1c3 (the runs of revisions a6ccd5c and d1005db gave the same figures), which runs `signoff run` on `signoff/pll.toml` and on the four drawn cells' configurations. In that run the PLL's configuration ended SIGNOFF OPEN, with 40 of its 44 rows met at every corner and its four faults caught. The four rows left open are on the pending list: the two supply rows, measured on today's design, where the ring still runs from vdd, and the duty-cycle monitor's two rows, whose benches come with that monitor. The configurations of the ring, the divide-by-2, the prescaler and the output buffer ended SIGNOFF PASS, with no DRC violation and an LVS match for each. The logic's figures come from the `flow` bench (stock OpenROAD flow, timed at the slow and fast corners) and the `logic` bench, and stand in the tt column because those benches run once. The duty cycle spans the 20 mismatch samples at tt. `signoff/pending` also lists the rows of the pump and the phase detector's flip-flop, which are not drawn yet. The oscillator's regulator and its reference are designed and judged alone (`reference_drift`, `regulator_rejection`, `regulator_phase_margin`), and the ring moves onto the regulated rail in the next design step.
 
 | Row | Limit | Unit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -68,33 +68,36 @@ The table holds every row of the specification, the project's own rows and the r
 | prescaler_top | ≥ 1800 | MHz | 3250 | 2600 | 4150 | prescaler_alone | extracted prescaler | met |
 | outbuf_edge | ≤ 200 | ps | 90.513 | 108.377 | 75.2605 | outbuf_alone | extracted outbuf | met |
 
-The `ring` bench runs the oscillator level (V-to-I, bias, ring and its loads) in every band at Vctrl = 0, 0.45, 0.9, 1.35 and 1.5 V, and in band 0 at 0.75 and 1.05 V for its Kv, and counts fb's divide at both ends. The `loop` bench runs the ring in every band at vmid, picks the band from those counts as the logic's search does, and measures that band over the Vctrl grid, so that it measures only what its band choice and the model comparison need. It then starts the whole transistor PLL at N = 16 in that band, with Vctrl 20 mV from lock and about 1.65 ns of phase error, runs it for 0.7 us, and compares the model's phase-error trajectory from the same preset with the transistors'. The `model` bench measures every block on the same corner's netlist, fits the parameter set, and runs the sampled loop model, the jitter estimate and the real-number model from reset release. The `logic` bench runs the RTL around the block models in Icarus, and the `temperature` bench holds lock in the model at every N while the ring and V-to-I tables ramp from one temperature extreme to the other. The `tempset` bench runs the ring in every band at 1.05 V at the temperature of each committed temperature set and compares it with the set, so that the temperature rows never judge an old circuit. The `duty` bench runs the extracted ring and output buffer at 1200 MHz with 20 fixed-seed mismatch samples at tt and prints the duty cycle at clk_out. Each drawn cell's configuration runs DRC, LVS and extraction and one bench on the cell alone (`ring_alone`, `tspc2_alone`, `prescaler_alone`, `outbuf_alone`). The `flow` bench takes the logic through the kit's stock OpenROAD flow and times the routed block at the slow and fast corners. The `supply` bench holds Vctrl at the N = 16 lock point and reads the ring at clk_out at 1.71, 1.80 and 1.89 V, and the `supply_tone` bench starts the transistor PLL in lock with a 10 mV, 10 MHz tone on vdd and fits the 10 MHz component of clk_out's edge-time error. The `reference` and `regulator` benches judge the oscillator regulator's bandgap and the regulator alone, which the ring does not use yet.
+The `ring` bench runs the oscillator level (V-to-I, bias, ring and its loads) in every band at Vctrl = 0, 0.45, 0.9, 1.35 and 1.5 V, and in band 0 at 0.75 and 1.05 V for its Kv, and counts fb's divide at both ends. The `loop` bench runs the ring in every band at vmid, picks the band from those counts as the logic's search does, and measures that band over the Vctrl grid, so that it measures only what its band choice and the model comparison need. It then starts the whole transistor PLL at N = 16 in that band, with Vctrl 20 mV from lock and about 1.65 ns of phase error, runs it for 0.7 us, and compares the model's phase-error trajectory from the same preset with the transistors'. The `model` bench measures every block on the same corner's netlist, fits the parameter set, and runs the sampled loop model, the jitter estimate and the real-number model from reset release. The `logic` bench runs the RTL around the block models in Icarus, and the `temperature` bench holds lock in the model at every N while the ring and V-to-I tables ramp from one temperature extreme to the other. The `tempset` bench runs the ring in every band at 1.05 V at the temperature of each committed temperature set and compares it with the set, so that the temperature rows never judge an old circuit. The `duty` bench runs the extracted ring and output buffer at 1200 MHz with 20 fixed-seed mismatch samples at tt and prints the duty cycle at clk_out. Each drawn cell's configuration runs DRC, LVS and extraction and one bench on the cell alone (`ring_alone`, `tspc2_alone`, `prescaler_alone`, `outbuf_alone`). The `flow` bench takes the logic through the kit's stock OpenROAD flow and times the routed block at the slow and fast corners. The `supply` bench holds Vctrl at the N = 16 lock point and reads the ring at clk_out at 1.71, 1.80 and 1.89 V, and the `supply_tone` bench starts the transistor PLL in lock with a 10 mV, 10 MHz tone on vdd and fits the 10 MHz component of clk_out's edge-time error. The `reference` and `regulator` benches judge the oscillator regulator's bandgap and the regulator alone, which the ring does not use yet, the regulator's last run with the real oscillator on its rail. Alone at one corner, beside other runs, the `supply_tone` bench takes about 200 s of CPU at tt and at ss, the `supply` bench about 45 s a corner, the `regulator` bench 56 to 142 s and the `reference` bench about 2 s.
 
 Further documents: `doc/datasheet.md` (pins, registers, start-up and self-test, blocks, layout, the logic's implementation, performance at every corner, crossings and the release status), `doc/design_review.rst` (the reviews of the plan, of the first loop, of the layout and of the logic's flow, and what covers each finding), and `doc/failures.md` (design failures met, and where the circuits moved the plan).
 
-CI time of `.ci/run` on a clean clone, with CI=true and an empty HOME, each run alone on this project's machine of 22 December 2026 (8 cores):
+CI time of `.ci/run` on a clean clone, with CI=true and an empty HOME, on this project's machine of 22 December 2026 (8 cores). The runs of revisions 06aef57 and bb7f30c ran alone on the machine, and the later ones beside one other simulation on the other cores:
 
 | Revision | Cores | Wall time of `make test` | CPU time of `make test` | PLL's spec check and faults | Verdicts |
 |---|---|---|---|---|---|
-| 06aef57 | 8 | 910 s (15 minutes) | 78.4 core-minutes | 650 s and 230 s | PLL SIGNOFF OPEN (37 of 41 rows met, the four others not built yet and pending, 4 of 4 faults caught); ring, divide-by-2, prescaler and output buffer SIGNOFF PASS |
-| bb7f30c | 2 (`taskset -c 0,1`) | 2299 s (38 minutes) | 74.8 core-minutes | 1996 s and 271 s | the same verdicts and figures |
+| fbfd1c3 | 8 | 1068 s (18 minutes) | 110.0 core-minutes | 811 s and 217 s | PLL SIGNOFF OPEN (40 of 44 rows met, the two supply rows measured and unmet and the duty-cycle monitor's two rows not built, all four pending; 4 of 4 faults caught); ring, divide-by-2, prescaler and output buffer SIGNOFF PASS |
+| d1005db | 2 (`taskset -c 0,1`) | 3041 s (51 minutes) | 99.4 core-minutes | 2673 s and 317 s | the same verdicts and figures |
+| a6ccd5c | 8 | 988 s (16 minutes) | 97.8 core-minutes | 729 s and 219 s | the same verdicts and figures |
+| 06aef57 | 8 | 910 s (15 minutes) | 78.4 core-minutes | 650 s and 230 s | before the supply benches, the reference and the regulator: PLL SIGNOFF OPEN (37 of 41 rows met, the four others not built yet and pending, 4 of 4 faults caught); ring, divide-by-2, prescaler and output buffer SIGNOFF PASS |
+| bb7f30c | 2 (`taskset -c 0,1`) | 2299 s (38 minutes) | 74.8 core-minutes | 1996 s and 271 s | the same verdicts and figures as 06aef57 |
 
-Of what runs, revision 06aef57 differs from bb7f30c only in the flow bench's power report in each corner's timing session, which no row reads. The earlier runs were made on a machine about 2.7 times slower for the same benches (revision e277e7c took 2416 s and 214.7 core-minutes on 8 cores there). Their times and the cuts that they led to are in the design failures. The longest runs of the PLL's spec check at each corner, in the 8-core run of revision 06aef57, whose nine long runs share eight slots:
+Of what runs, revision 06aef57 differs from bb7f30c only in the flow bench's power report, d1005db from a6ccd5c only in documents, and fbfd1c3 from them in the regulator bench's last transient with the oscillator on vreg. The earlier runs were made on a machine about 2.7 times slower for the same benches (revision e277e7c took 2416 s and 214.7 core-minutes on 8 cores there). Their times and the cuts that they led to are in the design failures. The longest runs of the PLL's spec check at each corner, in the 8-core run of revision fbfd1c3, whose long runs share eight slots:
 
 | Corner | Longest runs (minutes of wall time) |
 |---|---|
-| tt | `ring` 7.0, `loop` 7.0, `model` 5.5 |
-| ss | `ring` 8.3, `loop` 6.5, `model` 5.7 |
-| ff | `ring` 8.8, `model` 5.8, `loop` 5.3 (started at 5.5 minutes, once the tt model run freed a slot) |
-| once | `flow` 3.7 (started at 6.8 minutes), `duty` 1.2 for its 20 samples, `temperature` 0.8, `logic` 0.5, `tempset` 0.4 to 0.6 a temperature |
+| tt | `loop` 9.2, `ring` 9.1, `model` 6.9, `supply_tone` 3.6 (started at 9.4 minutes) |
+| ss | `ring` 10.7, `loop` 8.8, `model` 7.9, `supply_tone` 3.3 |
+| ff | `ring` 11.1, `model` 7.7, `loop` 5.8 (started at 6.9 minutes, once the tt model run freed a slot), `regulator` 2.4 |
+| once | `flow` 4.2 (started at 8.9 minutes), `duty` 1.3 for its 20 samples, `temperature` 0.9, `logic` 0.5, `tempset` 0.3 to 0.6 a temperature, `supply` 0.5 to 0.6 a corner, `reference` under 0.1 |
 
-The spec check ends with the loop bench at ff (10.8 minutes) and the flow (10.5), and the faults' 3.8 minutes are the filter fault's model run at ss. On two cores the ring bench at ss and ff set the path (10.9 and 10.5 minutes, the first beside the drawn cells' configurations, which ended within 11 minutes), followed by the model and loop benches at 3.9 to 5.4 minutes a run.
+The spec check ends with the regulator bench at ff (13.5 minutes), the flow (13.1), the tone bench at tt (13.0) and the loop bench at ff (12.7), and the faults' 3.5 minutes are the filter fault's model run at ss. On two cores the spec check took 44.6 minutes and the faults 5.3, and the drawn cells' configurations ended within 12 minutes beside it.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | runs the `loop`, `model`, `flow`, `ring`, `logic`, `temperature`, `tempset`, `duty`, `supply`, `supply_tone`, `reference` and `regulator` benches at tt in one `signoff sim` call on every core (`JOBS=N` sets the count), then writes the tt results table (392 s of wall time on 8 cores from a fresh clone of revision 06aef57, making `.venv` included) |
+| `make` | runs the `loop`, `model`, `flow`, `ring`, `logic`, `temperature`, `tempset`, `duty`, `supply`, `supply_tone`, `reference` and `regulator` benches at tt in one `signoff sim` call on every core (`JOBS=N` sets the count), then writes the tt results table (392 s of wall time on 8 cores from a fresh clone of revision 06aef57, making `.venv` included, before the four supply benches) |
 | `make layout` | writes the GDS of the drawn cells (`ring`, `tspc2`, `prescaler`, `outbuf`) into `build/layout/` from their scripts in `layout/` |
 | `make test` | draws the cells, runs the unit tests of the measurement scripts and models, then `signoff run` on every configuration in `signoff/` (`pll.toml` for the PLL beside the drawn cells' configurations, which run one after another, each with the cores that `nproc` gives the job), and fails on SIGNOFF FAIL or ERROR |
 | `make fit` | regenerates the committed parameter sets in `model/params/` from model-bench runs at tt, ss and ff and at -40 and 125 C; run it after any circuit change, because the `fit_current` row and the temperature-set rows fail on a stale set, and make the stale-set fault's patch again from the new 125 C set |

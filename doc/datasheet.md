@@ -397,7 +397,7 @@ Every block holds what its design needs at every crossing, and fb divides by 16 
 
 ## Status
 
-The clean-clone run of `.ci/run` of revision a6ccd5c on 8 cores ran `signoff run` on the PLL's configuration beside the four drawn cells' configurations, which ran one after another, after `make layout` and the unit tests (471 passed), and exited 0 after 988 s of `make test`. The PLL's configuration ended SIGNOFF OPEN: its spec check met 40 of its 44 rows at every corner, and its four faults were caught. The four rows left are `supply_pushing` and `supply_tone`, measured on today's design and unmet, since the ring still runs from vdd, and `duty_monitor_error` and `duty_monitor_mismatch`, not built yet, all four on the pending list. The four drawn cells' configurations ended SIGNOFF PASS. Every figure of the rows that revision 06aef57 had was the same in this run. TWOCORE_SENTENCE The lines of the 8-core run, without the notes that give each row's corner reason, were these.
+The clean-clone run of `.ci/run` of revision a6ccd5c on 8 cores ran `signoff run` on the PLL's configuration beside the four drawn cells' configurations, which ran one after another, after `make layout` and the unit tests (471 passed), and exited 0 after 988 s of `make test`. The PLL's configuration ended SIGNOFF OPEN: its spec check met 40 of its 44 rows at every corner, and its four faults were caught. The four rows left are `supply_pushing` and `supply_tone`, measured on today's design and unmet, since the ring still runs from vdd, and `duty_monitor_error` and `duty_monitor_mismatch`, not built yet, all four on the pending list. The four drawn cells' configurations ended SIGNOFF PASS. Every figure of the rows that revision 06aef57 had was the same in this run. The two-core run of revision d1005db (`taskset -c 0,1`, 3041 s of `make test`), which differs from a6ccd5c only in documents, gave the same figures for every row and the same verdicts. The lines of the 8-core run, without the notes that give each row's corner reason, were these.
 
 ```
 signoff 1.6c: pll (models, sky130); logs in build/signoff/pll
@@ -521,5 +521,5 @@ Every row of the specification that has its bench, the four drawn cells' rows an
 - The band search keeps the faster band within a fifth over the target, which holds every temperature case of the committed sets at least 137 mV inside the control window through a 10 us ramp (138 mV through the 20 us ramp of revision 684a4b2), and at least 86 mV on tables mixed between the corner sets (`doc/band_rule_mix.py`, model, not a simulation of an intermediate die). A band plan with smaller steps would widen that margin.
 - The reference spur at ss is read from the last 20 cycles of a 0.7 us run in which the loop still moves by 18.5 ps, so -51.4 dBc is an upper bound.
 - The logic's power is OpenSTA's estimate at the unlocked clock rates, not a simulation. With the fast corner's estimate the macro and the logic together would reach 15.5 mW, over the power row's 15 mW, which judges the macro alone.
-- The clean-clone CI run took 15 minutes on 8 cores (revision 06aef57) and 38 minutes on 2 cores (revision bb7f30c), on the project's machine of 22 December 2026, which runs the same benches about 2.7 times faster than the machine of the earlier runs (README, design failures).
+- The clean-clone CI run took 18 minutes on 8 cores (revision fbfd1c3) and 51 minutes on 2 cores (revision d1005db, without the regulator bench's run with the oscillator on vreg), on the project's machine of 22 December 2026, which runs the same benches about 2.7 times faster than the machine of the earlier runs (README, design failures).
 - A duty-cycle monitor for the self-test is later work, as the specification says. Its two rows are locked and pending.
