@@ -68,7 +68,7 @@ The table holds every row of the specification, the project's own rows and the r
 | prescaler_top | ≥ 1800 | MHz | 3250 | 2600 | 4150 | prescaler_alone | extracted prescaler | met |
 | outbuf_edge | ≤ 200 | ps | 90.513 | 108.377 | 75.2605 | outbuf_alone | extracted outbuf | met |
 
-The `ring` bench runs the oscillator level (V-to-I, bias, ring and its loads) in every band at Vctrl = 0, 0.45, 0.9, 1.35 and 1.5 V, and in band 0 at 0.75 and 1.05 V for its Kv, and counts fb's divide at both ends. The `loop` bench runs the ring in every band at vmid, picks the band from those counts as the logic's search does, and measures that band over the Vctrl grid, so that it measures only what its band choice and the model comparison need. It then starts the whole transistor PLL at N = 16 in that band, with Vctrl 20 mV from lock and about 1.65 ns of phase error, runs it for 0.7 us, and compares the model's phase-error trajectory from the same preset with the transistors'. The `model` bench measures every block on the same corner's netlist, fits the parameter set, and runs the sampled loop model, the jitter estimate and the real-number model from reset release. The `logic` bench runs the RTL around the block models in Icarus, and the `temperature` bench holds lock in the model at every N while the ring and V-to-I tables ramp from one temperature extreme to the other. The `tempset` bench runs the ring in every band at 1.05 V at the temperature of each committed temperature set and compares it with the set, so that the temperature rows never judge an old circuit. The `duty` bench runs the extracted ring and output buffer at 1200 MHz with 20 fixed-seed mismatch samples at tt and prints the duty cycle at clk_out. Each drawn cell's configuration runs DRC, LVS and extraction and one bench on the cell alone (`ring_alone`, `tspc2_alone`, `prescaler_alone`, `outbuf_alone`). The `flow` bench takes the logic through the kit's stock OpenROAD flow and times the routed block at the slow and fast corners. The `supply` bench holds Vctrl at the N = 16 lock point and reads the ring at clk_out at 1.71, 1.80 and 1.89 V, and the `supply_tone` bench starts the transistor PLL in lock with a 10 mV, 10 MHz tone on vdd and fits the 10 MHz component of clk_out's edge-time error. The `reference` and `regulator` benches judge the oscillator regulator's bandgap and the regulator alone, which the ring does not use yet, the regulator's last run with the real oscillator on its rail. Alone at one corner, beside other runs, the `supply_tone` bench takes about 200 s of CPU at tt and at ss, the `supply` bench about 45 s a corner, the `regulator` bench 56 to 142 s and the `reference` bench about 2 s.
+The `ring` bench runs the oscillator level (V-to-I, bias, ring and its loads) in every band at Vctrl = 0, 0.45, 0.9, 1.35 and 1.5 V, and in band 0 at 0.75 and 1.05 V for its Kv, and counts fb's divide at both ends. The `loop` bench runs the ring in every band at vmid, picks the band from those counts as the logic's search does, and measures that band over the Vctrl grid, so that it measures only what its band choice and the model comparison need. It then starts the whole transistor PLL at N = 16 in that band, with Vctrl 20 mV from lock and about 1.65 ns of phase error, runs it for 0.7 us, and compares the model's phase-error trajectory from the same preset with the transistors'. The `model` bench measures every block on the same corner's netlist, fits the parameter set, and runs the sampled loop model, the jitter estimate and the real-number model from reset release. The `logic` bench runs the RTL around the block models in Icarus, and the `temperature` bench holds lock in the model at every N while the ring and V-to-I tables ramp from one temperature extreme to the other. The `tempset` bench runs the ring in every band at 1.05 V at the temperature of each committed temperature set and compares it with the set, so that the temperature rows never judge an old circuit. The `duty` bench runs the extracted ring and output buffer at 1200 MHz with 20 fixed-seed mismatch samples at tt and prints the duty cycle at clk_out. Each drawn cell's configuration runs DRC, LVS and extraction and one bench on the cell alone (`ring_alone`, `tspc2_alone`, `prescaler_alone`, `outbuf_alone`). The `flow` bench takes the logic through the kit's stock OpenROAD flow and times the routed block at the slow and fast corners. The `supply` bench holds Vctrl at the N = 16 lock point and reads the ring at clk_out at 1.71, 1.80 and 1.89 V, and the `supply_tone` bench starts the transistor PLL in lock with a 10 mV, 10 MHz tone on vdd and fits the 10 MHz component of clk_out's edge-time error. The `reference` and `regulator` benches judge the oscillator regulator's bandgap and the regulator alone, which the ring does not use yet, the regulator's last run with the real oscillator on its rail. In single runs at one corner beside other runs (revisions 2b455ad, 3931e5b, 79f5d85 and b0a6040), the `supply_tone` bench took about 200 s of CPU at tt and at ss, the `supply` bench about 45 s a corner, the `regulator` bench 56 to 142 s and the `reference` bench about 2 s.
 
 Further documents: `doc/datasheet.md` (pins, registers, start-up and self-test, blocks, layout, the logic's implementation, performance at every corner, crossings and the release status), `doc/design_review.rst` (the reviews of the plan, of the first loop, of the layout and of the logic's flow, and what covers each finding), and `doc/failures.md` (design failures met, and where the circuits moved the plan).
 

@@ -320,6 +320,10 @@ The kit's mismatch model scales each device's random shift by its `mult` paramet
 
 The plan puts the oscillator's rail near 1.35 to 1.40 V, where each stack of the V-to-I and the ring keeps 100 mV. The `headroom` bench (`make headroom`, ss at -40 C, Vctrl at the pump's upper limit of 1.552 V) shows that no rail up to 1.71 V does so with today's circuits. The PMOS reference branch (xdp over xnc) lacks 146 mV at 1.71 V and 300 mV at 1.50 V, because xdp needs 1.31 to 1.55 V of gate drive at its current. The ring's stack, read at each switching crossing over a transient, keeps no spare over its starving devices' saturation voltages and a 50 mV margin at any rail, and that spare shrinks as the rail rises, since ring_pbias stays 40 to 170 mV above ground. The converter's input stage (xpa over R_v) holds the voltage across R_v about 0.22 V below the rail, so on a 1.40 V rail any Vctrl above about 1.18 V has no effect. The rail is therefore chosen from the regulator's ceiling, and the V-to-I and the ring are to be redesigned for it. That redesign needs about 0.55 V less gate drive in the PMOS reference unit, about 0.2 V less in the NMOS one, and the converter's input either on vdd or fed a scaled Vctrl.
 
+## Headroom bench could not read the ring by name or by operating point
+
+The extracted ring's devices are renumbered, so the headroom bench cannot name its starving devices, and it reads their saturation voltages from the V-to-I's replicas xdp and xdn, which share their gates and sources. A DC copy of a ring stage held at its switching point carried almost no current at ss and -40 C (125 uA for the whole ring at 1.71 V), so the bench reads the ring's stack at each switching crossing of a transient instead. At 1.30 V a 14 ns run held only six cycles, and the run is now 20 ns, with the same figures.
+
 ## Regulator's first level and drive
 
 The regulator's first divider was wired two units over six, so vreg came out at 1.52 V, in dropout, and it now takes one unit over eight (vreg = 9/8 of the reference). At ff and -40 C the pfet_01v8's threshold of about 1.04 V and a bias follower of 2.5 uA limited the gate drive to exactly 9 mA, so vreg fell to 0.71 V at the heaviest load. A sink mirror ratio of 12 instead of 6 and a 70 kohm bias resistor instead of 120 kohm fixed it. The integrator's output follows vdd, and with source degeneration its gain of about 8 gave only 15 to 28 dB of rejection at DC and vreg 1 % low. An undegenerated pair at L = 2 with wide, long low-threshold loads gives 36 to 38 dB.
@@ -334,7 +338,7 @@ The first dropout sweep lowered the bandgap's supply with the regulator's, and r
 
 ## Regulator's PMOS pass device rejected too little
 
-The plan's regulator has a PMOS pass device, and three designs of it missed the 30 dB of rejection from DC to 10 MHz. The first (a gate diode mirroring into the pass device, a fast current-mode loop and an integrator, 460 pF on vreg) gave 17.8, 17.5 and 16.5 dB (ss, tt, ff) with 35 to 48 deg of margin. At ss the pass device has about 0.3 V across it, where its gm is only 24 times its gds, and vdd leaked into vreg through the pass device (about 3 mS) and through the mirror chain that drives its gate (about 6 mS more, measured by quieting each group's supply in turn). Twice the capacitor gained under 1 dB. The second design put cascodes on the fast pair, the mirror and the gate sink and a 2 mA bleed on vreg, and gave 20.1, 23.7 and 25.5 dB with 39.7 deg at ff. The third cut the mirror ratio to 10 and replaced the bleed with a divider of 100 ohm units, whose impedance had put a pole at the pair's input, and gave 19.8, 24.5 and 26.3 dB with at least 51.6 deg. The loop's transconductance varies about threefold over the corners, so a crossover fast enough at ss leaves too little margin at ff. Fix: a native 5 V NMOS follower with its body on vreg, whose drain is the only path from vdd (gm over gds above 100 at L = 2 um), with 360 pF of gate oxide on its gate. It meets both rows at every corner, at vreg = 1.30 V instead of 1.385 V, because the follower's gate must stay 0.23 V under vdd at ss. The native 3.3 V device only comes at lengths up to 0.8 um, where its gm over gds is about 8, and the low-threshold 1.8 V device would need its gate near 2 V.
+The plan's regulator has a PMOS pass device, and three designs of it missed the 30 dB of rejection from DC to 10 MHz. The first (a gate diode mirroring into the pass device, a fast current-mode loop and an integrator, 460 pF on vreg) gave 17.8, 17.5 and 16.5 dB (ss, tt, ff) with 35 to 48 deg of margin. At ss the pass device has about 0.3 V across it, where its gm is only 24 times its gds, and vdd leaked into vreg through the pass device (about 3 mS) and through the mirror chain that drives its gate (about 6 mS more, measured by quieting each group's supply in turn). Twice the capacitor gained under 1 dB. The second design put cascodes on the fast pair, the mirror and the gate sink and a 2 mA bleed on vreg, and gave 20.1, 23.7 and 25.5 dB with 39.7 deg at ff. The third cut the mirror ratio to 10 and replaced the bleed with a divider of 100 ohm units, whose impedance had put a pole at the pair's input, and gave 19.8, 24.5 and 26.3 dB with at least 51.6 deg. On the way, a cascode bias set too low left the gate sink in triode and vreg at 0.08 V at 9 mA, until a narrow, long diode set it near 1.17 V at tt, which raised the dropout from 75 to 91 mV to 94 to 113 mV. The loop's transconductance varies about threefold over the corners, so a crossover fast enough at ss leaves too little margin at ff. Fix: a native 5 V NMOS follower with its body on vreg, whose drain is the only path from vdd (gm over gds above 100 at L = 2 um), with 360 pF of gate oxide on its gate. It meets both rows at every corner, at vreg = 1.30 V instead of 1.385 V, because the follower's gate must stay 0.23 V under vdd at ss. The native 3.3 V device only comes at lengths up to 0.8 um, where its gm over gds is about 8, and the low-threshold 1.8 V device would need its gate near 2 V.
 
 ## Native follower's first rejection
 
