@@ -344,6 +344,10 @@ The plan's regulator has a PMOS pass device, and three designs of it missed the 
 
 The follower's first error amplifier had a narrow PMOS load in triode and gave 18 dB at ss, and a wide, long low-threshold load fixed it. The follower's gate-drain overlap then coupled vdd into the gate and held the rejection flat at 21 to 25 dB, until a gate capacitor of fifty times that overlap held it down. That capacitor was first wired drain-first, off the gate, which left 2 to 9 deg of margin. Near 1 MHz the reference path let vdd in twice, through the input pair's overlap into the 170 kohm of the reference filter and through the bandgap's own ripple, and 30 kohm with 30 pF fixed both. A two-threshold start-up detector never released when cold, so the filter's bypass stayed on and passed the bandgap's ripple peak near 1.45 MHz (23 to 24 dB at tt and ff). The bypass is now timed from `en` through an RC of about 1 us, as a transmission gate, since a PMOS switch alone was too weak under body effect to start ss in time.
 
+## The ring on its regulated rail, first design
+
+A first design moved the ring onto the regulator's rail and is kept on branch `rail` (revision 932e7f2), not merged, with a design-failure note for each step. The ring was redrawn with low-threshold starving PMOS and input NMOS, starving devices three times as wide and a 20 fF band unit. The PMOS reference and the offset current moved onto the rail, and a plain inverter on vdd carries the clock up to the loads. The rail rose to 9/8 of the reference (1.385 V), which the ring's lighter load allows, and the regulator gained a 150 uA standing load for its margin at 0.15 mA. In `signoff run signoff/pll.toml` on revision 37388b8 of that branch, supply_pushing was met at every corner (0.036 to 0.086) and supply_tone fell from 125 ps to 11.9 ps at tt and 13.8 ps at ss, with the jitter estimate at 8.90 ps at ss including the regulator and the bandgap as sources. But range_low (658.8 MHz at ff), settling_formula, lock_settled and model_agreement at ff, the duty row and the temperature rows missed. On the 1.385 V rail the starving devices stay in triode through each edge, so the ring's speed follows its devices' thresholds, and at tt on the schematic band 0 at 0.9 V drifts +23 % from -40 to 125 C, against -7 % to +12 % for the ring on vdd. A temperature-compensated R_v moved it by 2 points, and on a 1.6 V rail the drift is still +13 %. The released design therefore keeps the ring on vdd, and the supply rows stay pending. The ways left are a rail near 1.6 V from a follower whose gate can rise above vdd, together with a study of the low-threshold devices' share of the drift, a ring with a single starving device in its stack, or a supply-regulated ring whose rail the loop sets.
+
 # Where the circuits moved the plan
 
 | Plan figure | Circuit | Reason and action |
