@@ -346,7 +346,7 @@ The follower's first error amplifier had a narrow PMOS load in triode and gave 1
 
 ## The ring on its regulated rail, first design
 
-A first design moved the ring onto the regulator's rail and is kept on branch `rail` (revision 932e7f2), not merged, with a design-failure note for each step. The ring was redrawn with low-threshold starving PMOS and input NMOS, starving devices three times as wide and a 20 fF band unit. The PMOS reference and the offset current moved onto the rail, and a plain inverter on vdd carries the clock up to the loads. The rail rose to 9/8 of the reference (1.385 V), which the ring's lighter load allows, and the regulator gained a 150 uA standing load for its margin at 0.15 mA. In `signoff run signoff/pll.toml` on revision 37388b8 of that branch, supply_pushing was met at every corner (0.036 to 0.086) and supply_tone fell from 125 ps to 11.9 ps at tt and 13.8 ps at ss, with the jitter estimate at 8.90 ps at ss including the regulator and the bandgap as sources. But range_low (658.8 MHz at ff), settling_formula, lock_settled and model_agreement at ff, the duty row and the temperature rows missed. On the 1.385 V rail the starving devices stay in triode through each edge, so the ring's speed follows its devices' thresholds, and at tt on the schematic band 0 at 0.9 V drifts +23 % from -40 to 125 C, against -7 % to +12 % for the ring on vdd. A temperature-compensated R_v moved it by 2 points, and on a 1.6 V rail the drift is still +13 %. Further schematic runs put the drift's growth at about 3 to 4 points for each 0.1 V taken from the rail (the ring on vdd drifts -2 % on 1.8 V and +5.2 % on 1.6 V), with about 3 points more each from the wider starving devices and the low-threshold devices. The drawn ring of the released design, on a 1.6 V rail with its V-to-I on vdd and its PMOS reference and offset current on the rail, reaches 1276 MHz at ss and 1187 MHz at ss and -40 C in band 0 at 1.35 V (extracted, scratch decks of the ring bench's level), runs 353 MHz in band 7 at 0.45 V at ff, and drifts +5.6 % at tt. The released design therefore keeps the ring on vdd, and the supply rows stay pending. The ways left are a rail near 1.6 V from a follower whose gate can rise above vdd, together with a study of the low-threshold devices' share of the drift, a ring with a single starving device in its stack, or a supply-regulated ring whose rail the loop sets.
+A first design moved the ring onto the regulator's rail and is kept on branch `rail` (revision 932e7f2), not merged, with a design-failure note for each step. The ring was redrawn with low-threshold starving PMOS and input NMOS, starving devices three times as wide and a 20 fF band unit. The PMOS reference and the offset current moved onto the rail, and a plain inverter on vdd carries the clock up to the loads. The rail rose to 9/8 of the reference (1.385 V), which the ring's lighter load allows, and the regulator gained a 150 uA standing load for its margin at 0.15 mA. In `signoff run signoff/pll.toml` on revision 37388b8 of that branch, supply_pushing was met at every corner (0.036 to 0.086) and supply_tone fell from 125 ps to 11.9 ps at tt and 13.8 ps at ss, with the jitter estimate at 8.90 ps at ss including the regulator and the bandgap as sources. But range_low (658.8 MHz at ff), settling_formula, lock_settled and model_agreement at ff, the duty row and the temperature rows missed. On the 1.385 V rail the starving devices stay in triode through each edge, so the ring's speed follows its devices' thresholds, and at tt on the schematic band 0 at 0.9 V drifts +23 % from -40 to 125 C, against -7 % to +12 % for the ring on vdd. A temperature-compensated R_v moved it by 2 points, and on a 1.6 V rail the drift is still +13 %. Further schematic runs put the drift's growth at about 3 to 4 points for each 0.1 V taken from the rail (the ring on vdd drifts -2 % on 1.8 V and +5.2 % on 1.6 V), with about 3 points more each from the wider starving devices and the low-threshold devices. The drawn ring of the released design, on a 1.6 V rail with its V-to-I on vdd and its PMOS reference and offset current on the rail, reaches 1276 MHz at ss and 1187 MHz at ss and -40 C in band 0 at 1.35 V (extracted, scratch decks of the ring bench's level), runs 353 MHz in band 7 at 0.45 V at ff, and drifts +5.6 % at tt. On 1.65 V the same runs give 1341 MHz at ss, 1289 MHz at ss and -40 C and 368 MHz in band 7 at ff. The released design therefore keeps the ring on vdd, and the supply rows stay pending. The ways left are a rail near 1.6 V from a follower whose gate can rise above vdd, together with a study of the low-threshold devices' share of the drift, a ring with a single starving device in its stack, or a supply-regulated ring whose rail the loop sets.
 
 # Where the circuits moved the plan
 
