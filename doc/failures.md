@@ -346,7 +346,45 @@ The follower's first error amplifier had a narrow PMOS load in triode and gave 1
 
 ## The ring on its regulated rail, first design
 
-A first design moved the ring onto the regulator's rail and is kept on branch `rail` (revision 932e7f2), not merged, with a design-failure note for each step. The ring was redrawn with low-threshold starving PMOS and input NMOS, starving devices three times as wide and a 20 fF band unit. The PMOS reference and the offset current moved onto the rail, and a plain inverter on vdd carries the clock up to the loads. The rail rose to 9/8 of the reference (1.385 V), which the ring's lighter load allows, and the regulator gained a 150 uA standing load for its margin at 0.15 mA. In `signoff run signoff/pll.toml` on revision 37388b8 of that branch, supply_pushing was met at every corner (0.036 to 0.086) and supply_tone fell from 125 ps to 11.9 ps at tt and 13.8 ps at ss, with the jitter estimate at 8.90 ps at ss including the regulator and the bandgap as sources. But range_low (658.8 MHz at ff), settling_formula, lock_settled and model_agreement at ff, the duty row and the temperature rows missed. On the 1.385 V rail the starving devices stay in triode through each edge, so the ring's speed follows its devices' thresholds, and at tt on the schematic band 0 at 0.9 V drifts +23 % from -40 to 125 C, against -7 % to +12 % for the ring on vdd. A temperature-compensated R_v moved it by 2 points, and on a 1.6 V rail the drift is still +13 %. Further schematic runs put the drift's growth at about 3 to 4 points for each 0.1 V taken from the rail (the ring on vdd drifts -2 % on 1.8 V and +5.2 % on 1.6 V), with about 3 points more each from the wider starving devices and the low-threshold devices. The drawn ring of the released design, on a 1.6 V rail with its V-to-I on vdd and its PMOS reference and offset current on the rail, reaches 1276 MHz at ss and 1187 MHz at ss and -40 C in band 0 at 1.35 V (extracted, scratch decks of the ring bench's level), runs 353 MHz in band 7 at 0.45 V at ff, and drifts +5.6 % at tt. On 1.65 V the same runs give 1341 MHz at ss, 1289 MHz at ss and -40 C and 368 MHz in band 7 at ff. The released design therefore keeps the ring on vdd, and the supply rows stay pending. The ways left are a rail near 1.6 V from a follower whose gate can rise above vdd, together with a study of the low-threshold devices' share of the drift, a ring with a single starving device in its stack, or a supply-regulated ring whose rail the loop sets.
+A first design moved the ring onto the regulator's rail and is kept on branch `rail`, not merged. The notes after this one record each failure met on the way, with its cause and fix where one was found. The ring was redrawn with low-threshold starving PMOS and input NMOS, starving devices three times as wide and a 20 fF band unit. The PMOS reference and the offset current moved onto the rail, and a plain inverter on vdd carries the clock up to the loads. The rail rose to 9/8 of the reference (1.385 V), which the ring's lighter load allows, and the regulator gained a 150 uA standing load for its margin at 0.15 mA. In `signoff run signoff/pll.toml` on revision 37388b8 of that branch, supply_pushing was met at every corner (0.036 to 0.086) and supply_tone fell from 125 ps to 11.9 ps at tt and 13.8 ps at ss, with the jitter estimate at 8.90 ps at ss including the regulator and the bandgap as sources. But range_low (658.8 MHz at ff), settling_formula, lock_settled and model_agreement at ff, the duty row and the temperature rows missed. On the 1.385 V rail the starving devices stay in triode through each edge, so the ring's speed follows its devices' thresholds, and at tt on the schematic band 0 at 0.9 V drifts +23 % from -40 to 125 C, against -7 % to +12 % for the ring on vdd. A temperature-compensated R_v moved it by 2 points, and on a 1.6 V rail the drift is still +13 %. Further schematic runs put the drift's growth at about 3 to 4 points for each 0.1 V taken from the rail (the ring on vdd drifts -2 % on 1.8 V and +5.2 % on 1.6 V), with about 3 points more each from the wider starving devices and the low-threshold devices. The drawn ring of the released design, on a 1.6 V rail with its V-to-I on vdd and its PMOS reference and offset current on the rail, reaches 1276 MHz at ss and 1187 MHz at ss and -40 C in band 0 at 1.35 V (extracted, scratch decks of the ring bench's level), runs 353 MHz in band 7 at 0.45 V at ff, and drifts +5.6 % at tt. On 1.65 V the same runs give 1341 MHz at ss, 1289 MHz at ss and -40 C and 368 MHz in band 7 at ff. The released design therefore keeps the ring on vdd, and the supply rows stay pending. The ways left are a rail near 1.6 V from a follower whose gate can rise above vdd, together with a study of the low-threshold devices' share of the drift, a ring with a single starving device in its stack, or a supply-regulated ring whose rail the loop sets.
+
+## The 1.8 V ring on the regulated rail
+
+With the ring moved onto a 1.30 V rail, its bias from vdd and its PMOS reference on the rail, band 0 of the drawn 1.8 V ring reached 831 MHz at ss and Vctrl = 1.35 V (`ring_alone`, extracted). Its PMOS reference `xdp` needs about 1.19 V of gate drive, so `ring_pbias` sat 0.12 V above ground and the V-to-I's sink was in triode, and both starving devices were in triode through each edge. Schematic sizings were tried at ss on the lower rail, each against band 0 at the top of the window: the input NMOS on the low-threshold device gave 12 % more, dummy and output inverters of 2 and 1 um another 7 %, starving devices three times as wide another 30 to 40 %, and input devices at 0.7 of their width held the speed with less load. The starving PMOS and `xdp` moved to the low-threshold device, which leaves the sink about 0.6 V. On 1.30 V band 0 then spanned only 1.24 to 1 over the window, and with the 52 fF band unit band 1's top stayed under band 0's bottom, since band 0's own node capacitance is now about that of one unit. The rail went up to 9/8 of the reference (1.385 V), which the regulator's lighter load allows, the ring's sources carry 3/4 of the reference branches' current, I_x fell to 0.15 V/R_v so that each band's span comes from the bottom of the window, and the band unit shrank to 20 fF. The drawn ring reaches 1447 MHz at ss (`ring_alone`), and on the schematic every band overlaps its neighbour by at least 38 % at tt.
+
+## AC-coupled shifter took tens of ns to centre itself
+
+The first shifter from the ring's rail to vdd coupled the clock through 130 fF into an inverter held at its threshold by 160 kohm. The decks start the ring from an operating point with its output at one rail, which charges the coupling capacitor to the wrong level, and the inverter began to switch only about 10 ns into a 14 ns run. A shorter time constant (12 kohm) centred it within 5 ns but, at 100 MHz, let the input decay to the threshold between edges, and the output gave a pulse at every edge. The ring's output stage swings from rail to rail of 1.385 V with fast edges, so a plain inverter on vdd with equal 2 um devices, the NMOS on the low-threshold device, puts its threshold near 0.69 V and keeps the duty within 1.2 % of its input's at 1.2 GHz over the corners.
+
+## Oscillator benches read the ring while the regulator settled
+
+Started from an operating point with the ring stopped, the regulator took about a microsecond to follow the running ring's load, and at Vctrl = 0 vreg fell 24 mV over an 80 ns run. The ring's period drifted by half over the run and `fb_divides_low` read 0 at tt. The oscillator benches now feed the ring through an ideal buffer of the regulator's output, whose load regulation is about 1 mV/mA. The loop, supply and tone benches keep the real regulator.
+
+## Regulator's margin at the ring's light load
+
+With the ring alone on the rail, the regulator's load runs from about 0.15 mA to 2.5 mA. At 0.15 mA the follower's transconductance puts the output pole near the 0.7 to 1.2 MHz crossover, and the phase margin fell to 43.6 deg at ss. A standing load of 200 uA inside the regulator gave 56.6 deg but cost 0.25 dB of rejection at ss, and 150 uA gives 53.9 deg and 30.08 dB. The regulator bench's first light-load phase (1 us) was too short for the overshoot to drain at ss and is now 2 us. Its start-up figure had been read against vreg at the end of the phase, which hid the reference filter's tail, and now it is read against the operating point at the load (2.8 us at tt, longer than the 2.13 us BIAS phase). Opening the reference filter's bypass later (about 1.6 us instead of 1 us) brought the start-up to 1.4 us at tt and 2.0 us at ff, but at ss the bandgap's start-up overshoot then passed the bypass and vreg was still outside 1 % at 4 us, so the change was not kept. Not fixed.
+
+## Layout errors in the redrawn ring
+
+The first DRC run of the redrawn ring flagged contacts off the 5 nm grid and met1 enclosures, because a 1.225 um finger centres its contact rows on a half step. The layout script now rounds the first contact row to the grid, and the divider, prescaler and output buffer come out unchanged. The taller stage also put the input PMOS about 18 um from the taps under the vdd rail, past the kit's 15 um latch-up rule, and a well tap now sits beside each inverter.
+
+## Crossings configuration missing the new leaf cells
+
+The headroom bench stopped on an unknown shifter subcircuit, because the crossings configuration did not list the shifter, bandgap and regulator as leaf cells. They are listed now.
+
+## Rail sensitivity read with one meter reversed
+
+The jitter estimate's rail run first read the upper copy's current with the opposite sign to the lower copy's, because its ammeter was wired the other way round. Both meters now point into their copy, and a known-answer test swaps the copies.
+
+## Regulator bench's ring transient too coarse
+
+At 2.1 to 2.9 GHz in band 0 at the top of the window, the regulator bench's 35 ps steps left about 10 points a ring cycle at ff. The transient now takes 10 ps steps over 30 ns.
+
+## The first design on the rail drifts with temperature and misses rows at ff
+
+A run of `signoff run signoff/pll.toml` on revision 37388b8 of branch `rail` (ring drawn and extracted, V-to-I with the ring's sources at 1.5 times its reference branches, R_Z 12.7 kohm, the parameter sets fitted before R_Z changed) met the supply rows' pushing (0.036 to 0.086, limit 0.1), range_high (1734 MHz at ss), band_overlap (39 %), bandwidth (2.95 to 3.15 MHz), peaking (at most 1.53 dB), jitter (8.90 ps at ss with the regulator and bandgap as sources), spur (-48.3 dBc) and power (9.09 mW). It missed range_low (658.8 MHz at ff), settling_formula (0.24 at ff), lock_settled (121 ps at ff), model_agreement (24 to 35 %), supply_tone (11.9 ps at tt, 13.8 ps at ss, against 125 ps before the move), the duty row (40 to 46 %, its bench's Vctrl still set for the 1.8 V ring), fit_current (the sets predate R_Z) and the temperature rows, whose bench found no lock with the tt_hot set. The logic bench printed no monitor counts with the new sets.
+
+The cause of most of these is the ring's temperature drift. At tt on the schematic, band 0 at 0.9 V runs 2213 MHz at -40 C and 2715 MHz at 125 C (+23 %), and band 7 +26 %, where the 1.8 V ring drifted -7 % to +12 %. On a 1.385 V rail the starving devices sit in triode through each edge at every rail the regulator allows (headroom table), so the ring's speed follows its devices' thresholds rather than the V-to-I's current. R_v built half from res_high_po and half from n-diffusion made the V-to-I's current fall 14 % from -40 to 125 C and left the drift at +21 %. With the ring's sources at 3/4 of the reference branches, the ring was more starved and drifted +30 to +39 %, and band 0 reached only 1092 MHz at ss and -40 C. On a 1.6 V rail the same ring still drifts +13 % in band 0 and +16 % in band 7, while the 1.8 V ring on 1.8 V with its own V-to-I holds band 0 within 2 % over the same span, so the low-threshold devices and the bias chain's share of the drift need study as much as the rail does. Further schematic runs at tt, band 0 at 0.9 V, -40 to 125 C: the redesigned ring with regular devices instead of the low-threshold ones drifts +9.7 % on 1.6 V and +6.5 % on 1.8 V, and the 1.8 V ring with its own V-to-I drifts +5.2 % on 1.6 V against -2 % on 1.8 V. The drift therefore grows by about 3 to 4 points for each 0.1 V taken from the rail, and the wider starving devices and the low-threshold devices add about 3 points each. The drawn 1.8 V ring on a 1.6 V rail, with its V-to-I on vdd and its PMOS reference and offset current on the rail, reaches 1276 MHz at ss and 1187 MHz at ss and -40 C in band 0 at 1.35 V (extracted), runs 353 MHz in band 7 at 0.45 V at ff, and drifts +5.6 % at tt. On 1.65 V the same runs give 1341 MHz at ss, 1289 MHz at ss and -40 C and 368 MHz in band 7 at ff. Not fixed. The ways left are a rail near 1.6 V, which needs a pass device whose gate can rise above vdd (the native follower with a boosted gate), a ring with one starving device in its stack, or a supply-regulated ring whose rail the loop sets.
 
 # Where the circuits moved the plan
 
