@@ -16,7 +16,13 @@ KLAYOUT_PYTHON ?= $(PYTHON)
 
 .PHONY: all layout sim results plots test unit signoff fit crossings headroom clean distclean
 
-all: sim results
+# the tt table is written whenever the benches ran, with each missed row marked as missed, and make
+# then ends with the exit status of signoff sim; the pending list is judged by signoff run (make test)
+all: layout | $(VENV)/installed build
+	status=0; \
+	signoff sim signoff/pll.toml $(BENCHES) --corner tt -j $(JOBS) --out $(SIM) | tee build/sim.log || status=$$?; \
+	$(MAKE) --no-print-directory results || exit $$?; \
+	exit $$status
 
 $(VENV)/installed: requirements.txt
 	$(SYSTEM_PYTHON) -m venv $(VENV)
@@ -100,7 +106,7 @@ fit: layout | build
 
 # each block's shortest bench at the crossing corners, outside CI
 crossings: layout | build
-	signoff sim crossings/crossings.toml ring pump pfd divider -j $(JOBS) --out build/signoff/crossings | tee build/crossings.log
+	signoff sim crossings/crossings.toml ring pump pfd divider regulator -j $(JOBS) --out build/signoff/crossings | tee build/crossings.log
 
 # the spare voltage of the v-to-i's and the ring's stacks on a lower rail, outside CI, at ss and
 # -40 C and at tt for comparison; the table of each run lies beside its figures

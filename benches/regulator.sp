@@ -1,8 +1,4 @@
-oscillator's regulator on the bandgap at the corner: rejection, loop gain, dropout, start-up, load steps and the ring's edges
-.include $ROOT/circuits/divider.spice
-.include $ROOT/circuits/ring_loads.spice
-.include $ROOT/circuits/tuning.spice
-.include $ROOT/circuits/oscillator.spice
+oscillator's regulator with its doubler and bandgap at the corner: start-up, load steps, a stopped reference, rejection, loop gain, dropout and the ring's edge currents
 
 vsup vdd 0 dc {vdd} ac 0
 * the bandgap follows vdd, tone included, except in the dropout sweep, where it holds the
@@ -10,49 +6,49 @@ vsup vdd 0 dc {vdd} ac 0
 vfollow follow 0 dc 1
 bbg vdd_bg 0 v=v(vdd)*v(follow)+{vdd}*(1-v(follow))
 vstep step 0 dc 1 pwl(0 0 20n 0 21n 1)
-ben en 0 v=v(vdd)*v(step)
+* en follows the bandgap's supply, since an enable that fell with the sweep left the bandgap at a
+* second operating point near 0.63 v
+ben en 0 v=v(vdd_bg)*v(step)
 xref vdd_bg 0 en vref bandgap
-xldo vdd 0 en vref vreg ldo
+xldo vdd 0 en vboost vref vref_filt vreg ldo
 
-* the ring's load follows vctrl and behaves as a current; the tanh lets it fall to zero
-* with vreg at start-up, where an ideal current source would pull vreg below ground
-vset set 0 dc 9 pwl(0 9 2500n 9 2510n 0.6 3500n 0.6 3510n 9)
+* reference clock through the reference buffer, as in the pll, loaded by a flip-flop's clock
+* input in place of the phase detector. clkon stops it in the long transient
+vrefp refp 0 pulse(0 {vdd} 5n 100p 100p 6.5667n 13.3333n)
+vclkon clkon 0 dc 1 pwl(0 1 5.5u 1 5.51u 0 7.5u 0 7.51u 1)
+bclk refs 0 v=v(refp)*v(clkon)
+rrefs refs ref_in 200
+cwref ref_in 0 20f
+xrefbuf vdd 0 ref_in ref refbuf
+cwclk ref 0 10f
+xpfdload vdd 0 vdd ref vdd pfd_q dffr
+xboost vdd 0 en ref vboost_pump boost
+
+* ngspice linearises a switched circuit at a standing clock, so the operating points and ac
+* analyses take the doubler's averaged output instead: twice vdd less the drop that the long
+* transient measured, behind 1/(2 f c) of the flying capacitors and the reservoir. the
+* transients use the doubler itself
+rpump vboost_pump vboost 1e-3
+vdrop drop 0 dc 0.3
+bavg avg 0 v=2*v(vdd)-v(drop)
+ravg avg vboost 1e12
+cavg vboost 0 20p
+
+* the load behaves as a current; the tanh lets it fall to zero with vreg at start-up
+vset set 0 dc 3 pwl(0 3 3u 3 3.01u 0.15 4u 0.15 4.01u 3)
 von on 0 dc 1
 bload vreg 0 i=1e-3*v(set)*v(on)*tanh(max(v(vreg),0)/0.1)
 
-* the oscillator, band 0 at the top of the control window, divider held in reset.
-* its two supply pins hang from vreg on 1 gohm, a few nanoamps, in every analysis but the
-* last, which closes the feed. the loads and the enable have their own source at vdd, so
-* that vsup still meters the regulator and the reference alone
-rfeed vreg osc_rail 1e9
-vtune_i osc_rail vdd_tune 0
-vring_i osc_rail vdd_ring 0
-vloads vdd_loads 0 {vdd}
-ren vdd_loads osc_en 5k
-vvc vctrl_src 0 1.35
-rvc vctrl_src vctrl 5k
-xpump_in itune itune 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5
-rb0 0 band0 2k
-rb1 0 band1 2k
-rb2 0 band2 2k
-rrn 0 rn 5k
-rm0 vdd_loads m0 5k
-rm1 vdd_loads m1 5k
-rm2 vdd_loads m2 5k
-rpre_en vdd_loads pre_en 5k
-xosc vdd_loads vdd_tune vdd_ring 0 osc_en vctrl tail_nbias vmid itune band0 band1 band2 rn m0 m1 m2 pre_en out clk_out fb mon oscillator
-cclk clk_out 0 0.5p
-xfbload vdd_loads 0 vdd_loads fb vdd_loads fb_q dffr
-cmon mon 0 5f
-
-* the ring's kick, below vreg
-.ic v(xosc.xring.n1)=1.2
+* the ring's edge currents in the last runs: three pulses a ring period, each a sixth of the
+* period long at twice the average, which is how a three-stage starved ring draws its rail.
+* the two ends are band 7 at vctrl = 0 at ss and band 0 at the pump's upper limit at ff and -40 c
+vedge edge 0 dc 0 pulse(0 0 0 1n 1n 1n 2n)
+bedge vreg 0 i=1e-3*v(edge)*tanh(max(v(vreg),0)/0.1)
 
 * loop-gain probe, current side
 iinj 0 xldo.fbin dc 0 ac 0
 
-* the operating point starts near regulation, with the gate high; start-up is judged by the transient
-.nodeset v(vreg)=1.3 v(xldo.gate)=1.5
+.nodeset v(vreg)=1.45 v(xldo.gate)=1.6 v(vboost)=3.3 v(vref)=1.23
 .options method=trap
 .control
 set num_threads=1
@@ -60,12 +56,29 @@ set wr_singlescale
 set wr_vecnames
 let vnominal = @vsup[dc]
 
-* light and heavy ends of the load
-foreach load 0.6 9
+* start from en at the heavy end, steps to the light end and back, then the reference stops
+* for 2 us and returns. the output step of 4 ns samples each of the doubler's half periods for
+* the devices' stress files, and the 1 ns limit keeps the solution exact
+tran 4n 9u 0 1n
+wrdata long.dat v(en) v(vreg) v(set) v(clkon) v(vboost) v(xldo.gate)
+linearize
+wrdata stress_long.dat all
+meas tran boosted avg v(vboost) from=4.5u to=5.5u
+let dropped = 2*vnominal - boosted
+alter vdrop dc=$&dropped
+destroy all
+
+* averaged doubler for the operating points and the ac analyses
+alter rpump resistance=1e12
+alter ravg resistance=3.3k
+
+foreach load 0.15 3
   alter vset dc=$load
+  alter @vset[pwl] = [ 0 $load 1 $load ]
   op
   let iload = 1e-3*$load
-  wrdata op_{$load}.dat v(vreg) v(vref) i(vsup) iload
+  wrdata op_{$load}.dat v(vreg) v(vref) i(vsup) iload v(vboost)
+  wrdata stress_op_{$load}.dat all
   destroy $curplot
 
   * loop gain by the double injection at fb
@@ -100,8 +113,9 @@ foreach load 0.6 9
   alter vsup acmag=0
 end
 
-* dropout at the heaviest load
-alter vset dc=9
+* dropout at the heavy end
+alter vset dc=3
+alter @vset[pwl] = [ 0 3 1 3 ]
 alter vfollow dc=0
 dc vsup 1.2 $&vnominal 0.005
 wrdata dropout.dat v(vreg) v(vref)
@@ -109,18 +123,40 @@ destroy $curplot
 alter vfollow dc=1
 alter vsup dc=$&vnominal
 
-* start-up from en at 20 ns with the heavy load on, then steps to the light end and back
-tran 1n 4500n 0 1n
-wrdata steps.dat v(en) v(vreg) v(set)
-destroy $curplot
-
-* the ring on vreg, the regulator on from the start and the behavioural load off.
-* 35 ps steps give about 36 points a cycle at 800 mhz, and 50 ns hold about 40 cycles
-alter @vstep[pwl] = [ 0 1 1u 1 ]
+* the ring's edge currents at both ends of its load, the averaged doubler in place: 0.15 ma at
+* 120 mhz and 3 ma at 3.1 ghz, ten ring periods each
 alter von dc=0
-alter rfeed resistance=1e-3
-tran 35p 50n 0 35p
-let i_osc = i(vtune_i) + i(vring_i)
-wrdata ring.dat v(vreg) v(out) i_osc
+alter @vstep[pwl] = [ 0 1 1 1 ]
+alter @vedge[pulse] = [ 0 0.3 0 50p 50p 1.289n 2.778n ]
+tran 0.5n 90n 0 50p
+wrdata ring_light.dat v(vreg) v(edge)
+linearize
+wrdata stress_ring_light.dat all
+destroy all
+alter @vedge[pulse] = [ 0 6 0 5p 5p 43.8p 107.5p ]
+tran 20p 8n 0 2p
+wrdata ring_heavy.dat v(vreg) v(edge)
+linearize
+wrdata stress_ring_heavy.dat all
+destroy all
+alter @vedge[pulse] = [ 0 0 0 1n 1n 1n 2n ]
+
+* start from en at -40 c and the heavy end, with the doubler, then its loaded operating point
+alter von dc=1
+alter rpump resistance=1e-3
+alter ravg resistance=1e12
+alter @vclkon[pwl] = [ 0 1 1 1 ]
+alter @vstep[pwl] = [ 0 0 20n 0 21n 1 ]
+option temp=-40
+tran 4n 4u 0 1n
+wrdata cold.dat v(en) v(vreg) v(vboost)
+linearize
+wrdata stress_cold.dat all
+destroy all
+alter rpump resistance=1e12
+alter ravg resistance=3.3k
+alter @vstep[pwl] = [ 0 1 1 1 ]
+op
+wrdata op_cold.dat v(vreg) v(vref) i(vsup) v(vboost)
 .endc
 .end

@@ -7,13 +7,20 @@ import numpy
 from .figures import report, run_inputs
 from .waveform import check_number, check_trace, load, rising_edges
 
-LOADS = ("0.6", "9")
+LOADS = ("0.15", "3")
 TONE_POINTS = {"1mhz": 1e6, "10mhz": 10e6}
 BAND_TOP = 10e6
 DC_POINT = 1e3
-RATIO = 17 / 16
-RING_SHARE = 0.5
-RING_CYCLES = 10
+RATIO = 20 / 17
+RING_CYCLES = 8
+REFERENCE_HZ = 75e6
+EDGES_A_PERIOD = 3
+# the long run's events, as the bench sets them
+STEP_DOWN_S = 3e-6
+STEP_UP_S = 4e-6
+STOP_S = 5.5e-6
+RESTART_S = 7.5e-6
+PUMP_WINDOW_S = (4.6e-6, 5.4e-6)
 
 
 def arguments():
@@ -49,7 +56,11 @@ def read_point(path):
         raise ValueError(f"{path}: {error}") from error
     if not all(numpy.isfinite(numbers)):
         raise ValueError(f"{path}: non-finite value")
-    return dict(zip(names, numbers))
+    point = dict(zip(names, numbers))
+    missing = [name for name in ("v(vreg)", "v(vref)", "i(vsup)") if name not in point]
+    if missing:
+        raise ValueError(f"{path}: no column {', '.join(missing)}")
+    return point
 
 
 def operating_figures(point, load_amps):
@@ -60,7 +71,8 @@ def operating_figures(point, load_amps):
     # a second operating point with the pass device fully on would sit far from the ratio
     if abs(vreg / vref - RATIO) > 0.05 * RATIO:
         raise ValueError(f"vreg {vreg:.4g} V is not {RATIO:.4f} x vref {vref:.4g} V")
-    # the source's current is negative while it delivers power; the bandgap has its own
+    # the source's current is negative while it delivers power; it feeds the regulator, its doubler
+    # and the clock buffer, and the bandgap has its own
     own = -point["i(vsup)"] - load_amps
     if own <= 0:
         raise ValueError(f"the regulator draws {own:g} A")
@@ -163,27 +175,91 @@ def settle_after(t, v, start, end, band):
     return times[last + 1] - start, peak
 
 
-def step_figures(t, enable, vreg, load_set, vdd, band):
+def start_time(t, enable, vreg, loaded, vdd, band, end):
+    # time from en until vreg stays within band of its loaded operating point
     t, vreg = check_trace(t, vreg)
     t, enable = check_trace(t, enable)
-    t, load_set = check_trace(t, load_set)
     rises = rising_edges(t, enable, vdd / 2)
     if rises.size != 1:
         raise ValueError(f"en rises {rises.size} times, expected once")
+    if rises[0] >= end:
+        raise ValueError(f"en rises at {rises[0]:g} s, not before {end:g} s")
+    window = (t >= rises[0]) & (t <= end)
+    outside = numpy.flatnonzero(abs(vreg[window] - loaded) > band * loaded)
+    if outside.size == 0:
+        return 0.0
+    times = t[window]
+    if outside[-1] == times.size - 1:
+        raise ValueError(f"vreg is {vreg[window][-1]:.4g} V at {end:g} s, not within "
+                         f"{100 * band:g} % of its loaded operating point {loaded:.4g} V")
+    return times[outside[-1] + 1] - rises[0]
+
+
+def step_figures(t, enable, vreg, load_set, loaded, vdd, band, end=STOP_S):
+    t, vreg = check_trace(t, vreg)
+    t, load_set = check_trace(t, load_set)
     middle = (load_set.max() + load_set.min()) / 2
     falls = rising_edges(t, -load_set, -middle)
     climbs = rising_edges(t, load_set, middle)
-    if falls.size != 1 or climbs.size != 1 or not falls[0] < climbs[0]:
-        raise ValueError("the load must step down once and then up once")
+    if falls.size != 1 or climbs.size != 1 or not falls[0] < climbs[0] < end:
+        raise ValueError(f"the load must step down once and then up once before {end:g} s")
     # each step settles before the next one, so the sample before a step is the level it left
     guard = 5e-9
-    start, _ = settle_after(t, vreg, rises[0], falls[0] - guard, band)
     down, down_peak = settle_after(t, vreg, falls[0], climbs[0] - guard, band)
-    up, up_peak = settle_after(t, vreg, climbs[0], t[-1], band)
+    up, up_peak = settle_after(t, vreg, climbs[0], end - guard, band)
     return {
-        "start_ns": 1e9 * start,
+        "start_ns": 1e9 * start_time(t, enable, vreg, loaded, vdd, band, falls[0] - guard),
         "settle_ns": 1e9 * max(down, up),
         "step_peak_mv": 1e3 * max(down_peak, up_peak),
+    }
+
+
+def tone_amplitude(t, v, frequency, start, stop):
+    # amplitude of one frequency by least squares over a window, the mean removed
+    periods = numpy.floor((stop - start) * frequency)
+    if periods < 10:
+        raise ValueError(f"{start:g} to {stop:g} s holds under ten periods of {frequency:g} Hz")
+    # whole periods only, and a slope beside the mean, so that a drift leaks nothing into the tone
+    window = (t >= start) & (t < start + periods / frequency)
+    if numpy.count_nonzero(window) < 20:
+        raise ValueError(f"no samples between {start:g} and {stop:g} s")
+    times, values = t[window], v[window]
+    basis = numpy.column_stack([numpy.ones_like(times), times - times.mean(),
+                                numpy.cos(2 * numpy.pi * frequency * times),
+                                numpy.sin(2 * numpy.pi * frequency * times)])
+    coefficients = numpy.linalg.lstsq(basis, values, rcond=None)[0]
+    return float(numpy.hypot(coefficients[2], coefficients[3]))
+
+
+def pump_figures(t, vreg, vboost, clock_on):
+    t, vreg = check_trace(t, vreg)
+    t, vboost = check_trace(t, vboost)
+    t, clock_on = check_trace(t, clock_on)
+    start, stop = PUMP_WINDOW_S
+    stopped = rising_edges(t, -clock_on, -0.5)
+    restarted = rising_edges(t, clock_on, 0.5)
+    if stopped.size != 1 or restarted.size != 1 or not stop < stopped[0] < restarted[0]:
+        raise ValueError("the reference must run, stop once and return once")
+    window = (t >= start) & (t <= stop)
+    if numpy.count_nonzero(window) < 20:
+        raise ValueError(f"no samples between {start:g} and {stop:g} s")
+    before = vreg[window].mean()
+
+    # the stop and the return, against vreg before the stop
+    after = t >= stopped[0]
+    sag = before - vreg[after].min()
+    late = t >= restarted[0]
+    outside = numpy.flatnonzero(abs(vreg[late] - before) > 0.005 * before)
+    if outside.size and outside[-1] == numpy.count_nonzero(late) - 1:
+        raise ValueError(f"vreg has not come back within 0.5 % of {before:.4g} V by {t[-1]:g} s")
+    recovery = t[late][outside[-1] + 1] - restarted[0] if outside.size else 0.0
+    return {
+        "vboost_v": vboost[window].mean(),
+        "vboost_ripple_mv": 1e3 * numpy.ptp(vboost[window]),
+        "pump_ripple_uv": 1e6 * tone_amplitude(t, vreg, REFERENCE_HZ, start, stop),
+        "stop_sag_mv": 1e3 * sag,
+        "stop_vboost_min_v": vboost[(t >= stopped[0]) & (t <= restarted[0])].min(),
+        "stop_recovery_ns": 1e9 * recovery,
     }
 
 
@@ -195,35 +271,29 @@ def running_mean(t, v, span, times):
     return (after - before) / span
 
 
-def ring_figures(t, vreg, out, current, share=RING_SHARE, cycles_needed=RING_CYCLES):
+def ring_figures(t, vreg, edge, cycles_needed=RING_CYCLES):
+    # the ring's edge currents: three pulses a ring period in edge (mA); the ripple is vreg less
+    # its mean over one ring period, on the samples whose period lies between the first and last
+    # pulses of the second half
     t, vreg = check_trace(t, vreg)
-    t, out = check_trace(t, out)
-    t, current = check_trace(t, current)
-    start = t[0] + (1 - share) * (t[-1] - t[0])
-    late = t >= start
-    level = vreg[late].mean()
-    edges = rising_edges(t[late], out[late], level / 2)
-    cycles = edges.size - 1
-    if cycles < cycles_needed:
-        raise ValueError(f"the ring makes {max(cycles, 0)} whole cycles after {start:g} s, "
-                         f"needs {cycles_needed}")
-    first, last = edges[0], edges[-1]
+    t, edge = check_trace(t, edge)
+    if edge.max() <= 0:
+        raise ValueError("the edge load carries no current")
+    late = t >= (t[0] + t[-1]) / 2
+    pulses = rising_edges(t[late], edge[late], edge.max() / 2)
+    cycles = (pulses.size - 1) // EDGES_A_PERIOD
+    if cycles < cycles_needed // 2:
+        raise ValueError(f"the edge load makes {max(cycles, 0)} ring periods in the second half, "
+                         f"needs {cycles_needed // 2}")
+    first = pulses[0]
+    last = pulses[EDGES_A_PERIOD * cycles]
     period = (last - first) / cycles
-
-    # vreg less its mean over one period, on the samples whose period lies between the edges
     inner = (t >= first + period / 2) & (t <= last - period / 2)
-    if numpy.count_nonzero(inner) < 10 * (cycles - 1):
-        raise ValueError(f"fewer than 10 samples a ring cycle between {first:g} and {last:g} s")
+    if numpy.count_nonzero(inner) < 10 * cycles:
+        raise ValueError(f"fewer than 10 samples a ring period between {first:g} and {last:g} s")
     ripple = vreg[inner] - running_mean(t, vreg, period, t[inner])
-
-    drawn = running_mean(t, current, last - first, numpy.array([(first + last) / 2]))[0]
-    if drawn <= 0:
-        raise ValueError(f"the oscillator draws {drawn:g} A from vreg")
-    return {
-        "ring_ripple_mv": 1e3 * numpy.ptp(ripple),
-        "ring_current_ma": 1e3 * drawn,
-        "ring_mhz": 1e-6 / period,
-    }
+    drawn = running_mean(t, edge, last - first, numpy.array([(first + last) / 2]))[0]
+    return {"ripple_mv": 1e3 * numpy.ptp(ripple), "current_ma": drawn, "mhz": 1e-6 / period}
 
 
 def loop_run(path):
@@ -279,16 +349,35 @@ def measure(options):
     figures["dropout_mv"] = 1e3 * dropout(column(waves, "v-sweep", path),
                                           column(waves, "v(vreg)", path), vdd, drop)
 
-    path = folder / "steps.dat"
+    path = folder / "long.dat"
     waves = load(path)
-    figures.update(step_figures(column(waves, "time", path), column(waves, "v(en)", path),
-                                column(waves, "v(vreg)", path), column(waves, "v(set)", path),
-                                vdd, band))
+    t = column(waves, "time", path)
+    loaded = figures["vreg_heavy_v"]
+    figures.update(step_figures(t, column(waves, "v(en)", path), column(waves, "v(vreg)", path),
+                                column(waves, "v(set)", path), loaded, vdd, band))
+    figures.update(pump_figures(t, column(waves, "v(vreg)", path), column(waves, "v(vboost)", path),
+                                column(waves, "v(clkon)", path)))
+    figures["gate_max_v"] = column(waves, "v(xldo.gate)", path).max()
 
-    path = folder / "ring.dat"
+    cold = read_point(folder / "op_cold.dat")
+    path = folder / "cold.dat"
     waves = load(path)
-    figures.update(ring_figures(column(waves, "time", path), column(waves, "v(vreg)", path),
-                                column(waves, "v(out)", path), column(waves, "i_osc", path)))
+    t = column(waves, "time", path)
+    figures["start_cold_ns"] = 1e9 * start_time(t, column(waves, "v(en)", path),
+                                                column(waves, "v(vreg)", path), cold["v(vreg)"],
+                                                vdd, band, t[-1])
+    figures["start_us"] = 1e-3 * max(figures["start_ns"], figures["start_cold_ns"])
+
+    ripples = []
+    for end in ("light", "heavy"):
+        path = folder / f"ring_{end}.dat"
+        waves = load(path)
+        ring = ring_figures(column(waves, "time", path), column(waves, "v(vreg)", path),
+                            column(waves, "v(edge)", path))
+        for name, value in ring.items():
+            figures[f"ring_{end}_{name}"] = value
+        ripples.append(ring["ripple_mv"])
+    figures["ring_ripple_mv"] = max(ripples)
     return figures
 
 

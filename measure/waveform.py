@@ -9,7 +9,8 @@ def _is_number(text):
     return True
 
 
-def load(path):
+def read_table(path, rows=1):
+    # a wrdata table: a header of vector names, then one row of numbers a sample
     try:
         with open(path) as handle:
             lines = [line for line in handle if line.strip()]
@@ -21,13 +22,9 @@ def load(path):
     names = lines[0].split()
     if any(_is_number(name) for name in names):
         raise ValueError(f"{path}: first line is not a header of vector names")
-    if len(names) < 2:
-        raise ValueError(f"{path}: header names fewer than two vectors")
-    if len(set(names)) != len(names):
-        raise ValueError(f"{path}: header repeats a vector name")
-    if len(lines) < 3:
-        raise ValueError(f"{path}: fewer than two rows of data")
-
+    if len(lines) < rows + 1:
+        raise ValueError(f"{path}: " + ("no rows under the header" if rows == 1 else
+                                        "fewer than two rows of data"))
     for number, line in enumerate(lines[1:], start=2):
         if len(line.split()) != len(names):
             raise ValueError(
@@ -39,6 +36,15 @@ def load(path):
     if not numpy.all(numpy.isfinite(table)):
         row = int(numpy.flatnonzero(~numpy.isfinite(table).all(axis=1))[0]) + 2
         raise ValueError(f"{path}: non-finite value in data row {row}")
+    return names, table
+
+
+def load(path):
+    names, table = read_table(path, rows=2)
+    if len(names) < 2:
+        raise ValueError(f"{path}: header names fewer than two vectors")
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path}: header repeats a vector name")
     if numpy.any(numpy.diff(table[:, 0]) <= 0):
         raise ValueError(f"{path}: {names[0]} is not strictly increasing")
     return {name: table[:, column].copy() for column, name in enumerate(names)}

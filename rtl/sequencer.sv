@@ -27,7 +27,7 @@ module sequencer (
   localparam logic [2:0] LOCKED = 3'd5;
   localparam logic [2:0] FAIL = 3'd6;
 
-  localparam logic [8:0] BIAS_CYCLES = 9'd160;
+  localparam logic [8:0] BIAS_CYCLES = 9'd200;
   localparam logic [8:0] IGNORE_CYCLES = 9'd16;
   localparam logic [8:0] WAIT_CYCLES = 9'd256;
 
