@@ -1,13 +1,9 @@
-oscillator's regulator with its doubler and bandgap at the corner: start-up, load steps, a stopped reference, rejection, loop gain, dropout and the ring's edge currents
+oscillator's regulator with its doubler and bandgap at the corner: start-up, load steps, a stopped reference, rejection, loop gain and the ring's edge currents
 
 vsup vdd 0 dc {vdd} ac 0
-* the bandgap follows vdd, tone included, except in the dropout sweep, where it holds the
-* corner's supply so that the sweep finds the regulator's dropout rather than the reference's
-vfollow follow 0 dc 1
-bbg vdd_bg 0 v=v(vdd)*v(follow)+{vdd}*(1-v(follow))
+* the bandgap follows vdd, tone included
+bbg vdd_bg 0 v=v(vdd)
 vstep step 0 dc 1 pwl(0 0 20n 0 21n 1)
-* en follows the bandgap's supply, since an enable that fell with the sweep left the bandgap at a
-* second operating point near 0.63 v
 ben en 0 v=v(vdd_bg)*v(step)
 xref vdd_bg 0 en vref bandgap
 xldo vdd 0 en vboost vref vref_filt vreg ldo
@@ -112,16 +108,6 @@ foreach load 0.15 3
   destroy $curplot
   alter vsup acmag=0
 end
-
-* dropout at the heavy end
-alter vset dc=3
-alter @vset[pwl] = [ 0 3 1 3 ]
-alter vfollow dc=0
-dc vsup 1.2 $&vnominal 0.005
-wrdata dropout.dat v(vreg) v(vref)
-destroy $curplot
-alter vfollow dc=1
-alter vsup dc=$&vnominal
 
 * the ring's edge currents at both ends of its load, the averaged doubler in place: 0.15 ma at
 * 120 mhz and 3 ma at 3.1 ghz, ten ring periods each

@@ -5,7 +5,7 @@ import sys
 import numpy
 
 from .figures import report, run_inputs
-from .waveform import check_number, check_trace, load, rising_edges
+from .waveform import check_number, check_trace, load, read_table, rising_edges
 
 LOADS = ("0.15", "3")
 TONE_POINTS = {"1mhz": 1e6, "10mhz": 10e6}
@@ -28,8 +28,6 @@ def arguments():
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--band", type=float, default=0.01, help="settling band, share of final")
-    parser.add_argument("--drop", type=float, default=0.01,
-                        help="fall of vreg that marks dropout, share of its regulated value")
     return parser.parse_args()
 
 
@@ -137,23 +135,6 @@ def rejection_figures(frequency, gain):
     inside = frequency <= BAND_TOP * 1.001
     figures["band"] = -20 * numpy.log10(gain[inside].max())
     return figures
-
-
-def dropout(supply, vreg, vdd, drop):
-    supply, vreg = check_trace(supply, vreg)
-    if abs(supply[-1] - vdd) > 1e-3:
-        raise ValueError(f"supply sweep ends at {supply[-1]:g} V, not at {vdd:g} V")
-    regulated = vreg[-1]
-    limit = (1 - drop) * regulated
-    low = numpy.flatnonzero(vreg < limit)
-    if low.size == 0:
-        raise ValueError(f"vreg never falls {100 * drop:g} % below {regulated:.4g} V in the sweep")
-    k = low[-1]
-    if k == supply.size - 1:
-        raise ValueError("vreg is out of regulation at the corner's own supply")
-    share = (limit - vreg[k]) / (vreg[k + 1] - vreg[k])
-    edge = supply[k] + share * (supply[k + 1] - supply[k])
-    return edge - limit
 
 
 def settle_after(t, v, start, end, band):
@@ -308,7 +289,6 @@ def loop_run(path):
 def measure(options):
     folder, vdd = run_inputs(options)
     band = check_number(options.band, "band", positive=True)
-    drop = check_number(options.drop, "drop", positive=True)
     figures = {}
     rejections = []
     margins = []
@@ -343,11 +323,6 @@ def measure(options):
     figures["phase_margin_deg"] = min(margins)
     figures["vreg_v"] = figures["vreg_heavy_v"]
     figures["load_regulation_mv"] = 1e3 * (figures["vreg_light_v"] - figures["vreg_heavy_v"])
-
-    path = folder / "dropout.dat"
-    waves = load(path)
-    figures["dropout_mv"] = 1e3 * dropout(column(waves, "v-sweep", path),
-                                          column(waves, "v(vreg)", path), vdd, drop)
 
     path = folder / "long.dat"
     waves = load(path)

@@ -128,24 +128,6 @@ def test_rejection_needs_a_positive_gain_and_the_points():
         regulator.rejection_figures(FREQUENCY[:60], rejection_curve(40, 1e6)[:60])
 
 
-def dropout_sweep():
-    supply = numpy.arange(1.2, 1.8001, 0.005)
-    return supply, numpy.minimum(LOADED, supply - 0.2)
-
-
-def test_dropout():
-    supply, vreg = dropout_sweep()
-    assert regulator.dropout(supply, vreg, 1.8, 0.01) == pytest.approx(0.2, abs=1e-6)
-    assert regulator.dropout(supply, numpy.minimum(1.4, supply - 0.1), 1.8, 0.01) == \
-        pytest.approx(0.1, abs=1e-6)
-
-
-def test_dropout_never_reached_fails():
-    supply = numpy.arange(1.6, 1.8001, 0.005)
-    with pytest.raises(ValueError, match="never falls"):
-        regulator.dropout(supply, numpy.full(supply.size, 1.4), 1.8, 0.01)
-
-
 def test_operating_point_checks_the_ratio_and_current():
     point = {"vdd": VDD, "v(vreg)": LOADED, "v(vref)": VREF, "i(vsup)": -3.47e-3,
              "iload": 3e-3, "v(vboost)": 3.26}
@@ -411,9 +393,6 @@ def write_run(folder, loops, rejections, start_taus=(150e-9, 80e-9), ring_ripple
             write_wrdata(folder / f"loop_{name}_{load}.dat", columns)
         write_wrdata(folder / f"tone_{load}.dat", {"frequency": FREQUENCY, "vm(vreg)": rejection})
 
-    supply, vreg = dropout_sweep()
-    write_wrdata(folder / "dropout.dat",
-                 {"v-sweep": supply, "v(vreg)": vreg, "v(vref)": numpy.minimum(VREF, supply)})
     write_wrdata(folder / "long.dat", long_run(start_taus[0]))
     write_wrdata(folder / "cold.dat", cold_run(start_taus[1]))
     write_wrdata(folder / "op_cold.dat", {"vdd": VDD, "v(vreg)": COLD, "v(vref)": 1.19,
@@ -476,7 +455,6 @@ def test_whole_run_figures(tmp_path):
         "load_regulation_mv": (1e3 * LIGHT_SHIFT, 1e-3),
         "own_light_ua": (450, 0.01),
         "own_heavy_ua": (470, 0.01),
-        "dropout_mv": (200, 0.1),
         "gate_max_v": (GATE_MAX, 1e-6),
         "ring_light_mhz": (120, 0.1),
         "ring_heavy_mhz": (3100, 1),
@@ -508,7 +486,6 @@ def renamed(old, new):
 
 
 @pytest.mark.parametrize("name, spoil", [
-    ("dropout.dat", missing),
     ("op_cold.dat", missing),
     ("cold.dat", missing),
     ("long.dat", missing),

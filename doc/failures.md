@@ -386,6 +386,38 @@ A run of `signoff run signoff/pll.toml` on revision 37388b8 of branch `rail` (ri
 
 The cause of most of these is the ring's temperature drift. At tt on the schematic, band 0 at 0.9 V runs 2213 MHz at -40 C and 2715 MHz at 125 C (+23 %), and band 7 +26 %, where the 1.8 V ring drifted -7 % to +12 %. On a 1.385 V rail the starving devices sit in triode through each edge at every rail the regulator allows (headroom table), so the ring's speed follows its devices' thresholds rather than the V-to-I's current. R_v built half from res_high_po and half from n-diffusion made the V-to-I's current fall 14 % from -40 to 125 C and left the drift at +21 %. With the ring's sources at 3/4 of the reference branches, the ring was more starved and drifted +30 to +39 %, and band 0 reached only 1092 MHz at ss and -40 C. On a 1.6 V rail the same ring still drifts +13 % in band 0 and +16 % in band 7, while the 1.8 V ring on 1.8 V with its own V-to-I holds band 0 within 2 % over the same span, so the low-threshold devices and the bias chain's share of the drift need study as much as the rail does. Further schematic runs at tt, band 0 at 0.9 V, -40 to 125 C: the redesigned ring with regular devices instead of the low-threshold ones drifts +9.7 % on 1.6 V and +6.5 % on 1.8 V, and the 1.8 V ring with its own V-to-I drifts +5.2 % on 1.6 V against -2 % on 1.8 V. The drift therefore grows by about 3 to 4 points for each 0.1 V taken from the rail, and the wider starving devices and the low-threshold devices add about 3 points each. The drawn 1.8 V ring on a 1.6 V rail, with its V-to-I on vdd and its PMOS reference and offset current on the rail, reaches 1276 MHz at ss and 1187 MHz at ss and -40 C in band 0 at 1.35 V (extracted), runs 353 MHz in band 7 at 0.45 V at ff, and drifts +5.6 % at tt. On 1.65 V the same runs give 1341 MHz at ss, 1289 MHz at ss and -40 C and 368 MHz in band 7 at ff. Not fixed. The ways left are a rail near 1.6 V, which needs a pass device whose gate can rise above vdd (the native follower with a boosted gate), a ring with one starving device in its stack, or a supply-regulated ring whose rail the loop sets.
 
+## Boosted regulator's bias mirrors moved with vdd
+
+The first folded error amplifier took its folding sources and its tail from mirrors at L = 0.5 um, whose drains follow vdd, and rejected only 34.5 dB from 1 kHz to 100 kHz at tt with vboost held fixed. Lengthening the bias PMOS without widening it then put the bias follower in triode, and the bias node moved by a tenth of vdd. The bias devices went to L = 2 um at the same W/L, the folding sources to L = 4 um, and the tails that see a fixed drain voltage kept a short unit so that the bias still rises fast. The rejection rose to 38 dB.
+
+## Pull-up out of saturation when vboost follows vdd
+
+With the averaged doubler (vboost = 2 vdd less its drop) the rejection fell to 31 dB at tt and 26.9 dB at ss, since the pull-up's cascode, with its gate on vreg, left the current source 0.27 V at ss, at the edge of saturation, where vboost moved its current. The cascode's gate moved to a divider tap near 0.8 V, and the reference cascode of the pull-up's mirror from vdd to a tap near 1.38 V. The rejection returned to 36 to 38 dB.
+
+## Reference filter bypass at start-up
+
+The transmission gate that shorts the 30 kohm and 30 pF reference filter at start-up took its PMOS gate from the slow timer node itself, so the PMOS turned off early when cold, and vreg crept up for 3 us at ss and -40 C. A digital gate signal fixed that, but the short then loaded the bandgap with 30 pF: at ff and -40 C its start-up overshoot (28 %) was stored on the capacitor and decayed over about 2 us, and the kick drove vreg to 1.75 V after it. The bypass was replaced by a 200 uA unity-gain buffer that holds the filter's capacitor at the reference until a second timer releases it, with the bias follower on the raw reference so that the buffer has its tail from the start. The bias node first rose in about 1 us, because 13 pF of long-channel gates hung on it, and the tails' short unit fixed it. The buffer's transmission gate was narrowed to 2 um, since at 8 um its charge moved vref_filt by 7 mV on release.
+
+## Start-up kick overshoot and offset
+
+The kick that lifts the follower's gate from vdd stops on a comparator at a divider tap. The follower's output lags its gate by the extra gate-source voltage of its charging current, and a strong kick drove vreg 10 to 25 % over its target at light load. The comparator's first pair and loads at L = 0.5 um, and later loads that left the pair in triode at ss and -40 C, stopped the kick 40 to 110 mV early. A 5 V PMOS kick was too weak near vdd when cold, where the gate must reach 1.70 V at 3 mA. The kick is now a low-threshold PMOS of about 1.5 mA, the comparator's devices are at L = 1 um with low-threshold loads, the tap stops the kick 3 % under the target, and a 150 uA standing load drains what is left of the overshoot. The start at ss and 125 C is 2.09 us, and the BIAS phase rises to 200 reference cycles (below).
+
+## Regulation loop with a negative DC gain
+
+With both cascodes at L = 2 um the gate node's own conductance came out slightly negative, and the double injection read a loop gain of 55 dB at -180 deg from DC to 100 Hz, an open loop that runs away slowly. The closed loop was stable in every transient, but the phase margin script rejected the loop as positive feedback. A 150 kohm resistor from the gate to vss sets the gate's conductance positive, and the loop's DC gain to about 50 dB. With the pull-up doubled to 80 uA for a faster start, 300 kohm was not enough and 75 kohm cost the rejection at ss (29.4 dB), so the pull-up stays at 40 uA.
+
+## Regulator start longer than the BIAS phase
+
+With the doubler, the filter's buffer and the kick, the regulator's start to within 1 % of its loaded operating point took 2.09 us at ss and 125 C and 2.14 us at ss and -40 C (regulator bench, 3 mA), against a BIAS phase of 160 reference cycles (2.13 us). The bandgap itself settles only after about 1.6 us there. The BIAS phase is now 200 cycles (2.67 us), and the project row `regulator_start` holds the start to it.
+
+## Regulator bench's first runs
+
+The first bench kept the released oscillator on vreg through 1 gohm for its last runs, and its long transient wrote 349 MB of node voltages, most of them the oscillator's, for the stress measurement. Its operating points with the oscillator attached ran into repeated gmin stepping and the run passed its 10 minutes. The ring's edge currents now come from a pulsed load (three pulses a ring period, a sixth of the period long at twice the average) at the two ends of the ring's range, and the stress files take a sample every 4 ns. The en source's step also ran again in each later transient, so the regulator and bandgap restarted inside the ring runs and the bandgap's start-up device read 2.3 V, and the final operating point was taken with en low. The dropout sweep lowered en with vdd, which left the bandgap at a second operating point near 0.63 V. en now follows the bandgap's supply and stays high in the later runs.
+
+## Doubler's plate driver over its limit
+
+At ff the cross-coupled switches' kick through the 2 pF flying capacitor lifted the driven plate to 1.96 V at tt and 2.05 V at ff, over the 1.98 V of a 1.8 V device (stress measurement). Twice the driver width did not bring it under, and the plate drivers are now 5 V devices.
+
 # Where the circuits moved the plan
 
 | Plan figure | Circuit | Reason and action |
