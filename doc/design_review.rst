@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan and worked concrete cases through it by arithmetic. A second reading of the plan and the specification added three cases (R2-1 to R2-3), with no simulation behind them. The first transistor loop was then read as a design review, with its netlists, benches, plots and clean-clone CI run, which gave five more cases (RV-1 to RV-5). The drawn ring's first extraction gave three more (LY-1 to LY-3), and the logic's first runs through the stock flow and the first duty-cycle bench three more (LG-1, LG-2 and DC-1). The complete loop was read again once every row was met, which gave seven more (RV-6 to RV-12), and the drawings of the divide-by-2, the monitor prescaler and the output buffer three more (LY-4 to LY-6). The plan for the oscillator's supply rejection was reviewed by arithmetic before its circuits (SR-1 to SR-5), and the regulator's first design gave one more (LDO-1). Rows whose fix column begins with "Open" are not fixed yet. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan and worked concrete cases through it by arithmetic. A second reading of the plan and the specification added three cases (R2-1 to R2-3), with no simulation behind them. The first transistor loop was then read as a design review, with its netlists, benches, plots and clean-clone CI run, which gave five more cases (RV-1 to RV-5). The drawn ring's first extraction gave three more (LY-1 to LY-3), and the logic's first runs through the stock flow and the first duty-cycle bench three more (LG-1, LG-2 and DC-1). The complete loop was read again once every row was met, which gave seven more (RV-6 to RV-12), and the drawings of the divide-by-2, the monitor prescaler and the output buffer three more (LY-4 to LY-6). The plan for the oscillator's supply rejection was reviewed by arithmetic before its circuits (SR-1 to SR-5), and the regulator's first design gave one more (LDO-1). The plan for a rail near 1.45 V, with the follower's gate on a boosted supply, was reviewed by arithmetic (SR-6 to SR-12), and a fresh-clone ``make`` of the regulator's first revision gave one more (RV-16). The rows below cover the four that the boosted regulator answers (SR-6, SR-11, SR-12 and RV-16); SR-7 to SR-10 concern the ring and the V-to-I on the rail, which are not moved yet. Rows whose fix column begins with "Open" are not fixed yet. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -222,3 +222,23 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - high
      - The pass device is a native 5 V NMOS follower with its body on vreg, whose drain is the only path from vdd, with 360 pF on its gate. It gives 30.5 to 33.0 dB and at least 62 deg at every corner, at vreg = 1.30 V instead of the plan's 1.35 to 1.40 V, since the follower's gate must stay 0.23 V under vdd at ss. Open: the isolated p-well around a native device is not checked against the kit's rules, and the cell is not drawn.
      - ``regulator_rejection`` and ``regulator_phase_margin`` at every corner.
+   * - SR-6
+     - A series current source with a shunt regulator holds vreg above the shunt loop's crossover only with its decoupling capacitor, about 15 dB at 0.94 MHz against the 30 dB row.
+     - high
+     - The native follower stays, since its own gm holds vreg at every frequency, and its gate moves onto a pull-up from a doubled supply so that vreg rises to 20/17 of the reference (1.44 to 1.45 V). The ``regulator`` bench measures 34.6 to 36.4 dB from 1 kHz to 10 MHz at 0.15 and 3 mA at tt, ss and ff (revision 51c8a52, schematic). At the ss and -40 C crossing it measures 28.0 dB near 1 MHz, a listed miss (design failures).
+     - ``regulator_rejection`` at every corner at both ends of the load, and the regulator's crossing runs.
+   * - SR-11
+     - A doubler of tens of microamps cannot carry the 300 uA amplifier, and its 1.8 V devices would see about 2.3 V at ff; with the amplifier on the doubler cut to tens of microamps the start takes about 11.5 us.
+     - high
+     - The 300 uA pair stays on vdd and sinks the gate through a 5 V cascode; a 40 uA pull-up of 5 V devices lifts it from vboost, a kick from vdd charges the gate at start-up until vreg is 3 % under its target, and a buffer holds the reference filter until the bandgap has settled. Every device that touches vboost or the flying capacitors' top plates is a 5 V device. The start from ``en`` to within 1 % of the loaded operating point takes up to 2.14 us at ss (-40 C), so the BIAS phase rises from 160 to 200 reference cycles (2.67 us). The largest voltage on a 1.8 V device is at most 1.97 V at tt, ss and ff (revision 51c8a52); at the ff, 125 C, 1.89 V crossing the bandgap's amplifier input reads 2.10 V during start-up, a listed miss.
+     - ``regulator_start`` and ``device_overstress`` at every corner (``regulator`` bench), ``lock_time``, the logic bench with the new BIAS phase, and the regulator's crossing runs.
+   * - SR-12
+     - The follower's gate-drain overlap adds in phase to its drain conductance; at gm/gds 56 the two give 28.5 dB against the 30 dB row.
+     - high
+     - The ring alone loads the rail (0.15 to 3 mA in the bench), so the follower runs at far lower current density than at 9 mA, and 360 pF of 5 V gate oxide on the gate (fifty times the overlap, under the MIM of vreg) keeps the overlap's path about 40 dB down. The worst rejection at the CI corners is 34.6 dB at ss, and at 10 MHz 35.9 dB. A case with the reference 2 % high was not run.
+     - ``regulator_rejection`` at ss and 125 C at the heavy end.
+   * - RV-16
+     - ``make`` on a fresh clone stopped with exit status 2 before writing the tt table, because ``signoff sim`` exits 1 when a row misses.
+     - medium
+     - ``make`` runs the tt benches, writes the table with each missed row marked, and then ends with the status of ``signoff sim``, which make turns into its own status 2 when a row misses; the README says what that status means.
+     - A fresh-clone ``make`` of revision 51c8a52: the table written, the two supply rows marked missed, exit status 2 after 463 s.

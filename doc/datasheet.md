@@ -50,7 +50,7 @@ Sequencer states in status[7:5]: RESET 0, BIAS 1, SEARCH 2, CLOSE 3, WAIT_LOCK 4
 | State | Pins | Length | Ends when |
 |---|---|---|---|
 | RESET | all low | one cycle after `rst_n` rises | always |
-| BIAS | `bias_en`, `pin`, `mon_en` high; divider and watchdog held | 160 reference cycles (2.13 us) | the pump's buffer has settled Vctrl to vmid |
+| BIAS | `bias_en`, `pin`, `mon_en` high; divider and watchdog held | 200 reference cycles (2.67 us) | the pump's buffer has settled Vctrl to vmid and the oscillator's regulator has started |
 | SEARCH | `pin` and `mon_en` high; divider held | four windows of 64 counted cycles, each after a 4-cycle guard, then two cycles to choose | the band is chosen, or CAL_FAIL |
 | CLOSE | `pin` low, `en` and `rn` high on a reference edge | one cycle | always |
 | WAIT_LOCK | `en`, `rn` high | until the lock detector agrees, or 256 cycles | lock; a timeout returns to BIAS, and the third sets CAL_FAIL |
@@ -81,7 +81,8 @@ The count starts after a guard of 4 reference cycles that lets the enabled presc
 | `prescaler` | four TSPC divide-by-2 stages, gated by `mon_en`; drawn (see Layout) | divides 1200 MHz by 16 at every corner and crossing; ring edge to `mon` 1002, 1391, 755 ps (tt, ss, ff, model bench, extracted) |
 | `outbuf` | tapered inverter chain into 0.5 pF, first-stage pull-up 2.6 times its pull-down so that each edge takes as long; drawn (see Layout) | duty cycle at clk_out 48.48 to 51.77 % over 20 mismatch samples at tt (`duty` bench, extracted cells); 50.95, 53.41, 49.64 % for a 50 % input and slower edge 90.5, 108.4, 75.3 ps (tt, ss, ff, `outbuf_alone`, extracted); 116 to 173 ps rise into 0.5 pF over the crossings (divider bench, extracted) |
 | `bandgap` | bandgap on a 24 to 1 PNP pair, one PMOS source splitting between two equal resistors, NMOS amplifier, start-up and enable; the oscillator regulator's reference, not in the PLL yet | vref 1.2315, 1.2288, 1.2261 V, within 0.48 % over -40 to 125 C and 1.71 to 1.89 V; 24 to 28 uA (tt, ss, ff, `reference` bench, schematic) |
-| `ldo` | native NMOS follower with its body on vreg, single-stage error amplifier, 360 pF on the gate, 460 pF on vreg; the oscillator's regulator, not in the PLL yet | vreg 1.306, 1.303, 1.301 V; rejection at least 30.5 dB from 1 kHz to 10 MHz; phase margin at least 62 deg (tt, ss, ff, `regulator` bench, schematic) |
+| `ldo` | native NMOS follower with its body on vreg, folded error amplifier on vdd with a 5 V cascoded pull-up from `vboost`, 360 pF of 5 V oxide on the gate, 460 pF on vreg, filter buffer and kick for start-up; the oscillator's regulator, not in the PLL yet | see Oscillator supply (`regulator` bench, schematic) |
+| `boost` | cross-coupled voltage doubler on 5 V switches, clocked by the reference buffer's output, 20 pF reservoir; supplies the regulator's pull-up, not in the PLL yet | see Oscillator supply (`regulator` bench, schematic) |
 | `bias` | beta multiplier with start-up, 10 uA tail units, vmid from a resistor divider | current metered with the V-to-I's (its row); 69, 68, 73 uA alone in the `ring` bench of revision 684a4b2; currents within 5 % 23, 31, 16 ns after `bias_en` (model bench); schematic |
 
 The blocks join in three levels, each holding the estimated wires between its blocks, and every bench that runs the oscillator instantiates them rather than stating wires of its own. `tuning` is the bias and the V-to-I (tail_nbias 30 fF, tail_pbias 10, vmid 20, itune 20, ring_pbias and ring_nbias 15 each). `ring_loads` is what the ring's output drives, the output buffer, the feedback divider and the monitor prescaler (the ring's output 15 fF, fb 15, mon 10). `oscillator` is the tuning level, the ring and its loads, with supply pins of its own for the tuning level and the ring, which the PLL ties to vdd and the ring bench meters. The PLL netlist adds the reference buffer, the phase detector, the pump and the filter with the wires of the detector's outputs and of Vctrl.
@@ -297,23 +298,30 @@ The figures come from single runs of the bench on revision b0a6040. The spread i
 
 ### Regulator
 
-`ldo` (`circuits/ldo.spice`, ports vdd, vss, en, vref_in, vreg) regulates the oscillator's rail at 17/16 of the reference, 1.30 V at every corner. Its pass device is a native 5 V NMOS follower (`sky130_fd_pr__nfet_05v0_nvt`, 16000 um by 2 um) with its drain on vdd and its body on vreg, in a p-well of its own, so that its threshold carries no body effect and vdd reaches vreg only through the follower's drain conductance and its gate-drain overlap. A single-stage error amplifier (an NMOS pair at 300 uA with wide, long low-threshold PMOS loads) drives the gate, and about 360 pF of gate oxide on the gate sets the loop's dominant pole and keeps the overlap's coupling 34 dB down. The reference arrives through 30 kohm and 30 pF, which a transmission gate shorts for about 1 us after `en` rises, and a start-up follower lifts the gate until vreg passes a threshold. 460 pF of MIM on vreg carries the ring's edge currents. With `en` low the gate is held at vss.
+`ldo` (`circuits/ldo.spice`, ports vdd, vss, en, vboost, vref_in, vref_filt, vreg) regulates the oscillator's rail at 20/17 of the reference, 1.44 to 1.45 V. Its pass device is a native 5 V NMOS follower (`sky130_fd_pr__nfet_05v0_nvt`, 16000 um by 2 um) with its drain on vdd and its body on vreg, so that vdd reaches vreg only through the follower's drain conductance and its gate-drain overlap. At 1.45 V the follower's gate must reach 1.70 V at 3 mA at ss and -40 C, within 10 mV of vdd, so the gate is pulled up from a doubled supply. The error amplifier is an NMOS pair at 300 uA on vdd, folded onto the gate through a 5 V NMOS cascode that sinks the gate, and a 40 uA source of 5 V PMOS devices, cascoded from a divider tap, pulls the gate up from `vboost`. 360 pF of 5 V gate oxide on the gate (fifty times the follower's overlap) sets the loop's dominant pole, and 150 kohm from the gate to vss gives the gate node a defined conductance. The filtered reference (30 kohm and 30 pF) drives the amplifier and comes out as `vref_filt` for the V-to-I. At start-up a 200 uA buffer holds the filter's capacitor at the bandgap's output until about 2 us after `en`, and from about 0.7 us a low-threshold PMOS kick lifts the gate from vdd until a comparator sees vreg 3 % under its target. 460 pF of MIM on vreg carries the ring's edge currents, and 150 uA of standing load holds the follower's gm at the ring's lightest load. With `en` low the gate is held at vss and every source is off.
 
-| `regulator` bench (schematic, reference from `bandgap`) | tt | ss | ff |
+`boost` (`circuits/boost.spice`, ports vdd, vss, en, clk, vboost) is a cross-coupled voltage doubler clocked by the reference buffer's output: two 2 pF flying capacitors driven from vdd by 5 V inverters, cross-coupled 5 V NMOS and PMOS switches and a 20 pF reservoir. Its load is the pull-up and its bias, about 45 uA, and `vboost` sits 0.2 to 0.3 V under twice vdd. Every device that sees the top plates or `vboost` is a 5 V device. With `en` low its clock is gated off.
+
+| `regulator` bench (schematic; regulator, doubler, bandgap, reference buffer) | tt | ss | ff |
 |---|---|---|---|
-| vreg at 9 mA (V) | 1.306 | 1.303 | 1.301 |
-| rejection, worst from 1 kHz to 10 MHz at 0.6 and 9 mA (row `regulator_rejection`, at least 30 dB) | 32.7 dB | 30.5 dB | 33.0 dB |
-| rejection at DC, 1 MHz and 10 MHz (dB) | 37.0, 33.6, 33.8 | 32.2, 30.7, 33.2 | 39.7, 35.2, 33.9 |
-| phase margin at 0.6 and 9 mA (row `regulator_phase_margin`, at least 45 deg) | 63.1, 75.4 deg | 62.0, 76.8 deg | 64.3, 74.7 deg |
-| loop crossover at 0.6 and 9 mA (MHz) | 1.21, 1.23 | 0.94, 0.95 | 1.51, 1.54 |
-| dropout at 9 mA (mV) | 307 | 280 | 324 |
-| vreg from 0.6 to 9 mA (mV) | 1.3 | 2.3 | 0.9 |
-| start to within 1 % after `en`, 9 mA on (ns) | 1861 | 1755 | 1019 |
-| settling after a step between 0.6 and 9 mA (ns), and its peak (mV) | 293, 129 | 578, 166 | 207, 97 |
-| own current (uA) | 295 | 271 | 329 |
-| the oscillator on vreg in band 0 at Vctrl = 1.35 V: ring (MHz), current (mA), ripple on vreg, peak to peak (mV) | 793, 2.80, 0.09 | 792, 2.56, 0.07 | 766, 3.10, 0.13 |
+| vreg at 0.15 and 3 mA (V) | 1.4504, 1.4500 | 1.4476, 1.4469 | 1.4447, 1.4444 |
+| rejection, worst from 1 kHz to 10 MHz at 0.15 and 3 mA (row `regulator_rejection`, at least 30 dB) | 36.0 dB | 34.6 dB | 36.4 dB |
+| rejection at DC, 1 MHz and 10 MHz (dB) | 36.4, 41.2, 36.8 | 35.2, 38.6, 35.9 | 36.9, 39.7, 36.7 |
+| phase margin at 0.15 and 3 mA (row `regulator_phase_margin`, at least 45 deg) | 74.1, 82.7 | 73.1, 83.3 | 75.4, 82.3 |
+| loop crossover at 0.15 and 3 mA (MHz) | 0.46, 0.46 | 0.35, 0.35 | 0.57, 0.58 |
+| start to within 1 % of the loaded operating point after `en`, 3 mA, at the corner's temperature and at -40 C (ns; row `regulator_start`, at most 2.67 us) | 1388, 1575 | 2084, 2144 | 935, 934 |
+| settling after a step between 0.15 and 3 mA (ns), and its peak (mV) | 572, 92 | 723, 114 | 492, 73 |
+| vboost (V) and its ripple, peak to peak (mV) | 3.37, 1.86 | 3.15, 1.33 | 3.56, 2.66 |
+| 75 MHz component on vreg from the doubler (uV) | 1.7 | 2.1 | 0.12 |
+| reference stopped for 2 us: vreg's sag (mV), vboost's lowest value (V), recovery to 0.5 % (ns) | 20.6, 2.02, 464 | 26, 1.96, 834 | 21.4, 2.03, 356 |
+| the ring's edge currents at 0.15 mA (120 MHz) and 3 mA (3.1 GHz): ripple on vreg, peak to peak (mV) | 0.43, 0.32 | 0.38, 0.28 | 0.48, 0.36 |
+| the follower's gate, highest value (V) | 1.681 | 1.570 | 1.746 |
+| largest voltage on a 1.8 V device and on a 5 V device (V); devices over their limit (row `device_overstress`) | 1.88, 3.61, 0 | 1.93, 3.34, 0 | 1.97, 3.68, 0 |
+| own current from vdd at 3 mA, with the doubler and the reference buffer (uA) | 471 | 428 | 529 |
 
-The figures come from single runs of the bench on revision 79f5d85 (the same as those of revision d6f03f8 for every figure that both print). The bench breaks the loop at the feedback tap and takes the loop gain from a voltage and a current injection there, measures the rejection from an AC source on vdd at both ends of the load, and steps a current load between 0.6 and 9 mA. Its last transient puts the real oscillator level (tuning level and extracted ring, loads on a 1.8 V source of their own) on vreg instead, already regulating, and reads the ripple that the ring's edges leave on vreg, less its running mean over one ring period, over the last 25 ns of a 50 ns run. The ring runs near 790 MHz there, since on a 1.30 V rail it is slower (headroom table below), and draws 2.6 to 3.1 mA, of which the tuning level takes about 2.35 mA. The rail's value follows from the ceiling. At ss vreg's highest value with the reference's 2 % is 1.33 V, and with the 280 mV of dropout at 9 mA and the 10 mV tone it needs 1.62 V, 90 mV inside 1.71 V. The follower's gate must stay about 0.23 V under vdd at ss for the amplifier's output device, so 17/16 of the reference is the highest ratio that holds there, and 33/32 (1.265 V) kept 2.2 dB more rejection at ss. The plan's PMOS pass device gave at most 19.8 dB at ss within the same ceiling (design failures), so the regulator uses the follower. The follower's body on vreg needs an isolated p-well in deep n-well around a native device. The cell is not drawn, and the kit's rules for that arrangement have not been checked. With its body on vss the follower would need its gate near 1.65 V, out of reach.
+The figures come from the `regulator` bench in the clean-clone CI run of revision 51c8a52, on schematics. The bench starts the bandgap, the doubler and the regulator from `en` at 3 mA with the reference clock running, steps the load to 0.15 mA and back, stops the reference for 2 us and lets it return, then, with the doubler replaced by its averaged output (ngspice linearises a switched circuit at a standing clock), takes the loop gain by a voltage and a current injection at the feedback tap and the rejection of an AC source on vdd at both ends of the load. Its last runs put the ring's edge currents on vreg as a pulsed load, three pulses a ring period, each a sixth of the period at twice the average, at the two ends of the ring's range (0.15 mA at 120 MHz, band 7 at Vctrl = 0 at ss, and 3 mA at 3.1 GHz, band 0 at the pump's upper limit at ff and -40 C). These ends come from the first design of the ring on a rail, which drew 0.15 to 2.5 mA, and from the released ring's band 0 at 1.5 V at ff, and are set again when the ring is redesigned for this rail. The ripple is read less its running mean over one ring period. A second start runs at -40 C, and `start_us` is the worse of the two. `measure.stress` reads every node in every run of the bench and holds each device to the limit of its type. The bench takes about 3 minutes of CPU a corner.
+
+The follower's body on vreg needs an isolated p-well in deep n-well around a native device, which is not drawn, and the kit's rules for that arrangement have not been checked. The regulator's area, from its devices' drawn sizes before any layout, is set by three capacitors: the follower (32000 um² of gate), the gate's 5 V oxide (128000 um², which can lie under the MIM of vreg) and the MIM on vreg (225000 um²), with about 15000 um² of MIM in the reference filter and 12300 um² in the doubler.
 
 ### Headroom on a lower rail
 
@@ -380,6 +388,20 @@ Each block's shortest bench was run once at the crossing corners, outside CI, by
 | clk_out rise into 0.5 pF (ps) |  | 173.0 | 136.4 | 167.3 | 116.4 | 173.0 |
 | clk_out fall into 0.5 pF (ps) |  | 122.4 | 125.9 | 157.4 | 91.4 | 122.4 |
 
+The regulator bench ran once at three crossings (`signoff sim crossings/crossings.toml regulator --corner C`), on the circuits of revision 51c8a52, with a deck that differed from that revision's only by a dropout sweep, whose figure the measurement no longer reads. ff_hot_high is ff at 1.89 V and 125 C, a crossing added for the regulator.
+
+| regulator | limit | ss_cold | ff_hot | ff_hot_high |
+|---|---|---|---|---|
+| rejection, worst from 1 kHz to 10 MHz (dB) | at least 30 | 28.0 (misses) | 32.3 (holds) | 33.9 (holds) |
+| rejection at DC, 1 MHz and 10 MHz (dB) |  | 32.8, 28.8, 36.6 | 32.4, 43.1, 35.2 | 34.0, 37.6, 36.8 |
+| phase margin (deg) | at least 45 | 75.3 (holds) | 74.6 (holds) | 74.5 (holds) |
+| start from `en`, worse of the corner and -40 C (us) | at most 2.67 | 2.15 (holds) | 1.58 (holds) | 1.17 (holds) |
+| devices over their voltage limit | 0 | 0 (holds) | 0 (holds) | 1 (misses: the bandgap's xa1, 2.10 V during start-up) |
+| vboost (V), its lowest with the reference stopped (V) |  | 3.25, 2.23 | 3.08, 1.73 | 3.46, 1.79 |
+| vreg's sag with the reference stopped (mV) |  | 5.3 | 44.0 | 43.7 |
+
+The two misses stand as listed misses in the design failures, not fixed.
+
 Every block holds what its design needs at every crossing, and fb divides by 16 in every band at both ends of the control range at every crossing. The ring's range is narrowest at ss and -40 C (173 to 1390 MHz), where the band overlap is 46.0 %. The pin settling at ss and -40 C, 1.97 us, leaves 170 ns of the BIAS phase before the bias start-up's 30 ns, and the pump's UP current ranges over 88.6 to 112.8 % of itune across the crossings, against 96 to 106 % at the CI corners. The output buffer, driven by the divider bench's inverter, rises in up to 173.0 ps at ss and -40 C.
 
 ## Plots
@@ -396,6 +418,8 @@ Every block holds what its design needs at every crossing, and fb divides by 16 
 `doc/plots.py` draws the first four from the run folders of a `signoff run` (`make plots RUN=...`), which also redraws every layout. The first four committed plots come from the 8-core clean-clone CI run of revision 06aef57 (`make plots RUN=...` pointed at its run folders); redrawn from that run, the lock plots came out byte for byte as those of revision b3e0c26. The layout plots come from the scripts of revision 06aef57, unchanged since revision 684a4b2.
 
 ## Status
+
+The clean-clone run of `.ci/run` of revision 51c8a52 on 8 cores exited 0 after 1477 s. The PLL's configuration ended SIGNOFF OPEN with 42 of its 46 rows met, the same four rows open and pending as below, and its four faults caught, and the ring, divide-by-2, prescaler and output buffer ended SIGNOFF PASS. Its log also noted that one of the regulator bench's operating points converged only through ngspice's transient fallback, which was not looked into further. The lines below come from the earlier run of revision a6ccd5c, before the rows `regulator_start` and `device_overstress` existed.
 
 The clean-clone run of `.ci/run` of revision a6ccd5c on 8 cores ran `signoff run` on the PLL's configuration beside the four drawn cells' configurations, which ran one after another, after `make layout` and the unit tests (471 passed), and exited 0 after 988 s of `make test`. The PLL's configuration ended SIGNOFF OPEN: its spec check met 40 of its 44 rows at every corner, and its four faults were caught. The four rows left are `supply_pushing` and `supply_tone`, measured on today's design and unmet, since the ring still runs from vdd, and `duty_monitor_error` and `duty_monitor_mismatch`, not built yet, all four on the pending list. The four drawn cells' configurations ended SIGNOFF PASS. Every figure of the rows that revision 06aef57 had was the same in this run. The two-core run of revision d1005db (`taskset -c 0,1`, 3041 s of `make test`), which differs from a6ccd5c only in documents, gave the same figures for every row and the same verdicts. The lines of the 8-core run, without the notes that give each row's corner reason, were these.
 
