@@ -78,6 +78,7 @@ CI time of `.ci/run` on a clean clone, with CI=true and an empty HOME, on this p
 
 | Revision | Cores | Wall time of `make test` | CPU time of `make test` | PLL's spec check and faults | Verdicts |
 |---|---|---|---|---|---|
+| d395452 | 8 | 1222 s (20 minutes) | 124.2 core-minutes | 881 s and 296 s | the same verdicts, and the same `values.csv` as 51c8a52 |
 | 51c8a52 | 8 | 1477 s (25 minutes) | 150.6 core-minutes | 1127 s and 292 s | PLL SIGNOFF OPEN (42 of 46 rows met, the two supply rows measured and unmet and the duty-cycle monitor's two rows not built, all four pending; 4 of 4 faults caught); ring, divide-by-2, prescaler and output buffer SIGNOFF PASS |
 | fbfd1c3 | 8 | 1068 s (18 minutes) | 110.0 core-minutes | 811 s and 217 s | PLL SIGNOFF OPEN (40 of 44 rows met, the two supply rows measured and unmet and the duty-cycle monitor's two rows not built, all four pending; 4 of 4 faults caught); ring, divide-by-2, prescaler and output buffer SIGNOFF PASS |
 | d1005db | 2 (`taskset -c 0,1`) | 3041 s (51 minutes) | 99.4 core-minutes | 2673 s and 317 s | the same verdicts and figures |
@@ -85,7 +86,7 @@ CI time of `.ci/run` on a clean clone, with CI=true and an empty HOME, on this p
 | 06aef57 | 8 | 910 s (15 minutes) | 78.4 core-minutes | 650 s and 230 s | before the supply benches, the reference and the regulator: PLL SIGNOFF OPEN (37 of 41 rows met, the four others not built yet and pending, 4 of 4 faults caught); ring, divide-by-2, prescaler and output buffer SIGNOFF PASS |
 | bb7f30c | 2 (`taskset -c 0,1`) | 2299 s (38 minutes) | 74.8 core-minutes | 1996 s and 271 s | the same verdicts and figures as 06aef57 |
 
-The run of revision 51c8a52 (the boosted regulator, its doubler, the longer BIAS phase and the regulator bench with its stress measurement) was made on this project's machine of 23 December 2026, whose first three minutes overlapped the last minutes of three single regulator runs on other cores. Its CPU time rose by 40.6 core-minutes over fbfd1c3's; the regulator bench's own share of that was not measured apart, and no two-core run of this revision was made. The tables below come from the earlier run of fbfd1c3. Of what runs, revision 06aef57 differs from bb7f30c only in the flow bench's power report, d1005db from a6ccd5c only in documents, and fbfd1c3 from them in the regulator bench's last transient with the oscillator on vreg. The earlier runs were made on a machine about 2.7 times slower for the same benches (revision e277e7c took 2416 s and 214.7 core-minutes on 8 cores there). Their times and the cuts that they led to are in the design failures. The longest runs of the PLL's spec check at each corner, in the 8-core run of revision fbfd1c3, whose long runs share eight slots:
+The runs of revisions 51c8a52 (the boosted regulator, its doubler, the longer BIAS phase and the regulator bench with its stress measurement) and d395452 (documents and a label of the results generator after it) were made on this project's machine of 23 December 2026. The first overlapped three single regulator runs on other cores for its first minutes, and the second ran alone, 14.2 core-minutes over fbfd1c3's. The regulator bench's own share was not measured apart, and no two-core run of these revisions was made. The tables below come from the earlier run of fbfd1c3. Of what runs, revision 06aef57 differs from bb7f30c only in the flow bench's power report, d1005db from a6ccd5c only in documents, and fbfd1c3 from them in the regulator bench's last transient with the oscillator on vreg. The earlier runs were made on a machine about 2.7 times slower for the same benches (revision e277e7c took 2416 s and 214.7 core-minutes on 8 cores there). Their times and the cuts that they led to are in the design failures. The longest runs of the PLL's spec check at each corner, in the 8-core run of revision fbfd1c3, whose long runs share eight slots:
 
 | Corner | Longest runs (minutes of wall time) |
 |---|---|
