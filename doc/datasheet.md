@@ -388,7 +388,7 @@ Each block's shortest bench was run once at the crossing corners, outside CI, by
 | clk_out rise into 0.5 pF (ps) |  | 173.0 | 136.4 | 167.3 | 116.4 | 173.0 |
 | clk_out fall into 0.5 pF (ps) |  | 122.4 | 125.9 | 157.4 | 91.4 | 122.4 |
 
-The regulator bench ran once at three crossings (`signoff sim crossings/crossings.toml regulator --corner C`), on the circuits of revision 51c8a52, with a deck that differed from that revision's only by a dropout sweep, whose figure the measurement no longer reads. ff_hot_high is ff at 1.89 V and 125 C, a crossing added for the regulator.
+The regulator bench ran once at three crossings (`signoff sim crossings/crossings.toml regulator --corner C`), on the schematics of revision 51c8a52 (regulator, doubler, bandgap and reference buffer), with a deck that differed from that revision's only by a dropout sweep, whose figure the measurement no longer reads. ff_hot_high is ff at 1.89 V and 125 C, a crossing added for the regulator.
 
 | regulator | limit | ss_cold | ff_hot | ff_hot_high |
 |---|---|---|---|---|
