@@ -3,7 +3,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/pll.sim
 CORNERS := tt ss ff
-BENCHES := loop model flow ring logic temperature tempset duty supply supply_tone reference regulator
+BENCHES := loop model flow ring logic temperature tempset duty supply supply_tone reference regulator vtoi
 JOBS ?= $(shell nproc)
 
 # the python packages live in .venv, made from requirements.txt on first use; the benches that
@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON)
 
-.PHONY: all layout sim results plots test unit signoff fit crossings headroom clean distclean
+.PHONY: all layout sim results plots test unit signoff fit crossings headroom stage clean distclean
 
 # the tt table is written whenever the benches ran, with each missed row marked as missed, and make
 # then ends with the exit status of signoff sim; the pending list is judged by signoff run (make test)
@@ -29,7 +29,7 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-DRAWN := ring tspc2 prescaler outbuf
+DRAWN := ring tspc2 prescaler outbuf ring_rail
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
@@ -115,6 +115,13 @@ headroom: layout | build
 	signoff sim crossings/crossings.toml headroom --corner ss_cold --out $(HEADROOM)/ss_cold | tee build/headroom.log
 	signoff sim crossings/typical.toml headroom --corner tt --out $(HEADROOM)/tt | tee -a build/headroom.log
 	cat $(HEADROOM)/ss_cold/spec/headroom/ss_cold/headroom_table.md $(HEADROOM)/tt/spec/headroom/tt/headroom_table.md
+
+# the ring's stage on the regulated rail against the criteria that it meets on the schematic before it
+# is drawn, outside CI; each corner's run table lies beside its figures
+STAGE := build/signoff/stage
+stage: | $(VENV)/installed build
+	signoff sim crossings/stage.toml stage -j $(JOBS) --out $(STAGE) | tee build/stage.log
+	cat $(STAGE)/spec/stage/*/stage_table.md
 
 clean:
 	rm -rf build

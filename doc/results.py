@@ -17,7 +17,8 @@ SOURCES = {"ring": f"{DRAWN}, schematic V-to-I and bias", "loop": f"{DRAWN}, oth
            "duty": f"{DRAWN}, schematic V-to-I and bias, mismatch samples",
            "flow": "routed logic, stock OpenROAD flow",
            "supply": f"{DRAWN}, other blocks' schematics", "supply_tone": f"{DRAWN}, other blocks' schematics",
-           "reference": "schematic bandgap", "regulator": "schematic regulator, doubler and bandgap"}
+           "reference": "schematic bandgap", "regulator": "schematic regulator, doubler and bandgap",
+           "vtoi": "schematic V-to-I for the rail and bias"}
 FIGURE_SOURCES = {"model.rj_ps": "estimate from the extracted cells and the schematics",
                   "loop.model_error_pct": "model and transistors with the extracted cells"}
 

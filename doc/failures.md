@@ -426,6 +426,22 @@ The regulator bench ran once at three crossings (`signoff sim crossings/crossing
 
 The regulator bench's DC sweep of vdd at the heavy load, kept from the first regulator, found second operating states: swept up from 1.2 V with en falling with vdd it left the bandgap near 0.63 V, and swept down from the corner's supply it left vreg near 0.8 V at tt. The sweep was removed, so the bench prints no dropout. The follower's headroom is set by the boosted gate (the gate's highest value in the bench, 1.75 V at ff, against a pull-up compliance near vboost less 0.3 V).
 
+## The released stage on the 1.45 V rail
+
+The released ring's stage, fed on a 1.445 V rail by an ideal converter (Vctrl and I_x across res_high_po units, copied by ideal current sources into the V-to-I's diodes), reached 1151 MHz at ss and -40 C and 1285 MHz at ss and 125 C in band 0 at Vctrl = 1.35 V, against the 1560 MHz that the stage must reach on the schematic, and drifted +8.2 % (band 0) and +15.4 % (band 7) at tt and +19.0 % in band 7 at ss from -40 to 125 C, while R_v's current falls 8 % over that span. On 1.445 V the regular PMOS has a threshold near 1.06 V at L = 0.3 um and 0.87 V at L = 0.15 um at -40 C (0.76 and 0.49 V at 125 C), so the pull-up keeps 0.4 to 0.6 V of gate drive when cold and its input device, not its starving device, sets the rising edge. The stage ran at a fixed current as its thresholds allowed, and faster when hot. Five times wider starving devices gave 1515 MHz and +16 to +20 % of drift, and narrower input devices slowed the ring and drifted more. Low-threshold starving PMOS devices alone changed little, but a low-threshold input PMOS at L = 0.35 um turned the drift negative (-13 % in band 0 at tt), since that edge is then limited by the device's mobility. The stage now takes its pull-up from both input devices in parallel (7 um low-threshold at L = 0.35 um and 17 um regular at L = 0.15 um), with low-threshold starving PMOS devices and a low-threshold input NMOS, which brought the spread of the drift over the processes from about 19 to about 13 points. Schematic runs with the ideal converter (scratch decks): band 0 at 1.35 V reaches 1591 and 1597 MHz at ss at -40 and 125 C, and the drift lies within -4.1 to +8.7 % in bands 0 and 7 at every process.
+
+## The stage's first sizes left out the junctions
+
+The first sizings of the stage on the rail were chosen in scratch decks whose devices had no drain and source areas, so the kit's model gave them no junction capacitance. With the areas of one contacted finger (0.29 um times the width), band 0 at 1.35 V at ss fell from 1803 to 1591 MHz. Every device in the stage and in the V-to-I's diodes carries its areas, and the sizes were set again with them.
+
+## Binary bank with weak tuning on the rail
+
+On the rail the stage's frequency follows its current only as about I^0.3 (band 0) to I^0.45 (band 7), so band 0 spans only 1.2 to 1.35 to 1 over 0.45 to 1.35 V. A binary bank of 6 um units, whose first unit adds about half of band 0's node capacitance, left bands 0, 1 and 2 apart by 35 to 170 % of a band's width, and band 7 at 0.45 V still ran at 417 MHz at ff. Less offset current (I_x at 0.09 V/R_v instead of 0.3 V/R_v) widened each band by about a tenth, and 4 um units closed the gaps (13.5 % at ss) but put band 7 at 634 MHz at ff and -40 C, over the 540 MHz that the range needs. A binary bank steps band 0 by far more than band 7, since each unit adds the same capacitance. The bank is now seven units of growing size (3.1 to 7.3 um square, about 15 % a step in side), one switched in for each band above 0 by a decoder on vdd (`banddec`), so that each band steps down by a similar ratio. Schematic runs with the ideal converter give band overlaps of at least 13 % at every process and temperature, and band 7 at 0.45 V 480 and 518 MHz at ff at -40 and 125 C.
+
+## V-to-I on vdd for the rail, first design
+
+The V-to-I for the rail (`vtoi_rail`) forces Vctrl across R_v through a low-threshold PMOS (xpa) and a cascode (xca), forces vref_filt across 40/3 units of R_v for I_x, and copies both through cascoded PMOS devices that share one cascode bias (vcas), which follows vdd, so that xpa and its copies keep equal source-drain voltages. The NMOS reference takes one copy (two mirrors from Vctrl to the ring, against four before) and the PMOS reference an NMOS mirror that sinks xdp on vreg. The `vtoi` bench reads the current of a ring-sized copy of either diode at vdd 1 % either side and at 10 MHz. With R_v at 5.25 kohm it gives 0.066, 0.537 and 0.077 %/% (tt, ss, ff) against 0.05. At Vctrl = 1.35 V only vdd less Vctrl (0.36 V at ss) is left for xpa and xca, xca leaves saturation and xpa's source-drain voltage follows vdd while its copies' does not, which gives -0.66 to -0.73 %/% at ss; twice the width of both still left -0.54. At Vctrl = 0.45 V the input pair's tail is in triode, the loop's gain at 10 MHz is only 2.5 to 4 and ga's wiring to vss gives 0.055 to 0.077 %/% at 10 MHz. The pole from Vctrl to the ring current lies at 48 to 52 MHz at 0.45 V, under the plan's 150 MHz, and a step of Vctrl overshoots by up to 42 % on ring_nbias. In scratch decks an ideal amplifier that holds xpa's drain at the copies' drain voltage brought the DC figure under 0.02 %/% at every point, and two transistor versions of it lacked gain or latched at a second operating point. Not fixed: the row `vtoi_supply` stands on the pending list with these figures.
+
 # Where the circuits moved the plan
 
 | Plan figure | Circuit | Reason and action |
@@ -445,3 +461,4 @@ The regulator bench's DC sweep of vdd at the heavy load, kept from the first reg
 | The regulator's AC analyses on the doubler itself | the operating points and AC analyses use the doubler's averaged output (twice vdd less the drop the bench's transient measured, behind 1/(2fC)) | ngspice linearises a switched circuit at a standing clock, where the doubler does not pump. Every transient uses the doubler. |
 | BIAS phase of 160 reference cycles (2.13 us) | 200 cycles (2.67 us) | The regulator's start from `en`, with its doubler, takes up to 2.14 us at ss and -40 C, and the bandgap settles only after about 1.6 us there. `lock_time` rises by about 0.53 us. |
 | The regulator's load from 0.6 to 9 mA (the whole oscillator) | 0.15 to 3 mA, with a pulsed copy of the ring's edge currents | Only the ring stands on the new rail, whose range the first design on the rail measured at 0.15 to 2.5 mA. |
+| Ring on vdd, starved stage with regular devices, binary bank of 52 fF units, I_x = 0.3 V/R_v | on the 1.45 V rail: low-threshold starving PMOS, a pull-up of a low-threshold and a regular input device in parallel, low-threshold input NMOS, a level restorer on vdd, seven bank units of growing size behind a decoder, I_x = 0.075 vref_filt/R_v (0.09 V/R_v) | On 1.45 V the regular PMOS keeps 0.4 to 0.6 V of gate drive when cold, so the released stage drifted up to +19 % and missed the range's top, and the frequency follows the current so weakly that a binary bank left gaps between the upper bands (design failures). |
