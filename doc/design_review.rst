@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan and worked concrete cases through it by arithmetic. A second reading of the plan and the specification added three cases (R2-1 to R2-3), with no simulation behind them. The first transistor loop was then read as a design review, with its netlists, benches, plots and clean-clone CI run, which gave five more cases (RV-1 to RV-5). The drawn ring's first extraction gave three more (LY-1 to LY-3), and the logic's first runs through the stock flow and the first duty-cycle bench three more (LG-1, LG-2 and DC-1). The complete loop was read again once every row was met, which gave seven more (RV-6 to RV-12), and the drawings of the divide-by-2, the monitor prescaler and the output buffer three more (LY-4 to LY-6). The plan for the oscillator's supply rejection was reviewed by arithmetic before its circuits (SR-1 to SR-5), and the regulator's first design gave one more (LDO-1). The plan for a rail near 1.45 V, with the follower's gate on a boosted supply, was reviewed by arithmetic (SR-6 to SR-12), and a fresh-clone ``make`` of the regulator's first revision gave one more (RV-16). The rows below cover the four that the boosted regulator answers (SR-6, SR-11, SR-12 and RV-16); SR-7 to SR-10 concern the ring and the V-to-I on the rail, which are not moved yet. Rows whose fix column begins with "Open" are not fixed yet. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan and worked concrete cases through it by arithmetic. A second reading of the plan and the specification added three cases (R2-1 to R2-3), with no simulation behind them. The first transistor loop was then read as a design review, with its netlists, benches, plots and clean-clone CI run, which gave five more cases (RV-1 to RV-5). The drawn ring's first extraction gave three more (LY-1 to LY-3), and the logic's first runs through the stock flow and the first duty-cycle bench three more (LG-1, LG-2 and DC-1). The complete loop was read again once every row was met, which gave seven more (RV-6 to RV-12), and the drawings of the divide-by-2, the monitor prescaler and the output buffer three more (LY-4 to LY-6). The plan for the oscillator's supply rejection was reviewed by arithmetic before its circuits (SR-1 to SR-5), and the regulator's first design gave one more (LDO-1). The plan for a rail near 1.45 V, with the follower's gate on a boosted supply, was reviewed by arithmetic (SR-6 to SR-12), and a fresh-clone ``make`` of the regulator's first revision gave one more (RV-16). The rows below cover the four that the boosted regulator answers (SR-6, SR-11, SR-12 and RV-16), and SR-7 to SR-10, which the ring and the V-to-I redesigned for the rail answer in part, as cells beside the PLL. Rows whose fix column begins with "Open" are not fixed yet. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -227,6 +227,26 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - high
      - The native follower stays, since its own gm holds vreg at every frequency, and its gate moves onto a pull-up from a doubled supply so that vreg rises to 20/17 of the reference (1.44 to 1.45 V). The ``regulator`` bench measures 34.6 to 36.4 dB from 1 kHz to 10 MHz at 0.15 and 3 mA at tt, ss and ff (revision 51c8a52, schematic). At the ss and -40 C crossing it measures 28.0 dB near 1 MHz, a listed miss (design failures).
      - ``regulator_rejection`` at every corner at both ends of the load, and the regulator's crossing runs.
+   * - SR-7
+     - The plan let vdd move the V-to-I's outputs by a few tenths of a percent per percent, worth 0.14 to 0.28 of pushing against the 0.05 left outside the regulator.
+     - high
+     - Open. ``vtoi_rail`` cascodes every copy from vdd from one bias that follows vdd, but at Vctrl = 1.35 V its reference and cascode share the 0.36 V above Vctrl at ss, and at 0.45 V its input pair's tail is in triode, so the ``vtoi`` bench gives 0.066, 0.537 and 0.077 %/% (tt, ss, ff, revision c0a35eb, schematic) against 0.05. The row is pending with those figures.
+     - ``vtoi_supply`` at every corner (``vtoi`` bench), then ``supply_pushing`` with the ring on its rail.
+   * - SR-8
+     - I_x from the bandgap's raw output carries its 10 MHz ripple, worth 7 to 10 ps of the tone at ss.
+     - high
+     - ``vtoi_rail`` forces 0.075 of ``vref_filt`` across 40/3 units of R_v through an amplifier whose input is a gate, so the filter carries no current. Not in the PLL yet.
+     - ``supply_tone`` at tt and ss once the ring is on its rail.
+   * - SR-9
+     - The extracted ring ran at 0.84 to 0.87 of today's wire-loaded schematic, so 10 % of schematic margin is less than the extraction takes.
+     - high
+     - The stage for the rail was drawn (``layout/ring_rail.py``), and its schematic carries the drawn cell's extracted wiring (26 fF a node against 54 fF in the ring on vdd). On that schematic band 0 reaches 1822 and 1845 MHz at 1.35 V at ss at -40 and 125 C (``stage`` bench, revision c0a35eb), against 1560 MHz. Open: the extracted ring has not run in a bench.
+     - The ``stage`` bench's criteria, then ``range_high`` and ``ring_top`` on the extracted ring.
+   * - SR-10
+     - A stage starved on one side passes a duty cycle of 47 to 54 % to ``clk_out``, and a reduced swing into a threshold near vdd/2 costs another 1 to 3 points.
+     - high
+     - Open. The stage stays starved on both sides, and a level restorer on vdd takes the buffered node to ``out``. Before trim, the duty cycle at ``clk_out`` in runs between 540 and 1320 MHz lies within 48.82 to 50.82 % at tt and 51.38 to 51.75 % at ss, but falls to 46.57 % at ff at 1227 MHz (``stage`` bench, revision c0a35eb), where the output buffer alone moves a 50 % input by -0.3 % at ff and +3.4 % at ss.
+     - The ``stage`` bench's duty criterion, then ``duty_cycle`` with the ring on its rail.
    * - SR-11
      - A doubler of tens of microamps cannot carry the 300 uA amplifier, and its 1.8 V devices would see about 2.3 V at ff; with the amplifier on the doubler cut to tens of microamps the start takes about 11.5 us.
      - high

@@ -102,10 +102,11 @@ The spec check ends with the regulator bench at ff (13.5 minutes), the flow (13.
 | Command | What it does |
 |---|---|
 | `make` | runs the `loop`, `model`, `flow`, `ring`, `logic`, `temperature`, `tempset`, `duty`, `supply`, `supply_tone`, `reference` and `regulator` benches at tt in one `signoff sim` call on every core (`JOBS=N` sets the count), writes the tt results table whenever the benches ran, with each missed row marked as missed, and then ends with the status of `signoff sim`, which is 0 when every row judged at tt holds and 1 when one misses; make reports the latter as `Error 1` and exits with status 2. Today it does, since the two supply rows are measured and missed (they are on the pending list, which only `make test` judges). A fresh clone of revision 51c8a52 ran it in 463 s of wall time on 8 cores, making `.venv` included, and exited with status 2 after writing the table |
-| `make layout` | writes the GDS of the drawn cells (`ring`, `tspc2`, `prescaler`, `outbuf`) into `build/layout/` from their scripts in `layout/` |
+| `make layout` | writes the GDS of the drawn cells (`ring`, `tspc2`, `prescaler`, `outbuf`, and `ring_rail`, the ring for the regulated rail, which the PLL does not use yet) into `build/layout/` from their scripts in `layout/` |
 | `make test` | draws the cells, runs the unit tests of the measurement scripts and models, then `signoff run` on every configuration in `signoff/` (`pll.toml` for the PLL beside the drawn cells' configurations, which run one after another, each with the cores that `nproc` gives the job), and fails on SIGNOFF FAIL or ERROR |
 | `make fit` | regenerates the committed parameter sets in `model/params/` from model-bench runs at tt, ss and ff and at -40 and 125 C; run it after any circuit change, because the `fit_current` row and the temperature-set rows fail on a stale set, and make the stale-set fault's patch again from the new 125 C set |
 | `make crossings` | runs each block's shortest bench at the crossing corners of `crossings/crossings.toml`, outside CI, on every core (`JOBS=N`), in 40 minutes with 3 jobs on 3 cores of the earlier, slower machine beside other runs |
+| `make stage` | runs the `stage` bench of `crossings/stage.toml` outside CI at tt, ss and ff: the ring and V-to-I for the regulated rail against the criteria that the stage must meet on the schematic (band ends at -40 and 125 C, drift, band overlap, duty cycle before trim), about 7 minutes of one core a corner |
 | `make headroom` | runs the `headroom` bench outside CI at ss and -40 C and at tt: the spare voltage of each stack of the V-to-I and the ring on a rail of 1.30 to 1.71 V |
 | `make plots` | draws the plots in `doc/` and prints the jitter by source from the run folders of the last `signoff run` (or of `RUN=...`), and draws each layout |
 | `make distclean` | removes `build/` and `.venv/` |
@@ -121,7 +122,7 @@ The project needs ngspice (45), Icarus Verilog (13), Yosys with `read_slang`, GN
 | Folder | Contents |
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE subcircuits on sky130_fd_pr devices; `pfd`, `divider` and `pll` are the parents |
-| `layout/` | the klayout.db scripts that draw the ring, the divide-by-2, the monitor prescaler and the output buffer |
+| `layout/` | the klayout.db scripts that draw the ring, the divide-by-2, the monitor prescaler, the output buffer and the ring for the regulated rail |
 | `rtl/` | the control logic in synthesisable SystemVerilog, one module a file, with the top `pll_ctrl` |
 | `flow/` | the script, configuration and constraints that take `rtl/` through the stock OpenROAD flow and time it at each corner |
 | `model/` | real-number SystemVerilog models of the analog blocks, the parameter reader and the fit, the sampled loop model (`loop.py`), the jitter estimate (`noise.py`) and the committed parameter sets |
@@ -129,5 +130,5 @@ The project needs ngspice (45), Icarus Verilog (13), Yosys with `read_slang`, GN
 | `measure/` | measurement scripts (frequency, phase error, spur, power, band overlap, delays, settling, fit drift, duty cycle, edge times, the dividers' top frequency, the flow's reports) |
 | `tests/` | unit tests of the measurement scripts, models and bench scripts, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the PLL and each drawn cell), the locked limits and the pending list |
-| `crossings/` | the configuration of the crossing corners, run outside CI |
+| `crossings/` | the configuration of the crossing corners and that of the stage bench, run outside CI |
 | `doc/` | datasheet, design review, design failures, plots and their generators |

@@ -83,6 +83,8 @@ The count starts after a guard of 4 reference cycles that lets the enabled presc
 | `bandgap` | bandgap on a 24 to 1 PNP pair, one PMOS source splitting between two equal resistors, NMOS amplifier, start-up and enable; the oscillator regulator's reference, not in the PLL yet | vref 1.2315, 1.2288, 1.2261 V, within 0.48 % over -40 to 125 C and 1.71 to 1.89 V; 24 to 28 uA (tt, ss, ff, `reference` bench, schematic) |
 | `ldo` | native NMOS follower with its body on vreg, folded error amplifier on vdd with a 5 V cascoded pull-up from `vboost`, 360 pF of 5 V oxide on the gate, 460 pF on vreg, filter buffer and kick for start-up; the oscillator's regulator, not in the PLL yet | see Oscillator supply (`regulator` bench, schematic) |
 | `boost` | cross-coupled voltage doubler on 5 V switches, clocked by the reference buffer's output, 20 pF reservoir; supplies the regulator's pull-up, not in the PLL yet | see Oscillator supply (`regulator` bench, schematic) |
+| `ring_rail`, `banddec` | three stages starved on both sides for the 1.45 V rail, low-threshold starving PMOS and pull-up share, seven growing bank units behind a thermometer decoder on vdd, level restorer; drawn, not in the PLL yet | see Oscillator supply (`stage` bench, schematic) |
+| `vtoi_rail` | V-to-I on vdd with cascoded copies, I_x from `vref_filt`, the PMOS reference on vreg; not in the PLL yet | see Oscillator supply (`vtoi` bench, schematic) |
 | `bias` | beta multiplier with start-up, 10 uA tail units, vmid from a resistor divider | current metered with the V-to-I's (its row); 69, 68, 73 uA alone in the `ring` bench of revision 684a4b2; currents within 5 % 23, 31, 16 ns after `bias_en` (model bench); schematic |
 
 The blocks join in three levels, each holding the estimated wires between its blocks, and every bench that runs the oscillator instantiates them rather than stating wires of its own. `tuning` is the bias and the V-to-I (tail_nbias 30 fF, tail_pbias 10, vmid 20, itune 20, ring_pbias and ring_nbias 15 each). `ring_loads` is what the ring's output drives, the output buffer, the feedback divider and the monitor prescaler (the ring's output 15 fF, fb 15, mon 10). `oscillator` is the tuning level, the ring and its loads, with supply pins of its own for the tuning level and the ring, which the PLL ties to vdd and the ring bench meters. The PLL netlist adds the reference buffer, the phase detector, the pump and the filter with the wires of the detector's outputs and of Vctrl.
@@ -258,7 +260,7 @@ The `tempset` bench holds each temperature set to its circuit: it runs the ring 
 
 ## Oscillator supply
 
-The ring, the V-to-I and the bias run from vdd, so a supply tone above the loop's bandwidth reaches the ring's phase unsuppressed. Two rows beyond the specification judge this, `supply_pushing` and `supply_tone`, and both are measured on the current design, where they miss by about tenfold. A regulator for the oscillator's rail, with a bandgap reference of its own, is designed and judged alone below. The ring and the V-to-I move onto that rail in the next design step, which the headroom table at the end of this section shows to need a V-to-I and a ring redesigned for the lower rail.
+The ring, the V-to-I and the bias run from vdd, so a supply tone above the loop's bandwidth reaches the ring's phase unsuppressed. Two rows beyond the specification judge this, `supply_pushing` and `supply_tone`, and both are measured on the current design, where they miss by about tenfold. A regulator for the oscillator's rail, with a bandgap reference of its own, is designed and judged alone below, and so are a ring and a V-to-I redesigned for that rail, which the PLL does not use yet. The headroom table at the end of this section shows why the released ring and V-to-I could not simply move onto the rail.
 
 ### Supply rows on the current design
 
@@ -322,6 +324,39 @@ The figures come from single runs of the bench on revision b0a6040. The spread i
 The figures come from the `regulator` bench in the clean-clone CI run of revision 51c8a52, on schematics. The bench starts the bandgap, the doubler and the regulator from `en` at 3 mA with the reference clock running, steps the load to 0.15 mA and back, stops the reference for 2 us and lets it return, then, with the doubler replaced by its averaged output (ngspice linearises a switched circuit at a standing clock), takes the loop gain by a voltage and a current injection at the feedback tap and the rejection of an AC source on vdd at both ends of the load. Its last runs put the ring's edge currents on vreg as a pulsed load, three pulses a ring period, each a sixth of the period at twice the average, at the two ends of the ring's range (0.15 mA at 120 MHz, band 7 at Vctrl = 0 at ss, and 3 mA at 3.1 GHz, band 0 at the pump's upper limit at ff and -40 C). These ends come from the first design of the ring on a rail, which drew 0.15 to 2.5 mA, and from the released ring's band 0 at 1.5 V at ff, and are set again when the ring is redesigned for this rail. The ripple is read less its running mean over one ring period. A second start runs at -40 C, and `start_us` is the worse of the two. `measure.stress` reads every node in every run of the bench and holds each device to the limit of its type. The bench takes about 3 minutes of CPU a corner.
 
 The follower's body on vreg needs an isolated p-well in deep n-well around a native device, which is not drawn, and the kit's rules for that arrangement have not been checked. The regulator's area, from its devices' drawn sizes before any layout, is set by three capacitors: the follower (32000 um² of gate), the gate's 5 V oxide (128000 um², which can lie under the MIM of vreg) and the MIM on vreg (225000 um²), with about 15000 um² of MIM in the reference filter and 12300 um² in the doubler.
+
+### Ring and V-to-I for the rail
+
+The ring and V-to-I that are to move onto `vreg` stand beside the PLL as cells of their own, with their own benches, while the PLL keeps the ring on vdd. `ring_rail` (`circuits/ring_rail.spice`, ports vdd, vreg, vss, ring_pbias, ring_nbias, bank1 to bank7, out) keeps the released ring's three stages, starved on both sides. On 1.45 V the regular PMOS keeps only 0.4 to 0.6 V of gate drive at -40 C, so the starving PMOS devices are low-threshold devices (12 fingers of 12 um at L = 0.35 um), and the pull-up of each stage is a low-threshold input device at L = 0.35 um beside a regular one at L = 0.15 um, whose opposite temperature slopes hold the drift. The input NMOS is a low-threshold device and the starving NMOS devices are 12 fingers of 12 um at L = 0.3 um. Each node carries seven MIM units of growing size (3.1 to 7.3 um square), each switched to vss by its own NMOS, and `banddec` (`circuits/banddec.spice`, on vdd) turns on bank k for every band from k up, so that every band steps down by a similar ratio. An inverter on vreg buffers each node, and a level restorer on vdd (regular PMOS, low-threshold NMOS) takes the third to `out`.
+
+`vtoi_rail` (`circuits/vtoi_rail.spice`, ports vdd, vreg, vss, vctrl, vref_filt, tail_nbias, ring_pbias, ring_nbias, itune) stays on vdd apart from the PMOS reference. It forces Vctrl across R_v (5.25 kohm) and 0.075 of `vref_filt` across 40/3 units of R_v, so that I_tot = (Vctrl + 0.075 vref_filt)/R_v, and every copy from vdd is cascoded from one bias that follows vdd. One copy of 1.38 I_tot feeds the NMOS reference (two units of the ring's starving NMOS), and a copy into an NMOS mirror sinks 1.724 I_tot from the PMOS reference (two units of the ring's starving PMOS), which stands on vreg. itune is 0.146 I_tot.
+
+The `stage` bench (`make stage`, outside CI) runs the tuning level, the decoder, the ring and the ring's loads on an ideal 1.445 V rail and reference, in every band at 0.45, 0.9 and 1.35 V at the corner's temperature, and in bands 0 and 7 at -40 and 125 C. The ring's node wiring in this schematic is the drawn cell's extraction (26 fF a node, 28 fF on each PMOS starving node, 26 fF on each NMOS one). The duty cycle counts in runs between 540 and 1320 MHz.
+
+| `stage` bench, schematic with the drawn ring's wiring | Criterion | tt | ss | ff |
+|---|---|---|---|---|
+| band 0 at 1.35 V, -40 and 125 C (MHz) | at least 1560 at ss | 2246, 2196 | 1822, 1845 | 2837, 2671 |
+| band 7 at 0.45 V, -40 and 125 C (MHz) | at most 540 at ff | 306, 351 | 217, 256 | 446, 502 |
+| drift of bands 0 and 7 at 0.9 V from -40 to 125 C (%) | -7 to +12 | +1.6, +7.2 | +5.0, +10.9 | -2.2, +3.7 |
+| least overlap of adjacent bands at the corner's temperature (%) | at least 10 | 36.9 | 19.4 | 44.2 |
+| range at the corner's temperature (MHz) | | 327 to 2238 | 256 to 1845 | 446 to 2837 |
+| duty cycle at clk_out before trim, 540 to 1320 MHz (%) | 48 to 52 | 48.82 to 50.82 | 51.38 to 51.75 | 46.57 to 50.20 |
+
+The figures come from `signoff sim crossings/stage.toml stage` on revision c0a35eb, on schematics. Every criterion is met but the duty cycle at ff, where it falls with frequency to 46.57 % at 1227 MHz (band 3 at 0.45 V). The output buffer alone moves a 50 % input by +3.4 % at ss and -0.3 % at ff (`outbuf_alone`, above). The ring was drawn before this run. Its stack's headroom at the rail's lowest value was not measured.
+
+| `vtoi` bench, schematic, vreg 1.445 V and vref_filt 1.2315 V held | tt | ss | ff |
+|---|---|---|---|
+| supply sensitivity of the ring's copy currents, worst of DC and 10 MHz at 0.45, 0.9 and 1.35 V (row `vtoi_supply`, at most 0.05 %/%) | 0.066 | 0.537 | 0.077 |
+| NMOS and PMOS copy currents at 0.9 V, ring-sized (uA) | 1565, 1963 | 1321, 1692 | 1857, 2326 |
+| I_n/I_tot and I_p/I_tot at 0.9 V | 1.383, 1.737 | 1.383, 1.748 | 1.389, 1.732 |
+| current at 0.9 V from vdd and from vreg (uA) | 623, 333 | 526, 281 | 741, 397 |
+| pole from Vctrl to the ring's current, lowest (MHz) | 51.9 | 49.7 | 48.0 |
+| overshoot on a Vctrl step (%) | 42.5 | 33.6 | 40.9 |
+| least spare voltage of a stack at 1.35 V (mV) | 22 | -18 | 47 |
+
+The figures come from `signoff sim signoff/pll.toml vtoi` on revision c0a35eb. The row is unmet and pending. At Vctrl = 1.35 V the reference device and its cascode share the 0.36 V left above Vctrl at ss, and at 0.45 V the input pair's tail is in triode (design failures).
+
+`layout/ring_rail.py` draws `ring_rail` (2249.6 um², 49.3 by 45.6 um), with three identical stages 15.2 um apart, each bank's seven units over its NMOS devices, the three node tracks between quiet lines, and the restorer in its own n-well on vdd. In a scratch configuration (`signoff run --only drc,lvs,pex`) against `ring_rail.spice` without its wire-load capacitors, which the drawn cell replaces, DRC was clean in the kit's KLayout deck and in Magic's full rules, and LVS matched 65 devices and 13 ports. The extracted nodes carry 26.1 to 26.3 fF of wiring each (54 fF in the ring on vdd), 1.1 fF between two nodes, 27.7 fF on each PMOS starving node and 26.4 fF on each NMOS one. The committed configurations do not check this cell, since its name has no locked limits file and the PLL does not use it yet.
 
 ### Headroom on a lower rail
 
