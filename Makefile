@@ -116,12 +116,15 @@ headroom: layout | build
 	signoff sim crossings/typical.toml headroom --corner tt --out $(HEADROOM)/tt | tee -a build/headroom.log
 	cat $(HEADROOM)/ss_cold/spec/headroom/ss_cold/headroom_table.md $(HEADROOM)/tt/spec/headroom/tt/headroom_table.md
 
-# the ring's stage on the regulated rail against the criteria that it meets on the schematic before it
-# is drawn, outside CI; each corner's run table lies beside its figures
+# the ring's stage on the regulated rail against the criteria that it meets on the schematic, then the
+# drawn ring, extracted, against the band plan, outside CI; each corner's run table lies beside its figures
 STAGE := build/signoff/stage
-stage: | $(VENV)/installed build
-	signoff sim crossings/stage.toml stage -j $(JOBS) --out $(STAGE) | tee build/stage.log
-	cat $(STAGE)/spec/stage/*/stage_table.md
+stage: layout | build
+	status=0; \
+	signoff sim crossings/stage.toml stage -j $(JOBS) --out $(STAGE)/schematic | tee build/stage.log || status=$$?; \
+	signoff sim crossings/stage_drawn.toml stage -j $(JOBS) --out $(STAGE)/drawn | tee -a build/stage.log || status=$$?; \
+	cat $(STAGE)/schematic/spec/stage/*/stage_table.md $(STAGE)/drawn/spec/stage/*/stage_table.md; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -105,7 +105,7 @@ alter vsup dc=1.71
 alter vrail dc=1.42
 alter vvc dc=1.35
 op
-let ref_stack = 1.71 - v(vctrl) - abs(@m.xvtoi.xpa.msky130_fd_pr__pfet_01v8_lvt[vdsat]) - abs(@m.xvtoi.xca.msky130_fd_pr__pfet_01v8[vdsat])
+let ref_stack = 1.71 - v(vctrl) - abs(@m.xvtoi.xpa.msky130_fd_pr__pfet_01v8_lvt[vdsat]) - abs(@m.xvtoi.xca.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let nbias_stack = 1.71 - abs(@m.xvtoi.xpna.msky130_fd_pr__pfet_01v8_lvt[vdsat]) - abs(@m.xvtoi.xcna.msky130_fd_pr__pfet_01v8[vdsat]) - v(ring_nbias)
 let pcopy_stack = 1.71 - abs(@m.xvtoi.xppa.msky130_fd_pr__pfet_01v8_lvt[vdsat]) - abs(@m.xvtoi.xcpa.msky130_fd_pr__pfet_01v8[vdsat]) - v(xvtoi.nsink)
 let psink_stack = v(ring_pbias) - @m.xvtoi.xnk.msky130_fd_pr__nfet_01v8_lvt[vdsat]

@@ -8,12 +8,27 @@ xla1 da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.5
 xla2 ga da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matched to xla1
 
 * vctrl across r_v
-* xca and every copy's cascode share vcas, which follows vdd, so xpa and its copies keep one
-* source-drain voltage as vdd moves and the loop has nothing to correct. at vctrl = 1.35 v and
-* vdd = 1.71 v xca runs out of room and xpa's vsd starts to follow vdd
+* xca's gate comes from the drain matching amplifier, which holds sa at a replica copy's drain, so
+* xpa keeps the copies' source-drain voltage even where xca is in triode at vctrl = 1.35 v and
+* vdd = 1.71 v
 xpa sa ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=32 m=32 ; copy unit of the ring bias; lvt keeps ga above the pair's floor at 1.35 v
-xca x vcas sa vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78 mult=16 m=16 ; regular vt for its output resistance, short so that x's pole stays above the loop's crossover
+xca x match_gate sa vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78 mult=32 m=32 ; lvt and wide, so its gate stays above the amplifier's tail at 1.35 v, ss and -40 c
 xrv x vss vss sky130_fd_pr__res_high_po w=1.41 l=21.29 ; r_v = 5.25 kohm, set with the ring's current for the band plan
+
+* drain matching
+xmt match_tail tail_nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16 ; 160 ua, for gain at 10 mhz against xca's gate
+xm1 match_gate sa match_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=16 m=16 ; regular vt puts the tail low enough for xca's gate
+xm2 match_mirror replica match_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=16 m=16 ; matched to xm1
+xml1 match_mirror match_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8 m=8 ; lvt leaves xm2 saturated at ss and -40 c
+xml2 match_gate match_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8 m=8 ; matched to xml1
+xcm match_gate vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pf, damps the matching loop at 1.35 v and ss, where it rings near 90 mhz without it
+
+* replica copy
+* its cascode sits on cascode_bias, which follows vdd, while the copies' cascodes follow sa at
+* 10 mhz. the amplifier then steers sa after vdd and the copies track sa wherever it goes
+xpr replica ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2 ; a sixteenth of xpa
+xcr replica_drain cascode_bias replica vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78 ; xcna's current density
+xrd replica_drain replica_drain vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sinks the replica's current, under 20 ua, low enough to keep xcr saturated
 
 * offset current i_x from vref_filt
 xtb tb tail_nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 ua: the string's 56 kohm puts a pole at xb near 60 mhz, so this loop must cross well under it
@@ -47,9 +62,13 @@ xrx16 xb13 vss vss sky130_fd_pr__res_high_po w=1.41 l=21.29
 xpq mq gb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=8 m=8 ; copy of xpb, 22 ua
 xcq1 qd vcas mq vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=4 m=4 ; as xcb
 xqd qd qd vss vss sky130_fd_pr__nfet_01v8 w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; long, so vcas's sink has little drain conductance, and wide for its vdsat under vcas at ss and -40 c
-xqn vcas qd vss vss sky130_fd_pr__nfet_01v8 w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; matched to xqd
-xq vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sets xpa's vsd to its vdsat at 1.35 v and ss, leaving the rest to xca
-xcq vcas vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pf, holds vcas to vdd at 10 mhz against the cascodes' overlap to the outputs
+xqn cascode_bias qd vss vss sky130_fd_pr__nfet_01v8 w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; matched to xqd
+xq cascode_bias cascode_bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sets the copies' vsd near xpa's vdsat at 1.35 v and ss
+* vcas rides on sa above about 0.6 mhz, so the copies' drains follow xpa's drain at 10 mhz,
+* where the amplifier is too slow with xca in triode
+xrq cascode_bias vcas vss sky130_fd_pr__res_high_po w=0.35 l=80 ; 81 kohm, carries no current, so vcas keeps the diode's level
+xcq vcas sa sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pf to sa, against the cascodes' overlap to the outputs
+xcqb cascode_bias vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pf, holds the replica's cascode to vdd at 10 mhz
 
 * nmos ring bias: one copy into the ring's unit
 xpna mn ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.03 l=0.5 ad=2.329 as=2.329 pd=16.64 ps=16.64 mult=44 m=44 ; 1.38 x xpa
@@ -76,9 +95,14 @@ xctb itune vcas mtb vdd sky130_fd_pr__pfet_01v8 w=4.67 l=0.5 ad=1.354 as=1.354 p
 * wire loads
 cw_ta ta vss 1f ; wire load estimate
 cw_da da vss 1f ; wire load estimate
-cw_ga ga vss 8f ; wire load estimate, across xpa and its copies
+cw_ga ga vdd 8f ; wire load estimate, across xpa and its copies, to the vdd shield over the run
 cw_sa sa vss 3f ; wire load estimate
 cw_x x vss 3f ; wire load estimate
+cw_match_tail match_tail vss 1f ; wire load estimate
+cw_match_mirror match_mirror vss 1f ; wire load estimate
+cw_match_gate match_gate vss 3f ; wire load estimate, across xca
+cw_replica replica vss 1f ; wire load estimate
+cw_replica_drain replica_drain vss 1f ; wire load estimate
 cw_tb tb vss 1f ; wire load estimate
 cw_db db vss 1f ; wire load estimate
 cw_gb gb vss 4f ; wire load estimate
@@ -86,6 +110,7 @@ cw_sb sb vss 1f ; wire load estimate
 cw_xb xb vss 2f ; wire load estimate
 cw_mq mq vss 1f ; wire load estimate
 cw_qd qd vss 1f ; wire load estimate
+cw_cascode_bias cascode_bias vss 1f ; wire load estimate
 cw_vcas vcas vss 6f ; wire load estimate, across every cascode
 cw_mn mn vss 4f ; wire load estimate
 cw_mnb mnb vss 1f ; wire load estimate
