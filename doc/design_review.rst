@@ -230,7 +230,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
    * - SR-7
      - The plan let vdd move the V-to-I's outputs by a few tenths of a percent per percent, worth 0.14 to 0.28 of pushing against the 0.05 left outside the regulator.
      - high
-     - Open. ``vtoi_rail`` cascodes every copy from vdd from one bias that follows vdd, but at Vctrl = 1.35 V its reference and cascode share the 0.36 V above Vctrl at ss, and at 0.45 V its input pair's tail is in triode, so the ``vtoi`` bench gives 0.066, 0.537 and 0.077 %/% (tt, ss, ff, revision c0a35eb, schematic) against 0.05. The row is pending with those figures.
+     - Open. ``vtoi_rail`` cascodes every copy from vdd from one bias that follows vdd, and a drain-matching amplifier holds the reference's drain at a replica copy's where the reference's cascode runs out of room at Vctrl = 1.35 V. The ``vtoi`` bench gives 0.040, 0.064 and 0.045 %/% (tt, ss, ff, revision 5823c43, schematic) against 0.05, the first design 0.066, 0.537 and 0.077. The row is pending with those figures. In a scratch PLL netlist with the regulator, the supply bench's deck gave a pushing of -0.049 at tt and +0.034 at ss once the bank decoder moved onto vreg (design failures).
      - ``vtoi_supply`` at every corner (``vtoi`` bench), then ``supply_pushing`` with the ring on its rail.
    * - SR-8
      - I_x from the bandgap's raw output carries its 10 MHz ripple, worth 7 to 10 ps of the tone at ss.
@@ -240,12 +240,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
    * - SR-9
      - The extracted ring ran at 0.84 to 0.87 of today's wire-loaded schematic, so 10 % of schematic margin is less than the extraction takes.
      - high
-     - The stage for the rail was drawn (``layout/ring_rail.py``), and its schematic carries the drawn cell's extracted wiring (26 fF a node against 54 fF in the ring on vdd). On that schematic band 0 reaches 1822 and 1845 MHz at 1.35 V at ss at -40 and 125 C (``stage`` bench, revision c0a35eb), against 1560 MHz. Open: the extracted ring has not run in a bench.
-     - The ``stage`` bench's criteria, then ``range_high`` and ``ring_top`` on the extracted ring.
+     - The stage for the rail was drawn (``layout/ring_rail.py``), and its schematic carries the drawn cell's extracted wiring (26 fF a node against 54 fF in the ring on vdd). Band 0 at 1.35 V at ss reaches 1818 and 1840 MHz at -40 and 125 C on that schematic, against 1560 MHz, and 1611 and 1658 MHz on the extracted ring, against 1320 MHz (``stage`` bench, revision 5823c43), so the extracted ring still runs at 0.87 to 0.90 of the schematic. Not in the PLL yet.
+     - The ``stage`` bench on the schematic and on the extracted ring, then ``range_high`` and ``ring_top``.
    * - SR-10
      - A stage starved on one side passes a duty cycle of 47 to 54 % to ``clk_out``, and a reduced swing into a threshold near vdd/2 costs another 1 to 3 points.
      - high
-     - Open. The stage stays starved on both sides, and a level restorer on vdd takes the buffered node to ``out``. Before trim, the duty cycle at ``clk_out`` in runs between 540 and 1320 MHz lies within 48.82 to 50.82 % at tt and 51.38 to 51.75 % at ss, but falls to 46.57 % at ff at 1227 MHz (``stage`` bench, revision c0a35eb), where the output buffer alone moves a 50 % input by -0.3 % at ff and +3.4 % at ss.
+     - Open. The stage stays starved on both sides, and a level restorer on vdd takes the buffered node to ``out``. Before trim, the duty cycle at ``clk_out`` in runs between 540 and 1320 MHz lies within 48.80 to 50.86 % at tt and 51.44 to 51.76 % at ss, but falls to 46.56 % at ff at 1227 MHz on the schematic, and the extracted ring gives 52.30 to 53.00 % at ss and 46.76 % at ff (``stage`` bench, revision 5823c43). The output buffer alone moves a 50 % input by -0.3 % at ff and +3.4 % at ss.
      - The ``stage`` bench's duty criterion, then ``duty_cycle`` with the ring on its rail.
    * - SR-11
      - A doubler of tens of microamps cannot carry the 300 uA amplifier, and its 1.8 V devices would see about 2.3 V at ff; with the amplifier on the doubler cut to tens of microamps the start takes about 11.5 us.

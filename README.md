@@ -106,7 +106,7 @@ The spec check ends with the regulator bench at ff (13.5 minutes), the flow (13.
 | `make test` | draws the cells, runs the unit tests of the measurement scripts and models, then `signoff run` on every configuration in `signoff/` (`pll.toml` for the PLL beside the drawn cells' configurations, which run one after another, each with the cores that `nproc` gives the job), and fails on SIGNOFF FAIL or ERROR |
 | `make fit` | regenerates the committed parameter sets in `model/params/` from model-bench runs at tt, ss and ff and at -40 and 125 C; run it after any circuit change, because the `fit_current` row and the temperature-set rows fail on a stale set, and make the stale-set fault's patch again from the new 125 C set |
 | `make crossings` | runs each block's shortest bench at the crossing corners of `crossings/crossings.toml`, outside CI, on every core (`JOBS=N`), in 40 minutes with 3 jobs on 3 cores of the earlier, slower machine beside other runs |
-| `make stage` | runs the `stage` bench of `crossings/stage.toml` outside CI at tt, ss and ff: the ring and V-to-I for the regulated rail against the criteria that the stage must meet on the schematic (band ends at -40 and 125 C, drift, band overlap, duty cycle before trim), about 7 minutes of one core a corner |
+| `make stage` | runs the `stage` bench outside CI at tt, ss and ff, first on the schematic (`crossings/stage.toml`: the ring and V-to-I for the regulated rail against the criteria that the stage must meet before it is drawn, band ends at -40 and 125 C, drift, band overlap, duty cycle before trim), then on the extracted `ring_rail` (`crossings/stage_drawn.toml`: the band plan with 10 % to spare), about 10 minutes of one core a corner and run; it ends with status 2 while a criterion misses |
 | `make headroom` | runs the `headroom` bench outside CI at ss and -40 C and at tt: the spare voltage of each stack of the V-to-I and the ring on a rail of 1.30 to 1.71 V |
 | `make plots` | draws the plots in `doc/` and prints the jitter by source from the run folders of the last `signoff run` (or of `RUN=...`), and draws each layout |
 | `make distclean` | removes `build/` and `.venv/` |

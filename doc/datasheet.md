@@ -83,8 +83,8 @@ The count starts after a guard of 4 reference cycles that lets the enabled presc
 | `bandgap` | bandgap on a 24 to 1 PNP pair, one PMOS source splitting between two equal resistors, NMOS amplifier, start-up and enable; the oscillator regulator's reference, not in the PLL yet | vref 1.2315, 1.2288, 1.2261 V, within 0.48 % over -40 to 125 C and 1.71 to 1.89 V; 24 to 28 uA (tt, ss, ff, `reference` bench, schematic) |
 | `ldo` | native NMOS follower with its body on vreg, folded error amplifier on vdd with a 5 V cascoded pull-up from `vboost`, 360 pF of 5 V oxide on the gate, 460 pF on vreg, filter buffer and kick for start-up; the oscillator's regulator, not in the PLL yet | see Oscillator supply (`regulator` bench, schematic) |
 | `boost` | cross-coupled voltage doubler on 5 V switches, clocked by the reference buffer's output, 20 pF reservoir; supplies the regulator's pull-up, not in the PLL yet | see Oscillator supply (`regulator` bench, schematic) |
-| `ring_rail`, `banddec` | three stages starved on both sides for the 1.45 V rail, low-threshold starving PMOS and pull-up share, seven growing bank units behind a thermometer decoder on vdd, level restorer; drawn, not in the PLL yet | see Oscillator supply (`stage` bench, schematic) |
-| `vtoi_rail` | V-to-I on vdd with cascoded copies, I_x from `vref_filt`, the PMOS reference on vreg; not in the PLL yet | see Oscillator supply (`vtoi` bench, schematic) |
+| `ring_rail`, `banddec` | three stages starved on both sides for the 1.45 V rail, low-threshold starving PMOS and pull-up share, seven growing bank units behind a thermometer decoder on vreg, level restorer; drawn, not in the PLL yet | see Oscillator supply (`stage` bench, schematic) |
+| `vtoi_rail` | V-to-I on vdd with cascoded copies and a drain-matched reference, I_x from `vref_filt`, the PMOS reference on vreg; not in the PLL yet | see Oscillator supply (`vtoi` bench, schematic) |
 | `bias` | beta multiplier with start-up, 10 uA tail units, vmid from a resistor divider | current metered with the V-to-I's (its row); 69, 68, 73 uA alone in the `ring` bench of revision 684a4b2; currents within 5 % 23, 31, 16 ns after `bias_en` (model bench); schematic |
 
 The blocks join in three levels, each holding the estimated wires between its blocks, and every bench that runs the oscillator instantiates them rather than stating wires of its own. `tuning` is the bias and the V-to-I (tail_nbias 30 fF, tail_pbias 10, vmid 20, itune 20, ring_pbias and ring_nbias 15 each). `ring_loads` is what the ring's output drives, the output buffer, the feedback divider and the monitor prescaler (the ring's output 15 fF, fb 15, mon 10). `oscillator` is the tuning level, the ring and its loads, with supply pins of its own for the tuning level and the ring, which the PLL ties to vdd and the ring bench meters. The PLL netlist adds the reference buffer, the phase detector, the pump and the filter with the wires of the detector's outputs and of Vctrl.
@@ -327,34 +327,38 @@ The follower's body on vreg needs an isolated p-well in deep n-well around a nat
 
 ### Ring and V-to-I for the rail
 
-The ring and V-to-I that are to move onto `vreg` stand beside the PLL as cells of their own, with their own benches, while the PLL keeps the ring on vdd. `ring_rail` (`circuits/ring_rail.spice`, ports vdd, vreg, vss, ring_pbias, ring_nbias, bank1 to bank7, out) keeps the released ring's three stages, starved on both sides. On 1.45 V the regular PMOS keeps only 0.4 to 0.6 V of gate drive at -40 C, so the starving PMOS devices are low-threshold devices (12 fingers of 12 um at L = 0.35 um), and the pull-up of each stage is a low-threshold input device at L = 0.35 um beside a regular one at L = 0.15 um, whose opposite temperature slopes hold the drift. The input NMOS is a low-threshold device and the starving NMOS devices are 12 fingers of 12 um at L = 0.3 um. Each node carries seven MIM units of growing size (3.1 to 7.3 um square), each switched to vss by its own NMOS, and `banddec` (`circuits/banddec.spice`, on vdd) turns on bank k for every band from k up, so that every band steps down by a similar ratio. An inverter on vreg buffers each node, and a level restorer on vdd (regular PMOS, low-threshold NMOS) takes the third to `out`.
+The ring and V-to-I that are to move onto `vreg` stand beside the PLL as cells of their own, with their own benches, while the PLL keeps the ring on vdd. `ring_rail` (`circuits/ring_rail.spice`, ports vdd, vreg, vss, ring_pbias, ring_nbias, bank1 to bank7, out) keeps the released ring's three stages, starved on both sides. On 1.45 V the regular PMOS keeps only 0.4 to 0.6 V of gate drive at -40 C, so the starving PMOS devices are low-threshold devices (12 fingers of 12 um at L = 0.35 um), and the pull-up of each stage is a low-threshold input device at L = 0.35 um beside a regular one at L = 0.15 um, whose opposite temperature slopes hold the drift. The input NMOS is a low-threshold device and the starving NMOS devices are 12 fingers of 12 um at L = 0.3 um. Each node carries seven MIM units of growing size (3.1 to 7.3 um square), each switched to vss by its own NMOS, and `banddec` (`circuits/banddec.spice`, on vreg, so that the switches' resistance does not follow vdd) turns on bank k for every band from k up, so that every band steps down by a similar ratio. An inverter on vreg buffers each node, and a level restorer on vdd (regular PMOS, low-threshold NMOS) takes the third to `out`.
 
-`vtoi_rail` (`circuits/vtoi_rail.spice`, ports vdd, vreg, vss, vctrl, vref_filt, tail_nbias, ring_pbias, ring_nbias, itune) stays on vdd apart from the PMOS reference. It forces Vctrl across R_v (5.25 kohm) and 0.075 of `vref_filt` across 40/3 units of R_v, so that I_tot = (Vctrl + 0.075 vref_filt)/R_v, and every copy from vdd is cascoded from one bias that follows vdd. One copy of 1.38 I_tot feeds the NMOS reference (two units of the ring's starving NMOS), and a copy into an NMOS mirror sinks 1.724 I_tot from the PMOS reference (two units of the ring's starving PMOS), which stands on vreg. itune is 0.146 I_tot.
+`vtoi_rail` (`circuits/vtoi_rail.spice`, ports vdd, vreg, vss, vctrl, vref_filt, tail_nbias, ring_pbias, ring_nbias, itune) stays on vdd apart from the PMOS reference. It forces Vctrl across R_v (5.25 kohm) and 0.075 of `vref_filt` across 40/3 units of R_v, so that I_tot = (Vctrl + 0.075 vref_filt)/R_v. Every copy from vdd is cascoded from one bias that follows vdd, and the reference's own cascode is driven by an amplifier that holds the reference's drain at a replica copy's, so that the reference keeps its copies' source-drain voltage when its cascode runs out of room at the top of the window. One copy of 1.38 I_tot feeds the NMOS reference (two units of the ring's starving NMOS), and a copy into an NMOS mirror sinks 1.724 I_tot from the PMOS reference (two units of the ring's starving PMOS), which stands on vreg. itune is 0.146 I_tot.
 
-The `stage` bench (`make stage`, outside CI) runs the tuning level, the decoder, the ring and the ring's loads on an ideal 1.445 V rail and reference, in every band at 0.45, 0.9 and 1.35 V at the corner's temperature, and in bands 0 and 7 at -40 and 125 C. The ring's node wiring in this schematic is the drawn cell's extraction (26 fF a node, 28 fF on each PMOS starving node, 26 fF on each NMOS one). The duty cycle counts in runs between 540 and 1320 MHz.
+The `stage` bench (`make stage`, outside CI) runs the tuning level, the decoder, the ring and the ring's loads on an ideal 1.445 V rail and reference, in every band at 0.45, 0.9 and 1.35 V at the corner's temperature, and in bands 0 and 7 at -40 and 125 C. It runs once on the schematic, whose ring nodes carry the drawn cell's extracted wiring (26 fF a node, 28 fF on each PMOS starving node, 26 fF on each NMOS one), against the criteria that the stage must meet before it is drawn, and once on the extracted ring (`crossings/stage_drawn.toml`) against the band plan with 10 % to spare at both ends. The duty cycle counts in runs between 540 and 1320 MHz.
 
-| `stage` bench, schematic with the drawn ring's wiring | Criterion | tt | ss | ff |
+| `stage` bench | Criterion | tt | ss | ff |
 |---|---|---|---|---|
-| band 0 at 1.35 V, -40 and 125 C (MHz) | at least 1560 at ss | 2246, 2196 | 1822, 1845 | 2837, 2671 |
-| band 7 at 0.45 V, -40 and 125 C (MHz) | at most 540 at ff | 306, 351 | 217, 256 | 446, 502 |
-| drift of bands 0 and 7 at 0.9 V from -40 to 125 C (%) | -7 to +12 | +1.6, +7.2 | +5.0, +10.9 | -2.2, +3.7 |
-| least overlap of adjacent bands at the corner's temperature (%) | at least 10 | 36.9 | 19.4 | 44.2 |
-| range at the corner's temperature (MHz) | | 327 to 2238 | 256 to 1845 | 446 to 2837 |
-| duty cycle at clk_out before trim, 540 to 1320 MHz (%) | 48 to 52 | 48.82 to 50.82 | 51.38 to 51.75 | 46.57 to 50.20 |
+| band 0 at 1.35 V, -40 and 125 C, schematic (MHz) | at least 1560 at ss | 2242, 2193 | 1818, 1840 | 2833, 2669 |
+| the same, extracted ring (MHz) | at least 1320 at ss | 1977, 1981 | 1611, 1658 | 2454, 2397 |
+| band 7 at 0.45 V, -40 and 125 C, schematic (MHz) | at most 540 at ff | 308, 356 | 219, 259 | 451, 511 |
+| the same, extracted ring (MHz) | at most 540 at ff | 302, 351 | 215, 257 | 433, 497 |
+| drift of bands 0 and 7 at 0.9 V from -40 to 125 C, schematic (%) | -7 to +12 | +1.6, +7.8 | +4.9, +11.4 | -2.2, +4.6 |
+| the same, extracted ring (%) | | +3.4, +9.9 | +6.1, +13.0 | +0.8, +7.6 |
+| least overlap of adjacent bands at the corner's temperature, schematic and extracted (%) | at least 10 | 35.7, 41.9 | 18.2, 31.7 | 43.1, 46.5 |
+| range at the corner's temperature, extracted ring (MHz) | | 325 to 1989 | 257 to 1658 | 433 to 2454 |
+| duty cycle at clk_out before trim, 540 to 1320 MHz, schematic (%) | 48 to 52 | 48.80 to 50.86 | 51.44 to 51.76 | 46.56 to 50.23 |
+| the same, extracted ring (%) | | 49.31 to 51.41 | 52.30 to 53.00 | 46.76 to 49.92 |
 
-The figures come from `signoff sim crossings/stage.toml stage` on revision c0a35eb, on schematics. Every criterion is met but the duty cycle at ff, where it falls with frequency to 46.57 % at 1227 MHz (band 3 at 0.45 V). The output buffer alone moves a 50 % input by +3.4 % at ss and -0.3 % at ff (`outbuf_alone`, above). The ring was drawn before this run. Its stack's headroom at the rail's lowest value was not measured.
+The figures come from `signoff sim crossings/stage.toml stage` and `signoff sim crossings/stage_drawn.toml stage` on the circuits of revision 5823c43 (the first on the schematic, the second on the extracted ring with the other blocks' schematics). On the schematic every criterion is met but the duty cycle at ff, where it falls with frequency to 46.56 % at 1227 MHz (band 3 at 0.45 V). The output buffer alone moves a 50 % input by +3.4 % at ss and -0.3 % at ff (`outbuf_alone`, above). The extracted ring runs at 0.87 to 0.90 of the schematic at the top of band 0 and meets the band plan with its 10 %, but drifts +13.0 % in band 7 at ss and misses the duty cycle at ss and ff. The ring was drawn before the schematic's criteria were met. Its stack's headroom at the rail's lowest value was not measured.
 
 | `vtoi` bench, schematic, vreg 1.445 V and vref_filt 1.2315 V held | tt | ss | ff |
 |---|---|---|---|
-| supply sensitivity of the ring's copy currents, worst of DC and 10 MHz at 0.45, 0.9 and 1.35 V (row `vtoi_supply`, at most 0.05 %/%) | 0.066 | 0.537 | 0.077 |
-| NMOS and PMOS copy currents at 0.9 V, ring-sized (uA) | 1565, 1963 | 1321, 1692 | 1857, 2326 |
-| I_n/I_tot and I_p/I_tot at 0.9 V | 1.383, 1.737 | 1.383, 1.748 | 1.389, 1.732 |
-| current at 0.9 V from vdd and from vreg (uA) | 623, 333 | 526, 281 | 741, 397 |
-| pole from Vctrl to the ring's current, lowest (MHz) | 51.9 | 49.7 | 48.0 |
-| overshoot on a Vctrl step (%) | 42.5 | 33.6 | 40.9 |
-| least spare voltage of a stack at 1.35 V (mV) | 22 | -18 | 47 |
+| supply sensitivity of the ring's copy currents, worst of DC and 10 MHz at 0.45, 0.9 and 1.35 V (row `vtoi_supply`, at most 0.05 %/%) | 0.040 | 0.064 | 0.045 |
+| NMOS and PMOS copy currents at 0.9 V, ring-sized (uA) | 1564, 1962 | 1320, 1691 | 1855, 2324 |
+| I_n/I_tot and I_p/I_tot at 0.9 V | 1.382, 1.736 | 1.383, 1.748 | 1.381, 1.733 |
+| current at 0.9 V from vdd and from vreg (uA) | 786, 333 | 687, 281 | 907, 397 |
+| pole from Vctrl to the ring's current, lowest (MHz) | 48.3 | 47.9 | 44.1 |
+| overshoot on a Vctrl step (%) | 72 | 92 | 63 |
+| least spare voltage of a stack at 1.35 V (mV) | 49 | -3 | 76 |
 
-The figures come from `signoff sim signoff/pll.toml vtoi` on revision c0a35eb. The row is unmet and pending. At Vctrl = 1.35 V the reference device and its cascode share the 0.36 V left above Vctrl at ss, and at 0.45 V the input pair's tail is in triode (design failures).
+The figures come from `signoff sim signoff/pll.toml vtoi` on revision 5823c43. The row is unmet at ss and pending: at Vctrl = 1.35 V the reference's cascode is in triode by design, and the drain-matching amplifier that holds the reference's drain at its copies' holds it only to about 1.7 %. The least spare voltage at ss is that cascode's. At 0.45 V the input pair's tail is in triode, which keeps the pole under the plan's 150 MHz (design failures).
 
 `layout/ring_rail.py` draws `ring_rail` (2249.6 um², 49.3 by 45.6 um), with three identical stages 15.2 um apart, each bank's seven units over its NMOS devices, the three node tracks between quiet lines, and the restorer in its own n-well on vdd. In a scratch configuration (`signoff run --only drc,lvs,pex`) against `ring_rail.spice` without its wire-load capacitors, which the drawn cell replaces, DRC was clean in the kit's KLayout deck and in Magic's full rules, and LVS matched 65 devices and 13 ports. The extracted nodes carry 26.1 to 26.3 fF of wiring each (54 fF in the ring on vdd), 1.1 fF between two nodes, 27.7 fF on each PMOS starving node and 26.4 fF on each NMOS one. The committed configurations do not check this cell, since its name has no locked limits file and the PLL does not use it yet.
 

@@ -440,7 +440,15 @@ On the rail the stage's frequency follows its current only as about I^0.3 (band 
 
 ## V-to-I on vdd for the rail, first design
 
-The V-to-I for the rail (`vtoi_rail`) forces Vctrl across R_v through a low-threshold PMOS (xpa) and a cascode (xca), forces vref_filt across 40/3 units of R_v for I_x, and copies both through cascoded PMOS devices that share one cascode bias (vcas), which follows vdd, so that xpa and its copies keep equal source-drain voltages. The NMOS reference takes one copy (two mirrors from Vctrl to the ring, against four before) and the PMOS reference an NMOS mirror that sinks xdp on vreg. The `vtoi` bench reads the current of a ring-sized copy of either diode at vdd 1 % either side and at 10 MHz. With R_v at 5.25 kohm it gives 0.066, 0.537 and 0.077 %/% (tt, ss, ff) against 0.05. At Vctrl = 1.35 V only vdd less Vctrl (0.36 V at ss) is left for xpa and xca, xca leaves saturation and xpa's source-drain voltage follows vdd while its copies' does not, which gives -0.66 to -0.73 %/% at ss; twice the width of both still left -0.54. At Vctrl = 0.45 V the input pair's tail is in triode, the loop's gain at 10 MHz is only 2.5 to 4 and ga's wiring to vss gives 0.055 to 0.077 %/% at 10 MHz. The pole from Vctrl to the ring current lies at 48 to 52 MHz at 0.45 V, under the plan's 150 MHz, and a step of Vctrl overshoots by up to 42 % on ring_nbias. In scratch decks an ideal amplifier that holds xpa's drain at the copies' drain voltage brought the DC figure under 0.02 %/% at every point, and two transistor versions of it lacked gain or latched at a second operating point. Not fixed: the row `vtoi_supply` stands on the pending list with these figures.
+The V-to-I for the rail (`vtoi_rail`) forces Vctrl across R_v through a low-threshold PMOS (xpa) and a cascode (xca), forces vref_filt across 40/3 units of R_v for I_x, and copies both through cascoded PMOS devices that share one cascode bias (vcas), which follows vdd, so that xpa and its copies keep equal source-drain voltages. The NMOS reference takes one copy (two mirrors from Vctrl to the ring, against four before) and the PMOS reference an NMOS mirror that sinks xdp on vreg. The `vtoi` bench reads the current of a ring-sized copy of either diode at vdd 1 % either side and at 10 MHz. With R_v at 5.25 kohm it gives 0.066, 0.537 and 0.077 %/% (tt, ss, ff) against 0.05. At Vctrl = 1.35 V only vdd less Vctrl (0.36 V at ss) is left for xpa and xca, xca leaves saturation and xpa's source-drain voltage follows vdd while its copies' does not, which gives -0.66 to -0.73 %/% at ss; twice the width of both still left -0.54. At Vctrl = 0.45 V the input pair's tail is in triode, the loop's gain at 10 MHz is only 2.5 to 4 and ga's wiring to vss gives 0.055 to 0.077 %/% at 10 MHz. The pole from Vctrl to the ring current lies at 48 to 52 MHz at 0.45 V, under the plan's 150 MHz, and a step of Vctrl overshoots by up to 42 % on ring_nbias. In scratch decks an ideal amplifier that holds xpa's drain at the copies' drain voltage brought the DC figure under 0.02 %/% at every point, and two transistor versions of it lacked gain or latched at a second operating point. The second design, below, answers the first cause.
+
+## V-to-I on vdd for the rail, second design
+
+The reference's cascode (xca, now low-threshold, 32 fingers) takes its gate from a drain-matching amplifier (160 uA tail) that holds xpa's drain at the drain of a replica copy a sixteenth of xpa's size, so that xpa keeps its copies' source-drain voltage even where xca is in triode at Vctrl = 1.35 V. The copies' cascode bias reaches them through 81 kohm with 3.2 pF to xpa's drain, so that above about 0.6 MHz they follow xpa's drain where the amplifier is slow. ga's wiring estimate is taken to a vdd shield instead of vss, which alone took the 10 MHz figure at 0.45 V from 0.059 to 0.026 %/% at tt. The `vtoi` bench gives 0.040, 0.064 and 0.045 %/% (tt, ss, ff) against 0.05, where the first design gave 0.066, 0.537 and 0.077. At ss and 1.35 V the amplifier tracks the replica only to about 1.7 %, which leaves -0.043 %/% at DC and 0.064 %/% at 10 MHz. Without the amplifier's 1 pF compensation every corner met the row, but the matching loop rang near 90 MHz with a damping of about 0.05 at ss. A step of Vctrl now overshoots by 63 to 92 % on ring_nbias (damping 0.17 to 0.22), and the pole from Vctrl to the ring's current stays at 44 to 48 MHz at 0.45 V, where the input pair's tail is still in triode. The V-to-I draws 786 uA from vdd at 0.9 V at tt, 160 uA more than the first design. Not fixed: the row stays pending.
+
+## Bank switches driven from vdd pushed the ring
+
+With the ring, the V-to-I and the regulator, doubler and bandgap in a scratch PLL netlist (the supply bench's deck with Vctrl held at 0.9 V, the bank decoder on vdd), the ring's frequency moved -0.049 (tt, band 3) and -0.128 (ss, band 2) for each relative change of vdd from 1.71 to 1.89 V, against the row's 0.1, while vreg moved by 2.8 mV. The switches' gates stood on vdd, so their resistance, and with it each bank unit's share of its node at the ring's edges, followed vdd. With the decoder on vreg the same ss deck gave +0.034, and an ideal-converter run of the band plan with the switches' gates at 1.445 V moved band 7's bottom at ff by under 2 %. The decoder now runs from vreg. At ff and 1.89 V the scratch deck's regulator did not start from its operating point (vboost fell to 0.98 V and the ring did not run), which the integration of the loop must solve.
 
 # Where the circuits moved the plan
 
