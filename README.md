@@ -13,7 +13,7 @@ A type-II charge-pump PLL for the transmit side of a die-to-die link, designed a
 
 ## Results
 
-The table holds every row of the specification, the project's own rows and the rows of the four drawn cells (`ring_top`, `tspc2_top`, `prescaler_top`, `outbuf_edge`), on the extracted netlists of the ring, the divide-by-2, the monitor prescaler and the output buffer (drawn by the scripts in `layout/`, extracted by Magic with capacitance only) with the schematics of the other blocks and the estimated wires of the shared `tuning`, `ring_loads` and `oscillator` levels. `doc/results.py` generates it from the `spec/values.csv` files of the clean-clone run of `.ci/run` on 8 cores of revision 51c8a52, which runs `signoff run` on `signoff/pll.toml` and on the four drawn cells' configurations. In that run the PLL's configuration ended SIGNOFF OPEN, with 42 of its 46 rows met at every corner and its four faults caught. The four rows left open are on the pending list: the two supply rows, measured on today's design, where the ring still runs from vdd, and the duty-cycle monitor's two rows, whose benches come with that monitor. The configurations of the ring, the divide-by-2, the prescaler and the output buffer ended SIGNOFF PASS, with no DRC violation and an LVS match for each. The logic's figures come from the `flow` bench (stock OpenROAD flow, timed at the slow and fast corners) and the `logic` bench, and stand in the tt column because those benches run once. The duty cycle spans the 20 mismatch samples at tt. `signoff/pending` also lists the rows of the pump and the phase detector's flip-flop, which are not drawn yet. The oscillator's regulator, its doubler and its reference are designed and judged alone (`reference_drift`, `regulator_rejection`, `regulator_phase_margin`, `regulator_start`, `device_overstress`), and the ring moves onto the regulated rail in the next design step.
+The table holds every row of the specification, the project's own rows and the rows of the four drawn cells (`ring_top`, `tspc2_top`, `prescaler_top`, `outbuf_edge`), on the extracted netlists of the ring, the divide-by-2, the monitor prescaler and the output buffer (drawn by the scripts in `layout/`, extracted by Magic with capacitance only) with the schematics of the other blocks and the estimated wires of the shared `tuning`, `ring_loads` and `oscillator` levels. `doc/results.py` generates it from the `spec/values.csv` files of the clean-clone run of `.ci/run` on 8 cores of revision 5823c43, which runs `signoff run` on `signoff/pll.toml` and on the four drawn cells' configurations. In that run the PLL's configuration ended SIGNOFF OPEN, with 42 of its 47 rows met at every corner and its four faults caught. The five rows left open are on the pending list: the two supply rows, measured on today's design, where the ring still runs from vdd, `vtoi_supply`, measured on the V-to-I for the rail and unmet at ss, and the duty-cycle monitor's two rows, whose benches come with that monitor. Every figure of the rows that revision 51c8a52 had was the same. The configurations of the ring, the divide-by-2, the prescaler and the output buffer ended SIGNOFF PASS, with no DRC violation and an LVS match for each. The logic's figures come from the `flow` bench (stock OpenROAD flow, timed at the slow and fast corners) and the `logic` bench, and stand in the tt column because those benches run once. The duty cycle spans the 20 mismatch samples at tt. `signoff/pending` also lists the rows of the pump and the phase detector's flip-flop, which are not drawn yet. The oscillator's regulator, its doubler and its reference are designed and judged alone (`reference_drift`, `regulator_rejection`, `regulator_phase_margin`, `regulator_start`, `device_overstress`), and so are the ring and the V-to-I for the regulated rail (`vtoi_supply`, and the `stage` bench outside CI), which the PLL does not use yet.
 
 | Row | Limit | Unit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -65,6 +65,7 @@ The table holds every row of the specification, the project's own rows and the r
 | regulator_phase_margin | ≥ 45 | deg | 74.1303 | 73.0823 | 75.4273 | regulator | schematic regulator, doubler and bandgap | met |
 | regulator_start | ≤ 2.67 | us | 1.57474 | 2.1436 | 0.935144 | regulator | schematic regulator, doubler and bandgap | met |
 | device_overstress | ≤ 0 |  | 0 | 0 | 0 | regulator | schematic regulator, doubler and bandgap | met |
+| vtoi_supply | ≤ 0.05 | %/% | 0.0403459 | 0.0643534 | 0.0451002 | vtoi | schematic V-to-I for the rail and bias | missed |
 | ring_top | ≥ 1200 | MHz | 1784.38 | 1407.12 | 2329.63 | ring_alone | extracted ring | met |
 | tspc2_top | ≥ 1800 | MHz | 3900 | 3000 | 4800 | tspc2_alone | extracted divide-by-2 | met |
 | prescaler_top | ≥ 1800 | MHz | 3250 | 2600 | 4150 | prescaler_alone | extracted prescaler | met |
@@ -78,6 +79,7 @@ CI time of `.ci/run` on a clean clone, with CI=true and an empty HOME, on this p
 
 | Revision | Cores | Wall time of `make test` | CPU time of `make test` | PLL's spec check and faults | Verdicts |
 |---|---|---|---|---|---|
+| 5823c43 | 8 | 1136 s (19 minutes) | 109.1 core-minutes | 777 s and 318 s | PLL SIGNOFF OPEN (42 of 47 rows met, the two supply rows and `vtoi_supply` measured and unmet and the duty-cycle monitor's two rows not built, all five pending; 4 of 4 faults caught); ring, divide-by-2, prescaler and output buffer SIGNOFF PASS; alone on the machine of 23 December 2026 |
 | d395452 | 8 | 1222 s (20 minutes) | 124.2 core-minutes | 881 s and 296 s | the same verdicts, and the same `values.csv` as 51c8a52 |
 | 51c8a52 | 8 | 1477 s (25 minutes) | 150.6 core-minutes | 1127 s and 292 s | PLL SIGNOFF OPEN (42 of 46 rows met, the two supply rows measured and unmet and the duty-cycle monitor's two rows not built, all four pending; 4 of 4 faults caught); ring, divide-by-2, prescaler and output buffer SIGNOFF PASS |
 | fbfd1c3 | 8 | 1068 s (18 minutes) | 110.0 core-minutes | 811 s and 217 s | PLL SIGNOFF OPEN (40 of 44 rows met, the two supply rows measured and unmet and the duty-cycle monitor's two rows not built, all four pending; 4 of 4 faults caught); ring, divide-by-2, prescaler and output buffer SIGNOFF PASS |
@@ -86,7 +88,7 @@ CI time of `.ci/run` on a clean clone, with CI=true and an empty HOME, on this p
 | 06aef57 | 8 | 910 s (15 minutes) | 78.4 core-minutes | 650 s and 230 s | before the supply benches, the reference and the regulator: PLL SIGNOFF OPEN (37 of 41 rows met, the four others not built yet and pending, 4 of 4 faults caught); ring, divide-by-2, prescaler and output buffer SIGNOFF PASS |
 | bb7f30c | 2 (`taskset -c 0,1`) | 2299 s (38 minutes) | 74.8 core-minutes | 1996 s and 271 s | the same verdicts and figures as 06aef57 |
 
-The runs of revisions 51c8a52 (the boosted regulator, its doubler, the longer BIAS phase and the regulator bench with its stress measurement) and d395452 (documents and a label of the results generator after it) were made on this project's machine of 23 December 2026. The first overlapped three single regulator runs on other cores for its first minutes, and the second ran alone, 14.2 core-minutes over fbfd1c3's. The regulator bench's own share was not measured apart, and no two-core run of these revisions was made. The tables below come from the earlier run of fbfd1c3. Of what runs, revision 06aef57 differs from bb7f30c only in the flow bench's power report, d1005db from a6ccd5c only in documents, and fbfd1c3 from them in the regulator bench's last transient with the oscillator on vreg. The earlier runs were made on a machine about 2.7 times slower for the same benches (revision e277e7c took 2416 s and 214.7 core-minutes on 8 cores there). Their times and the cuts that they led to are in the design failures. The longest runs of the PLL's spec check at each corner, in the 8-core run of revision fbfd1c3, whose long runs share eight slots:
+Revision 5823c43 adds the `vtoi` bench, about 4 s of CPU a corner, and its run took 15.1 core-minutes less than that of d395452, which lies within the spread of runs on this machine, so no cut was made for it. The runs of revisions 51c8a52 (the boosted regulator, its doubler, the longer BIAS phase and the regulator bench with its stress measurement) and d395452 (documents and a label of the results generator after it) were made on this project's machine of 23 December 2026. The first overlapped three single regulator runs on other cores for its first minutes, and the second ran alone, 14.2 core-minutes over fbfd1c3's. The regulator bench's own share was not measured apart, and no two-core run of these revisions was made. The tables below come from the earlier run of fbfd1c3. Of what runs, revision 06aef57 differs from bb7f30c only in the flow bench's power report, d1005db from a6ccd5c only in documents, and fbfd1c3 from them in the regulator bench's last transient with the oscillator on vreg. The earlier runs were made on a machine about 2.7 times slower for the same benches (revision e277e7c took 2416 s and 214.7 core-minutes on 8 cores there). Their times and the cuts that they led to are in the design failures. The longest runs of the PLL's spec check at each corner, in the 8-core run of revision fbfd1c3, whose long runs share eight slots:
 
 | Corner | Longest runs (minutes of wall time) |
 |---|---|

@@ -458,6 +458,8 @@ Every block holds what its design needs at every crossing, and fb divides by 16 
 
 ## Status
 
+The clean-clone run of `.ci/run` of revision 5823c43 on 8 cores exited 0 after 1136 s. The PLL's configuration ended SIGNOFF OPEN with 42 of its 47 rows met, the four rows below open and pending together with `vtoi_supply` (the V-to-I for the rail, unmet at ss, 0.064 %/% against 0.05), its four faults caught, and every figure of the earlier rows the same as in the run of revision 51c8a52. The ring, divide-by-2, prescaler and output buffer ended SIGNOFF PASS. The ring for the rail (`ring_rail`) is drawn but checked only in a scratch configuration (see Oscillator supply).
+
 The clean-clone run of `.ci/run` of revision 51c8a52 on 8 cores exited 0 after 1477 s. The PLL's configuration ended SIGNOFF OPEN with 42 of its 46 rows met, the same four rows open and pending as below, and its four faults caught, and the ring, divide-by-2, prescaler and output buffer ended SIGNOFF PASS. Its log also noted that one of the regulator bench's operating points converged only through ngspice's transient fallback, which was not looked into further. The lines below come from the earlier run of revision a6ccd5c, before the rows `regulator_start` and `device_overstress` existed.
 
 The clean-clone run of `.ci/run` of revision a6ccd5c on 8 cores ran `signoff run` on the PLL's configuration beside the four drawn cells' configurations, which ran one after another, after `make layout` and the unit tests (471 passed), and exited 0 after 988 s of `make test`. The PLL's configuration ended SIGNOFF OPEN: its spec check met 40 of its 44 rows at every corner, and its four faults were caught. The four rows left are `supply_pushing` and `supply_tone`, measured on today's design and unmet, since the ring still runs from vdd, and `duty_monitor_error` and `duty_monitor_mismatch`, not built yet, all four on the pending list. The four drawn cells' configurations ended SIGNOFF PASS. Every figure of the rows that revision 06aef57 had was the same in this run. The two-core run of revision d1005db (`taskset -c 0,1`, 3041 s of `make test`), which differs from a6ccd5c only in documents, gave the same figures for every row and the same verdicts. The lines of the 8-core run, without the notes that give each row's corner reason, were these.
