@@ -448,7 +448,7 @@ The reference's cascode (xca, now low-threshold, 32 fingers) takes its gate from
 
 ## Bank switches driven from vdd pushed the ring
 
-With the ring, the V-to-I and the regulator, doubler and bandgap in a scratch PLL netlist (the supply bench's deck with Vctrl held at 0.9 V, the bank decoder on vdd), the ring's frequency moved -0.049 (tt, band 3) and -0.128 (ss, band 2) for each relative change of vdd from 1.71 to 1.89 V, against the row's 0.1, while vreg moved by 2.8 mV. The switches' gates stood on vdd, so their resistance, and with it each bank unit's share of its node at the ring's edges, followed vdd. With the decoder on vreg the same ss deck gave +0.034, and an ideal-converter run of the band plan with the switches' gates at 1.445 V moved band 7's bottom at ff by under 2 %. The decoder now runs from vreg. At ff and 1.89 V the scratch deck's regulator did not start from its operating point (vboost fell to 0.98 V and the ring did not run), which the integration of the loop must solve.
+With the ring, the V-to-I and the regulator, doubler and bandgap in a scratch PLL netlist (the supply bench's deck with Vctrl held at 0.9 V, the bank decoder on vdd), the ring's frequency moved -0.049 (tt, band 3) and -0.128 (ss, band 2) for each relative change of vdd from 1.71 to 1.89 V, against the row's 0.1, while vreg moved by 2.8 mV. The switches' gates stood on vdd, so their resistance, and with it each bank unit's share of its node at the ring's edges, followed vdd. With the decoder on vreg the same ss deck gave +0.034, and an ideal-converter run of the band plan with the switches' gates at 1.445 V moved band 7's bottom at ff by under 2 %. The decoder now runs from vreg. At ff and 1.89 V the scratch deck's operating point with vboost held by an initial condition did not converge (gmin and source stepping failed), and ngspice's transient fallback, which drops initial conditions, started the run with vboost at 0.98 V, so the follower's gate could not rise above vdd and the ring did not run. The loop's decks on the rail need an operating point that holds the doubler's output, such as the regulator bench's averaged doubler, before the real one takes over.
 
 # Where the circuits moved the plan
 
