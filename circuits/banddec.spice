@@ -1,6 +1,7 @@
 .subckt banddec vdd vss band0 band1 band2 bank1 bank2 bank3 bank4 bank5 bank6 bank7
 
 * bank k is on for every band from k up, so each band adds one unit to the one before
+* the band lines are static, so every gate is near minimum size and only the output inverters, which drive three switches each, are wider
 * bank1 = band0 + band1 + band2
 xa1p1 a1 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15
 xa1p2 a1p1 band1 a1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15

@@ -230,7 +230,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
    * - SR-7
      - The plan let vdd move the V-to-I's outputs by a few tenths of a percent per percent, worth 0.14 to 0.28 of pushing against the 0.05 left outside the regulator.
      - high
-     - Open. ``vtoi_rail`` cascodes every copy from vdd from one bias that follows vdd, and a drain-matching amplifier holds the reference's drain at a replica copy's where the reference's cascode runs out of room at Vctrl = 1.35 V. The ``vtoi`` bench gives 0.040, 0.064 and 0.045 %/% (tt, ss, ff, revision 5823c43, schematic) against 0.05, the first design 0.066, 0.537 and 0.077. The row is pending with those figures. In a scratch PLL netlist with the regulator, the supply bench's deck gave a pushing of -0.049 at tt and +0.034 at ss once the bank decoder moved onto vreg (design failures).
+     - Open. ``vtoi_rail`` cascodes every copy from vdd from one bias that follows vdd, and a drain-matching amplifier holds the reference's drain at a replica copy's where the reference's cascode runs out of room at Vctrl = 1.35 V. The ``vtoi`` bench gives 0.040, 0.064 and 0.045 %/% (tt, ss, ff, revision 5823c43, schematic) against 0.05, the first design 0.066, 0.537 and 0.077. The row is pending with those figures. In a scratch schematic PLL netlist with the regulator, the supply bench's deck gave a pushing of -0.049 at tt and +0.034 at ss once the bank decoder moved onto vreg (design failures).
      - ``vtoi_supply`` at every corner (``vtoi`` bench), then ``supply_pushing`` with the ring on its rail.
    * - SR-8
      - I_x from the bandgap's raw output carries its 10 MHz ripple, worth 7 to 10 ps of the tone at ss.

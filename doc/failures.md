@@ -428,27 +428,27 @@ The regulator bench's DC sweep of vdd at the heavy load, kept from the first reg
 
 ## The released stage on the 1.45 V rail
 
-The released ring's stage, fed on a 1.445 V rail by an ideal converter (Vctrl and I_x across res_high_po units, copied by ideal current sources into the V-to-I's diodes), reached 1151 MHz at ss and -40 C and 1285 MHz at ss and 125 C in band 0 at Vctrl = 1.35 V, against the 1560 MHz that the stage must reach on the schematic, and drifted +8.2 % (band 0) and +15.4 % (band 7) at tt and +19.0 % in band 7 at ss from -40 to 125 C, while R_v's current falls 8 % over that span. On 1.445 V the regular PMOS has a threshold near 1.06 V at L = 0.3 um and 0.87 V at L = 0.15 um at -40 C (0.76 and 0.49 V at 125 C), so the pull-up keeps 0.4 to 0.6 V of gate drive when cold and its input device, not its starving device, sets the rising edge. The stage ran at a fixed current as its thresholds allowed, and faster when hot. Five times wider starving devices gave 1515 MHz and +16 to +20 % of drift, and narrower input devices slowed the ring and drifted more. Low-threshold starving PMOS devices alone changed little, but a low-threshold input PMOS at L = 0.35 um turned the drift negative (-13 % in band 0 at tt), since that edge is then limited by the device's mobility. The stage now takes its pull-up from both input devices in parallel (7 um low-threshold at L = 0.35 um and 17 um regular at L = 0.15 um), with low-threshold starving PMOS devices and a low-threshold input NMOS, which brought the spread of the drift over the processes from about 19 to about 13 points. Schematic runs with the ideal converter (scratch decks): band 0 at 1.35 V reaches 1591 and 1597 MHz at ss at -40 and 125 C, and the drift lies within -4.1 to +8.7 % in bands 0 and 7 at every process.
+In scratch schematic decks of this design step (not kept), the released ring's stage, fed on a 1.445 V rail by an ideal converter (Vctrl and I_x across res_high_po units, copied by ideal current sources into the V-to-I's diodes), reached 1151 MHz at ss and -40 C and 1285 MHz at ss and 125 C in band 0 at Vctrl = 1.35 V, against the 1560 MHz that the stage must reach on the schematic, and drifted +8.2 % (band 0) and +15.4 % (band 7) at tt and +19.0 % in band 7 at ss from -40 to 125 C, while R_v's current falls 8 % over that span. On 1.445 V the regular PMOS has a threshold near 1.06 V at L = 0.3 um and 0.87 V at L = 0.15 um at -40 C (0.76 and 0.49 V at 125 C), so the pull-up keeps 0.4 to 0.6 V of gate drive when cold and its input device, not its starving device, sets the rising edge. The stage ran at a fixed current as its thresholds allowed, and faster when hot. Five times wider starving devices gave 1515 MHz and +16 to +20 % of drift, and narrower input devices slowed the ring and drifted more. Low-threshold starving PMOS devices alone changed little, but a low-threshold input PMOS at L = 0.35 um turned the drift negative (-13 % in band 0 at tt), since that edge is then limited by the device's mobility. The stage now takes its pull-up from both input devices in parallel (7 um low-threshold at L = 0.35 um and 17 um regular at L = 0.15 um), with low-threshold starving PMOS devices and a low-threshold input NMOS, which brought the spread of the drift over the processes from about 19 to about 13 points. Schematic runs with the ideal converter (scratch decks): band 0 at 1.35 V reaches 1591 and 1597 MHz at ss at -40 and 125 C, and the drift lies within -4.1 to +8.7 % in bands 0 and 7 at every process.
 
 ## The stage's first sizes left out the junctions
 
-The first sizings of the stage on the rail were chosen in scratch decks whose devices had no drain and source areas, so the kit's model gave them no junction capacitance. With the areas of one contacted finger (0.29 um times the width), band 0 at 1.35 V at ss fell from 1803 to 1591 MHz. Every device in the stage and in the V-to-I's diodes carries its areas, and the sizes were set again with them.
+The first sizings of the stage on the rail were chosen in scratch schematic decks with an ideal converter, whose devices had no drain and source areas, so the kit's model gave them no junction capacitance. With the areas of one contacted finger (0.29 um times the width), band 0 at 1.35 V at ss fell from 1803 to 1591 MHz. Every device in the stage and in the V-to-I's diodes carries its areas, and the sizes were set again with them.
 
 ## Binary bank with weak tuning on the rail
 
-On the rail the stage's frequency follows its current only as about I^0.3 (band 0) to I^0.45 (band 7), so band 0 spans only 1.2 to 1.35 to 1 over 0.45 to 1.35 V. A binary bank of 6 um units, whose first unit adds about half of band 0's node capacitance, left bands 0, 1 and 2 apart by 35 to 170 % of a band's width, and band 7 at 0.45 V still ran at 417 MHz at ff. Less offset current (I_x at 0.09 V/R_v instead of 0.3 V/R_v) widened each band by about a tenth, and 4 um units closed the gaps (13.5 % at ss) but put band 7 at 634 MHz at ff and -40 C, over the 540 MHz that the range needs. A binary bank steps band 0 by far more than band 7, since each unit adds the same capacitance. The bank is now seven units of growing size (3.1 to 7.3 um square, about 15 % a step in side), one switched in for each band above 0 by a decoder on vdd (`banddec`), so that each band steps down by a similar ratio. Schematic runs with the ideal converter give band overlaps of at least 13 % at every process and temperature, and band 7 at 0.45 V 480 and 518 MHz at ff at -40 and 125 C.
+On the rail the stage's frequency follows its current only as about I^0.3 (band 0) to I^0.45 (band 7), so band 0 spans only 1.2 to 1.35 to 1 over 0.45 to 1.35 V. A binary bank of 6 um units, whose first unit adds about half of band 0's node capacitance, left bands 0, 1 and 2 apart by 35 to 170 % of a band's width, and band 7 at 0.45 V still ran at 417 MHz at ff. Less offset current (I_x at 0.09 V/R_v instead of 0.3 V/R_v) widened each band by about a tenth, and 4 um units closed the gaps (13.5 % at ss) but put band 7 at 634 MHz at ff and -40 C, over the 540 MHz that the range needs. A binary bank steps band 0 by far more than band 7, since each unit adds the same capacitance. The bank is now seven units of growing size (3.1 to 7.3 um square, about 15 % a step in side), one switched in for each band above 0 by a decoder on vdd (`banddec`), so that each band steps down by a similar ratio. Scratch schematic runs with the ideal converter give band overlaps of at least 13 % at every process and temperature, and band 7 at 0.45 V 480 and 518 MHz at ff at -40 and 125 C.
 
 ## V-to-I on vdd for the rail, first design
 
-The V-to-I for the rail (`vtoi_rail`) forces Vctrl across R_v through a low-threshold PMOS (xpa) and a cascode (xca), forces vref_filt across 40/3 units of R_v for I_x, and copies both through cascoded PMOS devices that share one cascode bias (vcas), which follows vdd, so that xpa and its copies keep equal source-drain voltages. The NMOS reference takes one copy (two mirrors from Vctrl to the ring, against four before) and the PMOS reference an NMOS mirror that sinks xdp on vreg. The `vtoi` bench reads the current of a ring-sized copy of either diode at vdd 1 % either side and at 10 MHz. With R_v at 5.25 kohm it gives 0.066, 0.537 and 0.077 %/% (tt, ss, ff) against 0.05. At Vctrl = 1.35 V only vdd less Vctrl (0.36 V at ss) is left for xpa and xca, xca leaves saturation and xpa's source-drain voltage follows vdd while its copies' does not, which gives -0.66 to -0.73 %/% at ss; twice the width of both still left -0.54. At Vctrl = 0.45 V the input pair's tail is in triode, the loop's gain at 10 MHz is only 2.5 to 4 and ga's wiring to vss gives 0.055 to 0.077 %/% at 10 MHz. The pole from Vctrl to the ring current lies at 48 to 52 MHz at 0.45 V, under the plan's 150 MHz, and a step of Vctrl overshoots by up to 42 % on ring_nbias. In scratch decks an ideal amplifier that holds xpa's drain at the copies' drain voltage brought the DC figure under 0.02 %/% at every point, and two transistor versions of it lacked gain or latched at a second operating point. The second design, below, answers the first cause.
+The V-to-I for the rail (`vtoi_rail`) forces Vctrl across R_v through a low-threshold PMOS (xpa) and a cascode (xca), forces vref_filt across 40/3 units of R_v for I_x, and copies both through cascoded PMOS devices that share one cascode bias (vcas), which follows vdd, so that xpa and its copies keep equal source-drain voltages. The NMOS reference takes one copy (two mirrors from Vctrl to the ring, against four before) and the PMOS reference an NMOS mirror that sinks xdp on vreg. The `vtoi` bench reads the current of a ring-sized copy of either diode at vdd 1 % either side and at 10 MHz. On the schematic of revision c0a35eb, with R_v at 5.25 kohm, it gives 0.066, 0.537 and 0.077 %/% (tt, ss, ff) against 0.05. At Vctrl = 1.35 V only vdd less Vctrl (0.36 V at ss) is left for xpa and xca, xca leaves saturation and xpa's source-drain voltage follows vdd while its copies' does not, which gives -0.66 to -0.73 %/% at ss; twice the width of both still left -0.54. At Vctrl = 0.45 V the input pair's tail is in triode, the loop's gain at 10 MHz is only 2.5 to 4 and ga's wiring to vss gives 0.055 to 0.077 %/% at 10 MHz. The pole from Vctrl to the ring current lies at 48 to 52 MHz at 0.45 V, under the plan's 150 MHz, and a step of Vctrl overshoots by up to 42 % on ring_nbias. In scratch decks an ideal amplifier that holds xpa's drain at the copies' drain voltage brought the DC figure under 0.02 %/% at every point, and two transistor versions of it lacked gain or latched at a second operating point. The second design, below, answers the first cause.
 
 ## V-to-I on vdd for the rail, second design
 
-The reference's cascode (xca, now low-threshold, 32 fingers) takes its gate from a drain-matching amplifier (160 uA tail) that holds xpa's drain at the drain of a replica copy a sixteenth of xpa's size, so that xpa keeps its copies' source-drain voltage even where xca is in triode at Vctrl = 1.35 V. The copies' cascode bias reaches them through 81 kohm with 3.2 pF to xpa's drain, so that above about 0.6 MHz they follow xpa's drain where the amplifier is slow. ga's wiring estimate is taken to a vdd shield instead of vss, which alone took the 10 MHz figure at 0.45 V from 0.059 to 0.026 %/% at tt. The `vtoi` bench gives 0.040, 0.064 and 0.045 %/% (tt, ss, ff) against 0.05, where the first design gave 0.066, 0.537 and 0.077. At ss and 1.35 V the amplifier tracks the replica only to about 1.7 %, which leaves -0.043 %/% at DC and 0.064 %/% at 10 MHz. Without the amplifier's 1 pF compensation every corner met the row, but the matching loop rang near 90 MHz with a damping of about 0.05 at ss. A step of Vctrl now overshoots by 63 to 92 % on ring_nbias (damping 0.17 to 0.22), and the pole from Vctrl to the ring's current stays at 44 to 48 MHz at 0.45 V, where the input pair's tail is still in triode. The V-to-I draws 786 uA from vdd at 0.9 V at tt, 160 uA more than the first design. Not fixed: the row stays pending.
+The reference's cascode (xca, now low-threshold, 32 fingers) takes its gate from a drain-matching amplifier (160 uA tail) that holds xpa's drain at the drain of a replica copy a sixteenth of xpa's size, so that xpa keeps its copies' source-drain voltage even where xca is in triode at Vctrl = 1.35 V. The copies' cascode bias reaches them through 81 kohm with 3.2 pF to xpa's drain, so that above about 0.6 MHz they follow xpa's drain where the amplifier is slow. ga's wiring estimate is taken to a vdd shield instead of vss, which alone took the 10 MHz figure at 0.45 V from 0.059 to 0.026 %/% at tt. The `vtoi` bench gives 0.040, 0.064 and 0.045 %/% (tt, ss, ff, schematic of revision 5823c43) against 0.05, where the first design gave 0.066, 0.537 and 0.077. At ss and 1.35 V the amplifier tracks the replica only to about 1.7 %, which leaves -0.043 %/% at DC and 0.064 %/% at 10 MHz. Without the amplifier's 1 pF compensation every corner met the row, but the matching loop rang near 90 MHz with a damping of about 0.05 at ss. A step of Vctrl now overshoots by 63 to 92 % on ring_nbias (damping 0.17 to 0.22), and the pole from Vctrl to the ring's current stays at 44 to 48 MHz at 0.45 V, where the input pair's tail is still in triode. The V-to-I draws 786 uA from vdd at 0.9 V at tt, 160 uA more than the first design. Not fixed: the row stays pending.
 
 ## Bank switches driven from vdd pushed the ring
 
-With the ring, the V-to-I and the regulator, doubler and bandgap in a scratch PLL netlist (the supply bench's deck with Vctrl held at 0.9 V, the bank decoder on vdd), the ring's frequency moved -0.049 (tt, band 3) and -0.128 (ss, band 2) for each relative change of vdd from 1.71 to 1.89 V, against the row's 0.1, while vreg moved by 2.8 mV. The switches' gates stood on vdd, so their resistance, and with it each bank unit's share of its node at the ring's edges, followed vdd. With the decoder on vreg the same ss deck gave +0.034, and an ideal-converter run of the band plan with the switches' gates at 1.445 V moved band 7's bottom at ff by under 2 %. The decoder now runs from vreg. At ff and 1.89 V the scratch deck's operating point with vboost held by an initial condition did not converge (gmin and source stepping failed), and ngspice's transient fallback, which drops initial conditions, started the run with vboost at 0.98 V, so the follower's gate could not rise above vdd and the ring did not run. The loop's decks on the rail need an operating point that holds the doubler's output, such as the regulator bench's averaged doubler, before the real one takes over.
+With the ring, the V-to-I's first design (revision c0a35eb) and the regulator, doubler and bandgap in a scratch schematic PLL netlist (the supply bench's deck with Vctrl held at 0.9 V, the bank decoder on vdd), the ring's frequency moved -0.049 (tt, band 3) and -0.128 (ss, band 2) for each relative change of vdd from 1.71 to 1.89 V, against the row's 0.1, while vreg moved by 2.8 mV. The switches' gates stood on vdd, so their resistance, and with it each bank unit's share of its node at the ring's edges, followed vdd. With the decoder on vreg the same ss deck gave +0.034, and an ideal-converter run of the band plan with the switches' gates at 1.445 V moved band 7's bottom at ff by under 2 %. The decoder now runs from vreg. At ff and 1.89 V the scratch deck's operating point with vboost held by an initial condition did not converge (gmin and source stepping failed), and ngspice's transient fallback, which drops initial conditions, started the run with vboost at 0.98 V, so the follower's gate could not rise above vdd and the ring did not run. The loop's decks on the rail need an operating point that holds the doubler's output, such as the regulator bench's averaged doubler, before the real one takes over.
 
 # Where the circuits moved the plan
 
