@@ -103,7 +103,7 @@ The spec check ends with the regulator bench at ff (13.5 minutes), the flow (13.
 
 | Command | What it does |
 |---|---|
-| `make` | runs the `loop`, `model`, `flow`, `ring`, `logic`, `temperature`, `tempset`, `duty`, `supply`, `supply_tone`, `reference` and `regulator` benches at tt in one `signoff sim` call on every core (`JOBS=N` sets the count), writes the tt results table whenever the benches ran, with each missed row marked as missed, and then ends with the status of `signoff sim`, which is 0 when every row judged at tt holds and 1 when one misses; make reports the latter as `Error 1` and exits with status 2. Today it does, since the two supply rows are measured and missed (they are on the pending list, which only `make test` judges). A fresh clone of revision 51c8a52 ran it in 463 s of wall time on 8 cores, making `.venv` included, and exited with status 2 after writing the table |
+| `make` | runs the `loop`, `model`, `flow`, `ring`, `logic`, `temperature`, `tempset`, `duty`, `supply`, `supply_tone`, `reference` and `regulator` benches at tt in one `signoff sim` call on every core (`JOBS=N` sets the count), writes the tt results table whenever the benches ran, with each missed row marked as missed, and then ends with the status of `signoff sim`, which is 0 when every row judged at tt holds and 1 when one misses; make reports the latter as `Error 1` and exits with status 2. Today it does, since the two supply rows are measured and missed (they are on the pending list, which only `make test` judges). A fresh clone of revision 6a9f0f1 (the circuits and benches of 5823c43) ran it in 491 s of wall time on 8 cores with an empty HOME, making `.venv` included, and exited with status 2 after writing the table |
 | `make layout` | writes the GDS of the drawn cells (`ring`, `tspc2`, `prescaler`, `outbuf`, and `ring_rail`, the ring for the regulated rail, which the PLL does not use yet) into `build/layout/` from their scripts in `layout/` |
 | `make test` | draws the cells, runs the unit tests of the measurement scripts and models, then `signoff run` on every configuration in `signoff/` (`pll.toml` for the PLL beside the drawn cells' configurations, which run one after another, each with the cores that `nproc` gives the job), and fails on SIGNOFF FAIL or ERROR |
 | `make fit` | regenerates the committed parameter sets in `model/params/` from model-bench runs at tt, ss and ff and at -40 and 125 C; run it after any circuit change, because the `fit_current` row and the temperature-set rows fail on a stale set, and make the stale-set fault's patch again from the new 125 C set |
